@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile      lompar netlists, layouts, tests and sign-off
+# ----------------------------------------------------------------------------
+
+VENV    ?= .venv
+PYTHON  := $(VENV)/bin/python
+SIZING  := blocks/charge_pump/sizing.toml
+
+.PHONY: all netlists layout signoff test study-bleed clean
+
+all: signoff
+
+# ============================================================================
+# Environment
+# ============================================================================
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# ============================================================================
+# Views
+# ============================================================================
+
+netlists: $(VENV)/.installed
+	$(PYTHON) blocks/charge_pump/netlist.py
+	$(PYTHON) benches/stage_pulse.py
+	$(PYTHON) benches/stage_dc.py
+
+layout: $(VENV)/.installed
+	$(PYTHON) layout/output_stage.py
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+test: $(VENV)/.installed
+	$(PYTHON) -m pytest -q
+
+signoff: netlists layout
+	signoff run signoff/charge_pump.toml
+
+study-bleed: netlists
+	$(PYTHON) benches/bleed_study.py tt ss_1v62_m40 ff_1v98_125
+
+clean:
+	rm -rf build

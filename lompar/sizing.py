@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# sizing.py      Read and check a block's sizing file
+# ----------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+DEVICES = ("nfet_01v8", "pfet_01v8")
+W_MIN = 0.42        # um, difftap.2
+L_MIN = 0.15        # um, poly.1a
+GRID = 0.005        # um
+
+
+class SizingError(ValueError):
+    pass
+
+
+def load(path, required=None):
+    """Groups of the sizing file as {stage: {group: {key: value}}}.
+
+    required maps each stage to the groups it must hold.
+    """
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such sizing file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    for stage, groups in data.items():
+        if not isinstance(groups, dict):
+            raise SizingError(f"{path}: {stage} is not a table of device groups")
+        for group, entry in groups.items():
+            check_group(f"{path}: [{stage}.{group}]", entry)
+    for stage, groups in (required or {}).items():
+        for group in groups:
+            if group not in data.get(stage, {}):
+                raise SizingError(f"{path}: [{stage}.{group}] is missing")
+    return data
+
+
+def check_group(where, entry):
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} is not a table")
+    known = {"device", "w", "l", "fingers", "units"}
+    for key in entry:
+        if key not in known:
+            raise SizingError(f"{where}: unknown key {key!r}")
+    for key in ("device", "w", "l", "fingers"):
+        if key not in entry:
+            raise SizingError(f"{where}: {key} is missing")
+    if entry["device"] not in DEVICES:
+        raise SizingError(f"{where}: device {entry['device']!r} is not one of {', '.join(DEVICES)}")
+    for key, least in (("w", W_MIN), ("l", L_MIN)):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{where}: {key} = {value!r} is not a number of um")
+        if value < least - 1e-9:
+            raise SizingError(f"{where}: {key} = {value} um is below the kit minimum {least} um")
+        if abs(value / GRID - round(value / GRID)) > 1e-6:
+            raise SizingError(f"{where}: {key} = {value} um is off the {GRID} um grid")
+    for key in ("fingers", "units"):
+        if key in entry:
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SizingError(f"{where}: {key} = {value!r} is not a whole number of at least 1")
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))

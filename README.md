@@ -1,0 +1,126 @@
+# lompar
+
+## 1 Design
+
+lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pareto trade-offs of a block, and carries a chosen sizing through layout and sign-off. Its first block is the charge pump of a PLL for clock IP that must hold from 1.62 V to 1.98 V and from -40 C to 125 C.
+
+The charge pump steers a 50 uA source current between OUT and a dummy node DUM through a pair of triode switches, each followed by a cascode. Its UP and DN output stages are drawn and pass DRC, LVS and extraction. The bias network, the OTA that holds DUM, the top cell and the optimiser are not built yet, and every item still open is listed in signoff/pending.
+
+Each cascode source is held by a bleed transistor that carries about 1 uA while its path is idle. Without it that node drifts towards cut-off during a long rest, and the first 1 ns pulse after the rest delivers about 10 fC less than a pulse in a running 25 MHz train (section 5.3).
+
+## 2 Set-up
+
+Two commands do all the set-up on a fresh machine with the tools of section 3. The first runs the main job, which draws the views that exist and signs them off. The second installs the Python environment and runs the tests.
+
+```
+make signoff
+make test
+```
+
+Both create a virtual environment in .venv on first use. `.ci/run` runs the tests, builds every netlist and layout, runs `signoff run signoff/charge_pump.toml` whole and prints signoff/pending.
+
+## 3 Tools
+
+The project needs the tools listed in the table below on PATH, and PDK_ROOT must point at a folder that holds sky130A.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command, see below |
+| ngspice | every simulation |
+| magic, netgen | extraction and LVS inside signoff |
+| klayout | DRC inside signoff |
+| python3 (3.11) | generators, tests, optimiser |
+
+`signoff` is the sign-off command of this machine, and nothing in the project reimplements its checks. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+The Python packages are numpy, scipy, spicelib and klayout, with pytest for the tests. All are installed from PyPI as named.
+
+## 4 Cells
+
+The output stages are drawn as cells of their own, placed later in the top cell charge_pump. Their ports are listed in the tables below.
+
+The DN output stage cp_dn_stage has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| NBIAS | input | gate of the nfet source units |
+| NCAS | input | static cascode gate |
+| DN, DNB | input | steering pair, DN closes the OUT path |
+| OUT | output | pump current, sunk |
+| DUM | inout | dummy node, held at the OUT voltage |
+| VSS | supply | ground and substrate ring |
+
+The UP output stage cp_up_stage has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| PBIAS | input | gate of the pfet source units |
+| PCAS | input | static cascode gate |
+| UP, UPB | input | steering pair, UPB low closes the OUT path |
+| OUT | output | pump current, sourced |
+| DUM | inout | dummy node, held at the OUT voltage |
+| VDD | supply | supply and n-well ring |
+
+## 5 Output stages
+
+### 5.1 Sizing
+
+The first sizing is by hand, with the 0.27 V of the UP stack at 1.62 V and OUT = 1.35 V in mind. Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, from which both the netlist and the layout are generated, and are listed in the table below.
+
+| Group | DN stage (nfet_01v8) | UP stage (pfet_01v8) |
+|---|---|---|
+| source | 5 units of 2 x 10/1 | 5 units of 4 x 10/1 |
+| switch | 2 x 2.5/0.15 each | 4 x 6/0.15 each |
+| cascode | 5 x 10/0.5 each | 10 x 10/0.5 each |
+| bleed | 1 x 2/1 each | 1 x 4/1 each |
+
+### 5.2 Layout
+
+Each stage is a stack of device rows inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage). The source row has a dummy finger at each end with its gate tied to the rail. Sources and drains are strapped in li1 and met1, joined per net in met2, and brought to met1 trunks left of the ring, where every port is labelled. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
+
+| Cell | Size | Area | Wiring capacitance |
+|---|---|---|---|
+| cp_dn_stage | 22.34 um x 31.64 um | 706.7 um2 | 101.1 fF |
+| cp_up_stage | 35.19 um x 37.25 um | 1310.8 um2 | 308.4 fF |
+
+### 5.3 Characterisation
+
+Two benches drive the extracted stages from a bench bias: an ideal 10 uA reference into a low-voltage cascode replica of one unit, whose cascode gate sits 0.25 V above the bias node. stage_dc holds both pumps on with OUT and DUM at each window edge. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point, then a train of twenty at 25 MHz. The steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. The idle bleed current is subtracted from every charge.
+
+The results over the 21 corners of the specification, from the same run, are given in the table below.
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| dn_switch_drop | 20 mV | 15.0 mV | ss_1v62_125 |
+| up_switch_drop | 20 mV | 13.8 mV | sf_1v62_m40 |
+| dn_stage_rest_loss | 1 fC | 0.11 fC | fs_1v98_125 |
+| up_stage_rest_loss | 1 fC | 0.42 fC | sf_1v62_125 |
+| dn_stage_charge_rest | 45 fC to 55 fC | 43.6 fC | sf_1v98_m40 |
+| up_stage_charge_rest | 45 fC to 55 fC | 59.7 fC | sf_1v98_125 |
+
+The two charge rows are not met. The charge carried by the steering switches at their edges is not balanced in the first sizing, so the DN stage delivers 5 fC too little and the UP stage 5 fC to 10 fC too much. They stand in signoff/pending.
+
+The bleed was compared by `make study-bleed` (benches/bleed_study.py at tt, ss_1v62_m40 and ff_1v98_125), which runs the stage_pulse bench on the schematic with and without the bleed transistors. The charges in fC are given in the table below.
+
+| Corner | Bleed | DN from rest | DN in train | UP from rest | UP in train |
+|---|---|---|---|---|---|
+| tt | with | 48.4 | 48.4 | 50.9 | 51.1 |
+| tt | without | 36.7 | 47.3 | 42.4 | 53.0 |
+| ss_1v62_m40 | with | 48.4 | 48.4 | 48.9 | 49.1 |
+| ss_1v62_m40 | without | 38.2 | 47.3 | 38.4 | 49.6 |
+| ff_1v98_125 | with | 48.1 | 48.2 | 51.8 | 52.0 |
+| ff_1v98_125 | without | 35.3 | 47.1 | 45.8 | 54.2 |
+
+## 6 Repository
+
+The project's folders are listed in the table below.
+
+| Folder | Contents |
+|---|---|
+| lompar/ | the Python package, so far the sizing file reader |
+| blocks/charge_pump/ | sizing file, netlist generator and generated netlist |
+| benches/ | bench generators and the generated ngspice decks |
+| layout/ | kit tables, device generators and the output stage generator |
+| signoff/ | configuration, copy of the locked limits, pending list |
+| tests/ | pytest tests, tests/cases (own inputs) |
+| doc/ | design review table |
