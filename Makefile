@@ -6,7 +6,7 @@ VENV    ?= .venv
 PYTHON  := $(VENV)/bin/python
 SIZING  := blocks/charge_pump/sizing.toml
 
-.PHONY: all netlists layout signoff test study-bleed clean
+.PHONY: all netlists layout signoff test study clean
 
 all: signoff
 
@@ -42,8 +42,9 @@ test: $(VENV)/.installed
 signoff: netlists layout
 	signoff run signoff/charge_pump.toml
 
-study-bleed: netlists
-	$(PYTHON) benches/bleed_study.py tt ss_1v62_m40 ff_1v98_125
+study: netlists layout
+	$(PYTHON) benches/stage_study.py bleed tt ss_1v62_m40 ff_1v98_125
+	$(PYTHON) benches/stage_study.py dummy tt sf_1v98_m40 sf_1v98_125
 
 clean:
 	rm -rf build

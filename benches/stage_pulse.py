@@ -15,7 +15,7 @@ SIZING = ROOT / "blocks" / "charge_pump" / "sizing.toml"
 DECK = ROOT / "benches" / "stage_pulse.sp"
 
 REST_AT = 20e-9         # lone pulse, from the DC operating point
-TRAIN_AT = 200e-9       # first pulse of the train
+TRAIN_AT = 80e-9        # first pulse of the train
 PERIOD = 40e-9          # 25 MHz
 PULSES = 20
 WIDTH = 1e-9
@@ -55,7 +55,8 @@ def source(name, node, points):
 def unit(name, drain, gate, source_node, body, group, share=1):
     """The fingers of one unit of a group that serves share units."""
     if group["fingers"] % share:
-        raise SizingError(f"{group['fingers']} fingers do not split into {share} units")
+        raise SizingError(f"{name}: {group['fingers']} fingers of {group['device']} "
+                          f"do not split into {share} units")
     model = f"sky130_fd_pr__{group['device']}"
     return (f"X{name} {drain} {gate} {source_node} {body} {model} "
             f"W={group['w']:g} L={group['l']:g} m={group['fingers'] // share}")
@@ -135,7 +136,7 @@ def write(sizing_path=SIZING, out_path=DECK):
         "",
         ".control",
         "set num_threads=1",
-        f"tran 10p {stop * 1e9:.0f}n",
+        f"tran 100p {stop * 1e9:.0f}n",
         *measures("dn", "vout_dn", "-"),
         *measures("up", "vout_up", ""),
         ".endc",

@@ -114,7 +114,7 @@ keeps it open.
      - A bleed transistor of about 1 uA holds each cascode source, on the
        OUT and the DUM side of both stages.
      - Held before the fix: 36.7 fC from rest against 47.3 fC in a train
-       (DN, tt, schematic, `make study-bleed`). Rows dn_stage_rest_loss and
+       (DN, tt, schematic, first part of `make study`). Rows dn_stage_rest_loss and
        up_stage_rest_loss bound the difference to 1 fC at 21 corners after
        extraction (met, 0.11 fC and 0.42 fC). Block level: rows
        up_charge_train and dn_charge_train, not built

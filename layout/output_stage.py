@@ -172,7 +172,7 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "build" / "gds")
     args = parser.parse_args(argv)
     try:
-        sizes = load(args.sizing, {STAGES[name]["sizes"]: GROUPS for name in STAGES})
+        sizes = load(args.sizing, {STAGES[name]["sizes"]: GROUPS for name in STAGES}, ("source",))
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name in STAGES:

@@ -215,7 +215,7 @@ def mos_row(canvas, cell, kind, w, l, segments, x0=0, y0=0):
 
     # Gate bar levels, clear of the columns' li1 and met1
     bar_m1 = tech["via_size"] // 2 + tech["m1_via_enclose"]
-    clear = max(tech["m1_space"] + bar_m1 - licon // 2, tech["li_space"])
+    clear = tech["m1_space"] + bar_m1 - licon // 2
     levels = {
         "t": snap(max(y0 + w + GATE_CONTACT_GAP, m1_top + clear, li_top + tech["li_space"])),
         "b": snap(min(y0 - GATE_CONTACT_GAP, m1_bottom - clear, li_bottom - tech["li_space"])
@@ -235,7 +235,7 @@ def mos_row(canvas, cell, kind, w, l, segments, x0=0, y0=0):
             raise LayoutError(f"side {side} contacts gates of {gate_nets}; only one net a side")
         for x1, x2, net in fingers:
             row.gates.append((net, kdb.Box(x1, y0, x2, y0 + w)))
-        box = gate_contacts(canvas, cell, fingers, levels[side], m1_half)
+        box = gate_contacts(canvas, cell, fingers, levels[side])
         for x1, x2, _ in fingers:
             bottom = y0 - endcap if side == "t" else box.bottom
             top = box.top if side == "t" else y0 + w + endcap
@@ -249,16 +249,17 @@ def mos_row(canvas, cell, kind, w, l, segments, x0=0, y0=0):
 
 def gate_groups(fingers, tech):
     """Runs of neighbouring fingers joined by one poly bar."""
+    column = tech["licon_size"] + 2 * tech["licon_gate_space"]
     groups = []
     for finger in sorted(fingers):
-        if groups and finger[0] - groups[-1][-1][1] <= tech["licon_size"] + 2 * tech["licon_gate_space"] + 5:
+        if groups and finger[0] - groups[-1][-1][1] <= column:
             groups[-1].append(finger)
         else:
             groups.append([finger])
     return groups
 
 
-def gate_contacts(canvas, cell, fingers, y, m1_half):
+def gate_contacts(canvas, cell, fingers, y):
     """Poly bars with licon, li1, mcon and met1 over the gates of one side.
 
     y is the bottom edge of the bar's licons.
@@ -295,9 +296,11 @@ def gate_contacts(canvas, cell, fingers, y, m1_half):
         for x in mcon_xs:
             canvas.box(cell, "mcon.drawing", x, y, x + mcon, y + mcon)
         centre = y + licon // 2
-        m1_left = min(mcon_xs[0] - tech["m1_mcon_end"], middle - m1_half - 30)
-        m1_right = max(mcon_xs[-1] + mcon + tech["m1_mcon_end"], middle + m1_half + 30)
         half = tech["via_size"] // 2 + tech["m1_via_enclose"]
+        reach = snap(max(tech["via_size"] // 2 + tech["m1_via_end"],
+                         tech["m1_area"] // (4 * half) + GRID))
+        m1_left = min(mcon_xs[0] - tech["m1_mcon_end"], middle - reach)
+        m1_right = max(mcon_xs[-1] + mcon + tech["m1_mcon_end"], middle + reach)
         canvas.box(cell, "met1.drawing", snap(m1_left, up=False), centre - half,
                    snap(m1_right), centre + half)
         via1(canvas, cell, snap(middle, up=False), centre)

@@ -16,10 +16,11 @@ class SizingError(ValueError):
     pass
 
 
-def load(path, required=None):
+def load(path, required=None, counted=None):
     """Groups of the sizing file as {stage: {group: {key: value}}}.
 
-    required maps each stage to the groups it must hold.
+    required maps each stage to the groups it must hold, and counted names
+    the only groups that may be made of several units.
     """
     path = Path(path)
     try:
@@ -33,6 +34,9 @@ def load(path, required=None):
             raise SizingError(f"{path}: {stage} is not a table of device groups")
         for group, entry in groups.items():
             check_group(f"{path}: [{stage}.{group}]", entry)
+            if counted is not None and "units" in entry and group not in counted:
+                raise SizingError(f"{path}: [{stage}.{group}] may not have units; "
+                                  f"only {', '.join(counted)} is counted in units")
     for stage, groups in (required or {}).items():
         for group in groups:
             if group not in data.get(stage, {}):

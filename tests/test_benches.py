@@ -11,7 +11,7 @@ from conftest import ROOT, load_script
 
 pulse = load_script("benches/stage_pulse.py")
 dc = load_script("benches/stage_dc.py")
-study = load_script("benches/bleed_study.py")
+study = load_script("benches/stage_study.py")
 
 # The stages are replaced by ideal current sources that follow the mean of
 # the two steering gates, so every pulse carries exactly 50 uA for 1 ns on
@@ -98,7 +98,7 @@ def test_switch_drop_by_hand(tmp_path):
 
 
 # ============================================================================
-# Bleed study reader
+# Stage study reader
 # ============================================================================
 
 def test_study_reads_every_figure():
@@ -122,3 +122,64 @@ def test_switch_drop_bench_is_current(tmp_path):
     deck = tmp_path / "stage_dc.sp"
     dc.write(out_path=deck)
     assert (ROOT / "benches" / "stage_dc.sp").read_text() == deck.read_text()
+
+
+# ============================================================================
+# Stage study variants
+# ============================================================================
+
+RUN_DECK = """* run at tt
+.param vdd=1.8
+Vdn dn 0 PWL(0n 0 1n 1.8 2n 1.8 3n 0)
+Vupb upb 0 PWL(0n 1.8 1n 0 2n 0 3n 1.8)
+Xdn nbias ncas dn dnb out_dn dum_dn 0 cp_dn_stage
+Xup pbias pcas up upb out_up dum_up vdd cp_up_stage
+.end
+"""
+
+CELLS = """.subckt cp_dn_stage NBIAS NCAS DN DNB OUT DUM VSS
+XMB1 a NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=1
+XMS1 x NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 m=2
+.ends cp_dn_stage
+.subckt cp_up_stage PBIAS PCAS UP UPB OUT DUM VDD
+XMB1 a PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
+.ends cp_up_stage
+"""
+
+
+def run_folder(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    return tmp_path
+
+
+def test_complement_inverts_every_level():
+    assert study.complement(RUN_DECK, "dn", "1.8") == "0n 1.8 1n 0 2n 0 3n 1.8"
+    assert study.complement(RUN_DECK, "upb", "1.8") == "0n 0 1n 1.8 2n 1.8 3n 0"
+
+
+def test_complement_refuses_missing_source():
+    with pytest.raises(RuntimeError, match="Vdnb"):
+        study.complement(RUN_DECK, "dnb", "1.8")
+
+
+def test_without_bleed(tmp_path):
+    folder = run_folder(tmp_path)
+    study.without_bleed(folder)
+    cells = (folder / "cells.spice").read_text()
+    assert "XMB1" not in cells and "XMS1" in cells
+
+
+def test_with_dummies(tmp_path):
+    folder = run_folder(tmp_path)
+    study.with_dummies(folder)
+    cells = (folder / "cells.spice").read_text()
+    deck = (folder / "run.sp").read_text()
+
+    assert ".subckt cp_dn_stage NBIAS NCAS DN DNB OUT DUM VSS DNC" in cells
+    assert ".subckt cp_up_stage PBIAS PCAS UP UPB OUT DUM VDD UPC" in cells
+    assert "XDUMMY a DNC a VSS sky130_fd_pr__nfet_01v8" in cells
+    assert "XDUMMY a UPC a VDD sky130_fd_pr__pfet_01v8" in cells
+    assert "Vdnc dnc 0 PWL(0n 1.8 1n 0 2n 0 3n 1.8)" in deck
+    assert "Xdn nbias ncas dn dnb out_dn dum_dn 0 dnc cp_dn_stage" in deck
+    assert "Xup pbias pcas up upb out_up dum_up vdd upc cp_up_stage" in deck

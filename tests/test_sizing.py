@@ -41,6 +41,7 @@ REFUSED = [
     ("unknown_key.toml",      ["[dn_stage.switch]", "'width'"]),
     ("device_nokit.toml",     ["[dn_stage.switch]", "'nokit_fet'"]),
     ("stage_not_table.toml",  ["dn_stage", "not a table"]),
+    ("units_in_switch.toml",  ["[dn_stage.switch]", "may not have units"]),
 ]
 
 IDS = [entry[0] for entry in REFUSED]

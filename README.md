@@ -93,23 +93,33 @@ The results over the 21 corners of the specification, from the same run, are giv
 |---|---|---|---|
 | dn_switch_drop | 20 mV | 15.0 mV | ss_1v62_125 |
 | up_switch_drop | 20 mV | 13.8 mV | sf_1v62_m40 |
-| dn_stage_rest_loss | 1 fC | 0.11 fC | fs_1v98_125 |
-| up_stage_rest_loss | 1 fC | 0.42 fC | sf_1v62_125 |
+| dn_stage_rest_loss | 1 fC | 0.15 fC | fs_1v98_125 |
+| up_stage_rest_loss | 1 fC | 0.53 fC | ss_1v98_m40 |
 | dn_stage_charge_rest | 45 fC to 55 fC | 43.6 fC | sf_1v98_m40 |
-| up_stage_charge_rest | 45 fC to 55 fC | 59.7 fC | sf_1v98_125 |
+| up_stage_charge_rest | 45 fC to 55 fC | 59.8 fC | sf_1v98_125 |
 
-The two charge rows are not met. The charge carried by the steering switches at their edges is not balanced in the first sizing, so the DN stage delivers 5 fC too little and the UP stage 5 fC to 10 fC too much. They stand in signoff/pending.
+The two charge rows are not met, and they stand in signoff/pending. The DN stage delivers up to 6.4 fC too little and the UP stage up to 9.8 fC too much, so a simultaneous pulse would also miss the 10 fC net-charge row of the block.
 
-The bleed was compared by `make study-bleed` (benches/bleed_study.py at tt, ss_1v62_m40 and ff_1v98_125), which runs the stage_pulse bench on the schematic with and without the bleed transistors. The charges in fC are given in the table below.
+`make study` runs the stage_pulse bench under two variants of the stages, each against the stages as they are. Its first part runs the schematic with and without the bleed transistors. The charges in fC are given in the table below.
 
 | Corner | Bleed | DN from rest | DN in train | UP from rest | UP in train |
 |---|---|---|---|---|---|
-| tt | with | 48.4 | 48.4 | 50.9 | 51.1 |
-| tt | without | 36.7 | 47.3 | 42.4 | 53.0 |
-| ss_1v62_m40 | with | 48.4 | 48.4 | 48.9 | 49.1 |
-| ss_1v62_m40 | without | 38.2 | 47.3 | 38.4 | 49.6 |
-| ff_1v98_125 | with | 48.1 | 48.2 | 51.8 | 52.0 |
-| ff_1v98_125 | without | 35.3 | 47.1 | 45.8 | 54.2 |
+| tt | with | 48.4 | 48.4 | 50.6 | 50.8 |
+| tt | without | 36.7 | 47.2 | 42.4 | 52.6 |
+| ss_1v62_m40 | with | 48.4 | 48.4 | 49.0 | 49.2 |
+| ss_1v62_m40 | without | 38.4 | 47.3 | 38.3 | 49.6 |
+| ff_1v98_125 | with | 48.2 | 48.2 | 52.2 | 52.4 |
+| ff_1v98_125 | without | 35.1 | 47.1 | 46.0 | 54.6 |
+
+Its second part runs the extracted stages with a half-size dummy switch added on each OUT cascode source, driven by the exact complement of the OUT switch gate. Such a dummy takes back the gate charge that the switch leaves on that node at each edge. The charges from rest in fC are given in the table below.
+
+| Corner | DN as drawn | DN with dummy | UP as drawn | UP with dummy |
+|---|---|---|---|---|
+| tt | 45.2 | 43.5 | 56.6 | 51.7 |
+| sf_1v98_m40 | 43.6 | 41.7 | 55.3 | 50.7 |
+| sf_1v98_125 | 46.6 | 44.5 | 59.8 | 52.5 |
+
+About 5 fC to 7 fC of the UP excess is therefore gate charge of the 24 um pfet switch. The DN deficit has another cause, which is not found yet, because the same dummy makes it larger. The dummies are not part of the design, since they need a complement of the OUT switch gate with the same timing, which the steering driver of the whole block must provide.
 
 ## 6 Repository
 
