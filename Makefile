@@ -45,6 +45,7 @@ signoff: netlists layout
 study: netlists layout
 	$(PYTHON) benches/stage_study.py bleed tt ss_1v62_m40 ff_1v98_125
 	$(PYTHON) benches/stage_study.py dummy tt sf_1v98_m40 sf_1v98_125
+	$(PYTHON) benches/stage_study.py switches tt
 
 clean:
 	rm -rf build

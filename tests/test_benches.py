@@ -183,3 +183,37 @@ def test_with_dummies(tmp_path):
     assert "Vdnc dnc 0 PWL(0n 1.8 1n 0 2n 0 3n 1.8)" in deck
     assert "Xdn nbias ncas dn dnb out_dn dum_dn 0 dnc cp_dn_stage" in deck
     assert "Xup pbias pcas up upb out_up dum_up vdd upc cp_up_stage" in deck
+
+
+def test_ammeters(tmp_path):
+    folder = run_folder(tmp_path)
+    cells = folder / "cells.spice"
+    cells.write_text(CELLS.replace(
+        "XMS1 x NBIAS", "XMW1 x DN a VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 m=2\nXMS1 x NBIAS"))
+    study.ammeters(folder)
+    text = cells.read_text()
+    assert "XMW1 x DN a_switch VSS" in text
+    assert "Vswitch_out a_switch a 0" in text and "Vswitch_dum b_switch b 0" in text
+
+
+def test_switch_windows_tile_the_pulse():
+    parts = study.windows()
+    assert [name for name, _, _ in parts] == ["before", "start overlap", "body", "end overlap", "tail"]
+    for (_, _, finish), (_, begin, _) in zip(parts, parts[1:]):
+        assert finish == begin
+    assert parts[0][1] < pulse.REST_AT < parts[1][2]
+    assert parts[-1][2] == pytest.approx(pulse.REST_AT + pulse.WIDTH + pulse.TAIL)
+
+
+def test_switch_deck_signs():
+    deck = study.switch_deck(".title x\n.control\nset num_threads=1\ntran 100p 880n\n.endc\n.end\n")
+    assert "let q_dn_out_0 = -1e15 * q_dn_out_0_raw" in deck
+    assert "let q_up_out_0 = 1e15 * q_up_out_0_raw" in deck
+    assert deck.count("meas tran q_") == 4 * len(study.windows())
+    assert "let gap_dn_mv = 1e3 * (v_dn_b - v_dn_x)" in deck
+    assert "let gap_up_mv = 1e3 * (v_up_x - v_up_b)" in deck
+
+
+def test_switch_deck_refuses_missing_analysis():
+    with pytest.raises(RuntimeError, match="tran"):
+        study.switch_deck(".control\n.endc\n.end\n")

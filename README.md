@@ -119,7 +119,18 @@ Its second part runs the extracted stages with a half-size dummy switch added on
 | sf_1v98_m40 | 43.6 | 41.7 | 55.3 | 50.7 |
 | sf_1v98_125 | 46.6 | 44.5 | 59.8 | 52.5 |
 
-About 5 fC to 7 fC of the UP excess is therefore gate charge of the 24 um pfet switch. The DN deficit has another cause, which is not found yet, because the same dummy makes it larger. The dummies are not part of the design, since they need a complement of the OUT switch gate with the same timing, which the steering driver of the whole block must provide.
+About 5 fC to 7 fC of the UP excess is therefore gate charge of the 24 um pfet switch. The dummies are not part of the design, since they need a complement of the OUT switch gate with the same timing, which the steering driver of the whole block must provide.
+
+The same dummy makes the DN deficit larger, so that deficit has another cause. The third part of `make study` puts an ammeter in series with each steering switch of the extracted stages at tt and integrates its current over the parts of the lone pulse. The charges in fC, counted in the direction of the pump current, are given in the table below.
+
+| Stage | Switch | Start overlap | Body | End overlap | Tail |
+|---|---|---|---|---|---|
+| DN | OUT | 12.04 | 31.30 | 1.31 | 0.71 |
+| DN | DUM | -0.12 | 0.26 | 6.74 | 997.24 |
+| UP | OUT | 15.24 | 32.79 | 5.77 | 2.72 |
+| UP | DUM | 0.69 | 0.74 | 6.33 | 980.33 |
+
+In the DN stage the DUM switch takes 6.7 fC of the 8.1 fC that flow in the end overlap, against 6.3 fC of 12.1 fC in the UP stage, so the DN OUT switch is starved there. As the end overlap starts, the idle DUM cascode source of the DN stage sits 89 mV above the source drain, and that of the UP stage 79 mV below it, from the same run. Why the two stages share the overlap so differently is not found yet.
 
 ## 6 Repository
 
