@@ -403,6 +403,16 @@ class Resistor:
     extent: kdb.Box
 
 
+def cover(canvas, cell, name, box, grow, least):
+    """A marker over box, grown on every side and widened to its least width."""
+    marker = box.enlarged(grow, grow)
+    short = least - marker.width()
+    if short > 0:
+        marker = marker.enlarged(snap(short // 2 + GRID), 0)
+    canvas.box(cell, name, marker.left, marker.bottom, marker.right, marker.top)
+    return marker
+
+
 def res_high_po(canvas, cell, length, x0=0, y0=0):
     """A straight sky130_fd_pr__res_high_po_0p35 of the given body length.
 
@@ -423,20 +433,10 @@ def res_high_po(canvas, cell, length, x0=0, y0=0):
     bottom, top = y0 - head, y0 + length + head
     canvas.box(cell, "poly.drawing", left, bottom, right, top)
     canvas.box(cell, "poly.res", left, y0, right, y0 + length)
-    grow = tech["rpm_res_enclose"]
-    rpm = kdb.Box(left - grow, bottom - grow, right + grow, top + grow)
-    short = tech["rpm_width"] - rpm.width()
-    if short > 0:
-        rpm = rpm.enlarged(snap(short // 2 + GRID), 0)
-    canvas.box(cell, "rpm.drawing", rpm.left, rpm.bottom, rpm.right, rpm.top)
-    grow = tech["psdm_res_enclose"]
-    psdm = kdb.Box(left - grow, bottom - grow, right + grow, top + grow)
-    short = tech["implant_width"] - psdm.width()
-    if short > 0:
-        psdm = psdm.enlarged(snap(short // 2 + GRID), 0)
-    canvas.box(cell, "psdm.drawing", psdm.left, psdm.bottom, psdm.right, psdm.top)
-    grow = tech["npc_res_enclose"]
-    canvas.box(cell, "npc.drawing", left - grow, bottom - grow, right + grow, top + grow)
+    poly = kdb.Box(left, bottom, right, top)
+    rpm = cover(canvas, cell, "rpm.drawing", poly, tech["rpm_res_enclose"], tech["rpm_width"])
+    cover(canvas, cell, "psdm.drawing", poly, tech["psdm_res_enclose"], tech["implant_width"])
+    cover(canvas, cell, "npc.drawing", poly, tech["npc_res_enclose"], tech["npc_width"])
 
     ends = []
     middle = (left + right) // 2
