@@ -347,7 +347,6 @@ def tap_ring(canvas, cell, kind, inner):
     licon = tech["licon_size"]
     mcon = tech["mcon_size"]
     margin = (width - licon) // 2
-    li_half = licon // 2
     m1_half = mcon // 2 + tech["m1_mcon_enclose"]
     corner = width + tech["licon_space"]
     sides = [
@@ -361,7 +360,7 @@ def tap_ring(canvas, cell, kind, inner):
             put_cut(canvas, cell, "licon1.drawing", direction, middle, position, licon)
         for position in cut_row(start, stop, mcon, tech["mcon_space"]):
             put_cut(canvas, cell, "mcon.drawing", direction, middle, position, mcon)
-    li_outer = outer.enlarged(-(margin), -(margin))
+    li_outer = outer.enlarged(-margin, -margin)
     draw_ring(canvas, cell, "li1.drawing", li_outer, li_outer.enlarged(-licon, -licon))
     m1_outer = kdb.Box(outer.left + width // 2 - m1_half, outer.bottom + width // 2 - m1_half,
                        outer.right - width // 2 + m1_half, outer.top - width // 2 + m1_half)
