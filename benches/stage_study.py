@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import stage_pulse as bench  # noqa: E402
+from lompar.sizing import load  # noqa: E402
 
 CONFIG = "signoff/charge_pump.toml"
 RUNS = ROOT / "build" / "study"
@@ -22,19 +23,29 @@ FIGURES = ("q_dn_rest_fc", "q_dn_train_fc", "q_up_rest_fc", "q_up_train_fc")
 TOOLS = {"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"}
 
 
+def figure(text, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise RuntimeError(f"{name} is missing from the run's output")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise RuntimeError(f"{name} = {match.group(1)} is not a number")
+    return value
+
+
 def figures(text):
-    found = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not match:
-            raise RuntimeError(f"{name} is missing from the run's output")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            found[name] = math.nan
-        if not math.isfinite(found[name]):
-            raise RuntimeError(f"{name} = {match.group(1)} is not a number")
-    return found
+    return {name: figure(text, name) for name in FIGURES}
+
+
+def subcircuit(text, cell):
+    """Start of the header line and of the .ends line of a subcircuit."""
+    header = re.search(rf"^\.subckt {cell} .*$", text, re.M)
+    if not header:
+        raise RuntimeError(f"no subcircuit {cell}")
+    return header.start(), text.index(".ends", header.start())
 
 
 # ============================================================================
@@ -58,24 +69,25 @@ def complement(deck, name, vdd):
     return " ".join(f"{time} {level}" for time, level in zip(points[0::2], levels))
 
 
-def with_dummies(folder):
+def with_dummies(folder, sizing_path=bench.SIZING):
     """Half-size dummy switches on each OUT cascode source.
 
     Each dummy has source and drain on node a and is driven by the exact
     complement of the OUT switch gate, so it takes back the gate charge
     that the switch leaves on a at every edge.
     """
+    sizes = load(sizing_path, {"dn_stage": ["switch"], "up_stage": ["switch"]})
     cells = folder / "cells.spice"
     text = cells.read_text()
-    dummies = {
-        "cp_dn_stage": ("DNC", "XDUMMY a DNC a VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=1"),
-        "cp_up_stage": ("UPC", "XDUMMY a UPC a VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2"),
-    }
-    for cell, (port, line) in dummies.items():
-        header = re.search(rf"^\.subckt {cell} .*$", text, re.M).group(0)
-        end = text.index(".ends", text.index(header))
+    dummies = (("cp_dn_stage", "dn_stage", "DNC", "VSS"), ("cp_up_stage", "up_stage", "UPC", "VDD"))
+    for cell, stage, port, rail in dummies:
+        switch = sizes[stage]["switch"]
+        line = (f"XDUMMY a {port} a {rail} sky130_fd_pr__{switch['device']} "
+                f"w={switch['w']:g} l={switch['l']:g} m={max(1, switch['fingers'] // 2)}")
+        start, end = subcircuit(text, cell)
         text = text[:end] + line + "\n" + text[end:]
-        text = text.replace(header, f"{header} {port}")
+        header_end = text.index("\n", start)
+        text = text[:header_end] + f" {port}" + text[header_end:]
     cells.write_text(text)
 
     run = folder / "run.sp"
@@ -95,9 +107,7 @@ def ammeters(folder):
     text = cells.read_text()
     gates = {"cp_dn_stage": ("DN", "DNB"), "cp_up_stage": ("UPB", "UP")}
     for cell, (out_gate, dum_gate) in gates.items():
-        header = re.search(rf"^\.subckt {cell} .*$", text, re.M).group(0)
-        start = text.index(header)
-        end = text.index(".ends", start)
+        start, end = subcircuit(text, cell)
         lines = text[start:end].splitlines()
         for index, line in enumerate(lines):
             words = line.split()
@@ -208,15 +218,9 @@ def switches(corner):
     table = {}
     for side in ("dn", "up"):
         for path in ("out", "dum"):
-            for index, (name, begin, finish) in enumerate(windows()):
-                match = re.search(rf"^q_{side}_{path}_{index}\s*=\s*(\S+)", output, re.M)
-                if not match:
-                    raise RuntimeError(f"q_{side}_{path}_{index} is missing from the run's output")
-                table[side, path, name] = float(match.group(1))
-        match = re.search(rf"^gap_{side}_mv\s*=\s*(\S+)", output, re.M)
-        if not match:
-            raise RuntimeError(f"gap_{side}_mv is missing from the run's output")
-        table[side, "gap"] = float(match.group(1))
+            for index, (name, _, _) in enumerate(windows()):
+                table[side, path, name] = figure(output, f"q_{side}_{path}_{index}")
+        table[side, "gap"] = figure(output, f"gap_{side}_mv")
     return table
 
 
