@@ -6,9 +6,9 @@ VENV    ?= .venv
 PYTHON  := $(VENV)/bin/python
 SIZING  := blocks/charge_pump/sizing.toml
 
-.PHONY: all netlists layout signoff test study clean
+.PHONY: all front netlists layout signoff test test-nbi study clean
 
-all: signoff
+all: front
 
 # ============================================================================
 # Environment
@@ -19,6 +19,13 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
+
+# ============================================================================
+# Fronts
+# ============================================================================
+
+front: $(VENV)/.installed
+	$(PYTHON) -m lompar.cli front
 
 # ============================================================================
 # Views
@@ -38,6 +45,9 @@ layout: $(VENV)/.installed
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
+
+test-nbi: $(VENV)/.installed
+	$(PYTHON) -m pytest -q tests/test_nbi.py
 
 signoff: netlists layout
 	signoff run signoff/charge_pump.toml

@@ -46,8 +46,9 @@ keeps it open.
      - high
      - A random-mismatch sizing rule (Pelgrom, from operating-point gm/I)
        on both fronts, with units wider than 20 um drawn as fingers.
-     - sigma_est against a 40-sample `signoff sim`, not built
-       (lompar:optimiser:constraints, charge_pump:spec:mismatch_mc).
+     - sigma_est against a 40-sample `signoff sim`, not built. The problem
+       form takes the rule, but the circuit problem that computes it is not
+       written (lompar:fronts:mismatch_window, charge_pump:spec:mismatch_mc).
    * - 4
      - Every front point sits on active rules, so 300 random candidates
        never give 200 feasible sizings within the CI budget.
@@ -120,5 +121,18 @@ keeps it open.
        up_charge_train and dn_charge_train, not built
        (charge_pump:spec:up_charge_train, charge_pump:spec:dn_charge_train).
 
+   * - S5
+     - At 125 C a source with vgs - Vth = -60 mV and vds = 40 mV meets
+       vds - (vgs - Vth) >= 0.1 V, yet carries about 70% of its saturated
+       current.
+     - medium
+     - The saturation rule is vds - max(vgs - Vth, 0) >= 0.1 V, which is
+       the reference's rule above threshold.
+     - tests/test_problem.py: a device 60 mV below threshold with vds =
+       99 mV fails the rule and passes the plain form, and one with
+       vds = 101 mV passes. The rule is not yet applied to a circuit
+       (lompar:fronts:mismatch_window).
+
 Findings 1 to 11 come from the first review. S1 is case 1 of the second
-review, which was run on the output stages and held.
+review, which was run on the output stages and held. S5 is case 5 of the
+second review, whose fix is in the rule constructor of the problem form.

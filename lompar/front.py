@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------------
+# front.py      Front file, one CSV row a point, and its plot
+# ----------------------------------------------------------------------------
+
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+
+from lompar.nbi import FrontError, Point
+
+KINDS = ("minimum", "nbi")
+STATUSES = ("pareto", "weak", "failed")
+
+
+def columns(problem):
+    return (["point", "kind"]
+            + [f"w_{item.name}" for item in problem.objectives]
+            + ["t"]
+            + [item.name for item in problem.objectives]
+            + [item.name for item in problem.parameters]
+            + ["status", "nit", "nfev", "npoints", "message"])
+
+
+def figure(value):
+    if value is None or not math.isfinite(value):
+        return ""
+    return repr(float(value))
+
+
+def row(problem, model, point):
+    own = model.own(point.g) if point.g is not None else [None] * len(problem.objectives)
+    params = (problem.unscale(point.x) if point.x is not None
+              else [None] * len(problem.parameters))
+    return ([str(point.index), point.kind]
+            + [figure(value) for value in point.weights]
+            + [figure(point.t)]
+            + [figure(value) for value in own]
+            + [figure(value) for value in params]
+            + [point.status, str(point.nit), str(point.nfev), str(point.npoints),
+               point.message])
+
+
+class Writer:
+    """Appends each point as soon as it is known, so a crash loses one."""
+
+    def __init__(self, path, problem, model, resume=False):
+        self.path = Path(path)
+        self.problem = problem
+        self.model = model
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        if not resume or not self.path.exists():
+            with self.path.open("w", newline="") as handle:
+                csv.writer(handle).writerow(columns(problem))
+
+    def __call__(self, point):
+        with self.path.open("a", newline="") as handle:
+            csv.writer(handle).writerow(row(self.problem, self.model, point))
+
+
+def parse(text, where):
+    if text == "":
+        return float("nan")
+    try:
+        return float(text)
+    except ValueError:
+        raise FrontError(f"{where}: {text!r} is not a number") from None
+
+
+def read(path, problem, model):
+    """Points of a front file written for this problem."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise FrontError(f"{path}: no such front file") from None
+    table = list(csv.reader(lines))
+    expected = columns(problem)
+    if not table or table[0] != expected:
+        raise FrontError(f"{path}: the header is not that of a front of this problem")
+    n, m = len(problem.objectives), len(problem.parameters)
+    points = []
+    for number, cells in enumerate(table[1:], 2):
+        where = f"{path}, line {number}"
+        if len(cells) != len(expected):
+            raise FrontError(f"{where}: {len(cells)} fields, expected {len(expected)}")
+        record = dict(zip(expected, cells))
+        if record["kind"] not in KINDS:
+            raise FrontError(f"{where}: kind {record['kind']!r} is not one of {', '.join(KINDS)}")
+        if record["status"] not in STATUSES:
+            raise FrontError(f"{where}: status {record['status']!r} is not one of "
+                             f"{', '.join(STATUSES)}")
+        try:
+            index = int(record["point"])
+            counts = [int(record[key]) for key in ("nit", "nfev", "npoints")]
+        except ValueError:
+            raise FrontError(f"{where}: point and counts must be whole numbers") from None
+        weights = np.array([parse(record[f"w_{item.name}"], where) for item in problem.objectives])
+        own = np.array([parse(record[item.name], where) for item in problem.objectives])
+        params = np.array([parse(record[item.name], where) for item in problem.parameters])
+        point = Point(index, record["kind"], weights, record["status"], record["message"],
+                      parse(record["t"], where), None, None, *counts)
+        solved = point.status != "failed"
+        if solved and not (np.all(np.isfinite(own)) and np.all(np.isfinite(params))
+                           and math.isfinite(point.t)):
+            raise FrontError(f"{where}: a solved point lacks a value")
+        if np.all(np.isfinite(params)):
+            point.x = problem.scale(params)
+        if solved:
+            point.g = own * model.sign / model.objective_scale
+        if len(weights) != n or len(params) != m:
+            raise FrontError(f"{where}: wrong number of values")
+        if any(item.index == index for item in points):
+            raise FrontError(f"{where}: point {index} appears twice")
+        points.append(point)
+    return points
+
+
+# ============================================================================
+# Plot
+# ============================================================================
+
+def plot(path, problem, model, points, known=None):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = [item.name for item in problem.objectives]
+    pairs = [(0, 1)] if len(names) == 2 else [(a, b) for a in range(len(names))
+                                             for b in range(a + 1, len(names))]
+    figure_, axes = plt.subplots(1, len(pairs), figsize=(5 * len(pairs), 4.2), squeeze=False)
+    solved = [point for point in points if point.g is not None]
+    for axis, (a, b) in zip(axes[0], pairs):
+        if known is not None and (a, b) == (0, 1):
+            grid = np.linspace(known.lo, known.hi, 400)
+            axis.plot(grid, known(grid), color="0.6", lw=1, label="known front")
+        for kind, marker in (("minimum", "s"), ("nbi", "o")):
+            chosen = [model.own(point.g) for point in solved if point.kind == kind]
+            if chosen:
+                values = np.array(chosen)
+                axis.plot(values[:, a], values[:, b], marker, ms=6, ls="none",
+                          label="individual minima" if kind == "minimum" else "NBI")
+        for point in solved:
+            value = model.own(point.g)
+            axis.annotate(str(point.index), (value[a], value[b]), fontsize=7,
+                          xytext=(3, 3), textcoords="offset points")
+        axis.set_xlabel(label(problem.objectives[a]))
+        axis.set_ylabel(label(problem.objectives[b]))
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    figure_.suptitle(problem.title or "front", fontsize=10)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=110)
+    plt.close(figure_)
+
+
+def label(objective):
+    sense = "max" if objective.sense == "max" else "min"
+    unit = f" ({objective.unit})" if objective.unit else ""
+    return f"{objective.name}{unit}, {sense}"

@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# problem.py      Sizing problem form: parameters, objectives, rules
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+VSAT_MIN = 0.1      # V, saturation margin of the sizing rules
+
+
+class ProblemError(ValueError):
+    pass
+
+
+class EvaluationError(RuntimeError):
+    """A batch could not be evaluated; never read as zero or as feasible."""
+
+
+# ============================================================================
+# Parts of a problem
+# ============================================================================
+
+@dataclass(frozen=True)
+class Parameter:
+    name: str
+    lo: float
+    hi: float
+    unit: str = ""
+
+
+@dataclass(frozen=True)
+class Objective:
+    name: str
+    sense: str = "min"
+    scale: float = 1.0
+    unit: str = ""
+
+    @property
+    def sign(self):
+        return 1.0 if self.sense == "min" else -1.0
+
+
+@dataclass(frozen=True)
+class Rule:
+    """One constraint row c(p) >= 0, divided by scale before the solver."""
+    name: str
+    scale: float = 1.0
+    unit: str = ""
+
+
+def row_name(rule, device=None, corner=None):
+    name = rule if device is None else f"{rule}({device})"
+    return name if corner is None else f"{name}@{corner}"
+
+
+@dataclass
+class Evaluation:
+    """Values of one batch.
+
+    objectives has shape (batch, corners, n) in the objectives' own sense,
+    rules has shape (batch, rows) in the rules' own units.
+    """
+    objectives: np.ndarray
+    rules: np.ndarray
+
+
+@dataclass
+class Problem:
+    """A sizing problem whose evaluate(points) returns an Evaluation.
+
+    points has shape (batch, m) in the parameters' own units. corners is
+    empty for a problem whose objectives have one value each.
+    """
+    parameters: list
+    objectives: list
+    rules: list
+    corners: list = field(default_factory=list)
+    title: str = ""
+    step: float = 1e-3      # forward difference in the scaled parameters
+
+    def __post_init__(self):
+        check_names("parameter", [item.name for item in self.parameters])
+        check_names("objective", [item.name for item in self.objectives])
+        check_names("rule", [item.name for item in self.rules])
+        check_names("corner", list(self.corners))
+        if not (math.isfinite(self.step) and 0 < self.step < 0.5):
+            raise ProblemError(f"difference step {self.step} is not between 0 and 0.5")
+        if len(self.objectives) < 2:
+            raise ProblemError("a front needs at least two objectives, "
+                               f"got {len(self.objectives)}")
+        for item in self.parameters:
+            if not (math.isfinite(item.lo) and math.isfinite(item.hi) and item.lo < item.hi):
+                raise ProblemError(f"parameter {item.name}: box [{item.lo}, {item.hi}] is empty "
+                                   "or not finite")
+        for item in self.objectives:
+            if item.sense not in ("min", "max"):
+                raise ProblemError(f"objective {item.name}: sense {item.sense!r} "
+                                   "is neither min nor max")
+            if not (math.isfinite(item.scale) and item.scale > 0):
+                raise ProblemError(f"objective {item.name}: scale {item.scale} is not positive")
+        for item in self.rules:
+            if not (math.isfinite(item.scale) and item.scale > 0):
+                raise ProblemError(f"rule {item.name}: scale {item.scale} is not positive")
+
+    @property
+    def lo(self):
+        return np.array([item.lo for item in self.parameters], dtype=float)
+
+    @property
+    def hi(self):
+        return np.array([item.hi for item in self.parameters], dtype=float)
+
+    @property
+    def scenarios(self):
+        return max(1, len(self.corners))
+
+    def evaluate(self, points):
+        raise NotImplementedError
+
+    # Scaling to the unit box
+    def unscale(self, x):
+        return self.lo + np.asarray(x, dtype=float) * (self.hi - self.lo)
+
+    def scale(self, p):
+        return (np.asarray(p, dtype=float) - self.lo) / (self.hi - self.lo)
+
+
+def check_names(kind, names):
+    seen = set()
+    for name in names:
+        if not isinstance(name, str) or not name:
+            raise ProblemError(f"a {kind} has no name")
+        if name in seen:
+            raise ProblemError(f"{kind} {name} is named twice")
+        seen.add(name)
+
+
+def checked(problem, points, evaluation):
+    """The evaluation, refused where a value is missing or not finite."""
+    batch = len(points)
+    shapes = {
+        "objectives": (evaluation.objectives, (batch, problem.scenarios, len(problem.objectives))),
+        "rules":      (evaluation.rules, (batch, len(problem.rules))),
+    }
+    for kind, (values, shape) in shapes.items():
+        values = np.asarray(values)
+        if values.shape != shape:
+            raise EvaluationError(f"{kind} came back with shape {values.shape}, "
+                                  f"expected {shape}")
+        bad = ~np.isfinite(values)
+        if bad.any():
+            index = np.argwhere(bad)[0]
+            point = ", ".join(f"{item.name}={value:.6g}"
+                              for item, value in zip(problem.parameters, points[index[0]]))
+            raise EvaluationError(f"{kind} value {values[tuple(index)]} is not finite "
+                                  f"at {point}")
+    return Evaluation(np.asarray(evaluation.objectives, dtype=float),
+                      np.asarray(evaluation.rules, dtype=float))
+
+
+# ============================================================================
+# Sizing rules
+# ============================================================================
+
+def saturation_margin(vds, vgs, vth, vsat_min=VSAT_MIN):
+    """vds - max(vgs - Vth, 0) - Vsat,min, in volts, from magnitudes.
+
+    Below threshold the overdrive is taken as zero, so the rule asks for
+    vds >= Vsat,min. The reference's plain form would count a negative
+    overdrive as extra margin that a weakly inverted device does not have.
+    """
+    vds, vgs, vth = (np.asarray(value, dtype=float) for value in (vds, vgs, vth))
+    return vds - np.maximum(vgs - vth, 0.0) - vsat_min
+
+
+def saturation(device, corner=None):
+    return Rule(row_name("saturation", device, corner), scale=VSAT_MIN, unit="V")

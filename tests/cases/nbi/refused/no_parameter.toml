@@ -1,0 +1,12 @@
+
+[[objective]]
+name = "f1"
+expr = "p1"
+
+[[objective]]
+name = "f2"
+expr = "p2"
+
+[[rule]]
+name = "circle"
+expr = "1 - p1**2 - p2**2"

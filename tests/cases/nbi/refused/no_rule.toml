@@ -1,0 +1,19 @@
+title = "refused"
+
+[[parameter]]
+name = "p1"
+lo   = 0.0
+hi   = 1.0
+
+[[parameter]]
+name = "p2"
+lo   = 0.0
+hi   = 1.0
+
+[[objective]]
+name = "f1"
+expr = "p1"
+
+[[objective]]
+name = "f2"
+expr = "p2"

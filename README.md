@@ -4,20 +4,22 @@
 
 lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pareto trade-offs of a block, and carries a chosen sizing through layout and sign-off. Its first block is the charge pump of a PLL for clock IP that must hold from 1.62 V to 1.98 V and from -40 C to 125 C.
 
-The charge pump steers a 50 uA source current between OUT and a dummy node DUM through a pair of triode switches, each followed by a cascode. Its UP and DN output stages are drawn and pass DRC, LVS and extraction. The bias network, the OTA that holds DUM, the top cell and the optimiser are not built yet, and every item still open is listed in signoff/pending.
+The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It is proved on three analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
 
-Each cascode source is held by a bleed transistor that carries about 1 uA while its path is idle. Without it that node drifts towards cut-off during a long rest, and the first 1 ns pulse after the rest delivers about 10 fC less than a pulse in a running 25 MHz train (section 5.3).
+The charge pump steers a 50 uA source current between OUT and a dummy node DUM through a pair of triode switches, each followed by a cascode. Its UP and DN output stages are drawn and pass DRC, LVS and extraction. The bias network, the OTA that holds DUM and the top cell are not built yet, and every item still open is listed in signoff/pending.
+
+Each cascode source is held by a bleed transistor that carries about 1 uA while its path is idle. Without it that node drifts towards cut-off during a long rest, and the first 1 ns pulse after the rest delivers about 10 fC less than a pulse in a running 25 MHz train (section 6.3).
 
 ## 2 Set-up
 
-Two commands do all the set-up on a fresh machine with the tools of section 3. The first runs the main job, which draws the views that exist and signs them off. The second installs the Python environment and runs the tests.
+Two commands do all the set-up on a fresh machine with the tools of section 3. The first runs the main job, which computes the front of the convex analytic case, its embedded default, and writes build/fronts/convex/front.csv and front.png. The second installs the Python environment and runs the tests.
 
 ```
-make signoff
+make front
 make test
 ```
 
-Both create a virtual environment in .venv on first use. `.ci/run` runs the tests, builds every netlist and layout, runs `signoff run signoff/charge_pump.toml` whole and prints signoff/pending.
+Both create a virtual environment in .venv on first use. `make signoff` draws the views that exist and signs them off. `.ci/run` runs the tests, builds every netlist and layout, runs `signoff run signoff/charge_pump.toml` whole and prints signoff/pending.
 
 ## 3 Tools
 
@@ -33,9 +35,51 @@ The project needs the tools listed in the table below on PATH, and PDK_ROOT must
 
 `signoff` is the sign-off command of this machine, and nothing in the project reimplements its checks. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The Python packages are numpy, scipy, spicelib and klayout, with pytest for the tests. All are installed from PyPI as named.
+The Python packages are numpy, scipy (1.15 or later), matplotlib, spicelib and klayout, with pytest for the tests. All are installed from PyPI as named.
 
-## 4 Cells
+## 4 Optimiser
+
+### 4.1 Problem form
+
+A problem holds named parameters with a box, two or more named objectives, each minimised or maximised, and named rule rows of the form c(p) >= 0. Sizing rules, box constraints and specifications all take that form. A row of a problem with corners is named RULE(DEVICE)@CORNER. Parameters reach SLSQP scaled to [0, 1], objectives and rules divided by their own scales, and gradients come from forward differences, all m + 1 points of one gradient in one batch. The step is the problem's own (1e-3 by default, 1e-7 in the analytic cases). A value that is missing or not finite is an evaluation error and never a zero.
+
+The saturation rule is vds - max(vgs - Vth, 0) >= 0.1 V, from magnitudes. Above threshold it is the reference's rule. Below threshold it asks vds >= 0.1 V, because a negative overdrive would add margin that a weakly inverted device does not have.
+
+### 4.2 Front
+
+`lompar front CASE` takes a case file (.toml) or a block folder that holds problem.py. The steps follow the reference's sections 3.3.2 and 3.3.3.
+
+1. Each objective is minimised alone from 8 starts of a fixed-seed Latin hypercube, and the best feasible result is kept. The others are then minimised in turn with that objective held at its minimum (the lexicographic step). An infeasible or failed start is followed by the next. When all fail the run stops.
+2. f_min, f_max, the normalisation and F follow equations (9) to (12), and n~ = -F 1 follows equation (14). An objective whose range over the minima is below 1e-9 of its magnitude stops the run with an error that names the objectives, and no front is written.
+3. The weights follow equation (16). Each NBI point maximises t by SLSQP, with the equality of equation (15) for a problem without corners. With corners every corner's normalised value must lie below the point on the quasi-normal, and a point where no corner of an objective meets it is reported as weakly Pareto.
+4. The points are solved inward from both individual minima, each from the nearest solved point. SLSQP takes no starting Hessian, so only p and t are carried over.
+
+Each solve is limited to 100 SLSQP iterations and 400 evaluated batches. A point that fails, or reaches either count, is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known, and `--resume` keeps the points already there. The columns of front.csv are listed in the table below.
+
+| Column | Content |
+|---|---|
+| point, kind | index of the weight vector, minimum or nbi |
+| w_NAME | weight of each objective |
+| t | distance along the quasi-normal, normalised |
+| objective names | worst case over corners, in the objective's own sign and unit |
+| parameter names | sizing in the parameters' own units |
+| status | pareto, weak or failed |
+| nit, nfev, npoints | SLSQP iterations, evaluated batches, parameter vectors |
+| message | reason for a failure, or the starts used by a minimum |
+
+### 4.3 Analytic cases
+
+Three cases with known fronts are kept in tests/cases/nbi and are listed in the table below. The figures come from `lompar front tests/cases/nbi/NAME.toml` with the default settings, k = 6, where the distance is that of the farthest of the seven points from the known front in normalised objectives.
+
+| Case | Front | Active rule | Largest distance | Batches per NBI point |
+|---|---|---|---|---|
+| convex | lower-left quarter of the unit circle about (1, 1) | circle | 5.2e-9 | 4 to 5 |
+| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 7.0e-9 | 3 to 5 |
+| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 6.5e-9 | 4 to 5 |
+
+The individual minima take 24 to 507 batches each, over their 8 starts and the lexicographic step. A planted fault, tests/faults/quasi_normal_sign.patch, flips the sign of n~, and the [[fault]] entry quasi_normal_sign requires the analytic tests to fail on it.
+
+## 5 Cells
 
 The output stages are drawn as cells of their own, placed later in the top cell charge_pump. Their ports are listed in the tables below.
 
@@ -61,9 +105,9 @@ The UP output stage cp_up_stage has the following ports.
 | DUM | inout | dummy node, held at the OUT voltage |
 | VDD | supply | supply and n-well ring |
 
-## 5 Output stages
+## 6 Output stages
 
-### 5.1 Sizing
+### 6.1 Sizing
 
 The first sizing is by hand, with the 0.27 V of the UP stack at 1.62 V and OUT = 1.35 V in mind. Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, from which both the netlist and the layout are generated, and are listed in the table below.
 
@@ -74,7 +118,7 @@ The first sizing is by hand, with the 0.27 V of the UP stack at 1.62 V and OUT =
 | cascode | 5 x 10/0.5 each | 10 x 10/0.5 each |
 | bleed | 1 x 2/1 each | 1 x 4/1 each |
 
-### 5.2 Layout
+### 6.2 Layout
 
 Each stage is a stack of device rows inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage). The source row has a dummy finger at each end with its gate tied to the rail. Sources and drains are strapped in li1 and met1, joined per net in met2, and brought to met1 trunks left of the ring, where every port is labelled. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
 
@@ -83,7 +127,7 @@ Each stage is a stack of device rows inside a closed tap ring (p+ for the DN sta
 | cp_dn_stage | 22.34 um x 31.64 um | 706.7 um2 | 101.1 fF |
 | cp_up_stage | 35.19 um x 37.25 um | 1310.8 um2 | 308.4 fF |
 
-### 5.3 Characterisation
+### 6.3 Characterisation
 
 Two benches drive the extracted stages from a bench bias: an ideal 10 uA reference into a low-voltage cascode replica of one unit, whose cascode gate sits 0.25 V above the bias node. stage_dc holds both pumps on with OUT and DUM at each window edge. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point, then a train of twenty at 25 MHz. The steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. The idle bleed current is subtracted from every charge.
 
@@ -132,16 +176,16 @@ The same dummy makes the DN deficit larger, so that deficit has another cause. T
 
 In the DN stage the DUM switch takes 6.7 fC of the 8.1 fC that flow in the end overlap, against 6.3 fC of 12.1 fC in the UP stage, so the DN OUT switch is starved there. As the end overlap starts, the idle DUM cascode source of the DN stage sits 89 mV above the source drain, and that of the UP stage 79 mV below it, from the same run. Why the two stages share the overlap so differently is not found yet.
 
-## 6 Repository
+## 7 Repository
 
 The project's folders are listed in the table below.
 
 | Folder | Contents |
 |---|---|
-| lompar/ | the Python package, so far the sizing file reader |
+| lompar/ | the Python package: problem form, NBI, front file, analytic cases, sizing file reader, command line |
 | blocks/charge_pump/ | sizing file, netlist generator and generated netlist |
 | benches/ | bench generators and the generated ngspice decks |
 | layout/ | kit tables, device generators and the output stage generator |
 | signoff/ | configuration, copy of the locked limits, pending list |
-| tests/ | pytest tests, tests/cases (own inputs) |
+| tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | design review table |
