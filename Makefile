@@ -47,7 +47,7 @@ test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
 test-nbi: $(VENV)/.installed
-	$(PYTHON) -m pytest -q tests/test_nbi.py
+	$(PYTHON) -m pytest -q tests/test_nbi.py tests/test_sensitivity.py
 
 signoff: netlists layout
 	signoff run signoff/charge_pump.toml

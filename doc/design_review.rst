@@ -63,8 +63,12 @@ keeps it open.
      - medium
      - Rules are classified by multiplier, with a value tolerance of
        max(10 ftol, measured noise).
-     - Analytic cases with 1e-5 noise injected, not built
-       (lompar:optimiser:sensitivity).
+     - tests/test_sensitivity.py: the convex case with 1e-5 of noise on
+       the circle rule and a forward step of 1e-3 finds the rule at every
+       point, within 5% of its closed-form sensitivity, and passes every
+       re-solve check. SLSQP's multipliers are refitted to stationarity
+       where they leave a residual above 0.05. The knee case under the same
+       noise fails the check at one point and is a listed miss there.
    * - 6
      - Six printed digits turn a 3 pA change into a zero derivative, and a
        model bin edge at L = 0.5 um flips its sign.

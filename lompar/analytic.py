@@ -70,16 +70,39 @@ def per_corner(entry, corners, names, where):
 # ============================================================================
 
 @dataclass
+class KnownSensitivity:
+    """df1/d eps and df2/d eps of one rule along the quasi-normal.
+
+    The formulas take the point (f1, f2) and the ranges (r1, r2) of the
+    normalisation, and hold where lo <= f1 <= hi.
+    """
+    rule: str
+    lo: float
+    hi: float
+    formulas: list
+
+    def __call__(self, point, ranges):
+        values = {"f1": np.array([point[0]]), "f2": np.array([point[1]]),
+                  "r1": np.array([ranges[0]]), "r2": np.array([ranges[1]])}
+        return np.array([formula(values, 1)[0] for formula in self.formulas])
+
+
+@dataclass
 class KnownFront:
     """f2 as a formula of f1 over [lo, hi], in the objectives' own units."""
     lo: float
     hi: float
     curve: Formula
     active: list
+    sensitivities: list
 
     def __call__(self, f1):
         f1 = np.atleast_1d(np.asarray(f1, dtype=float))
         return self.curve({"f1": f1}, len(f1))
+
+    def sensitivity(self, f1):
+        """The known sensitivities that hold at f1."""
+        return [item for item in self.sensitivities if item.lo <= f1 <= item.hi]
 
 
 class FormulaProblem(Problem):
@@ -194,8 +217,23 @@ def load(path):
         active = table.get("active", [])
         if not isinstance(active, list) or not all(isinstance(item, str) for item in active):
             raise CaseError(f"{where}: active must be a list of rule names")
+        sensitivities = []
+        items = table.get("sensitivity", [])
+        if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+            raise CaseError(f"{where}: sensitivity must be a list of tables")
+        for item in items:
+            place = f"{where} sensitivity of {item.get('rule', '?')}"
+            rule = text(item, "rule", place)
+            bounds = [f"{side}_bound({name})" for name in names for side in ("lower", "upper")]
+            if rule not in [entry.name for entry in rules] + bounds:
+                raise CaseError(f"{place}: no rule row or bound is named {rule!r}")
+            formulas = [Formula(text(item, key, place), ["f1", "f2", "r1", "r2"], place)
+                        for key in ("f1", "f2")]
+            sensitivities.append(KnownSensitivity(rule, number(item, "lo", place),
+                                                  number(item, "hi", place), formulas))
         front = KnownFront(number(table, "lo", where), number(table, "hi", where),
-                           Formula(text(table, "f2", where), ["f1"], where), active)
+                           Formula(text(table, "f2", where), ["f1"], where), active,
+                           sensitivities)
         if not front.lo < front.hi:
             raise CaseError(f"{where}: lo = {front.lo} is not below hi = {front.hi}")
 

@@ -7,7 +7,9 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from lompar import analytic, front, nbi
+import numpy as np
+
+from lompar import analytic, baselines, front, nbi, sensitivity, spacing
 from lompar.problem import ProblemError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,13 +55,86 @@ def run_front(args):
         writer(point)
 
     result = nbi.compute(problem, settings, done, record)
-    if writer is None:
-        front.Writer(path, problem, model, resume=args.resume)
+    activities, checks = sensitivity.analyse(model, result)
+    front.write(path, problem, model, result.points)
+    sensitivity.write_tables(out, problem, result, activities, checks)
     known = getattr(problem, "front", None)
     front.plot(out / "front.png", problem, model, result.points, known)
+
+    # Baselines on the same minima and weights
+    others = {"weighted_sum": baselines.weighted_sum(model, result),
+              "constraint": baselines.constraint_method(model, result)}
+    for kind, points in others.items():
+        front.write(out / f"{kind}.csv", problem, model, points)
+    lines = spacing_report(out, problem, model)
+    (out / "spacing.txt").write_text("\n".join(lines) + "\n")
+    if len(problem.objectives) == 2:
+        solved = {"nbi": result.points}
+        solved.update(others)
+        front.compare(out / "compare.png", problem, model,
+                      {kind: [point for point in points if point.solved]
+                       for kind, points in solved.items()})
+
     report(problem, model, result, known, sys.stdout)
-    print(f"wrote {path} and {out / 'front.png'}")
-    return 0 if all(point.solved for point in result.points) else 1
+    print()
+    print(open(out / "active.txt").read(), end="")
+    if checks:
+        largest = max(item.error for item in checks)
+        failed = [item for item in checks if not item.passed]
+        print(f"sensitivity check: {len(checks) - len(failed)} of {len(checks)} within "
+              f"{100 * sensitivity.AGREEMENT:.0f}% and of the same sign, largest error "
+              f"{100 * largest:.3g}%")
+        for item in failed:
+            print(f"  point {item.point} {item.name} {item.objective}: {item.message}")
+    if known is not None and known.sensitivities:
+        print(f"largest difference from the case's known sensitivities "
+              f"{100 * known_difference(model, result, activities, known):.2g}%")
+    for kind, points in others.items():
+        for point in points:
+            if point.status in ("infeasible", "failed"):
+                print(f"{kind} point {point.index}: {point.status}: {point.message}")
+    print("\n".join(lines))
+    print(f"wrote {out}: front.csv, front.png, active.csv, active.txt, sensitivity.csv, "
+          "weighted_sum.csv, constraint.csv, spacing.txt" + (", compare.png"
+                                                             if len(problem.objectives) == 2
+                                                             else ""))
+    good = all(point.status in ("pareto", "weak") for point in result.points)
+    return 0 if good and all(item.passed for item in checks) else 1
+
+
+def known_difference(model, result, activities, known):
+    """Largest relative difference of an active row's sensitivity from the case's."""
+    ranges = model.own(result.f_max) - model.own(result.f_min)
+    points = {point.index: point for point in result.points}
+    largest = 0.0
+    for item in activities:
+        if item.state != "active":
+            continue
+        own = model.own(points[item.point].g)
+        for entry in known.sensitivity(own[0]):
+            if entry.rule == item.name:
+                value = entry(own, ranges)
+                largest = max(largest, float(np.max(np.abs(item.sensitivity - value)
+                                                    / np.abs(value))))
+    return largest
+
+
+def spacing_report(out, problem, model):
+    """Spacing of each front file, read back from out."""
+    nbi_points = front.read(out / "front.csv", problem, model)
+    minima = sorted((point for point in nbi_points if point.kind == "minimum"),
+                    key=lambda point: int(np.argmax(point.weights)))
+    names = [item.name for item in problem.objectives]
+    f_min, f_max = nbi.normalisation(minima, names)
+    lines = []
+    for label, name in (("NBI", "front.csv"), ("weighted sum", "weighted_sum.csv"),
+                        ("constraint method", "constraint.csv")):
+        points = [point for point in front.read(out / name, problem, model)
+                  if point.status in front.SOLVED]
+        values = [(point.g - f_min) / (f_max - f_min) for point in points]
+        result = spacing.spacing(label, [point.index for point in points], values)
+        lines.append(spacing.describe(result))
+    return lines
 
 
 def report(problem, model, result, known, stream):

@@ -10,8 +10,9 @@ import numpy as np
 
 from lompar.nbi import FrontError, Point
 
-KINDS = ("minimum", "nbi")
-STATUSES = ("pareto", "weak", "failed")
+KINDS = ("minimum", "nbi", "weighted_sum", "constraint")
+STATUSES = ("pareto", "weak", "unconverged", "infeasible", "failed")
+SOLVED = ("pareto", "weak", "unconverged")
 
 
 def columns(problem):
@@ -40,6 +41,18 @@ def row(problem, model, point):
             + [figure(value) for value in params]
             + [point.status, str(point.nit), str(point.nfev), str(point.npoints),
                point.message])
+
+
+def write(path, problem, model, points):
+    """The whole front at once, through a temporary file."""
+    path = Path(path)
+    temporary = path.with_suffix(".tmp")
+    with temporary.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns(problem))
+        for point in points:
+            writer.writerow(row(problem, model, point))
+    temporary.replace(path)
 
 
 class Writer:
@@ -101,9 +114,10 @@ def read(path, problem, model):
         params = np.array([parse(record[item.name], where) for item in problem.parameters])
         point = Point(index, record["kind"], weights, record["status"], record["message"],
                       parse(record["t"], where), None, None, *counts)
-        solved = point.status != "failed"
+        solved = point.status in SOLVED
+        needs_t = point.kind in ("minimum", "nbi")
         if solved and not (np.all(np.isfinite(own)) and np.all(np.isfinite(params))
-                           and math.isfinite(point.t)):
+                           and (math.isfinite(point.t) or not needs_t)):
             raise FrontError(f"{where}: a solved point lacks a value")
         if np.all(np.isfinite(params)):
             point.x = problem.scale(params)
@@ -150,6 +164,31 @@ def plot(path, problem, model, points, known=None):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
     figure_.suptitle(problem.title or "front", fontsize=10)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=110)
+    plt.close(figure_)
+
+
+def compare(path, problem, model, fronts):
+    """NBI and the baselines over each other, solved points only."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axis = plt.subplots(figsize=(5.5, 4.5))
+    styles = {"nbi": ("o", 9, "NBI"), "weighted_sum": ("x", 8, "weighted sum"),
+              "constraint": ("+", 10, "constraint method")}
+    for kind, points in fronts.items():
+        marker, size, name = styles[kind]
+        values = np.array([model.own(point.g) for point in points if point.g is not None])
+        if len(values):
+            axis.plot(values[:, 0], values[:, 1], marker, ms=size, ls="none", label=name,
+                      mfc="none" if marker == "o" else None)
+    axis.set_xlabel(label(problem.objectives[0]))
+    axis.set_ylabel(label(problem.objectives[1]))
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title((problem.title or "front") + ", with baselines", fontsize=9)
     figure_.tight_layout()
     figure_.savefig(path, dpi=110)
     plt.close(figure_)

@@ -28,18 +28,22 @@ class Settings:
     step:        float = None     # forward difference; None takes the problem's
     maxiter:     int   = 100      # SLSQP iterations per solve
     max_batches: int   = 400      # evaluated batches per solve
-    ftol:        float = 1e-9
-    feasibility: float = 1e-6     # scaled rows may fall this far below zero
+    ftol:        float = 1e-6     # SLSQP accuracy; rows are judged at 10 ftol
     hold:        float = 1e-8     # lexicographic step, scaled objective units
     slack:       float = 1e-5     # normalised slack that marks a weak point
+    check_step:  float = 1e-3     # perturbation of a rule when its sensitivity is checked
+
+    @property
+    def tolerance(self):
+        return 10 * self.ftol
 
 
 @dataclass
 class Point:
     index:   int
-    kind:    str                  # minimum or nbi
+    kind:    str                  # minimum, nbi, weighted_sum or constraint
     weights: np.ndarray
-    status:  str                  # pareto, weak or failed
+    status:  str                  # pareto, weak, unconverged, infeasible or failed
     message: str = ""
     t:       float = float("nan")
     x:       np.ndarray = None    # scaled parameters
@@ -51,7 +55,7 @@ class Point:
 
     @property
     def solved(self):
-        return self.status != "failed"
+        return self.status in ("pareto", "weak", "unconverged")
 
 
 # ============================================================================
@@ -76,6 +80,8 @@ class Model:
         self.sign = np.array([item.sign for item in problem.objectives])
         self.objective_scale = np.array([item.scale for item in problem.objectives])
         self.rule_scale = np.array([item.scale for item in problem.rules])
+        noise = np.array([item.noise for item in problem.rules]) / self.rule_scale
+        self.rule_tolerance = np.maximum(settings.tolerance, noise)
         self.cache = OrderedDict()
         self.limit = None
         self.batches = 0
@@ -125,23 +131,29 @@ class Model:
 
 @dataclass
 class Solve:
-    ok:      bool
-    message: str
-    v:       np.ndarray = None
-    nit:     int = 0
-    nfev:    int = 0
-    npoints: int = 0
+    ok:          bool
+    message:     str
+    v:           np.ndarray = None
+    nit:         int = 0
+    nfev:        int = 0
+    npoints:     int = 0
+    multipliers: np.ndarray = None
+    infeasible:  bool = False
 
 
-def run_slsqp(model, v0, objective, inequality, equality=None, extra=0):
+def run_slsqp(model, v0, objective, inequality, tolerance, equality=None, extra=0,
+              lower=None, upper=None):
     """Minimise objective(v) over v = (x, extra variables) by SLSQP.
 
     objective, inequality and equality take (sample, extra values) and return
-    (value, jac_x, jac_extra). Rows of inequality must end >= 0. The caller
+    (value, jac_x, jac_extra). Rows of inequality must end >= -tolerance.
+    lower and upper narrow the box of the scaled parameters. The caller
     starts the batch count with model.begin().
     """
     settings = model.settings
     m = model.m
+    lower = np.zeros(m) if lower is None else np.asarray(lower, dtype=float)
+    upper = np.ones(m) if upper is None else np.asarray(upper, dtype=float)
 
     def split(v):
         return model.sample(v[:m]), v[m:]
@@ -161,7 +173,7 @@ def run_slsqp(model, v0, objective, inequality, equality=None, extra=0):
     constraints.append({"type": "ineq",
                         "fun": lambda v: inequality(*split(v))[0],
                         "jac": lambda v: joined(*inequality(*split(v))[1:])})
-    bounds = [(0.0, 1.0)] * m + [(None, None)] * extra
+    bounds = list(zip(lower, upper)) + [(None, None)] * extra
 
     try:
         result = minimize(fun, v0, jac=True, method="SLSQP", bounds=bounds,
@@ -170,13 +182,12 @@ def run_slsqp(model, v0, objective, inequality, equality=None, extra=0):
     except (BudgetError, EvaluationError) as error:
         return Solve(False, str(error), None, settings.maxiter, model.batches, model.points)
 
-    counts = dict(nit=int(result.nit), nfev=model.batches, npoints=model.points)
+    counts = dict(nit=int(result.nit), nfev=model.batches, npoints=model.points,
+                  multipliers=getattr(result, "multipliers", None))
     v = np.asarray(result.x, dtype=float)
-    v[:m] = np.clip(v[:m], 0.0, 1.0)
+    v[:m] = np.clip(v[:m], lower, upper)
     if result.status == 9:
         return Solve(False, f"iteration limit of {settings.maxiter} reached", v, **counts)
-    if not result.success:
-        return Solve(False, f"SLSQP: {result.message}", v, **counts)
 
     # Feasibility at the solution itself, never taken from the solver's word
     try:
@@ -186,12 +197,20 @@ def run_slsqp(model, v0, objective, inequality, equality=None, extra=0):
     except (BudgetError, EvaluationError) as error:
         return Solve(False, str(error), v, **counts)
     counts.update(nfev=model.batches, npoints=model.points)
-    worst = float(np.min(rows)) if len(rows) else 0.0
-    if worst < -settings.feasibility:
-        return Solve(False, f"infeasible: a row is {worst:.3g} below zero", v, **counts)
-    if len(residual) and np.max(np.abs(residual)) > settings.feasibility:
+    if not result.success:
+        outside = (len(rows) and np.min(rows + tolerance) < 0) or (
+            len(residual) and np.max(np.abs(residual)) > settings.tolerance)
+        return Solve(False, f"SLSQP: {result.message}" + (", ending outside the feasible set"
+                                                         if outside else ""),
+                     v, infeasible=bool(outside), **counts)
+    short = rows + tolerance
+    if len(short) and np.min(short) < 0:
+        worst = int(np.argmin(short))
+        return Solve(False, f"infeasible: row {worst} is {rows[worst]:.3g}, "
+                     f"below its tolerance {tolerance[worst]:.3g}", v, infeasible=True, **counts)
+    if len(residual) and np.max(np.abs(residual)) > settings.tolerance:
         return Solve(False, f"infeasible: an equality is off by {np.max(np.abs(residual)):.3g}",
-                     v, **counts)
+                     v, infeasible=True, **counts)
     return Solve(True, "", v, **counts)
 
 
@@ -247,7 +266,10 @@ def minimise(model, objective, held, x0):
         z0 = float(np.max(model.sample(x0).g[:, objective]))
     except (BudgetError, EvaluationError) as error:
         return Solve(False, str(error), None, 0, model.batches, model.points)
-    return run_slsqp(model, np.append(x0, z0), goal, rows, extra=1)
+    tolerance = np.concatenate([np.full(scenarios, model.settings.tolerance),
+                                model.rule_tolerance,
+                                np.full(scenarios * len(held), model.settings.tolerance)])
+    return run_slsqp(model, np.append(x0, z0), goal, rows, tolerance, extra=1)
 
 
 def individual_minimum(model, objective):
@@ -345,15 +367,29 @@ def weights(n, k):
 # NBI subproblem, equation (15)
 # ============================================================================
 
-def nbi_point(model, weight, F, normal, f_min, f_max, start, t0):
+def nbi_point(model, weight, F, normal, f_min, f_max, start, t0, perturb=None):
     """Maximise t along the quasi-normal from F w.
 
     Without corners the equality of equation (15) is used. With corners every
     corner's normalised value is bounded by the point on the quasi-normal.
+    perturb = (kind, index, eps) asks rule row index (kind "rule") or the
+    lower or upper bound of scaled parameter index to hold eps more.
     """
     span = f_max - f_min
     base = F @ weight
     corners = model.problem.corners
+    shift = np.zeros(len(model.problem.rules))
+    lower, upper = np.zeros(model.m), np.ones(model.m)
+    if perturb is not None:
+        kind, index, eps = perturb
+        if kind == "rule":
+            shift[index] = eps
+        elif kind == "lower":
+            lower[index] = eps
+        elif kind == "upper":
+            upper[index] = 1.0 - eps
+        else:
+            raise ValueError(f"unknown perturbation {kind!r}")
 
     def goal(sample, extra):
         return -extra[0], np.zeros(model.m), -np.ones(1)
@@ -370,28 +406,34 @@ def nbi_point(model, weight, F, normal, f_min, f_max, start, t0):
         def rows(sample, extra):
             gap, jac = line(sample, extra)
             jac_t = np.tile(normal, len(corners))
-            return (np.concatenate([gap.ravel(), sample.c]),
+            return (np.concatenate([gap.ravel(), sample.c - shift]),
                     np.vstack([jac.reshape(-1, model.m), sample.dc]),
                     np.concatenate([jac_t, np.zeros(len(sample.c))])[:, None])
         equality = None
+        tolerance = np.concatenate([np.full(model.n * len(corners), model.settings.tolerance),
+                                    model.rule_tolerance])
     else:
         def rows(sample, extra):
-            return sample.c, sample.dc, np.zeros((len(sample.c), 1))
+            return sample.c - shift, sample.dc, np.zeros((len(sample.c), 1))
 
         def equality(sample, extra):
             gap, jac = line(sample, extra)
             return gap[0], jac[0], normal[:, None]
+        tolerance = model.rule_tolerance
 
     model.begin(model.settings.max_batches)
-    solve = run_slsqp(model, np.append(start, t0), goal, rows, equality, extra=1)
+    x0 = np.clip(start, lower, upper)
+    solve = run_slsqp(model, np.append(x0, t0), goal, rows, tolerance, equality, extra=1,
+                      lower=lower, upper=upper)
     point = Point(-1, "nbi", weight, "pareto" if solve.ok else "failed", solve.message,
                   nit=solve.nit, nfev=solve.nfev, npoints=solve.npoints)
+    point.extra["start"] = (np.array(start), float(t0))
+    if solve.v is not None:
+        point.x = solve.v[:model.m]
     if not solve.ok:
-        if solve.v is not None:
-            point.x = solve.v[:model.m]
         return point
-    point.x = solve.v[:model.m]
     point.t = float(solve.v[-1])
+    point.extra["multipliers"] = solve.multipliers
     sample = model.sample(point.x)
     point.g = worst(sample.g)
     if corners:

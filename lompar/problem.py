@@ -44,10 +44,15 @@ class Objective:
 
 @dataclass(frozen=True)
 class Rule:
-    """One constraint row c(p) >= 0, divided by scale before the solver."""
+    """One constraint row c(p) >= 0, divided by scale before the solver.
+
+    noise is the measured scatter of the row's value in its own unit, which
+    widens the tolerance within which the row counts as met or active.
+    """
     name: str
     scale: float = 1.0
     unit: str = ""
+    noise: float = 0.0
 
 
 def row_name(rule, device=None, corner=None):
@@ -103,6 +108,8 @@ class Problem:
         for item in self.rules:
             if not (math.isfinite(item.scale) and item.scale > 0):
                 raise ProblemError(f"rule {item.name}: scale {item.scale} is not positive")
+            if not (math.isfinite(item.noise) and item.noise >= 0):
+                raise ProblemError(f"rule {item.name}: noise {item.noise} is not a magnitude")
 
     @property
     def lo(self):

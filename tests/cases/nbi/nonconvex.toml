@@ -39,3 +39,10 @@ lo     = 0.0
 hi     = 1.0
 f2     = "1 - f1 + 0.06 * sin(2 * pi * f1)"
 active = ["bulge"]
+
+[[front.sensitivity]]
+rule = "bulge"
+lo   = 0.0
+hi   = 1.0
+f1   = "r1 / (r1 * (1 - 2 * pi * 0.06 * cos(2 * pi * f1)) + r2)"
+f2   = "r2 / (r1 * (1 - 2 * pi * 0.06 * cos(2 * pi * f1)) + r2)"

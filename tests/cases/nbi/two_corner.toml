@@ -40,3 +40,17 @@ lo     = 0.2
 hi     = 1.0
 f2     = "maximum(1.2 - sqrt(1 - (f1 - 1)**2), 1 - sqrt(1 - (f1 - 1.2)**2))"
 active = ["circle@a", "circle@b"]
+
+[[front.sensitivity]]
+rule = "circle@b"
+lo   = 0.2
+hi   = 0.4
+f1   = "r1 / (2 * (r1 * (1.2 - f1) + r2 * (1 - f2)))"
+f2   = "r2 / (2 * (r1 * (1.2 - f1) + r2 * (1 - f2)))"
+
+[[front.sensitivity]]
+rule = "circle@a"
+lo   = 0.4
+hi   = 1.0
+f1   = "r1 / (2 * (r1 * (1 - f1) + r2 * (1.2 - f2)))"
+f2   = "r2 / (2 * (r1 * (1 - f1) + r2 * (1.2 - f2)))"

@@ -1,0 +1,306 @@
+# ----------------------------------------------------------------------------
+# sensitivity.py      Active rules and their sensitivities at NBI points
+# ----------------------------------------------------------------------------
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import lsq_linear
+
+from lompar.nbi import FrontError, nbi_point
+
+RELATIVE = 1e-3         # multiplier that counts, against the largest at the point
+AGREEMENT = 0.2         # re-solve check, relative to the prediction
+STATIONARY = 0.05       # residual of SLSQP's multipliers that calls for a fit
+
+
+@dataclass
+class Activity:
+    point:       int
+    name:        str
+    kind:        str           # rule, lower or upper
+    index:       int           # rule row or parameter
+    unit:        str
+    value:       float         # scaled
+    tolerance:   float
+    multiplier:  float         # SciPy's sign, positive on an active row
+    state:       str           # active, weak or unconverged
+    dt:          float         # dt*/d eps, scaled
+    sensitivity: np.ndarray    # df_i/d eps in own units and sense
+
+
+@dataclass
+class Check:
+    point:     int
+    name:      str
+    objective: str
+    predicted: float
+    resolved:  float
+    passed:    bool
+    message:   str = ""
+
+    @property
+    def error(self):
+        if self.predicted == 0 or not np.isfinite(self.resolved):
+            return float("inf")
+        return abs(self.resolved - self.predicted) / abs(self.predicted)
+
+
+# ============================================================================
+# Multipliers
+# ============================================================================
+
+def multipliers(model, point, F, normal, f_min, f_max):
+    """Multipliers of the rule rows and of the bounds, SciPy's sign.
+
+    SciPy lists the equality rows first. Without corners they are the n rows
+    of equation (15), with corners the n x corners rows of the line come
+    first among the inequalities, so the rules follow either. Bounds get no
+    multiplier from SLSQP; each one is recovered from stationarity, as the
+    gradient of the goal less the sum of every row's multiplier times its
+    gradient, on that parameter.
+
+    With noise SLSQP can stop where its last subproblem dropped an active
+    row, so its multipliers leave stationarity unmet. Where the residual on
+    the free parameters and t exceeds STATIONARY, the multipliers of the
+    rows that hold are fitted to stationarity instead, by bounded least
+    squares, and the point notes it.
+    """
+    values = point.extra.get("multipliers")
+    problem = model.problem
+    settings = model.settings
+    rules = len(problem.rules)
+    lead = model.n * max(1, len(problem.corners))
+    if values is None or len(values) != lead + rules:
+        got = "none" if values is None else len(values)
+        raise FrontError(f"point {point.index}: SLSQP gave {got} multipliers, "
+                         f"expected {lead + rules}")
+    values = np.asarray(values, dtype=float)
+
+    # Gradients of every row over (x, t)
+    sample = model.sample(point.x)
+    span = f_max - f_min
+    value = (sample.g - f_min) / span
+    gap = (F @ point.weights + point.t * normal)[None, :] - value
+    line = -(sample.dg / span[None, :, None]).reshape(-1, model.m)
+    line_t = np.tile(normal, max(1, len(problem.corners)))
+    gradients = np.vstack([np.hstack([line, line_t[:, None]]),
+                           np.hstack([sample.dc, np.zeros((rules, 1))])])
+    goal = np.zeros(model.m + 1)
+    goal[-1] = -1.0
+
+    at_bound = (point.x <= settings.tolerance) | (point.x >= 1 - settings.tolerance)
+    free = np.append(~at_bound, True)
+    residual = goal - values @ gradients
+    if np.linalg.norm(residual[free]) > STATIONARY:
+        holds = np.concatenate([gap.ravel() <= settings.tolerance if problem.corners
+                                else np.ones(lead, dtype=bool),
+                                np.abs(sample.c) <= model.rule_tolerance])
+        lower = np.zeros(len(holds))
+        if not problem.corners:
+            lower[:lead] = -np.inf
+        chosen = np.flatnonzero(holds)
+        fit = lsq_linear(gradients[chosen][:, free].T, goal[free],
+                         bounds=(lower[chosen], np.inf))
+        before = float(np.linalg.norm(residual[free]))
+        values = np.zeros(len(holds))
+        values[chosen] = fit.x
+        residual = goal - values @ gradients
+        point.extra["recovered"] = (f"multipliers fitted to stationarity, where SLSQP's "
+                                    f"left a residual of {before:.3g}")
+    return values[lead:], residual[:model.m], -residual[:model.m]
+
+
+def states(values, tolerances, multipliers):
+    """active, weak, unconverged or None for each row.
+
+    A multiplier counts above RELATIVE of the largest at the point, and a
+    value is met within its tolerance.
+    """
+    largest = max(list(multipliers) + [0.0])
+    found = []
+    for value, tolerance, multiplier in zip(values, tolerances, multipliers):
+        counts = largest > 0 and multiplier > RELATIVE * largest
+        near = abs(value) <= tolerance
+        if counts and near:
+            found.append("active")
+        elif near:
+            found.append("weak")
+        elif counts:
+            found.append("unconverged")
+        else:
+            found.append(None)
+    return found
+
+
+def classify(model, point, F, normal, f_min, f_max):
+    """Rules and bounds that hold the point, each with its sensitivity."""
+    settings = model.settings
+    problem = model.problem
+    rule_values, lower_values, upper_values = multipliers(model, point, F, normal,
+                                                          f_min, f_max)
+    sample = model.sample(point.x)
+    candidates = []
+    for index, rule in enumerate(problem.rules):
+        candidates.append((rule.name, "rule", index, rule.unit, sample.c[index],
+                           model.rule_tolerance[index], rule_values[index], rule.scale))
+    for index, parameter in enumerate(problem.parameters):
+        width = parameter.hi - parameter.lo
+        for kind, value, multiplier in (("lower", point.x[index], lower_values[index]),
+                                        ("upper", 1.0 - point.x[index], upper_values[index])):
+            if abs(value) <= settings.tolerance:
+                candidates.append((f"{kind}_bound({parameter.name})", kind, index,
+                                   parameter.unit, value, settings.tolerance, multiplier, width))
+
+    own = model.sign * model.objective_scale
+    found = []
+    kinds = states([item[4] for item in candidates], [item[5] for item in candidates],
+                   [item[6] for item in candidates])
+    for state, (name, kind, index, unit, value, tolerance, multiplier, per_unit) in zip(
+            kinds, candidates):
+        if state is None:
+            continue
+        dt = -multiplier
+        sensitivity = own * (f_max - f_min) * normal * dt / per_unit
+        found.append(Activity(point.index, name, kind, index, unit, float(value), tolerance,
+                              float(multiplier), state, dt, sensitivity))
+    return found
+
+
+# ============================================================================
+# Re-solve check of equation (21)
+# ============================================================================
+
+def check(model, point, activity, F, normal, f_min, f_max):
+    """Re-solve with the row held check_step tighter and compare the change."""
+    eps = model.settings.check_step
+    if activity.kind == "rule":
+        per_unit = model.problem.rules[activity.index].scale
+    else:
+        parameter = model.problem.parameters[activity.index]
+        per_unit = parameter.hi - parameter.lo
+    start, t0 = point.extra.get("start", (point.x, point.t))
+    moved = nbi_point(model, point.weights, F, normal, f_min, f_max, start, t0,
+                      perturb=(activity.kind, activity.index, eps))
+    names = [item.name for item in model.problem.objectives]
+    if moved.status == "failed":
+        return [Check(point.index, activity.name, name, float(predicted), float("nan"), False,
+                      f"re-solve failed: {moved.message}")
+                for name, predicted in zip(names, activity.sensitivity)]
+    change = (model.own(moved.g) - model.own(point.g)) / (eps * per_unit)
+    checks = []
+    for name, predicted, resolved in zip(names, activity.sensitivity, change):
+        item = Check(point.index, activity.name, name, float(predicted), float(resolved), False)
+        same_sign = np.sign(predicted) == np.sign(resolved) and predicted != 0
+        item.passed = bool(same_sign and item.error <= AGREEMENT)
+        if not item.passed:
+            item.message = (f"re-solved {resolved:.4g} against predicted {predicted:.4g}"
+                            if same_sign else "sign differs")
+        checks.append(item)
+    return checks
+
+
+def restore(model, point, front):
+    """Multipliers of a point read from a front file, by solving it again.
+
+    A front file keeps no multipliers, so a resumed point is solved once more
+    from itself, which ends where it starts, and must land within the
+    tolerance of its recorded objectives.
+    """
+    again = nbi_point(model, point.weights, front.F, front.normal, front.f_min, front.f_max,
+                      point.x, point.t)
+    if not again.solved:
+        raise FrontError(f"point {point.index}: solving it again from the front file failed "
+                         f"({again.message})")
+    moved = np.max(np.abs((again.g - point.g) / (front.f_max - front.f_min)))
+    if moved > 10 * model.settings.tolerance:
+        raise FrontError(f"point {point.index}: solving it again from the front file moved it "
+                         f"by {moved:.3g} of the range")
+    point.extra["multipliers"] = again.extra["multipliers"]
+
+
+def analyse(model, front):
+    """Activities of every NBI point and the re-solve check of each active row."""
+    activities, checks = [], []
+    for point in front.points:
+        if point.kind != "nbi" or not point.solved:
+            continue
+        if point.extra.get("multipliers") is None:
+            restore(model, point, front)
+        found = classify(model, point, front.F, front.normal, front.f_min, front.f_max)
+        if "recovered" in point.extra:
+            point.message = "; ".join(filter(None, [point.message, point.extra["recovered"]]))
+        stuck = [item.name for item in found if item.state == "unconverged"]
+        if stuck:
+            point.status = "unconverged"
+            point.message = ("a large multiplier on a row that does not hold: "
+                             + ", ".join(stuck))
+        activities.extend(found)
+        for item in found:
+            if item.state == "active":
+                checks.extend(check(model, point, item, front.F, front.normal,
+                                    front.f_min, front.f_max))
+    return activities, checks
+
+
+# ============================================================================
+# Active-constraint table
+# ============================================================================
+
+def table(problem, front, activities):
+    """Rows of (rule, objective) against NBI points, as in Table 1 of the reference."""
+    points = [point.index for point in front.points if point.kind == "nbi"]
+    names = []
+    for item in activities:
+        if item.state in ("active", "weak") and item.name not in names:
+            names.append(item.name)
+    units = {item.name: item.unit for item in activities}
+    cells = {(item.name, item.point): item for item in activities}
+    rows = []
+    for name in names:
+        for number, objective in enumerate(problem.objectives):
+            row = {"rule": name, "objective": objective.name,
+                   "unit": f"{objective.unit or '1'}/{units[name] or '1'}"}
+            for index in points:
+                item = cells.get((name, index))
+                if item is None or item.state == "unconverged":
+                    row[f"point_{index}"] = ""
+                elif item.state == "weak":
+                    row[f"point_{index}"] = "weak"
+                else:
+                    row[f"point_{index}"] = f"{item.sensitivity[number]:.6g}"
+            rows.append(row)
+    return points, rows
+
+
+def write_tables(out, problem, front, activities, checks):
+    out = Path(out)
+    points, rows = table(problem, front, activities)
+    head = ["rule", "objective", "unit"] + [f"point_{index}" for index in points]
+    with (out / "active.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, head)
+        writer.writeheader()
+        writer.writerows(rows)
+
+    width = max([len(row["rule"]) for row in rows] + [10])
+    lines = ["Sensitivity of each objective to each active rule, own units; "
+             "weak: met with a multiplier under 1e-3 of the largest."]
+    lines.append(f"{'rule':<{width}}  {'objective':<10}  {'unit':<12}"
+                 + "".join(f"{'point ' + str(index):>12}" for index in points))
+    for row in rows:
+        lines.append(f"{row['rule']:<{width}}  {row['objective']:<10}  {row['unit']:<12}"
+                     + "".join(f"{row[f'point_{index}']:>12}" for index in points))
+    if not rows:
+        lines.append("no rule is active at any NBI point")
+    (out / "active.txt").write_text("\n".join(lines) + "\n")
+
+    with (out / "sensitivity.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["point", "rule", "objective", "predicted", "resolved",
+                         "error_pct", "result", "message"])
+        for item in checks:
+            writer.writerow([item.point, item.name, item.objective, f"{item.predicted:.6g}",
+                             f"{item.resolved:.6g}", f"{100 * item.error:.3g}",
+                             "pass" if item.passed else "fail", item.message])

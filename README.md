@@ -4,7 +4,7 @@
 
 lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pareto trade-offs of a block, and carries a chosen sizing through layout and sign-off. Its first block is the charge pump of a PLL for clock IP that must hold from 1.62 V to 1.98 V and from -40 C to 125 C.
 
-The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It is proved on three analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
+The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
 
 The charge pump steers a 50 uA source current between OUT and a dummy node DUM through a pair of triode switches, each followed by a cascode. Its UP and DN output stages are drawn and pass DRC, LVS and extraction. The bias network, the OTA that holds DUM and the top cell are not built yet, and every item still open is listed in signoff/pending.
 
@@ -12,7 +12,7 @@ Each cascode source is held by a bleed transistor that carries about 1 uA while 
 
 ## 2 Set-up
 
-Two commands do all the set-up on a fresh machine with the tools of section 3. The first runs the main job, which computes the front of the convex analytic case, its embedded default, and writes build/fronts/convex/front.csv and front.png. The second installs the Python environment and runs the tests.
+Two commands do all the set-up on a fresh machine with the tools of section 3. The first runs the main job, which computes the front of the convex analytic case, its embedded default, with its active rules, sensitivities, baselines and spacing, and writes them to build/fronts/convex. The second installs the Python environment and runs the tests.
 
 ```
 make front
@@ -67,17 +67,45 @@ Each solve is limited to 100 SLSQP iterations and 400 evaluated batches. A point
 | nit, nfev, npoints | SLSQP iterations, evaluated batches, parameter vectors |
 | message | reason for a failure, or the starts used by a minimum |
 
-### 4.3 Analytic cases
+### 4.3 Active rules and sensitivities
 
-Three cases with known fronts are kept in tests/cases/nbi and are listed in the table below. The figures come from `lompar front tests/cases/nbi/NAME.toml` with the default settings, k = 6, where the distance is that of the farthest of the seven points from the known front in normalised objectives.
+At each NBI point the multipliers of the rule rows are read from SLSQP. SciPy lists the equality rows of equation (15) first, so the rules follow them. The multiplier of a bound that holds is recovered from stationarity, as the gradient of the goal less the sum of each row's multiplier times its gradient, on that parameter. With noise SLSQP can stop where its last subproblem had dropped an active row. Where its multipliers leave a residual above 0.05 on the free parameters and t, they are refitted to stationarity over the rows that hold, by bounded least squares, and the point's message says so.
 
-| Case | Front | Active rule | Largest distance | Batches per NBI point |
-|---|---|---|---|---|
-| convex | lower-left quarter of the unit circle about (1, 1) | circle | 5.2e-9 | 4 to 5 |
-| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 7.0e-9 | 3 to 5 |
-| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 6.5e-9 | 4 to 5 |
+A row is active when its multiplier exceeds 1e-3 of the largest at the point and its value lies within max(10 ftol, the rule's measured noise), which is 1e-5 of the rule's scale with the default ftol of 1e-6. A row within tolerance with a smaller multiplier is weakly active. A large multiplier on a row that does not hold marks the point as unconverged. The sensitivity of objective i to rule j follows equation (21), in the objective's own unit and sense per unit of the rule, where dt*/d eps_j is minus SciPy's multiplier. Each one is checked by solving the point again from the same warm start with the row held 1e-3 of its scale tighter, and must agree within 20% and in sign.
 
-The individual minima take 24 to 507 batches each, over their 8 starts and the lexicographic step. A planted fault, tests/faults/quasi_normal_sign.patch, flips the sign of n~, and the [[fault]] entry quasi_normal_sign requires the analytic tests to fail on it.
+`lompar front` writes active.csv and active.txt, with a row for each rule and objective and a column for each NBI point as in Table 1 of the reference, and sensitivity.csv with every check. The individual minima are not solutions of equation (15) and have no column.
+
+### 4.4 Baselines and spacing
+
+The weighted sum of equation (6) is solved on the normalised objectives with the same weights as NBI. The constraint method of equation (7) minimises the first objective with each of the others held below k - 1 bounds evenly spaced between the individual minima. Both write the front format, to weighted_sum.csv and constraint.csv, and a bound that cannot be met is written as infeasible and never plotted or counted. For each front, spacing.txt gives the gaps between neighbouring points in normalised objectives, the ratio of the largest to the smallest, and every point whose gap to its nearest neighbour is below a quarter of the mean gap, which is reported as clustered. compare.png overlays the three fronts.
+
+### 4.5 Analytic cases
+
+Five cases with known fronts and known sensitivities are kept in tests/cases/nbi and are listed in the table below. The figures come from `lompar front tests/cases/nbi/NAME.toml` with the default settings (k = 6, 8 starts, ftol 1e-6). The distance is that of the farthest of the seven points from the known front in normalised objectives, and the sensitivity error is the largest relative difference between a predicted sensitivity and the re-solve.
+
+| Case | Front | Active rows | Largest distance | Sensitivity error | Batches per NBI point |
+|---|---|---|---|---|---|
+| convex | lower-left quarter of the unit circle about (1, 1) | circle | 2.1e-7 | 0.032% | 3 to 5 |
+| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 6.3e-7 | 0.032% | 2 to 4 |
+| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 1.0e-5 | 0.035% | 3 to 4 |
+| knee | f2 = (exp(-20 f1) - exp(-20)) / (1 - exp(-20)) | knee | 4.6e-8 | 0.20% | 2 to 8 |
+| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 2.1e-7 | 0.032% | 3 to 5 |
+
+The same runs print the largest relative difference of a predicted sensitivity from the case's closed form, which is 2.1e-6 or less in every case. The individual minima take 24 to 121 batches each, over their 8 starts and the lexicographic step. tests/test_sensitivity.py repeats the convex case with 1e-5 of uniform noise on the circle rule and a forward step of 1e-3, as a circuit problem would have. It requires the circle rule at every point, sensitivities within 5% of the closed form, and every re-solve check to pass.
+
+The spacing of the three fronts is given in the table below, as the ratio of the largest to the smallest gap with the number of clustered points, from the same runs.
+
+| Case | NBI | weighted sum | constraint method |
+|---|---|---|---|
+| convex | 1.24, none | 1.63, none | 3.45, none |
+| nonconvex | 1.01, none | infinite, 6 | 1.35, none |
+| two_corner | 1.23, none | 1.48, none | 3.86, none |
+| knee | 1.35, none | 16.1, 4 | 5.49, none |
+| bound | 1.24, none | 1.63, none | 3.45, none |
+
+On the nonconvex case every weighted-sum point falls on an individual minimum or at f1 = 0.75, and none reaches the stretch from 0 to 0.715 that bulges beyond the hull, where NBI places three points. On the knee case the weighted sum puts four points within 0.17 of each other at the knee.
+
+A planted fault, tests/faults/quasi_normal_sign.patch, flips the sign of n~, and the [[fault]] entry quasi_normal_sign requires `make test-nbi` (tests/test_nbi.py and tests/test_sensitivity.py) to fail on it. With 1e-5 of noise the knee case's sensitivity check fails at one point, because its flat tail makes the knee rule and the bound p2 >= 0 nearly parallel. That case is kept in tests/test_sensitivity.py as a listed miss.
 
 ## 5 Cells
 
@@ -182,7 +210,7 @@ The project's folders are listed in the table below.
 
 | Folder | Contents |
 |---|---|
-| lompar/ | the Python package: problem form, NBI, front file, analytic cases, sizing file reader, command line |
+| lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, command line |
 | blocks/charge_pump/ | sizing file, netlist generator and generated netlist |
 | benches/ | bench generators and the generated ngspice decks |
 | layout/ | kit tables, device generators and the output stage generator |
