@@ -6,6 +6,10 @@ VENV    ?= .venv
 PYTHON  := $(VENV)/bin/python
 SIZING  := blocks/charge_pump/sizing.toml
 
+# One BLAS thread, so that every run rounds as CI does
+export OMP_NUM_THREADS      := 1
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all front netlists layout signoff test test-nbi study clean
 
 all: front

@@ -68,7 +68,8 @@ keeps it open.
        point, within 5% of its closed-form sensitivity, and passes every
        re-solve check. SLSQP's multipliers are refitted to stationarity
        where they leave a residual above 0.05. The knee case under the same
-       noise fails the check at one point and is a listed miss there.
+       noise passes with one BLAS thread and failed at one point with
+       eight, and is a listed miss there.
    * - 6
      - Six printed digits turn a 3 pA change into a zero derivative, and a
        model bin edge at L = 0.5 um flips its sign.

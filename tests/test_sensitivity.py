@@ -121,10 +121,11 @@ def test_sensitivity_hand_calculation(analysed):
     assert np.allclose(centre.sensitivity, 1 / (2 * np.sqrt(2)), rtol=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with 1e-5 of noise the knee case's flat "
+@pytest.mark.xfail(strict=False, reason="listed miss: with 1e-5 of noise the knee case's flat "
                    "tail makes the knee rule and the bound p2 >= 0 nearly parallel at point 1, "
-                   "so the fitted multipliers split between them and the bound's re-solve "
-                   "differs by a factor of hundreds")
+                   "and whether the bound's re-solve agrees depends on the rounding of the "
+                   "least-squares fit; it passes with one BLAS thread, as make test runs, and "
+                   "failed with eight")
 def test_knee_with_noise():
     problem = Noisy(analytic.load(NBI / "knee.toml"), 1e-5)
     _, _, _, checks = solved(problem)

@@ -105,7 +105,7 @@ The spacing of the three fronts is given in the table below, as the ratio of the
 
 On the nonconvex case every weighted-sum point falls on an individual minimum or at f1 = 0.75, and none reaches the stretch from 0 to 0.715 that bulges beyond the hull, where NBI places three points. On the knee case the weighted sum puts four points within 0.17 of each other at the knee.
 
-A planted fault, tests/faults/quasi_normal_sign.patch, flips the sign of n~, and the [[fault]] entry quasi_normal_sign requires `make test-nbi` (tests/test_nbi.py and tests/test_sensitivity.py) to fail on it. With 1e-5 of noise the knee case's sensitivity check fails at one point, because its flat tail makes the knee rule and the bound p2 >= 0 nearly parallel. That case is kept in tests/test_sensitivity.py as a listed miss.
+A planted fault, tests/faults/quasi_normal_sign.patch, flips the sign of n~, and the [[fault]] entry quasi_normal_sign requires `make test-nbi` (tests/test_nbi.py and tests/test_sensitivity.py) to fail on it. With 1e-5 of noise the knee case's flat tail makes the knee rule and the bound p2 >= 0 nearly parallel at one point. There the bound's re-solve check passed with one BLAS thread, as `make test` runs, and failed with eight, so the case is kept in tests/test_sensitivity.py as a listed miss that does not gate CI.
 
 ## 5 Cells
 
