@@ -10,7 +10,7 @@ SIZING  := blocks/charge_pump/sizing.toml
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all front netlists layout signoff test test-nbi study clean
+.PHONY: all front netlists layout coupling signoff test test-nbi study clean
 
 all: front
 
@@ -43,6 +43,13 @@ netlists: $(VENV)/.installed
 layout: $(VENV)/.installed
 	$(PYTHON) layout/output_stage.py
 
+# A switch gate line beside a bias net kicks the bias for a whole pulse, and
+# 4 fF took 4.5 fC off a DN pulse, so 0.1 fF is allowed for each pair.
+coupling: netlists layout
+	signoff extract signoff/charge_pump.toml cp_dn_stage cp_up_stage
+	$(PYTHON) layout/coupling.py cp_dn_stage --limit 0.1
+	$(PYTHON) layout/coupling.py cp_up_stage --limit 0.1
+
 # ============================================================================
 # Checks
 # ============================================================================
@@ -57,9 +64,7 @@ signoff: netlists layout
 	signoff run signoff/charge_pump.toml
 
 study: netlists layout
-	$(PYTHON) benches/stage_study.py bleed tt ss_1v62_m40 ff_1v98_125
-	$(PYTHON) benches/stage_study.py dummy tt sf_1v98_m40 sf_1v98_125
-	$(PYTHON) benches/stage_study.py switches tt
+	$(PYTHON) benches/stage_study.py tt sf_1v98_m40 sf_1v98_125
 
 clean:
 	rm -rf build

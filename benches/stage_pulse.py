@@ -21,28 +21,39 @@ PULSES = 20
 WIDTH = 1e-9
 EDGE = 50e-12
 OVERLAP = 100e-12       # make-before-break margin of the steering pair
+SKEW = 80e-12           # complement one inverter late or early
 TAIL = 20e-9            # settling allowed after a lone pulse
+IDLE = 5e-9             # window of the idle current before each charge
 CASCODE_DROP = 25e3     # bias resistor, 0.25 V at 10 uA
+
+# Drive cases: (lead, lag) of the OUT gate and of the DUM gate's pulse
+# against the nominal pulse [start, start + WIDTH]. In the overlap case the
+# OUT path closes OVERLAP / 2 before the DUM path opens and opens OVERLAP / 2
+# after it closes again. In the skew cases the OUT gate is exact and the DUM
+# gate, the complement, is SKEW late or early, so one edge of each pulse
+# breaks before it makes.
+CASES = {
+    "overlap": ((OVERLAP / 2, OVERLAP / 2), (-OVERLAP / 2, -OVERLAP / 2)),
+    "late":    ((0.0, 0.0), (-SKEW, SKEW)),
+    "early":   ((0.0, 0.0), (SKEW, -SKEW)),
+}
 
 
 def pulse_times():
     return [REST_AT] + [TRAIN_AT + index * PERIOD for index in range(PULSES)]
 
 
-def steering(starts, idle, outer):
+def steering(starts, idle, lead, lag):
     """Corner points of one steering gate, idle level 0 or 1.
 
-    The gate of the OUT switch (outer) is active OVERLAP / 2 beyond each
-    pulse edge and the gate of the DUM switch OVERLAP / 2 inside it, so both
-    paths conduct at each edge, the source drain never floats, and the mean
-    width that OUT sees is WIDTH.
+    The gate leaves its idle level lead before each pulse start and returns
+    lag after each pulse end, both measured where the edge begins.
     """
     active = 1 - idle
     points = [(0.0, idle)]
-    margin = OVERLAP / 2 if outer else -OVERLAP / 2
     for start in starts:
-        on = start - margin
-        off = start + WIDTH + margin
+        on = start - lead
+        off = start + WIDTH + lag
         points += [(on, idle), (on + EDGE, active), (off, active), (off + EDGE, idle)]
     return points
 
@@ -62,7 +73,7 @@ def unit(name, drain, gate, source_node, body, group, share=1):
             f"W={group['w']:g} L={group['l']:g} m={group['fingers'] // share}")
 
 
-def reference(side, sizes):
+def reference(side, sizes, suffix=""):
     """A 10 uA low-voltage cascode diode, a replica of one unit of the stage.
 
     The reference enters the cascode gate, drops CASCODE_DROP across the
@@ -70,43 +81,64 @@ def reference(side, sizes):
     replicas, so the replica source sits at the same drain voltage as the
     stage's sources.
     """
-    source, cascode = sizes["source"], sizes["cascode"]
-    units = source.get("units", 1)
+    source_group, cascode = sizes["source"], sizes["cascode"]
+    units = source_group.get("units", 1)
     if side == "n":
+        nbias, ncas, x = f"nbias{suffix}", f"ncas{suffix}", f"xn{suffix}"
         return [
-            "Irefn vdd ncas 10u",
-            f"Rncas ncas nbias {CASCODE_DROP:g}",
-            unit("MCN", "nbias", "ncas", "xn", "0", cascode, share=units),
-            unit("MSN", "xn", "nbias", "0", "0", source),
+            f"Irefn{suffix} vdd {ncas} 10u",
+            f"Rncas{suffix} {ncas} {nbias} {CASCODE_DROP:g}",
+            unit(f"MCN{suffix}", nbias, ncas, x, "0", cascode, share=units),
+            unit(f"MSN{suffix}", x, nbias, "0", "0", source_group),
         ]
+    pbias, pcas, x = f"pbias{suffix}", f"pcas{suffix}", f"xp{suffix}"
     return [
-        "Irefp pcas 0 10u",
-        f"Rpcas pbias pcas {CASCODE_DROP:g}",
-        unit("MCP", "pbias", "pcas", "xp", "vdd", cascode, share=units),
-        unit("MSP", "xp", "pbias", "vdd", "vdd", source),
+        f"Irefp{suffix} {pcas} 0 10u",
+        f"Rpcas{suffix} {pbias} {pcas} {CASCODE_DROP:g}",
+        unit(f"MCP{suffix}", pbias, pcas, x, "vdd", cascode, share=units),
+        unit(f"MSP{suffix}", x, pbias, "vdd", "vdd", source_group),
     ]
 
 
-def measures(side, node, sign):
+def charge(name, node, sign, start, stop):
+    """Charge through source node over [start, stop], its idle current taken off.
+
+    The idle current is the mean over IDLE before the window, not one sample.
+    """
+    return [
+        f"meas tran {name}_idle integ i({node}) from={start - IDLE:.4g} to={start:.4g}",
+        f"meas tran {name}_raw integ i({node}) from={start:.4g} to={stop:.4g}",
+        f"let {name} = {sign}1e15 * ({name}_raw - {name}_idle * {(stop - start) / IDLE:.6g})",
+    ]
+
+
+def measures(side, sign):
+    """Lone-pulse, train and skew charges of one stage."""
     times = pulse_times()
     rest, last = times[0], times[-1]
     rest_window = (rest - 1e-9, rest + WIDTH + TAIL)
     train_window = (last - 1e-9, last - 1e-9 + PERIOD)
-    lines = [
-        f"meas tran i_{side}_base find i({node}) at={rest - 2e-9:.4g}",
-        f"meas tran q_{side}_rest_raw integ i({node}) from={rest_window[0]:.4g} to={rest_window[1]:.4g}",
-        f"meas tran q_{side}_train_raw integ i({node}) from={train_window[0]:.4g} to={train_window[1]:.4g}",
-        f"let q_{side}_rest_fc = {sign}1e15 * (q_{side}_rest_raw - i_{side}_base * {rest_window[1] - rest_window[0]:.4g})",
-        f"let q_{side}_train_fc = {sign}1e15 * (q_{side}_train_raw - i_{side}_base * {PERIOD:.4g})",
+    lines = charge(f"q_{side}_rest_fc", f"vout_{side}_overlap", sign, *rest_window)
+    lines += charge(f"q_{side}_train_fc", f"vout_{side}_overlap", sign, *train_window)
+    lines += charge(f"q_{side}_late_fc", f"vout_{side}_late", sign, *rest_window)
+    lines += charge(f"q_{side}_early_fc", f"vout_{side}_early", sign, *rest_window)
+    lines += [
         f"let q_{side}_rest_loss_fc = abs(q_{side}_train_fc - q_{side}_rest_fc)",
-        f"print q_{side}_rest_fc q_{side}_train_fc q_{side}_rest_loss_fc",
+        f"let q_{side}_skew_fc = q_{side}_late_fc",
+        f"print q_{side}_rest_fc q_{side}_train_fc q_{side}_rest_loss_fc q_{side}_skew_fc",
+        f"let q_{side}_skew_fc = q_{side}_early_fc",
+        f"print q_{side}_skew_fc",
     ]
     return lines
 
 
-def deck(name, title, body, control, sizing_path):
+def deck(name, title, body, control, sizing_path, cases=("",)):
     """A stage bench deck: supply, bench bias references, body and control."""
     sizes = load(sizing_path, {"dn_stage": ["source", "cascode"], "up_stage": ["source", "cascode"]})
+    references = []
+    for suffix in cases:
+        references += reference("n", sizes["dn_stage"], suffix)
+        references += reference("p", sizes["up_stage"], suffix)
     return "\n".join([
         f"* {name}.sp      {title}",
         f"* Generated by benches/{name}.py from the sizing file; edit that script, not this deck.",
@@ -115,8 +147,7 @@ def deck(name, title, body, control, sizing_path):
         "Vsup vdd 0 {vdd}",
         "",
         "* bias references of the bench, ideal 10 uA sources",
-        *reference("n", sizes["dn_stage"]),
-        *reference("p", sizes["up_stage"]),
+        *references,
         "",
         *body,
         "",
@@ -129,32 +160,47 @@ def deck(name, title, body, control, sizing_path):
     ])
 
 
+def case_body(case, times):
+    """Both stages of one drive case, with their own outputs and gates."""
+    (out_lead, out_lag), (dum_lead, dum_lag) = CASES[case]
+    starts = times if case == "overlap" else times[:1]
+    suffix = f"_{case}"
+    return [
+        f"* {case} drive",
+        f"Vout_dn{suffix} out_dn{suffix} 0 0.9",
+        f"Vdum_dn{suffix} dum_dn{suffix} 0 0.9",
+        f"Vout_up{suffix} out_up{suffix} 0 0.9",
+        f"Vdum_up{suffix} dum_up{suffix} 0 0.9",
+        source(f"dn{suffix}", f"dn{suffix}", steering(starts, 0, out_lead, out_lag)),
+        source(f"dnb{suffix}", f"dnb{suffix}", steering(starts, 1, dum_lead, dum_lag)),
+        source(f"upb{suffix}", f"upb{suffix}", steering(starts, 1, out_lead, out_lag)),
+        source(f"up{suffix}", f"up{suffix}", steering(starts, 0, dum_lead, dum_lag)),
+        f"Xdn{suffix} nbias{suffix} ncas{suffix} dn{suffix} dnb{suffix} out_dn{suffix} "
+        f"dum_dn{suffix} 0 cp_dn_stage",
+        f"Xup{suffix} pbias{suffix} pcas{suffix} up{suffix} upb{suffix} out_up{suffix} "
+        f"dum_up{suffix} vdd cp_up_stage",
+        "",
+    ]
+
+
 def write(sizing_path=SIZING, out_path=DECK):
     times = pulse_times()
     stop = times[-1] + PERIOD
-    body = [
-        "* outputs and dummies held at mid-window",
-        "Vout_dn out_dn 0 0.9",
-        "Vdum_dn dum_dn 0 0.9",
-        "Vout_up out_up 0 0.9",
-        "Vdum_up dum_up 0 0.9",
-        "",
-        "* steering, make-before-break",
-        source("dn", "dn", steering(times, idle=0, outer=True)),
-        source("dnb", "dnb", steering(times, idle=1, outer=False)),
-        source("upb", "upb", steering(times, idle=1, outer=True)),
-        source("up", "up", steering(times, idle=0, outer=False)),
-        "",
-        "Xdn nbias ncas dn dnb out_dn dum_dn 0 cp_dn_stage",
-        "Xup pbias pcas up upb out_up dum_up vdd cp_up_stage",
-    ]
+    body = ["* outputs and dummies held at mid-window, one bias and pair of stages a case"]
+    for case in CASES:
+        body += case_body(case, times)
+    # Gear integration, because the trapezoidal rule left a spurious current
+    # of tens of nA on the sources that hold OUT after each train pulse, which
+    # moved a train charge by up to 2 fC against the lone pulse.
     control = [
+        "option method=gear",
         f"tran 100p {stop * 1e9:.0f}n",
-        *measures("dn", "vout_dn", "-"),
-        *measures("up", "vout_up", ""),
+        *measures("dn", "-"),
+        *measures("up", ""),
     ]
-    title = "Output stages, charge of a lone 1 ns pulse and of a 25 MHz train"
-    Path(out_path).write_text(deck("stage_pulse", title, body, control, sizing_path))
+    title = "Output stages, charge of a lone 1 ns pulse, a 25 MHz train and skewed drive"
+    Path(out_path).write_text(deck("stage_pulse", title, body, control, sizing_path,
+                                   cases=[f"_{case}" for case in CASES]))
 
 
 if __name__ == "__main__":

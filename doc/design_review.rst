@@ -24,13 +24,13 @@ keeps it open.
      - Switched cascode gates dump their charge on bias nodes fed by 10 uA,
        so a 1 ns pulse delivers under 1 fC.
      - high
-     - Static cascode gates. Triode switches steer each source between two
-       identical cascodes to OUT and DUM, make-before-break.
+     - Static cascode gates. Triode switches at the cascode drain steer
+       the current to OUT or DUM, make-before-break.
      - Stage level: stage_pulse rows dn_stage_charge_rest and
-       up_stage_charge_rest at 21 corners after extraction (not met, in
-       signoff/pending). Block level: lone-pulse rows and the 20-pulse bias
-       node train, not built (charge_pump:spec:up_charge,
-       charge_pump:spec:dn_charge).
+       up_stage_charge_rest at 21 corners after extraction (met, 49.6 fC
+       to 50.3 fC and 48.9 fC to 49.5 fC). Block level: lone-pulse rows
+       and the 20-pulse bias node train, not built
+       (charge_pump:spec:up_charge, charge_pump:spec:dn_charge).
    * - 2
      - The net-charge row passes a pump that delivers no charge, and a
        negative net charge meets a lone maximum.
@@ -117,15 +117,44 @@ keeps it open.
        floating, so the first 1 ns pulse loses charge that a running train
        does not.
      - high
-     - A bleed transistor of about 1 uA holds each cascode source, on the
-       OUT and the DUM side of both stages.
-     - Held before the fix: 36.7 fC from rest against 47.3 fC in a train
-       (DN, tt, schematic, first part of `make study`). Rows dn_stage_rest_loss and
-       up_stage_rest_loss bound the difference to 1 fC at 21 corners after
-       extraction (met, 0.11 fC and 0.42 fC). Block level: rows
-       up_charge_train and dn_charge_train, not built
-       (charge_pump:spec:up_charge_train, charge_pump:spec:dn_charge_train).
-
+     - First a bleed of about 1 uA on each cascode source. Superseded by
+       T1, whose drain-side steering leaves no idle node, so the bleed is
+       gone.
+     - Held before the fix: 36.7 fC from rest against 47.2 fC in a train
+       (DN, tt, schematic, `make study` of commit 3c83044). Rows
+       dn_stage_rest_loss and up_stage_rest_loss bound the difference to
+       1 fC at 21 corners after extraction (met without bleed, 0.58 fC
+       and 0.81 fC). Block level: rows up_charge_train and
+       dn_charge_train, not built (charge_pump:spec:up_charge_train,
+       charge_pump:spec:dn_charge_train).
+   * - S2
+     - The random mismatch rule is sized at tt, but gm/I of a weakly
+       inverted device is 1.2 to 1.3 times higher at -40 C, so a point
+       that just passes at tt reaches about 7.1%.
+     - high
+     - The rule is evaluated at every corner, and row mismatch_mc runs its
+       40 samples at each of the 21 corners.
+     - Not built. The locked row mismatch_mc now lists all 21 corners
+       (charge_pump:spec:mismatch_mc), and the rule waits for the circuit
+       problem (lompar:fronts:mismatch_window).
+   * - S3
+     - Front B lets the pump current run from about 20 uA to 80 uA, but the
+       absolute charge rows pin it to 45 uA to 55 uA.
+     - medium
+     - On front B each lone-pulse charge must lie within 10% of that
+       point's own current times 1 ns.
+     - Not built (lompar:fronts:mismatch_current).
+   * - S4
+     - Nothing says who makes the make-before-break overlap, and a PFD whose
+       complements come one inverter late lets a pulse deliver up to 70 fC.
+     - medium
+     - The charge pump takes UP and DN only and makes the overlap with a
+       steering driver of its own.
+     - Stage level: rows dn_stage_charge_skew and up_stage_charge_skew,
+       with the complement 80 ps late and 80 ps early, at 21 corners
+       after extraction (met, 47.5 fC to 51.5 fC and 47.2 fC to 51.4 fC).
+       The steering driver and the block's pulse bench are not built
+       (charge_pump:spec:net_charge).
    * - S5
      - At 125 C a source with vgs - Vth = -60 mV and vds = 40 mV meets
        vds - (vgs - Vth) >= 0.1 V, yet carries about 70% of its saturated
@@ -138,6 +167,72 @@ keeps it open.
        vds = 101 mV passes. The rule is not yet applied to a circuit
        (lompar:fronts:mismatch_window).
 
-Findings 1 to 11 come from the first review. S1 is case 1 of the second
-review, which was run on the output stages and held. S5 is case 5 of the
-second review, whose fix is in the rule constructor of the problem form.
+   * - T1
+     - Steering at the source side of two cascodes leaves the idle
+       cascode source 0.1 V to 0.18 V away from its conducting level, and
+       every switch event shares charge with it. After extraction a pulse
+       gave 43.6 fC (DN) and 59.8 fC (UP).
+     - high
+     - One static cascode for each source, with the switch pair at its
+       drain steering to OUT or DUM, and no bleed.
+     - Rows dn_stage_charge_rest, up_stage_charge_rest,
+       dn_stage_rest_loss and up_stage_rest_loss at 21 corners after
+       extraction (met). `make study` gives the charge through each
+       switch in each part of a pulse.
+   * - T2
+     - A switch gate line beside a bias net kicks the bias for the whole
+       pulse. DNB beside NBIAS (4.1 fF) took about 4.5 fC off a DN pulse.
+     - high
+     - No switch gate line runs beside a bias net without a grounded shield
+       between them. The switch gate trunks lie right of the tap ring and
+       the bias trunks left of it, and a rail bar separates the cascode and
+       switch rows.
+     - `make coupling` (layout/coupling.py on Magic's extraction) fails
+       above 0.1 fF for any pair, and reads 0.000 fF for every pair of
+       both stages. The test of the drawn GDS in
+       tests/test_output_stage.py finds no switch gate edge within 2 um
+       of a bias edge on the same layer without a rail shape between.
+   * - U1
+     - During each overlap OUT and DUM are joined through about 600 ohm,
+       so DUM's tracking error becomes net charge (13.5 fC for 30 mV).
+     - high
+     - DUM tracking and the driver's overlap are sizing rules at the window
+       edges and centre, and the OTA covers the whole window.
+     - Not built. The OTA, its tracking rows and the overlap rows come
+       with the whole block (charge_pump:spec:net_charge,
+       lompar:fronts:mismatch_window).
+   * - U2
+     - At the drain a single-type switch cannot drop 20 mV at both window
+       edges, so a 20 mV rule at both has no feasible point.
+     - medium
+     - The switch drop is judged only at the edge where its stack is tight
+       (DN at 0.45 V, UP at 1.35 V), and rows dn_stage_current_edges and
+       up_stage_current_edges bound the output current at each edge to 1%
+       of its value at 0.9 V, a share of the 3% mismatch budget.
+     - stage_dc rows at 21 corners after extraction (met, current within
+       -0.17% and -0.73%, drop 16.1 mV and 18.8 mV). The saturation rule
+       in both steering states waits for the circuit problem
+       (lompar:fronts:mismatch_window).
+   * - U3
+     - A three-sigma from 40 samples has a relative standard error of about
+       11%, so a point on the rule's limit fails the 40-sample row for about
+       one seed in five.
+     - medium
+     - The rule is 1.26 x 3 sigma_est + systematic <= 6%, and the estimate
+       is checked against 200 samples outside CI.
+     - Not built (charge_pump:spec:mismatch_mc,
+       lompar:fronts:mismatch_window).
+   * - U4
+     - The front budget leaves out the pulse bench, whose full sequence
+       would cost about 39 CPU-hours a front.
+     - medium
+     - The optimiser uses a short pulse bench without trains, and the full
+       bench runs at each solution and in the sign-off.
+     - Not built (lompar:fronts:mismatch_window).
+
+Findings 1 to 11 come from the first review. S1 to S5 are the cases of the
+second review, raised from the plan and the specification. Case 1 was run
+on the output stages and held, and the fixes of the other four are in the
+architecture, with their tests owed by the parts named above. T1 and T2 come
+from the first layout, and U1 to U4 from a review of the drain-side
+steering.

@@ -11,33 +11,41 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from layout.primitives import Canvas, LayoutError, mos_row, tap_ring, via1  # noqa: E402
+from layout.primitives import TAP_WIDTH, Canvas, LayoutError, mos_row, tap_ring, via1  # noqa: E402
 from layout.tech import snap  # noqa: E402
 from lompar.sizing import SizingError, load, nm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "blocks" / "charge_pump" / "sizing.toml"
-GROUPS = ("source", "switch", "cascode", "bleed")
+GROUPS = ("source", "cascode", "switch")
 
 ROW_GAP = 500           # between the extents of neighbouring rows
+SHIELD_WIDTH = 400      # rail bar under the switch row
+SHIELD_SPACE = 350      # from a row extent to the rail bar, npc.2 to a gate bar's npc
+SHIELD_VIA_PITCH = 4000
 RING_CLEARANCE = 600    # from the rows to the inside of the tap ring
 TRUNK_WIDTH = 260       # met1, as wide as a via1 pad
 TRUNK_SPACE = 140
-CHANNEL_CLEARANCE = 400 # from the last trunk to the ring
+CHANNEL_CLEARANCE = 400 # from the first trunk to the ring
+PIN_LENGTH = 1000
 
-# Nets of each stage, trunks from left to right.  The rail trunk is last, next
-# to the tap ring it is joined to.
+# Nets of each stage.  Trunks are listed from the ring outwards.  The bias,
+# cascode and node trunks run in a channel left of the ring, the switch gate
+# trunks in a channel right of it, so that the ring (the stage's rail) lies
+# between every switch gate line and every bias line.
 STAGES = {
     "cp_dn_stage": {
         "sizes": "dn_stage", "rail": "VSS", "bias": "NBIAS", "cascode": "NCAS",
         "out_gate": "DN", "dum_gate": "DNB",
-        "trunks": ["DN", "DNB", "NBIAS", "NCAS", "OUT", "DUM", "X", "A", "B", "VSS"],
+        "left": ["VSS", "X", "Y", "OUT", "DUM", "NCAS", "NBIAS"],
+        "right": ["DN", "DNB"],
         "ports": ["NBIAS", "NCAS", "DN", "DNB", "OUT", "DUM", "VSS"],
     },
     "cp_up_stage": {
         "sizes": "up_stage", "rail": "VDD", "bias": "PBIAS", "cascode": "PCAS",
         "out_gate": "UPB", "dum_gate": "UP",
-        "trunks": ["UP", "UPB", "PBIAS", "PCAS", "OUT", "DUM", "X", "A", "B", "VDD"],
+        "left": ["VDD", "X", "Y", "OUT", "DUM", "PCAS", "PBIAS"],
+        "right": ["UPB", "UP"],
         "ports": ["PBIAS", "PCAS", "UP", "UPB", "OUT", "DUM", "VDD"],
     },
 }
@@ -63,35 +71,38 @@ def source_row(stage, group):
     return [(diffs, gates)]
 
 
-def switch_row(stage, group):
-    """The OUT switch contacted above, the DUM switch below."""
-    fingers = group["fingers"]
-    return [
-        (alternate("A", "X", fingers), [(stage["out_gate"], "t")] * fingers),
-        (alternate("X", "B", fingers), [(stage["dum_gate"], "b")] * fingers),
-    ]
-
-
-def bleed_row(stage, group):
-    fingers = group["fingers"]
-    rail, bias = stage["rail"], stage["bias"]
-    return [
-        (alternate("A", rail, fingers), [(bias, "t")] * fingers),
-        (alternate(rail, "B", fingers), [(bias, "t")] * fingers),
-    ]
-
-
 def cascode_row(stage, group):
+    """Gates contacted below, so that the top edge shows only X and Y."""
     fingers = group["fingers"]
-    cascode = stage["cascode"]
-    return [
-        (alternate("OUT", "A", fingers), [(cascode, "t")] * fingers),
-        (alternate("DUM", "B", fingers), [(cascode, "t")] * fingers),
-    ]
+    return [(alternate("X", "Y", fingers), [(stage["cascode"], "b")] * fingers)]
 
 
-ROWS = (("source", source_row), ("switch", switch_row),
-        ("bleed", bleed_row), ("cascode", cascode_row))
+def switch_row(stage, group):
+    """MW1 and MW2 on one diffusion around shared Y regions.
+
+    Every inner OUT or DUM region sits between two fingers of its own
+    switch, so that the gate bars come in pairs.  An even count ends in Y
+    at both sides, an odd count in a single OUT finger at one side and a
+    single DUM finger at the other.
+    """
+    fingers = group["fingers"]
+    if fingers % 2:
+        diffs = ["Y" if index % 2 else ("OUT", "DUM")[index // 2 % 2]
+                 for index in range(2 * fingers + 1)]
+    else:
+        diffs = [("DUM", "OUT")[index // 2 % 2] if index % 2 else "Y"
+                 for index in range(2 * fingers + 1)]
+    gate = {"OUT": (stage["out_gate"], "t"), "DUM": (stage["dum_gate"], "b")}
+    gates = [gate[left if left != "Y" else right] for left, right in zip(diffs, diffs[1:])]
+    return [(diffs, gates)]
+
+
+# Rows from the bottom up, each with the gap above it.  The switch row is
+# last, so that its outer gate bars face the ring and its inner ones the
+# rail shield.
+ROWS = (("source", source_row, ROW_GAP),
+        ("cascode", cascode_row, 2 * SHIELD_SPACE + SHIELD_WIDTH),
+        ("switch", switch_row, 0))
 
 
 # ============================================================================
@@ -99,10 +110,10 @@ ROWS = (("source", source_row), ("switch", switch_row),
 # ============================================================================
 
 def place_rows(canvas, cell, stage, groups, kind):
-    """Draw the rows so that each extent starts ROW_GAP above the last."""
+    """Draw the rows, each extent starting its gap above the last."""
     rows = []
     y = 0
-    for group, pattern in ROWS:
+    for group, pattern, gap in ROWS:
         size = groups[group]
         w, l = nm(size["w"]), nm(size["l"])
         segments = pattern(stage, size)
@@ -110,13 +121,56 @@ def place_rows(canvas, cell, stage, groups, kind):
         trial = mos_row(probe, probe.layout.create_cell("probe"), kind, w, l, segments, 0, 0)
         origin = y - trial.extent.bottom
         rows.append(mos_row(canvas, cell, kind, w, l, segments, 0, origin))
-        y = rows[-1].extent.top + ROW_GAP
+        y = rows[-1].extent.top + gap
     return rows
+
+
+def spread(start, stop, pitch):
+    """Grid positions from start to stop, both included, at most pitch apart."""
+    count = max(2, -(-(stop - start) // pitch) + 1)
+    return [snap(start + index * (stop - start) // (count - 1), up=False)
+            for index in range(count)]
+
+
+def shield(canvas, cell, ring, bottom, right):
+    """Rail bar in poly, li1, met1 and met2 from the ring to right.
+
+    li1 and met1 run into the ring's own and join it.  The poly is tied to
+    the li1 and the met2 to the met1 at SHIELD_VIA_PITCH.
+    """
+    tech = canvas.tech
+    top = bottom + SHIELD_WIDTH
+    middle = (bottom + top) // 2
+    for layer in ("li1.drawing", "met1.drawing"):
+        canvas.box(cell, layer, ring.left + TAP_WIDTH // 2, bottom, right, top)
+
+    # Poly, clear of the tap
+    left = ring.left + TAP_WIDTH + SHIELD_SPACE
+    canvas.box(cell, "poly.drawing", left, bottom, right, top)
+    licon = tech["licon_size"]
+    end = tech["poly_licon_end"]
+    xs = spread(left + end, right - end - licon, SHIELD_VIA_PITCH)
+    y = middle - licon // 2
+    for x in xs:
+        canvas.box(cell, "licon1.drawing", x, y, x + licon, y + licon)
+    npc = tech["npc_licon_enclose"]
+    canvas.box(cell, "npc.drawing", xs[0] - npc, y - npc, xs[-1] + licon + npc, y + licon + npc)
+
+    # met2 from the inside of the ring
+    left = ring.left + TAP_WIDTH
+    canvas.box(cell, "met2.drawing", left, bottom, right, top)
+    reach = tech["via_size"] // 2 + tech["m2_via_end"]
+    for x in spread(left + reach, right - reach, SHIELD_VIA_PITCH):
+        via1(canvas, cell, x, middle)
 
 
 def stage_cell(canvas, name, sizes):
     stage = STAGES[name]
     groups = sizes[stage["sizes"]]
+    extra = sorted(set(groups) - set(GROUPS))
+    if extra:
+        raise LayoutError(f"{name}: group {extra[0]} of [{stage['sizes']}] is not drawn; "
+                          f"the stage holds {', '.join(GROUPS)}")
     kinds = {groups[group]["device"] for group in GROUPS}
     if len(kinds) != 1:
         raise LayoutError(f"{name} mixes device kinds {sorted(kinds)}")
@@ -133,21 +187,24 @@ def stage_cell(canvas, name, sizes):
                     snap(inner.right), snap(inner.top))
     ring = tap_ring(canvas, cell, kind, inner)
 
-    # Trunks in a channel left of the ring
-    trunks = {}
-    x = ring.left - CHANNEL_CLEARANCE - TRUNK_WIDTH // 2
-    for net in reversed(stage["trunks"]):
-        trunks[net] = snap(x, up=False)
-        x -= TRUNK_WIDTH + TRUNK_SPACE
-    half = TRUNK_WIDTH // 2
-    for net, middle in trunks.items():
-        canvas.box(cell, "met1.drawing", middle - half, ring.bottom, middle + half, ring.top)
+    # Rail shield between the cascode and switch rows.  It ends past the
+    # wider of the two, because further out it would only load the switch
+    # gate strap that runs along it.
+    right = snap(max(rows[1].extent.right, rows[2].extent.right) + SHIELD_SPACE)
+    shield(canvas, cell, ring, rows[1].extent.top + SHIELD_SPACE, right)
 
-    # Rail trunk joined to the ring
-    rail = trunks[stage["rail"]]
-    canvas.box(cell, "met1.drawing", rail, ring.bottom, ring.left + 320, ring.top)
+    # Trunks in a channel at each side of the ring
+    trunks = {}
+    step = TRUNK_WIDTH + TRUNK_SPACE
+    start = CHANNEL_CLEARANCE + TRUNK_WIDTH // 2
+    for index, net in enumerate(stage["left"]):
+        trunks[net] = snap(ring.left - start - index * step, up=False)
+    for index, net in enumerate(stage["right"]):
+        trunks[net] = snap(ring.right + start + index * step)
+    half = TRUNK_WIDTH // 2
 
     # Straps out to their trunks
+    lowest = {}
     for row in rows:
         for net, straps in row.straps.items():
             if net not in trunks:
@@ -155,13 +212,31 @@ def stage_cell(canvas, name, sizes):
             for strap in straps:
                 middle = (strap.bottom + strap.top) // 2
                 via1(canvas, cell, trunks[net], middle)
-                canvas.box(cell, "met2.drawing", trunks[net] - half - 30, strap.bottom,
-                           strap.right, strap.top)
+                if net in stage["left"]:
+                    canvas.box(cell, "met2.drawing", trunks[net] - half - 30, strap.bottom,
+                               strap.right, strap.top)
+                else:
+                    canvas.box(cell, "met2.drawing", strap.left, strap.bottom,
+                               trunks[net] + half + 30, strap.top)
+                lowest[net] = min(lowest.get(net, middle), middle)
+
+    # Trunks from their lowest strap up to the pins, the rail over the
+    # whole ring and joined to it
+    rail = stage["rail"]
+    reach = canvas.tech["via_size"] // 2 + canvas.tech["m1_via_end"]
+    for net, middle in trunks.items():
+        if net not in lowest:
+            raise LayoutError(f"{name}: trunk {net} has no strap")
+        bottom = min(snap(lowest[net] - reach, up=False), ring.top - PIN_LENGTH)
+        if net == rail:
+            bottom = ring.bottom
+        canvas.box(cell, "met1.drawing", middle - half, bottom, middle + half, ring.top)
+    canvas.box(cell, "met1.drawing", trunks[rail], ring.bottom, ring.left + 320, ring.top)
 
     # Ports
     for net in stage["ports"]:
         middle = trunks[net]
-        pin = kdb.Box(middle - half, ring.top - 1000, middle + half, ring.top)
+        pin = kdb.Box(middle - half, ring.top - PIN_LENGTH, middle + half, ring.top)
         canvas.label(cell, "met1", net, pin)
     return cell
 
@@ -180,7 +255,8 @@ def main(argv=None):
             cell = stage_cell(canvas, name, sizes)
             canvas.layout.write(str(out / f"{name}.gds"))
             box = cell.dbbox()
-            print(f"{name}: {box.width():.2f} um x {box.height():.2f} um")
+            print(f"{name}: {box.width():.2f} um x {box.height():.2f} um "
+                  f"= {box.area():.0f} um2")
     except (SizingError, LayoutError) as error:
         print(f"output_stage: {error}", file=sys.stderr)
         return 1

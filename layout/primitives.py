@@ -213,8 +213,10 @@ def mos_row(canvas, cell, kind, w, l, segments, x0=0, y0=0):
                            max(xs) + m1_half, bottom + STRAP_HEIGHT)
         row.straps.setdefault(net, []).append(strap)
 
-    # Gate bar levels, clear of the columns' li1 and met1
-    bar_m1 = tech["via_size"] // 2 + tech["m1_via_enclose"]
+    # Gate bar levels, clear of the columns' li1 and met1.  The via1 pad on
+    # a bar reaches further up and down than the bar's met1, and a narrow
+    # device's columns may end right under it.
+    bar_m1 = tech["via_size"] // 2 + max(tech["m1_via_enclose"], tech["m1_via_end"])
     clear = tech["m1_space"] + bar_m1 - licon // 2
     levels = {
         "t": snap(max(y0 + w + GATE_CONTACT_GAP, m1_top + clear, li_top + tech["li_space"])),

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_output_stage.py      Output stage layouts, ports and drawn widths
+# test_output_stage.py      Output stage layouts, ports, widths and shields
 # ----------------------------------------------------------------------------
 
 import re
@@ -13,7 +13,9 @@ output_stage = load_script("layout/output_stage.py")
 netlist = load_script("blocks/charge_pump/netlist.py")
 
 SIZING = CASES / "sizing"
+OWN = CASES / "output_stage"
 CELLS = tuple(output_stage.STAGES)
+GROUPS = output_stage.GROUPS
 
 
 @pytest.fixture(scope="module")
@@ -61,25 +63,47 @@ def test_ports_labelled(drawn, tech, name):
 
 
 # ============================================================================
-# Refused sizing
+# Sizing cases
 # ============================================================================
 
-def test_even_source_drawn(tmp_path):
-    assert output_stage.main(["--out", str(tmp_path),
-                              "--sizing", str(SIZING / "even_source.toml")]) == 0
+@pytest.mark.parametrize("path", [SIZING / "even_source.toml", OWN / "odd_switch.toml",
+                                  OWN / "narrow_switch.toml"], ids=lambda path: path.stem)
+def test_sizing_drawn(tmp_path, path):
+    assert output_stage.main(["--out", str(tmp_path), "--sizing", str(path)]) == 0
 
 
-@pytest.mark.parametrize("name, words", [
-    ("odd_source.toml", "even number of fingers"),
-    ("mixed_kinds.toml", "mixes device kinds"),
-    ("w_below.toml", "[dn_stage.switch]"),
-    ("garbled.toml", "not valid TOML"),
-    ("absent.toml", "no such sizing file"),
-])
-def test_sizing_refused(tmp_path, capsys, name, words):
-    code = output_stage.main(["--out", str(tmp_path), "--sizing", str(SIZING / name)])
+@pytest.mark.parametrize("path, words", [
+    (SIZING / "odd_source.toml",    "even number of fingers"),
+    (SIZING / "mixed_kinds.toml",   "mixes device kinds"),
+    (SIZING / "w_below.toml",       "[dn_stage.switch]"),
+    (SIZING / "missing_group.toml", "is missing"),
+    (SIZING / "garbled.toml",       "not valid TOML"),
+    (SIZING / "absent.toml",        "no such sizing file"),
+    (OWN / "stale_group.toml",      "group bleed of [dn_stage] is not drawn"),
+], ids=lambda value: value.stem if hasattr(value, "stem") else None)
+def test_sizing_refused(tmp_path, capsys, path, words):
+    code = output_stage.main(["--out", str(tmp_path), "--sizing", str(path)])
     assert code == 1
     assert words in capsys.readouterr().err
+
+
+# ============================================================================
+# Switch row
+# ============================================================================
+
+# Every finger lies between Y and its own switch's drain, and both switches
+# get the fingers of the sizing file.
+@pytest.mark.parametrize("fingers", range(1, 7))
+@pytest.mark.parametrize("name", CELLS)
+def test_switch_row_nets(name, fingers):
+    stage = output_stage.STAGES[name]
+    [(diffs, gates)] = output_stage.switch_row(stage, {"fingers": fingers})
+    drains = {stage["out_gate"]: "OUT", stage["dum_gate"]: "DUM"}
+    for index, (gate, side) in enumerate(gates):
+        assert sorted(diffs[index:index + 2]) == sorted(["Y", drains[gate]])
+        assert side == ("t" if gate == stage["out_gate"] else "b")
+    assert [gate for gate, _ in gates].count(stage["out_gate"]) == fingers
+    assert [gate for gate, _ in gates].count(stage["dum_gate"]) == fingers
 
 
 # ============================================================================
@@ -97,18 +121,106 @@ def schematic_width(path, cell, l_um):
     return total
 
 
-# The bleed devices share the source length, so they are counted on both
-# sides.  The source row adds one dummy finger at each end.
+# Each group of the case has a length of its own.  The source row adds one
+# dummy finger at each end.
+@pytest.mark.parametrize("group", GROUPS)
 @pytest.mark.parametrize("name", CELLS)
-def test_source_length_width(drawn, tech, tmp_path, name):
+def test_group_length_width(drawn, tech, tmp_path, name, group):
     spice = tmp_path / "charge_pump.spice"
     netlist.write(SIZING / "valid.toml", spice)
-    source = output_stage.load(SIZING / "valid.toml")[output_stage.STAGES[name]["sizes"]]["source"]
-    w, l = round(source["w"] * 1000), round(source["l"] * 1000)
+    sizes = output_stage.load(SIZING / "valid.toml")[output_stage.STAGES[name]["sizes"]]
+    lengths = [sizes[other]["l"] for other in GROUPS]
+    assert lengths.count(sizes[group]["l"]) == 1
+    w, l = round(sizes[group]["w"] * 1000), round(sizes[group]["l"] * 1000)
 
     layout, top = read_top(drawn / f"{name}.gds")
     gates = region(layout, top, tech, "poly.drawing") & region(layout, top, tech, "diff.drawing")
     boxes = [polygon.bbox() for polygon in gates.each()]
     drawn_width = sum(box.height() for box in boxes if box.width() == l)
 
-    assert drawn_width == schematic_width(spice, name, source["l"]) + 2 * w
+    dummies = 2 * w if group == "source" else 0
+    assert drawn_width == schematic_width(spice, name, sizes[group]["l"]) + dummies
+
+
+# A narrow switch stretches its met1 columns towards the gate bars' via pads.
+@pytest.mark.parametrize("name", CELLS)
+def test_narrow_switch_met1_space(tech, tmp_path, name):
+    assert output_stage.main(["--out", str(tmp_path),
+                              "--sizing", str(OWN / "narrow_switch.toml")]) == 0
+    layout, top = read_top(tmp_path / f"{name}.gds")
+    met1 = region(layout, top, tech, "met1.drawing")
+    assert met1.space_check(tech["m1_space"]).is_empty()
+
+
+# ============================================================================
+# Shielding
+# ============================================================================
+
+CONDUCTORS = ("poly.drawing", "licon1.drawing", "li1.drawing", "mcon.drawing",
+              "met1.drawing", "via.drawing", "met2.drawing")
+SHIELDED = ("poly.drawing", "li1.drawing", "met1.drawing", "met2.drawing")
+SHIELD_DISTANCE = 2000  # nm, farther than any row gap
+
+
+def net_shapes(layout, top, tech):
+    """{layer: {net name: Region}} from the drawn connectivity and labels."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = [l2n.make_layer(layout.find_layer(*tech.layer(name)), name) for name in CONDUCTORS]
+    labels = l2n.make_text_layer(layout.find_layer(*tech.layer("met1.label")), "labels")
+    for layer in layers:
+        l2n.connect(layer)
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers[CONDUCTORS.index("met1.drawing")], labels)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    shapes = {}
+    for name, layer in zip(CONDUCTORS, layers):
+        shapes[name] = {}
+        for net in circuit.each_net():
+            if net.name:
+                shapes[name][net.name] = l2n.shapes_of_net(net, layer, True)
+    return shapes
+
+
+def unshielded(gates, biases, rail, distance):
+    """Facing edges of gates and biases closer than distance, no rail between."""
+    pairs = gates.separation_check(biases + rail, distance, False, kdb.Region.Projection,
+                                   None, None, None, True)
+    return [pair for pair in pairs.each()
+            if not kdb.Edges([pair.second]).interacting(biases).is_empty()]
+
+
+def test_unshielded_found():
+    gate = kdb.Region(kdb.Box(0, 0, 10000, 300))
+    bias = kdb.Region(kdb.Box(0, 1300, 10000, 1600))
+    rail = kdb.Region(kdb.Box(0, 500, 10000, 1100))
+    part = kdb.Region(kdb.Box(0, 500, 4000, 1100))
+    assert len(unshielded(gate, bias, kdb.Region(), 1001)) == 1
+    assert len(unshielded(gate, bias, kdb.Region(), 1000)) == 0
+    assert len(unshielded(gate, bias, part, 2000)) == 1
+    assert len(unshielded(gate, bias, rail, 2000)) == 0
+
+
+@pytest.mark.parametrize("path", [SIZING / "valid.toml", OWN / "odd_switch.toml",
+                                  OWN / "narrow_switch.toml"], ids=lambda path: path.stem)
+@pytest.mark.parametrize("name", CELLS)
+def test_switch_gates_shielded(tech, tmp_path, name, path):
+    assert output_stage.main(["--out", str(tmp_path), "--sizing", str(path)]) == 0
+    stage = output_stage.STAGES[name]
+    layout, top = read_top(tmp_path / f"{name}.gds")
+    shapes = net_shapes(layout, top, tech)
+
+    def nets(layer, names):
+        found = kdb.Region()
+        for net in names:
+            found += shapes[layer].get(net, kdb.Region())
+        return found
+
+    for layer in SHIELDED:
+        gates = nets(layer, (stage["out_gate"], stage["dum_gate"]))
+        biases = nets(layer, (stage["bias"], stage["cascode"]))
+        rail = nets(layer, (stage["rail"],))
+        assert not gates.is_empty() and not biases.is_empty() and not rail.is_empty(), layer
+        found = unshielded(gates, biases, rail, SHIELD_DISTANCE)
+        assert not found, f"{layer}: {[str(pair) for pair in found][:3]}"

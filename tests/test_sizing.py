@@ -28,7 +28,7 @@ def subcircuit(text, name):
 REFUSED = [
     ("garbled.toml",          ["not valid TOML"]),
     ("absent.toml",           ["no such sizing file"]),
-    ("missing_group.toml",    ["[dn_stage.bleed]", "missing"]),
+    ("missing_group.toml",    ["[dn_stage.cascode]", "missing"]),
     ("missing_key.toml",      ["[dn_stage.switch]", "l is missing"]),
     ("w_below.toml",          ["[dn_stage.switch]", "w = 0.415", "0.42"]),
     ("l_below.toml",          ["[dn_stage.switch]", "l = 0.145", "0.15"]),
@@ -42,6 +42,7 @@ REFUSED = [
     ("device_nokit.toml",     ["[dn_stage.switch]", "'nokit_fet'"]),
     ("stage_not_table.toml",  ["dn_stage", "not a table"]),
     ("units_in_switch.toml",  ["[dn_stage.switch]", "may not have units"]),
+    ("../output_stage/stale_group.toml", ["group bleed of [dn_stage]", "not part of the stage"]),
 ]
 
 IDS = [entry[0] for entry in REFUSED]
@@ -79,7 +80,7 @@ def test_bench_refuses(tmp_path):
 def test_limit_accepted(tmp_path):
     out = tmp_path / "charge_pump.spice"
     netlist.write(SIZING / "w_at_limit.toml", out)
-    assert "XMW1 X DN A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2" in out.read_text()
+    assert "XMW1 OUT DN Y VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2" in out.read_text()
 
 
 def test_netlist_main_writes(tmp_path, capsys):
@@ -134,18 +135,32 @@ def active_time(points, idle):
     return edges[1] - edges[0]
 
 
-@pytest.mark.parametrize("outer_idle, inner_idle", [(0, 1), (1, 0)])
-def test_steering_overlap(outer_idle, inner_idle):
+@pytest.mark.parametrize("out_idle, dum_idle", [(0, 1), (1, 0)])
+def test_steering_overlap(out_idle, dum_idle):
     start = bench.pulse_times()[0]
-    outer = bench.steering([start], idle=outer_idle, outer=True)
-    inner = bench.steering([start], idle=inner_idle, outer=False)
+    (out_lead, out_lag), (dum_lead, dum_lag) = bench.CASES["overlap"]
+    out = bench.steering([start], out_idle, out_lead, out_lag)
+    dum = bench.steering([start], dum_idle, dum_lead, dum_lag)
 
-    outer_time = active_time(outer, outer_idle)
-    inner_time = active_time(inner, inner_idle)
-    assert outer_time == pytest.approx(bench.WIDTH + bench.OVERLAP)
-    assert inner_time == pytest.approx(bench.WIDTH - bench.OVERLAP)
-    assert (outer_time + inner_time) / 2 == pytest.approx(1e-9)
+    out_time = active_time(out, out_idle)
+    dum_time = active_time(dum, dum_idle)
+    assert out_time == pytest.approx(bench.WIDTH + bench.OVERLAP)
+    assert dum_time == pytest.approx(bench.WIDTH - bench.OVERLAP)
+    assert (out_time + dum_time) / 2 == pytest.approx(1e-9)
 
-    # Make before break, so the outer gate leads on both edges.
-    assert outer[1][0] < inner[1][0]
-    assert outer[3][0] > inner[3][0]
+    # Make before break, so the OUT gate leads on both edges.
+    assert out[1][0] < dum[1][0]
+    assert out[3][0] > dum[3][0]
+
+
+@pytest.mark.parametrize("case, sign", [("late", 1), ("early", -1)])
+def test_steering_skew(case, sign):
+    """The DUM gate is the OUT gate moved by SKEW, late or early."""
+    start = bench.pulse_times()[0]
+    (out_lead, out_lag), (dum_lead, dum_lag) = bench.CASES[case]
+    out = bench.steering([start], 0, out_lead, out_lag)
+    dum = bench.steering([start], 1, dum_lead, dum_lag)
+    assert active_time(out, 0) == pytest.approx(bench.WIDTH)
+    assert active_time(dum, 1) == pytest.approx(bench.WIDTH)
+    for index in (1, 3):
+        assert dum[index][0] - out[index][0] == pytest.approx(sign * bench.SKEW)

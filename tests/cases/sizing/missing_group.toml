@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# missing_group.toml  DN stage without its bleed group
+# missing_group.toml  DN stage without its cascode group
 # ----------------------------------------------------------------------------
 
 # Widths and lengths are in um, w for one finger.  A group with units is that
@@ -21,12 +21,6 @@ device  = "nfet_01v8"
 w       = 2.5
 l       = 0.15
 fingers = 2
-
-[dn_stage.cascode]
-device  = "nfet_01v8"
-w       = 10.0
-l       = 0.5
-fingers = 5
 
 # ============================================================================
 # UP output stage
@@ -51,8 +45,3 @@ w       = 10.0
 l       = 0.5
 fingers = 10
 
-[up_stage.bleed]
-device  = "pfet_01v8"
-w       = 4.0
-l       = 1.0
-fingers = 1

@@ -28,12 +28,6 @@ w       = 10.0
 l       = 0.5
 fingers = 5
 
-[dn_stage.bleed]
-device  = "nfet_01v8"
-w       = 2.0
-l       = 1.0
-fingers = 1
-
 # ============================================================================
 # UP output stage
 # ============================================================================
@@ -57,8 +51,3 @@ w       = 10.0
 l       = 0.5
 fingers = 10
 
-[up_stage.bleed]
-device  = "pfet_01v8"
-w       = 4.0
-l       = 1.0
-fingers = 1

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# odd_switch.toml     Three DN and one UP switch finger
+# ----------------------------------------------------------------------------
+
+# Widths and lengths are in um, w for one finger.  A group with units is that
+# many identical units of the given fingers, mirrored from a 10 uA unit.
+
+# ============================================================================
+# DN output stage
+# ============================================================================
+
+[dn_stage.source]
+device  = "nfet_01v8"
+w       = 10.0
+l       = 1.0
+fingers = 2
+units   = 5
+
+[dn_stage.cascode]
+device  = "nfet_01v8"
+w       = 10.0
+l       = 0.5
+fingers = 5
+
+[dn_stage.switch]
+device  = "nfet_01v8"
+w       = 3.5
+l       = 0.15
+fingers = 3
+
+# ============================================================================
+# UP output stage
+# ============================================================================
+
+[up_stage.source]
+device  = "pfet_01v8"
+w       = 10.0
+l       = 1.0
+fingers = 4
+units   = 5
+
+[up_stage.cascode]
+device  = "pfet_01v8"
+w       = 10.0
+l       = 0.5
+fingers = 10
+
+[up_stage.switch]
+device  = "pfet_01v8"
+w       = 6.0
+l       = 0.15
+fingers = 1

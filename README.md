@@ -6,9 +6,7 @@ lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pare
 
 The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
 
-The charge pump steers a 50 uA source current between OUT and a dummy node DUM through a pair of triode switches, each followed by a cascode. Its UP and DN output stages are drawn and pass DRC, LVS and extraction. The bias network, the OTA that holds DUM and the top cell are not built yet, and every item still open is listed in signoff/pending.
-
-Each cascode source is held by a bleed transistor that carries about 1 uA while its path is idle. Without it that node drifts towards cut-off during a long rest, and the first 1 ns pulse after the rest delivers about 10 fC less than a pulse in a running 25 MHz train (section 6.3).
+The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 6). The bias network, the OTA that holds DUM, the steering driver and the top cell are not built yet, and every item still open is listed in signoff/pending.
 
 ## 2 Set-up
 
@@ -135,44 +133,75 @@ The UP output stage cp_up_stage has the following ports.
 
 ## 6 Output stages
 
-### 6.1 Sizing
+### 6.1 Topology and sizing
 
-The first sizing is by hand, with the 0.27 V of the UP stack at 1.62 V and OUT = 1.35 V in mind. Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, from which both the netlist and the layout are generated, and are listed in the table below.
+Each stage holds five source units on one diffusion, one static cascode and a pair of single-type steering switches at the cascode drain Y. The DN stage uses nfet_01v8 throughout, and the UP stage pfet_01v8. A switch is strong at the window edge where its stack is tight (DN at 0.45 V, UP at 1.35 V) and drops at most 20 mV there. At the other edge it works as a second cascode, which its stack has the headroom for. No bleed transistor is needed, because no node of the stage is left idle while its path is open.
+
+Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, from which both the netlist and the layout are generated, and are listed in the table below.
 
 | Group | DN stage (nfet_01v8) | UP stage (pfet_01v8) |
 |---|---|---|
 | source | 5 units of 2 x 10/1 | 5 units of 4 x 10/1 |
-| switch | 2 x 2.5/0.15 each | 4 x 6/0.15 each |
-| cascode | 5 x 10/0.5 each | 10 x 10/0.5 each |
-| bleed | 1 x 2/1 each | 1 x 4/1 each |
+| cascode | 5 x 10/0.5 | 10 x 10/0.5 |
+| switch | 2 x 3.5/0.15 each | 4 x 6/0.15 each |
+
+The DN switch was widened from 2 x 2.5/0.15, which dropped 23.4 mV at ss_1v62_125 on the schematic (`signoff sim signoff/charge_pump.toml stage_dc --schematic`).
 
 ### 6.2 Layout
 
-Each stage is a stack of device rows inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage). The source row has a dummy finger at each end with its gate tied to the rail. Sources and drains are strapped in li1 and met1, joined per net in met2, and brought to met1 trunks left of the ring, where every port is labelled. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
+Each stage is a stack of three device rows inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage): the source row with a dummy finger at each end, its gate tied to the rail, then the cascode row and the switch row, whose two switches share the Y diffusion. A rail bar in poly, li1, met1 and met2 runs between the cascode row and the switch row. The trunks of the bias, cascode gate, X, Y, OUT and DUM nets run left of the ring and the switch gate trunks right of it, so the rail ring lies between every switch gate line and every bias line. Every port is labelled on met1 in the top cell. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
 
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
-| cp_dn_stage | 22.34 um x 31.64 um | 706.7 um2 | 101.1 fF |
-| cp_up_stage | 35.19 um x 37.25 um | 1310.8 um2 | 308.4 fF |
+| cp_dn_stage | 22.10 um x 30.10 um | 665.1 um2 | 57.9 fF |
+| cp_up_stage | 34.90 um x 32.70 um | 1141.4 um2 | 230 fF |
+
+The coupling from each switch gate to each bias or cascode-gate net is read from Magic's extraction by `make coupling`, which fails above 0.1 fF for any pair. The figures are given in the table below, beside those of the source-side layout of commit 3c83044.
+
+| Pair | Now (fF) | Source-side layout (fF) |
+|---|---|---|
+| DN to NBIAS, NCAS | 0.000, 0.000 | 0.130, 0.049 |
+| DNB to NBIAS, NCAS | 0.000, 0.000 | 4.094, 0.045 |
+| UPB to PBIAS, PCAS | 0.000, 0.000 | 4.354, 0.053 |
+| UP to PBIAS, PCAS | 0.000, 0.000 | 0.768, 0.045 |
+
+Magic couples only facing edges, so a shielded pair reads as zero. The nearest unshielded approach is a cascode poly end about 1.25 um from the DNB or UP gate bar, behind the poly shield.
 
 ### 6.3 Characterisation
 
-Two benches drive the extracted stages from a bench bias: an ideal 10 uA reference into a low-voltage cascode replica of one unit, whose cascode gate sits 0.25 V above the bias node. stage_dc holds both pumps on with OUT and DUM at each window edge. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point, then a train of twenty at 25 MHz. The steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. The idle bleed current is subtracted from every charge.
+Two benches drive the extracted stages from a bench bias: an ideal 10 uA reference into a low-voltage cascode replica of one unit, whose cascode gate sits 0.25 V above the bias node. stage_dc holds both pumps on with OUT and DUM swept together over 0.45 V, 0.9 V and 1.35 V. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point in each of three drive cases, and a train of twenty at 25 MHz in the first. In the overlap case the steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. In the late and early cases the OUT gate is exactly 1 ns wide and its complement comes 80 ps late or 80 ps early, as from a PFD that forms the complement with one inverter, so one edge of each pulse breaks before it makes. Each case has its own bias and stages. The transient uses Gear integration, because the trapezoidal rule left a spurious current of tens of nA on the sources that hold OUT after each train pulse. The idle current, averaged over 5 ns before each pulse, is taken off every charge.
 
-The results over the 21 corners of the specification, from the same run, are given in the table below.
+Each stage may move its output current by 1% between the window centre and either edge. The mismatch_window row allows 3% between UP and DN, so two stages moving apart by 1% each leave 1% for the mismatch at the centre. The results over the 21 corners of the specification, from the same run, are given in the table below.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| dn_switch_drop | 20 mV | 15.0 mV | ss_1v62_125 |
-| up_switch_drop | 20 mV | 13.8 mV | sf_1v62_m40 |
-| dn_stage_rest_loss | 1 fC | 0.15 fC | fs_1v98_125 |
-| up_stage_rest_loss | 1 fC | 0.53 fC | ss_1v98_m40 |
-| dn_stage_charge_rest | 45 fC to 55 fC | 43.6 fC | sf_1v98_m40 |
-| up_stage_charge_rest | 45 fC to 55 fC | 59.8 fC | sf_1v98_125 |
+| dn_stage_charge_rest | 45 fC to 55 fC | 49.60 fC (49.60 to 50.29) | tt |
+| up_stage_charge_rest | 45 fC to 55 fC | 48.93 fC (48.93 to 49.47) | ss_1v98_125 |
+| dn_stage_rest_loss | 1 fC | 0.58 fC | ss_1v98_125 |
+| up_stage_rest_loss | 1 fC | 0.81 fC | fs_1v62_125 |
+| dn_stage_charge_skew | 45 fC to 55 fC | 47.48 fC (47.48 to 51.49) | fs_1v62_125 |
+| up_stage_charge_skew | 45 fC to 55 fC | 47.19 fC (47.19 to 51.38) | ss_1v62_m40 |
+| dn_stage_current_edges | -1% to 1% | -0.17% | fs_1v98_125 |
+| up_stage_current_edges | -1% to 1% | -0.73% | ss_1v62_125 |
+| dn_switch_drop, at 0.45 V | 20 mV | 16.1 mV | ss_1v62_125 |
+| up_switch_drop, at 1.35 V | 20 mV | 18.8 mV | sf_1v98_m40 |
 
-The two charge rows are not met, and they stand in signoff/pending. The DN stage delivers up to 6.4 fC too little and the UP stage up to 9.8 fC too much, so a simultaneous pulse would also miss the 10 fC net-charge row of the block.
+`make study` puts an ammeter between Y and each steering switch of the extracted stages in the overlap case and integrates its current over the parts of the lone pulse. The charges in fC at tt, counted in the direction of the pump current, are given in the table below.
 
-`make study` runs the stage_pulse bench under two variants of the stages, each against the stages as they are. Its first part runs the schematic with and without the bleed transistors. The charges in fC are given in the table below.
+| Stage | Switch | Before | Start overlap | Body | End overlap | Tail |
+|---|---|---|---|---|---|---|
+| DN | OUT | 0.00 | 8.43 | 43.70 | -1.84 | -0.16 |
+| DN | DUM | 47.53 | -1.76 | -0.16 | 8.36 | 996.73 |
+| UP | OUT | 0.00 | 9.08 | 43.77 | -2.30 | -0.19 |
+| UP | DUM | 47.49 | -2.16 | -0.20 | 9.02 | 996.01 |
+
+Both stages now share each overlap alike between their switches, and the OUT switch carries 50.1 fC (DN) and 50.4 fC (UP) in all. Y moves by at most 52 mV (DN) and 59 mV (UP) from its rest level during the pulse at tt, and by at most 68 mV at sf_1v98_125, from the same run.
+
+### 6.4 Source-side record
+
+The first stages steered each source between two cascodes at the cascode sources, with a bleed transistor of about 1 uA on each cascode source. The figures in this section were measured on commit 3c83044 by `signoff run` and by that commit's `make study`, and they are the reason the topology changed. After extraction a lone pulse delivered 43.6 fC (DN, sf_1v98_m40) and 59.8 fC (UP, sf_1v98_125). The switch drops were 15.0 mV and 13.8 mV and the rest losses 0.15 fC and 0.53 fC.
+
+Without the bleed transistors the idle cascode source drifted during a long rest, and the first pulse lost charge against a running train. The charges in fC on the schematic are given in the table below.
 
 | Corner | Bleed | DN from rest | DN in train | UP from rest | UP in train |
 |---|---|---|---|---|---|
@@ -183,26 +212,7 @@ The two charge rows are not met, and they stand in signoff/pending. The DN stage
 | ff_1v98_125 | with | 48.2 | 48.2 | 52.2 | 52.4 |
 | ff_1v98_125 | without | 35.1 | 47.1 | 46.0 | 54.6 |
 
-Its second part runs the extracted stages with a half-size dummy switch added on each OUT cascode source, driven by the exact complement of the OUT switch gate. Such a dummy takes back the gate charge that the switch leaves on that node at each edge. The charges from rest in fC are given in the table below.
-
-| Corner | DN as drawn | DN with dummy | UP as drawn | UP with dummy |
-|---|---|---|---|---|
-| tt | 45.2 | 43.5 | 56.6 | 51.7 |
-| sf_1v98_m40 | 43.6 | 41.7 | 55.3 | 50.7 |
-| sf_1v98_125 | 46.6 | 44.5 | 59.8 | 52.5 |
-
-About 5 fC to 7 fC of the UP excess is therefore gate charge of the 24 um pfet switch. The dummies are not part of the design, since they need a complement of the OUT switch gate with the same timing, which the steering driver of the whole block must provide.
-
-The same dummy makes the DN deficit larger, so that deficit has another cause. The third part of `make study` puts an ammeter in series with each steering switch of the extracted stages at tt and integrates its current over the parts of the lone pulse. The charges in fC, counted in the direction of the pump current, are given in the table below.
-
-| Stage | Switch | Start overlap | Body | End overlap | Tail |
-|---|---|---|---|---|---|
-| DN | OUT | 12.04 | 31.30 | 1.31 | 0.71 |
-| DN | DUM | -0.12 | 0.26 | 6.74 | 997.24 |
-| UP | OUT | 15.24 | 32.79 | 5.77 | 2.72 |
-| UP | DUM | 0.69 | 0.74 | 6.33 | 980.33 |
-
-In the DN stage the DUM switch takes 6.7 fC of the 8.1 fC that flow in the end overlap, against 6.3 fC of 12.1 fC in the UP stage, so the DN OUT switch is starved there. As the end overlap starts, the idle DUM cascode source of the DN stage sits 89 mV above the source drain, and that of the UP stage 79 mV below it, from the same run. Why the two stages share the overlap so differently is not found yet.
+A half-size dummy switch on each OUT cascode source, driven by the exact complement of the OUT switch gate, took 5 fC to 7 fC off the UP excess and made the DN deficit larger (tt: DN 45.2 fC to 43.5 fC, UP 56.6 fC to 51.7 fC, extracted). Ammeters on the switches showed that the DN DUM switch took 6.7 fC of the 8.1 fC of the end overlap at tt, against 6.3 fC of 12.1 fC in the UP stage, because the idle cascode source sat 89 mV above the source drain (DN) and 79 mV below it (UP). The drawn stages also ran DNB beside NBIAS and UPB beside PBIAS (4.09 fF and 4.35 fF).
 
 ## 7 Repository
 
@@ -212,8 +222,8 @@ The project's folders are listed in the table below.
 |---|---|
 | lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, command line |
 | blocks/charge_pump/ | sizing file, netlist generator and generated netlist |
-| benches/ | bench generators and the generated ngspice decks |
-| layout/ | kit tables, device generators and the output stage generator |
+| benches/ | bench generators, the generated ngspice decks and the switch study |
+| layout/ | kit tables, device generators, the output stage generator and the coupling report |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | design review table |
