@@ -10,7 +10,7 @@ SIZING  := blocks/charge_pump/sizing.toml
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all front netlists layout coupling signoff test test-nbi study clean
+.PHONY: all front netlists layout coupling signoff test test-nbi study branches clean
 
 all: front
 
@@ -39,6 +39,8 @@ netlists: $(VENV)/.installed
 	$(PYTHON) blocks/charge_pump/netlist.py
 	$(PYTHON) benches/stage_pulse.py
 	$(PYTHON) benches/stage_dc.py
+	$(PYTHON) benches/dc.py
+	$(PYTHON) benches/ota.py
 
 layout: $(VENV)/.installed
 	$(PYTHON) layout/output_stage.py
@@ -65,6 +67,9 @@ signoff: netlists layout
 
 study: netlists layout
 	$(PYTHON) benches/stage_study.py tt sf_1v98_m40 sf_1v98_125
+
+branches: netlists
+	$(PYTHON) benches/branches.py tt ff_1v98_125 sf_1v62_m40
 
 clean:
 	rm -rf build

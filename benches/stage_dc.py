@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# stage_dc.py      Write the output stage DC bench from sizing.toml
+# stage_dc.py      Write the output stage DC bench
 # ----------------------------------------------------------------------------
 
 import sys
@@ -10,14 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.stage_pulse import SIZING, deck  # noqa: E402
-from lompar.sizing import SizingError  # noqa: E402
 
 DECK = ROOT / "benches" / "stage_dc.sp"
 MIDDLE = 0.9            # V, window centre
 EDGES = (0.45, 1.35)    # V, window edges; DN is tight at the first, UP at the second
 
 
-def write(sizing_path=SIZING, out_path=DECK):
+def write(out_path=DECK, sizing_path=SIZING):
     body = [
         "* both pumps steered to OUT, outputs and dummies on one swept source",
         f"Vout out 0 {MIDDLE:g}",
@@ -50,12 +49,8 @@ def write(sizing_path=SIZING, out_path=DECK):
         "print dn_switch_drop_mv up_switch_drop_mv",
     ]
     title = "Output stages, current at the window edges and switch drop at the tight edge"
-    Path(out_path).write_text(deck("stage_dc", title, body, control, sizing_path))
+    Path(out_path).write_text(deck("stage_dc", title, body, control, sizing_path=sizing_path))
 
 
 if __name__ == "__main__":
-    try:
-        write()
-    except SizingError as error:
-        print(f"stage_dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    write()

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# stage_pulse.py      Write the output stage pulse bench from sizing.toml
+# stage_pulse.py      Write the output stage pulse bench
 # ----------------------------------------------------------------------------
 
-import sys
+import importlib.util
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from lompar.sizing import SizingError, load  # noqa: E402
-
-SIZING = ROOT / "blocks" / "charge_pump" / "sizing.toml"
 DECK = ROOT / "benches" / "stage_pulse.sp"
+SIZING = ROOT / "blocks" / "charge_pump" / "sizing.toml"
 
 REST_AT = 20e-9         # lone pulse, from the DC operating point
 TRAIN_AT = 80e-9        # first pulse of the train
@@ -24,7 +20,6 @@ OVERLAP = 100e-12       # make-before-break margin of the steering pair
 SKEW = 80e-12           # complement one inverter late or early
 TAIL = 20e-9            # settling allowed after a lone pulse
 IDLE = 5e-9             # window of the idle current before each charge
-CASCODE_DROP = 25e3     # bias resistor, 0.25 V at 10 uA
 
 # Drive cases: (lead, lag) of the OUT gate and of the DUM gate's pulse
 # against the nominal pulse [start, start + WIDTH]. In the overlap case the
@@ -63,40 +58,36 @@ def source(name, node, points):
     return f"V{name} {node} 0 PWL({body})"
 
 
-def unit(name, drain, gate, source_node, body, group, share=1):
-    """The fingers of one unit of a group that serves share units."""
-    if group["fingers"] % share:
-        raise SizingError(f"{name}: {group['fingers']} fingers of {group['device']} "
-                          f"do not split into {share} units")
-    model = f"sky130_fd_pr__{group['device']}"
-    return (f"X{name} {drain} {gate} {source_node} {body} {model} "
-            f"W={group['w']:g} L={group['l']:g} m={group['fingers'] // share}")
+def writer():
+    """The block's netlist writer, which lives outside any package."""
+    path = ROOT / "blocks" / "charge_pump" / "netlist.py"
+    spec = importlib.util.spec_from_file_location("charge_pump_netlist", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def reference(side, sizes, suffix=""):
-    """A 10 uA low-voltage cascode diode, a replica of one unit of the stage.
+def bench_bias(sizing_path=SIZING):
+    """A copy of the block's bias network under a name of the bench's own.
 
-    The reference enters the cascode gate, drops CASCODE_DROP across the
-    resistor to the bias node, and flows through the cascode and source
-    replicas, so the replica source sits at the same drain voltage as the
-    stage's sources.
+    The stages are judged after extraction, and the bias network has no
+    layout yet, so the bench carries the schematic of the bias itself.
     """
-    source_group, cascode = sizes["source"], sizes["cascode"]
-    units = source_group.get("units", 1)
-    if side == "n":
-        nbias, ncas, x = f"nbias{suffix}", f"ncas{suffix}", f"xn{suffix}"
-        return [
-            f"Irefn{suffix} vdd {ncas} 10u",
-            f"Rncas{suffix} {ncas} {nbias} {CASCODE_DROP:g}",
-            unit(f"MCN{suffix}", nbias, ncas, x, "0", cascode, share=units),
-            unit(f"MSN{suffix}", x, nbias, "0", "0", source_group),
-        ]
-    pbias, pcas, x = f"pbias{suffix}", f"pcas{suffix}", f"xp{suffix}"
+    module = writer()
+    sizes = module.load(sizing_path, module.REQUIRED, module.COUNTED)
+    lines = module.bias(sizes)
+    return ([lines[0].replace("cp_bias", "bench_bias")] + lines[1:-1]
+            + [lines[-1].replace("cp_bias", "bench_bias")])
+
+
+def reference(suffix=""):
+    """The bench's bias network, fed an ideal 10 uA at IREF.
+
+    IREF is the NMOS cascode gate net, so it carries the name ncas.
+    """
     return [
-        f"Irefp{suffix} {pcas} 0 10u",
-        f"Rpcas{suffix} {pbias} {pcas} {CASCODE_DROP:g}",
-        unit(f"MCP{suffix}", pbias, pcas, x, "vdd", cascode, share=units),
-        unit(f"MSP{suffix}", x, pbias, "vdd", "vdd", source_group),
+        f"Iref{suffix} vdd ncas{suffix} 10u",
+        f"Xbias{suffix} ncas{suffix} nbias{suffix} pbias{suffix} pcas{suffix} vdd 0 bench_bias",
     ]
 
 
@@ -132,13 +123,11 @@ def measures(side, sign):
     return lines
 
 
-def deck(name, title, body, control, sizing_path, cases=("",)):
-    """A stage bench deck: supply, bench bias references, body and control."""
-    sizes = load(sizing_path, {"dn_stage": ["source", "cascode"], "up_stage": ["source", "cascode"]})
+def deck(name, title, body, control, cases=("",), sizing_path=SIZING):
+    """A stage bench deck: supply, bias networks, body and control."""
     references = []
     for suffix in cases:
-        references += reference("n", sizes["dn_stage"], suffix)
-        references += reference("p", sizes["up_stage"], suffix)
+        references += reference(suffix)
     return "\n".join([
         f"* {name}.sp      {title}",
         f"* Generated by benches/{name}.py from the sizing file; edit that script, not this deck.",
@@ -146,7 +135,8 @@ def deck(name, title, body, control, sizing_path, cases=("",)):
         "* supply",
         "Vsup vdd 0 {vdd}",
         "",
-        "* bias references of the bench, ideal 10 uA sources",
+        "* the block's bias network, one copy a drive case",
+        *bench_bias(sizing_path),
         *references,
         "",
         *body,
@@ -183,7 +173,7 @@ def case_body(case, times):
     ]
 
 
-def write(sizing_path=SIZING, out_path=DECK):
+def write(out_path=DECK, sizing_path=SIZING):
     times = pulse_times()
     stop = times[-1] + PERIOD
     body = ["* outputs and dummies held at mid-window, one bias and pair of stages a case"]
@@ -199,13 +189,9 @@ def write(sizing_path=SIZING, out_path=DECK):
         *measures("up", ""),
     ]
     title = "Output stages, charge of a lone 1 ns pulse, a 25 MHz train and skewed drive"
-    Path(out_path).write_text(deck("stage_pulse", title, body, control, sizing_path,
-                                   cases=[f"_{case}" for case in CASES]))
+    Path(out_path).write_text(deck("stage_pulse", title, body, control,
+                                   cases=[f"_{case}" for case in CASES], sizing_path=sizing_path))
 
 
 if __name__ == "__main__":
-    try:
-        write()
-    except SizingError as error:
-        print(f"stage_pulse: {error}", file=sys.stderr)
-        sys.exit(1)
+    write()

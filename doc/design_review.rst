@@ -134,9 +134,11 @@ keeps it open.
      - high
      - The rule is evaluated at every corner, and row mismatch_mc runs its
        40 samples at each of the 21 corners.
-     - Not built. The locked row mismatch_mc now lists all 21 corners
-       (charge_pump:spec:mismatch_mc), and the rule waits for the circuit
-       problem (lompar:fronts:mismatch_window).
+     - Row mismatch_mc on benches/dc.sp, 40 samples at each of the 21
+       corners on the schematic: mean plus and minus three sigma within
+       4.7% (charge_pump:spec:mismatch_mc waits for the layout). The
+       200-sample check and the sizing rule in the optimiser are not built
+       (lompar:fronts:mismatch_window).
    * - S3
      - Front B lets the pump current run from about 20 uA to 80 uA, but the
        absolute charge rows pin it to 45 uA to 55 uA.
@@ -185,8 +187,8 @@ keeps it open.
      - high
      - No switch gate line runs beside a bias net without a grounded shield
        between them. The switch gate trunks lie right of the tap ring and
-       the bias trunks left of it, and a rail bar separates the cascode and
-       switch rows.
+       the bias trunks left of it, a rail bar runs under the band of the
+       cascode and the switches, and a rail wall stands between them.
      - `make coupling` (layout/coupling.py on Magic's extraction) fails
        above 0.1 fF for any pair, and reads 0.000 fF for every pair of
        both stages. The test of the drawn GDS in
@@ -198,9 +200,13 @@ keeps it open.
      - high
      - DUM tracking and the driver's overlap are sizing rules at the window
        edges and centre, and the OTA covers the whole window.
-     - Not built. The OTA, its tracking rows and the overlap rows come
-       with the whole block (charge_pump:spec:net_charge,
-       lompar:fronts:mismatch_window).
+     - Rows on benches/dc.sp and benches/ota.sp at 21 corners on the
+       schematic: dum_tracking at most 0.20 mV against 3 mV, ota_offset
+       within 5.3 mV against 6 mV (three sigma of 40 samples a corner) and
+       ota_phase_margin at least 65.0 deg against 60 deg. Each waits for
+       the layout in signoff/pending. The overlap rows and the net-charge
+       row at three output voltages come with the pulse bench, not built
+       (charge_pump:spec:net_charge).
    * - U2
      - At the drain a single-type switch cannot drop 20 mV at both window
        edges, so a 20 mV rule at both has no feasible point.

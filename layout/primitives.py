@@ -375,6 +375,68 @@ def tap_ring(canvas, cell, kind, inner):
     return outer
 
 
+def tap_strip(canvas, cell, kind, ring, bottom):
+    """A tap across the inside of a ring (its outer Box), from bottom upwards.
+
+    The tap, li1 and met1 run into the ring's own and join it.  Returns the
+    tap.
+    """
+    tech = canvas.tech
+    if kind not in MOS:
+        raise LayoutError(f"unknown device {kind}; known: {', '.join(MOS)}")
+    width = TAP_WIDTH
+    inner = ring.enlarged(-width, -width)
+    if bottom < inner.bottom or bottom + width > inner.top:
+        raise LayoutError(f"a tap strip at y={bottom} nm does not fit inside the ring "
+                          f"from y={inner.bottom} to {inner.top} nm")
+    top = bottom + width
+    tap = canvas.box(cell, "tap.drawing", inner.left, bottom, inner.right, top)
+    enclose = tech["implant_enclose"]
+    canvas.box(cell, MOS[kind]["tap_implant"], inner.left, bottom - enclose,
+               inner.right, top + enclose)
+
+    # Cuts clear of those in the ring's sides
+    licon = tech["licon_size"]
+    mcon = tech["mcon_size"]
+    middle = bottom + width // 2
+    start, stop = inner.left + tech["licon_space"], inner.right - tech["licon_space"]
+    for position in cut_row(start, stop, licon, tech["licon_space"]):
+        put_cut(canvas, cell, "licon1.drawing", "h", middle, position, licon)
+    start, stop = inner.left + tech["mcon_space"], inner.right - tech["mcon_space"]
+    for position in cut_row(start, stop, mcon, tech["mcon_space"]):
+        put_cut(canvas, cell, "mcon.drawing", "h", middle, position, mcon)
+
+    margin = (width - licon) // 2
+    canvas.box(cell, "li1.drawing", ring.left + margin, middle - licon // 2,
+               ring.right - margin, middle + licon // 2)
+    m1_half = mcon // 2 + tech["m1_mcon_enclose"]
+    canvas.box(cell, "met1.drawing", ring.left + width // 2 - m1_half, middle - m1_half,
+               ring.right - width // 2 + m1_half, middle + m1_half)
+    return tap
+
+
+def untapped(canvas, cell):
+    """Diffusion farther than the latch-up reach from every tap that ties it.
+
+    p+ diffusion is tied by an n+ tap and n+ diffusion by a p+ tap, and the
+    reach is measured from the tap's licons.  Diffusion under neither
+    implant cannot be judged, so it is returned as well.
+    """
+    def shapes(name):
+        return kdb.Region(cell.begin_shapes_rec(canvas.layer(name))).merged()
+
+    diffusion = shapes("diff.drawing")
+    if diffusion.is_empty():
+        raise LayoutError(f"{cell.name} holds no diffusion to check against its taps")
+    contacts = shapes("licon1.drawing") & shapes("tap.drawing") & shapes("li1.drawing")
+    reach = canvas.tech["tap_reach"]
+    nsdm, psdm = shapes("nsdm.drawing"), shapes("psdm.drawing")
+    far = diffusion - nsdm - psdm
+    far += (diffusion & psdm) - (contacts & nsdm).sized(reach)
+    far += (diffusion & nsdm) - (contacts & psdm).sized(reach)
+    return far.merged()
+
+
 def put_cut(canvas, cell, name, direction, middle, position, size):
     half = size // 2
     if direction == "h":

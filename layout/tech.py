@@ -138,6 +138,11 @@ IMPLANT_ENCLOSE = 125
 # text in the deck holds two figures, so it is given here.
 RES_LICON = (190, 2000)
 
+# The KLayout decks do not check latch-up.  Magic's LU.2 and LU.3 grow the
+# licons of each tap in steps that add up to 14.915 um, not the 15 um of the
+# rule text, and flag any diffusion that the grown licons miss.
+TAP_REACH = 14915
+
 
 class Tech:
     def __init__(self, root=None):
@@ -152,6 +157,7 @@ class Tech:
             self.rules[name] = rules[rule]
         self.rules["implant_enclose"] = IMPLANT_ENCLOSE
         self.rules["res_licon_width"], self.rules["res_licon_length"] = RES_LICON
+        self.rules["tap_reach"] = TAP_REACH
 
     def layer(self, name):
         if name not in self.layers:

@@ -6,9 +6,25 @@ import math
 import tomllib
 from pathlib import Path
 
-DEVICES = ("nfet_01v8", "pfet_01v8")
+# Least gate length of each device, um (poly.1a; pfet_01v8_lvt poly.1b)
+L_MIN = {
+    "nfet_01v8":     0.15,
+    "pfet_01v8":     0.15,
+    "nfet_01v8_lvt": 0.15,
+    "pfet_01v8_lvt": 0.35,
+}
+DEVICES = tuple(L_MIN)
+
+# Least body length of each poly resistor, um, whose width the name fixes
+RESISTORS = {
+    "res_high_po_0p35": 0.50,
+}
+
+# Least side of each capacitor, um
+CAPACITORS = {
+    "cap_mim_m3_1": 2.0,
+}
 W_MIN = 0.42        # um, difftap.2
-L_MIN = 0.15        # um, poly.1a
 GRID = 0.005        # um
 
 
@@ -47,6 +63,12 @@ def load(path, required=None, counted=None):
 def check_group(where, entry):
     if not isinstance(entry, dict):
         raise SizingError(f"{where} is not a table")
+    if entry.get("device") in RESISTORS:
+        check_resistor(where, entry)
+        return
+    if entry.get("device") in CAPACITORS:
+        check_capacitor(where, entry)
+        return
     known = {"device", "w", "l", "fingers", "units"}
     for key in entry:
         if key not in known:
@@ -55,20 +77,45 @@ def check_group(where, entry):
         if key not in entry:
             raise SizingError(f"{where}: {key} is missing")
     if entry["device"] not in DEVICES:
-        raise SizingError(f"{where}: device {entry['device']!r} is not one of {', '.join(DEVICES)}")
-    for key, least in (("w", W_MIN), ("l", L_MIN)):
-        value = entry[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"{where}: {key} = {value!r} is not a number of um")
-        if value < least - 1e-9:
-            raise SizingError(f"{where}: {key} = {value} um is below the kit minimum {least} um")
-        if abs(value / GRID - round(value / GRID)) > 1e-6:
-            raise SizingError(f"{where}: {key} = {value} um is off the {GRID} um grid")
+        raise SizingError(f"{where}: device {entry['device']!r} is not one of "
+                          f"{', '.join(DEVICES + tuple(RESISTORS) + tuple(CAPACITORS))}")
+    for key, least in (("w", W_MIN), ("l", L_MIN[entry["device"]])):
+        length(where, key, entry[key], least)
     for key in ("fingers", "units"):
         if key in entry:
             value = entry[key]
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise SizingError(f"{where}: {key} = {value!r} is not a whole number of at least 1")
+
+
+def check_resistor(where, entry):
+    """A poly resistor of the kit's fixed width, given by its length."""
+    for key in entry:
+        if key not in ("device", "l"):
+            raise SizingError(f"{where}: unknown key {key!r} for a resistor")
+    if "l" not in entry:
+        raise SizingError(f"{where}: l is missing")
+    length(where, "l", entry["l"], RESISTORS[entry["device"]])
+
+
+def check_capacitor(where, entry):
+    """A MIM capacitor given by its two sides."""
+    for key in entry:
+        if key not in ("device", "w", "l"):
+            raise SizingError(f"{where}: unknown key {key!r} for a capacitor")
+    for key in ("w", "l"):
+        if key not in entry:
+            raise SizingError(f"{where}: {key} is missing")
+        length(where, key, entry[key], CAPACITORS[entry["device"]])
+
+
+def length(where, key, value, least):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value!r} is not a number of um")
+    if value < least - 1e-9:
+        raise SizingError(f"{where}: {key} = {value} um is below the kit minimum {least} um")
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise SizingError(f"{where}: {key} = {value} um is off the {GRID} um grid")
 
 
 def nm(value_um):

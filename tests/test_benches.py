@@ -5,6 +5,7 @@
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, load_script
@@ -16,7 +17,13 @@ study = load_script("benches/stage_study.py")
 # The stages are replaced by ideal current sources that follow the mean of
 # the two steering gates, so every pulse carries exactly 50 uA for 1 ns in
 # every drive case, and nothing flows at rest.
-IDEAL_STAGES = """
+BIAS = """
+.subckt cp_bias IREF NBIAS PBIAS PCAS VDD VSS
+Rref IREF VSS 100k
+.ends cp_bias
+"""
+
+IDEAL_STAGES = BIAS + """
 .subckt cp_dn_stage NBIAS NCAS DN DNB OUT DUM VSS
 Bpump OUT VSS I = 25u * (v(DN) / {vdd} + 1 - v(DNB) / {vdd})
 .ends cp_dn_stage
@@ -28,7 +35,7 @@ Bpump VDD OUT I = 25u * (1 - v(UPB) / {vdd} + v(UP) / {vdd})
 # Stand-ins whose output current moves by +1% per 0.45 V for DN and by -2%
 # per 0.45 V for UP, with Y held 10 mV and 20 mV away from OUT in the sense
 # that the current flows.
-FIXED_STAGES = """
+FIXED_STAGES = BIAS + """
 .subckt cp_dn_stage NBIAS NCAS DN DNB OUT DUM VSS
 Bpump OUT VSS I = 50u * (1 + 0.01 * (v(OUT) - 0.9) / 0.45)
 By y VSS V = v(OUT) - 0.01
@@ -41,9 +48,15 @@ By y 0 V = v(OUT) + 0.02
 
 
 def run_deck(tmp_path, deck, stages):
-    """The generated deck without its kit devices, with stand-in stages."""
-    kept = [line for line in deck.read_text().splitlines() if not line.startswith("XM")]
-    text = "\n".join(kept).replace(".control", ".param vdd=1.8\n" + stages + "\n.control")
+    """The generated deck without its kit devices, with stand-in stages.
+
+    The bench's own copy of the bias network is left with one resistor, so
+    that the reference current has a path.
+    """
+    kept = [line for line in deck.read_text().splitlines()
+            if not line.startswith(("XM", "XR"))]
+    text = "\n".join(kept).replace(".ends bench_bias", "Rtie IREF VSS 100k\n.ends bench_bias")
+    text = text.replace(".control", ".param vdd=1.8\n" + stages + "\n.control")
     path = tmp_path / "run.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
@@ -182,3 +195,161 @@ def test_switch_deck_signs():
 def test_switch_deck_refuses_missing_analysis():
     with pytest.raises(RuntimeError, match="tran"):
         study.switch_deck(".control\n.endc\n.end\n")
+
+
+# ============================================================================
+# Block DC bench
+# ============================================================================
+
+block_dc = load_script("benches/dc.py")
+
+# A stand-in block: UP sources 50 uA and DN sinks 51.5 uA, VDD carries
+# 123 uA of its own, and DUM sits 1 mV above OUT with UP on, 1 mV below with
+# DN on, shifted by a 0.5 mV offset.
+IDEAL_BLOCK = """
+.subckt charge_pump VDD VSS IREF UP DN OUT
+Bup VDD OUT I = 50u * v(UP) / 1.8
+Bdn OUT VSS I = 51.5u * v(DN) / 1.8
+Iquiet VDD VSS 123u
+Rref IREF VSS 10k
+Bdum dum VSS V = v(OUT) + 0.001 * (v(UP) - v(DN)) / 1.8 + 0.0005
+.ends charge_pump
+"""
+
+
+def test_block_dc_by_hand(tmp_path):
+    """(50 - 51.5) / 50.75 = -2.956%, the same over the whole window."""
+    deck = tmp_path / "dc.sp"
+    block_dc.write(deck)
+    output = run_deck(tmp_path, deck, IDEAL_BLOCK)
+
+    assert values(output, "i_up_ua") == [pytest.approx(50.0, rel=1e-6)]
+    assert values(output, "i_dn_ua") == [pytest.approx(51.5, rel=1e-6)]
+    assert values(output, "mismatch_mid_pct") == [pytest.approx(-2.956, rel=1e-3)]
+    assert values(output, "mismatch_pct") == [pytest.approx(2.956, rel=1e-3)]
+    assert values(output, "iq_ua") == [pytest.approx(123.0, rel=1e-6)]
+    assert values(output, "dum_error_mv") == [pytest.approx(value, abs=1e-6)
+                                              for value in (1.5, 0.5) * 3]
+    assert values(output, "ota_offset_mv") == [pytest.approx(0.5, abs=1e-6)]
+
+
+@pytest.mark.parametrize("current", ["50u + 4u * (v(OUT) - 0.45) / 0.9",
+                                     "54u - 4u * (v(OUT) - 0.45) / 0.9"],
+                         ids=["worst at 1.35 V", "worst at 0.45 V"])
+def test_block_dc_picks_worst_mismatch(tmp_path, current):
+    """UP runs between 50 uA and 54 uA, so the worst is 200 x 2.5 / 105.5 at one end."""
+    deck = tmp_path / "dc.sp"
+    block_dc.write(deck)
+    output = run_deck(tmp_path, deck, IDEAL_BLOCK.replace("I = 50u * v(UP)",
+                                                          f"I = ({current}) * v(UP)"))
+    assert values(output, "mismatch_pct") == [pytest.approx(200 * 2.5 / 105.5, rel=1e-3)]
+
+
+def test_block_dc_sweep_points():
+    assert block_dc.index(0.45) == 0
+    assert block_dc.index(0.9) == 9
+    assert block_dc.index(1.35) == 18
+    for volts in (0.47, 1.4, 0.4):
+        with pytest.raises(ValueError):
+            block_dc.index(volts)
+
+
+def test_block_dc_bench_is_current(tmp_path):
+    deck = tmp_path / "dc.sp"
+    block_dc.write(deck)
+    assert (ROOT / "benches" / "dc.sp").read_text() == deck.read_text()
+
+
+# ============================================================================
+# OTA loop-gain bench
+# ============================================================================
+
+ota_bench = load_script("benches/ota.py")
+
+# A stand-in OTA of DC gain 1000 with poles at 1 kHz and 1 MHz.
+TWO_POLE_OTA = """
+.subckt cp_ota INP INN OUT NBIAS VDD VSS
+Egain first VSS INP INN 1000
+Rfirst first second 1k
+Cfirst second VSS 159.1549n
+Ebuffer third VSS second VSS 1
+Rsecond third OUT 1k
+Csecond OUT VSS 159.1549p
+.ends cp_ota
+"""
+
+
+def two_pole_margin():
+    """180 + phase of 1000 / ((1 + jf/1k) (1 + jf/1M)) where its magnitude is 1."""
+    frequency = np.logspace(3, 9, 200001)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    unity = np.argmin(np.abs(np.abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[unity]))
+
+
+def test_ota_phase_margin_by_hand(tmp_path):
+    deck = tmp_path / "ota.sp"
+    ota_bench.write(deck)
+    output = run_deck(tmp_path, deck, IDEAL_STAGES + TWO_POLE_OTA)
+    expected = two_pole_margin()
+    assert 50 < expected < 55
+    assert values(output, "phase_margin_deg") == [pytest.approx(expected, abs=0.5)] * 9
+
+
+def test_ota_bench_is_current(tmp_path):
+    deck = tmp_path / "ota.sp"
+    ota_bench.write(deck)
+    assert (ROOT / "benches" / "ota.sp").read_text() == deck.read_text()
+
+
+# ============================================================================
+# Supply current by part
+# ============================================================================
+
+branches = load_script("benches/branches.py")
+
+BLOCK_CELLS = """.subckt charge_pump VDD VSS IREF UP DN OUT
+Xbias IREF NBIAS PBIAS PCAS VDD VSS cp_bias
+Xdriver UP DN UPS UPBS DNS DNBS VDD VSS cp_driver
+Xdn NBIAS IREF DNS DNBS OUT DUM VSS cp_dn_stage
+Xup PBIAS PCAS UPS UPBS OUT DUM VDD cp_up_stage
+Xota OUT DUM DUM NBIAS VDD VSS cp_ota
+.ends charge_pump
+"""
+
+
+def test_branch_ammeters():
+    text = branches.ammeters(BLOCK_CELLS)
+    assert "Xbias IREF NBIAS PBIAS PCAS VDD_Xbias VSS cp_bias" in text
+    assert "Xup PBIAS PCAS UPS UPBS OUT DUM VDD_Xup cp_up_stage" in text
+    assert "Xdn NBIAS IREF DNS DNBS OUT DUM VSS cp_dn_stage" in text
+    assert "Vsupply_up VDD VDD_Xup 0" in text and "Vsupply_ota VDD VDD_Xota 0" in text
+    assert "Vsupply_dn" not in text
+
+
+def test_branch_ammeters_refuse_missing_part():
+    with pytest.raises(RuntimeError, match="Xota"):
+        branches.ammeters(BLOCK_CELLS.replace("Xota OUT DUM DUM NBIAS VDD VSS cp_ota\n", ""))
+
+
+def test_branch_currents_by_hand(tmp_path):
+    """Stand-in parts drawing 10, 20, 40 and 50 uA sum to 120 uA."""
+    parts = "".join(
+        f".subckt {cell} {ports}\nIdraw VDD VSS {current}u\n.ends {cell}\n"
+        for cell, ports, current in (
+            ("cp_bias", "IREF NBIAS PBIAS PCAS VDD VSS", 10),
+            ("cp_driver", "UP DN UPS UPBS DNS DNBS VDD VSS", 20),
+            ("cp_dn_stage", "NBIAS NCAS DN DNB OUT DUM VDD", 0),
+            ("cp_up_stage", "PBIAS PCAS UP UPB OUT DUM VDD", 40),
+            ("cp_ota", "INP INN OUT NBIAS VDD VSS", 50)))
+    cells = branches.ammeters(BLOCK_CELLS)
+    deck = "* test\n.param vdd=1.8\n" + parts.replace("VSS", "0") + cells.replace(
+        " VSS ", " 0 ") + "\nVsup vdd 0 {vdd}\nVup up 0 {vdd}\nXcp vdd 0 iref up dn out charge_pump\n"
+    deck = branches.control(deck + ".control\n.endc\n.end\n")
+    (tmp_path / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for name, current in (("bias", 10), ("driver", 20), ("up", 40), ("ota", 50)):
+        assert values(done.stdout, f"{name}_ua") == [pytest.approx(current, rel=1e-6)]
+    assert values(done.stdout, "total_ua") == [pytest.approx(120, rel=1e-6)]

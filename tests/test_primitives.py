@@ -7,7 +7,8 @@ import itertools
 import klayout.db as kdb
 import pytest
 
-from layout.primitives import Canvas, LayoutError, mos_row, res_high_po, tap_ring
+from layout.primitives import (Canvas, LayoutError, mos_row, res_high_po, tap_ring, tap_strip,
+                               untapped)
 
 KINDS = ("nfet_01v8", "pfet_01v8")
 WIDTHS = (420, 2000, 10000)
@@ -206,3 +207,108 @@ def test_tap_ring_unknown_device_refused(tech):
     canvas, cell = fresh(tech)
     with pytest.raises(LayoutError, match="nokit_fet"):
         tap_ring(canvas, cell, "nokit_fet", kdb.Box(0, 0, 5000, 3000))
+
+
+# ============================================================================
+# Tap strip
+# ============================================================================
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_tap_strip_joins_ring(tech, kind):
+    canvas, cell = fresh(tech)
+    outer = tap_ring(canvas, cell, kind, kdb.Box(0, 0, 5000, 3000))
+    strip = tap_strip(canvas, cell, kind, outer, 1200)
+    assert strip == kdb.Box(0, 1200, 5000, 1610)
+
+    tap = region(canvas, cell, "tap.drawing").merged()
+    assert tap.count() == 1
+    assert next(iter(tap.each())).holes() == 2
+    for name in ("li1.drawing", "met1.drawing"):
+        assert region(canvas, cell, name).merged().count() == 1, name
+    cuts = region(canvas, cell, "licon1.drawing") & kdb.Region(strip)
+    assert cuts.count() > 0
+
+
+@pytest.mark.parametrize("bottom", [-5, 2595])
+def test_tap_strip_outside_ring_refused(tech, bottom):
+    canvas, cell = fresh(tech)
+    outer = tap_ring(canvas, cell, "nfet_01v8", kdb.Box(0, 0, 5000, 3000))
+    with pytest.raises(LayoutError, match="does not fit inside the ring"):
+        tap_strip(canvas, cell, "nfet_01v8", outer, bottom)
+
+
+def test_tap_strip_unknown_device_refused(tech):
+    canvas, cell = fresh(tech)
+    outer = tap_ring(canvas, cell, "nfet_01v8", kdb.Box(0, 0, 5000, 3000))
+    with pytest.raises(LayoutError, match="nokit_fet"):
+        tap_strip(canvas, cell, "nokit_fet", outer, 1200)
+
+
+# ============================================================================
+# Tap reach
+# ============================================================================
+
+IMPLANTS = {"p": "psdm.drawing", "n": "nsdm.drawing"}
+
+
+def tap_contact(canvas, cell, implant, li1=True):
+    """One licon at the origin in a tap of the given implant."""
+    canvas.box(cell, "licon1.drawing", 0, 0, 170, 170)
+    canvas.box(cell, "tap.drawing", -120, -120, 290, 290)
+    canvas.box(cell, IMPLANTS[implant], -245, -245, 415, 415)
+    if li1:
+        canvas.box(cell, "li1.drawing", 0, -80, 170, 250)
+
+
+def diffusion(canvas, cell, implant, right):
+    """Diffusion level with the licon, its right edge at right."""
+    canvas.box(cell, "diff.drawing", right - 1000, 0, right, 500)
+    if implant:
+        canvas.box(cell, IMPLANTS[implant], right - 1125, -125, right + 125, 625)
+
+
+# A p+ diffusion wants an n+ tap and an n+ diffusion a p+ tap.
+@pytest.mark.parametrize("diff, tap", [("p", "n"), ("n", "p")])
+def test_diffusion_at_reach(tech, diff, tap):
+    canvas, cell = fresh(tech)
+    tap_contact(canvas, cell, tap)
+    diffusion(canvas, cell, diff, 170 + tech["tap_reach"])
+    assert untapped(canvas, cell).is_empty()
+
+
+@pytest.mark.parametrize("diff, tap", [("p", "n"), ("n", "p")])
+def test_diffusion_past_reach(tech, diff, tap):
+    canvas, cell = fresh(tech)
+    tap_contact(canvas, cell, tap)
+    right = 175 + tech["tap_reach"]
+    diffusion(canvas, cell, diff, right)
+    assert untapped(canvas, cell).bbox() == kdb.Box(right - 5, 0, right, 500)
+
+
+@pytest.mark.parametrize("diff, tap", [("p", "p"), ("n", "n")])
+def test_diffusion_beside_wrong_tap(tech, diff, tap):
+    canvas, cell = fresh(tech)
+    tap_contact(canvas, cell, tap)
+    diffusion(canvas, cell, diff, 2000)
+    assert untapped(canvas, cell).bbox() == kdb.Box(1000, 0, 2000, 500)
+
+
+def test_contact_without_li1_ignored(tech):
+    canvas, cell = fresh(tech)
+    tap_contact(canvas, cell, "n", li1=False)
+    diffusion(canvas, cell, "p", 2000)
+    assert untapped(canvas, cell).bbox() == kdb.Box(1000, 0, 2000, 500)
+
+
+def test_diffusion_without_implant_returned(tech):
+    canvas, cell = fresh(tech)
+    tap_contact(canvas, cell, "n")
+    diffusion(canvas, cell, None, 2000)
+    assert untapped(canvas, cell).bbox() == kdb.Box(1000, 0, 2000, 500)
+
+
+def test_no_diffusion_refused(tech):
+    canvas, cell = fresh(tech)
+    tap_contact(canvas, cell, "n")
+    with pytest.raises(LayoutError, match="no diffusion"):
+        untapped(canvas, cell)

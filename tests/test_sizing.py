@@ -42,7 +42,8 @@ REFUSED = [
     ("device_nokit.toml",     ["[dn_stage.switch]", "'nokit_fet'"]),
     ("stage_not_table.toml",  ["dn_stage", "not a table"]),
     ("units_in_switch.toml",  ["[dn_stage.switch]", "may not have units"]),
-    ("../output_stage/stale_group.toml", ["group bleed of [dn_stage]", "not part of the stage"]),
+    ("../output_stage/stale_group.toml", ["[dn_stage.bleed]", "not a group of [dn_stage]"]),
+    ("lvt_l_below.toml",      ["[up_stage.source]", "l = 0.3", "0.35"]),
 ]
 
 IDS = [entry[0] for entry in REFUSED]
@@ -66,11 +67,6 @@ def test_netlist_main_refuses(tmp_path, capsys, name, words):
     message = capsys.readouterr().err
     for word in words:
         assert word in message
-
-
-def test_bench_refuses(tmp_path):
-    with pytest.raises(SizingError, match=r"\[dn_stage\.source\]"):
-        bench.write(SIZING / "units_zero.toml", tmp_path / "stage_pulse.sp")
 
 
 # ============================================================================
@@ -118,7 +114,7 @@ def test_committed_netlist_current(tmp_path):
 
 def test_committed_bench_current(tmp_path):
     out = tmp_path / "stage_pulse.sp"
-    bench.write(ROOT / "blocks" / "charge_pump" / "sizing.toml", out)
+    bench.write(out)
     assert out.read_text() == (ROOT / "benches" / "stage_pulse.sp").read_text()
 
 

@@ -6,7 +6,7 @@ lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pare
 
 The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
 
-The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 6). The bias network, the OTA that holds DUM, the steering driver and the top cell are not built yet, and every item still open is listed in signoff/pending.
+The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 7). The bias network, the OTA that holds DUM and a first steering driver are written as schematics, and every DC row of the block is met on them at 21 corners (section 5). The top cell is not drawn yet, and every item still open is listed in signoff/pending.
 
 ## 2 Set-up
 
@@ -105,7 +105,81 @@ On the nonconvex case every weighted-sum point falls on an individual minimum or
 
 A planted fault, tests/faults/quasi_normal_sign.patch, flips the sign of n~, and the [[fault]] entry quasi_normal_sign requires `make test-nbi` (tests/test_nbi.py and tests/test_sensitivity.py) to fail on it. With 1e-5 of noise the knee case's flat tail makes the knee rule and the bound p2 >= 0 nearly parallel at one point. There the bound's re-solve check passed with one BLAS thread, as `make test` runs, and failed with eight, so the case is kept in tests/test_sensitivity.py as a listed miss that does not gate CI.
 
-## 5 Cells
+## 5 Charge pump
+
+### 5.1 Parts
+
+The block charge_pump joins the parts listed in the table below. Every part is written from blocks/charge_pump/sizing.toml by blocks/charge_pump/netlist.py, and only the two output stages are drawn so far.
+
+| Part | Subcircuit | Function |
+|---|---|---|
+| bias network | cp_bias | NMOS reference from IREF, 1:5 feed of the PMOS diode, the diode, and the PMOS cascode gate |
+| steering driver | cp_driver | make-before-break gate pairs of both stages from UP and DN |
+| DN output stage | cp_dn_stage | sinks 50 uA from OUT or DUM (section 7) |
+| UP output stage | cp_up_stage | sources 50 uA into OUT or DUM (section 7) |
+| OTA | cp_ota | holds DUM at OUT over the whole window |
+
+The ports of charge_pump are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | supply | ground and substrate |
+| IREF | input | 10 uA reference current, sunk into the block, at about 0.8 V |
+| UP | input | UP pulse from the PFD, CMOS level |
+| DN | input | DN pulse from the PFD, CMOS level |
+| OUT | output | pump current to the loop filter |
+
+### 5.2 Bias network
+
+IREF enters at the gate of the NMOS reference cascode and drops across rn (res_high_po_0p35, 17.5 um, about 21 kOhm) to NBIAS, which drives the reference unit. The NMOS sources of the block therefore sit one rn drop, less the cascode's body effect, above ground (0.13 V at tt). The DN stage mirrors the reference 1:5, and a second 1:5 NMOS branch feeds 50 uA into a PMOS diode of five UP units with its own cascode, which the UP stage mirrors 1:1. The PMOS cascode gate PCAS comes from a 10 uA branch through a diode-connected replica of the UP cascode and rp (25 um, about 30 kOhm), so the UP sources sit about 0.2 V below VDD. That branch's sink has no cascode, because PCAS falls to about 0.15 V at sf, 1.62 V, -40 C. Every reference device is one unit, or a fifth of a stage group, of the stage it biases, so mirror partners share size and drain voltage.
+
+The UP source units stay pfet_01v8. In pfet_01v8_lvt, which would leave the PMOS diode more headroom, the UP current of a stage bench fell by 5.5% at the 1.35 V edge at fs, 1.62 V, 125 C, because the low-threshold device is in deep weak inversion there. The separate PCAS branch keeps the feed of the diode at PBIAS, 0.35 V at sf, 1.62 V, -40 C, which its source and cascode need.
+
+### 5.3 OTA
+
+Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) each have a pair of crossover devices gated at VM, about 0.7 V, which take the tail once the input leaves that pair's range and return it to the same folding nodes, so only one pair works at a time. A folded cascode sums them into a Monticelli class AB output (pfet_01v8_lvt 6 x 10/1 and nfet_01v8 3 x 10/1). Two MIM capacitors of 29 um x 29 um compensate the loop, and three pfet_01v8 gates of 10/9 over an n-well tied to VSS add about 2.2 pF of hold capacitance on DUM. Every current is mirrored from NBIAS. The input devices and the top sources are sized for the offset row.
+
+Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 1 MHz to 3 MHz), so the hold capacitance, not the loop, carries DUM through a 1 ns pulse of one pump. A bench of the OTA alone with 0.1 pF besides, which is not kept in the project, moved DUM by 15 mV to 16.4 mV at the end of a 1 ns step of 50 uA at the 21 corners. The block's pulse bench of the next part will measure the effect on charge.
+
+### 5.4 Steering driver
+
+Each input runs down a chain of minimum inverters (five for UP, six for DN). The OUT path closes when the earliest tap rises and opens when the latest falls, and the DUM path opens and closes on the taps between, so both paths conduct for three inverter delays at every edge. This first driver is only checked for its static levels here. Its overlap rows and the pulse bench come with the next part.
+
+### 5.5 Supply current
+
+The supply current of each part with both pumps off, from `make branches` (benches/branches.py, which puts a zero-volt source in the VDD pin of each part of the schematic), is given in the table below. The DN stage draws no current from VDD, because it sinks the UP stage's current through DUM.
+
+| Corner | cp_bias | cp_driver | cp_up_stage | cp_ota | VDD in all |
+|---|---|---|---|---|---|
+| tt | 60.9 uA | 0.0 uA | 50.0 uA | 45.6 uA | 156.5 uA |
+| ff_1v98_125 | 61.8 uA | 5.9 uA | 50.2 uA | 58.2 uA | 176.1 uA |
+| sf_1v62_m40 | 60.1 uA | 0.0 uA | 49.9 uA | 32.5 uA | 142.6 uA |
+
+The bias network carries 50 uA in the PMOS diode and 10 uA in the PCAS branch. The driver's current at ff_1v98_125 is the leakage of its minimum-size gates.
+
+### 5.6 DC rows on the schematic
+
+benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 50 mV steps three times, with UP on alone, with DN on alone and with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from `signoff run signoff/charge_pump.toml`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+
+| Row | Limit | Worst on the schematic | At |
+|---|---|---|---|
+| up_current | 45 uA to 55 uA | 50.24 uA (49.94 to 50.24) | ff_1v98_125 |
+| dn_current | 45 uA to 55 uA | 50.16 uA (50.00 to 50.16) | ff_1v98_125 |
+| mismatch_window | 3% | 0.82% | ss_1v62_125 |
+| mismatch_mc, 40 samples a corner | -6% to 6% | 4.71% | ss_1v98_m40 |
+| quiescent_current | 200 uA | 176.2 uA | ff_1v98_125 |
+| dum_tracking | 3 mV | 0.20 mV | fs_1v62_125 |
+| ota_offset, 40 samples a corner | -6 mV to 6 mV | 5.26 mV | ff_1v98_m40 |
+| ota_phase_margin | at least 60 deg | 65.0 deg | sf_1v62_m40 |
+
+The OTA rows are limited from the net-charge row. A difference between DUM and OUT flows into OUT through each overlap of a steering pair, about 0.4 fC a millivolt with 80 ps of overlap (design review U1), so 3 mV of tracking error and 6 mV of offset cost at most about 4 fC of the 10 fC row.
+
+The schematic gives each multi-finger kit device both m and mult. ngspice multiplies the device by m, but the kit scales its random threshold by mult alone, so with m only every finger of a device drew the same threshold and the Monte Carlo read √m times too wide (OTA offset 3 sigma of 10.7 mV against 5.3 mV).
+
+The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 0.77% of window mismatch on the schematic against 0.82% as designed. The entry stays, and the miss stands in signoff/pending.
+
+## 6 Cells
 
 The output stages are drawn as cells of their own, placed later in the top cell charge_pump. Their ports are listed in the tables below.
 
@@ -131,30 +205,30 @@ The UP output stage cp_up_stage has the following ports.
 | DUM | inout | dummy node, held at the OUT voltage |
 | VDD | supply | supply and n-well ring |
 
-## 6 Output stages
+## 7 Output stages
 
-### 6.1 Topology and sizing
+### 7.1 Topology and sizing
 
-Each stage holds five source units on one diffusion, one static cascode and a pair of single-type steering switches at the cascode drain Y. The DN stage uses nfet_01v8 throughout, and the UP stage pfet_01v8. A switch is strong at the window edge where its stack is tight (DN at 0.45 V, UP at 1.35 V) and drops at most 20 mV there. At the other edge it works as a second cascode, which its stack has the headroom for. No bleed transistor is needed, because no node of the stage is left idle while its path is open.
+Each stage holds five source units, one static cascode and a pair of single-type steering switches at the cascode drain Y. The DN stage uses nfet_01v8 throughout, and the UP stage pfet_01v8. A switch is strong at the window edge where its stack is tight (DN at 0.45 V, UP at 1.35 V) and drops at most 20 mV there. At the other edge it works as a second cascode, which its stack has the headroom for. No bleed transistor is needed, because no node of the stage is left idle while its path is open.
 
 Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, from which both the netlist and the layout are generated, and are listed in the table below.
 
 | Group | DN stage (nfet_01v8) | UP stage (pfet_01v8) |
 |---|---|---|
 | source | 5 units of 2 x 10/1 | 5 units of 4 x 10/1 |
-| cascode | 5 x 10/0.5 | 10 x 10/0.5 |
+| cascode | 5 x 10/1 | 20 x 10/1 |
 | switch | 2 x 3.5/0.15 each | 4 x 6/0.15 each |
 
-The DN switch was widened from 2 x 2.5/0.15, which dropped 23.4 mV at ss_1v62_125 on the schematic (`signoff sim signoff/charge_pump.toml stage_dc --schematic`).
+The DN switch was widened from 2 x 2.5/0.15, which dropped 23.4 mV at ss_1v62_125 on the schematic (`signoff sim signoff/charge_pump.toml stage_dc --schematic`). The cascodes were lengthened from 0.5 um to 1 um, and the UP cascode widened from 10 to 20 fingers, for the current at the window edges (section 5.2).
 
-### 6.2 Layout
+### 7.2 Layout
 
-Each stage is a stack of three device rows inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage): the source row with a dummy finger at each end, its gate tied to the rail, then the cascode row and the switch row, whose two switches share the Y diffusion. A rail bar in poly, li1, met1 and met2 runs between the cascode row and the switch row. The trunks of the bias, cascode gate, X, Y, OUT and DUM nets run left of the ring and the switch gate trunks right of it, so the rail ring lies between every switch gate line and every bias line. Every port is labelled on met1 in the top cell. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
+Each stage lies inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage). The source units fill one row, or several equal rows where that gives a smaller cell (one row in both stages at these sizes), each with a dummy finger at both ends whose gate is tied to the rail, and a tap strip of the rail runs above every source row, so no diffusion lies further than 14.9 um from a tap. The cascode and the switch pair share one band above them, and the switches share the Y diffusion. A rail bar in poly, li1, met1 and met2 runs across the ring under that band, and a rail wall of the same layers stands between the cascode and the switches. The trunks of the bias, cascode gate, X, Y, OUT and DUM nets run left of the ring and the switch gate trunks right of it, so the rail lies between every switch gate line and every bias line. Every port is labelled on met1 in the top cell. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
 
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
-| cp_dn_stage | 22.10 um x 30.10 um | 665.1 um2 | 57.9 fF |
-| cp_up_stage | 34.90 um x 32.70 um | 1141.4 um2 | 230 fF |
+| cp_dn_stage | 21.60 um x 25.09 um | 541.8 um2 | 65.1 fF |
+| cp_up_stage | 36.92 um x 25.20 um | 930.2 um2 | 248.2 fF |
 
 The coupling from each switch gate to each bias or cascode-gate net is read from Magic's extraction by `make coupling`, which fails above 0.1 fF for any pair. The figures are given in the table below, beside those of the source-side layout of commit 3c83044.
 
@@ -165,9 +239,9 @@ The coupling from each switch gate to each bias or cascode-gate net is read from
 | UPB to PBIAS, PCAS | 0.000, 0.000 | 4.354, 0.053 |
 | UP to PBIAS, PCAS | 0.000, 0.000 | 0.768, 0.045 |
 
-Magic couples only facing edges, so a shielded pair reads as zero. The nearest unshielded approach is a cascode poly end about 1.25 um from the DNB or UP gate bar, behind the poly shield.
+Magic couples only facing edges, so a shielded pair reads as zero. The nearest approach is a switch gate bar about 1.1 um from the cascode poly, behind the rail wall.
 
-### 6.3 Characterisation
+### 7.3 Characterisation
 
 Two benches drive the extracted stages from a bench bias: an ideal 10 uA reference into a low-voltage cascode replica of one unit, whose cascode gate sits 0.25 V above the bias node. stage_dc holds both pumps on with OUT and DUM swept together over 0.45 V, 0.9 V and 1.35 V. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point in each of three drive cases, and a train of twenty at 25 MHz in the first. In the overlap case the steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. In the late and early cases the OUT gate is exactly 1 ns wide and its complement comes 80 ps late or 80 ps early, as from a PFD that forms the complement with one inverter, so one edge of each pulse breaks before it makes. Each case has its own bias and stages. The transient uses Gear integration, because the trapezoidal rule left a spurious current of tens of nA on the sources that hold OUT after each train pulse. The idle current, averaged over 5 ns before each pulse, is taken off every charge.
 
@@ -197,7 +271,7 @@ Each stage may move its output current by 1% between the window centre and eithe
 
 Both stages now share each overlap alike between their switches, and the OUT switch carries 50.1 fC (DN) and 50.4 fC (UP) in all. Y moves by at most 52 mV (DN) and 59 mV (UP) from its rest level during the pulse at tt, and by at most 68 mV at sf_1v98_125, from the same run.
 
-### 6.4 Source-side record
+### 7.4 Source-side record
 
 The first stages steered each source between two cascodes at the cascode sources, with a bleed transistor of about 1 uA on each cascode source. The figures in this section were measured on commit 3c83044 by `signoff run` and by that commit's `make study`, and they are the reason the topology changed. After extraction a lone pulse delivered 43.6 fC (DN, sf_1v98_m40) and 59.8 fC (UP, sf_1v98_125). The switch drops were 15.0 mV and 13.8 mV and the rest losses 0.15 fC and 0.53 fC.
 
@@ -214,15 +288,15 @@ Without the bleed transistors the idle cascode source drifted during a long rest
 
 A half-size dummy switch on each OUT cascode source, driven by the exact complement of the OUT switch gate, took 5 fC to 7 fC off the UP excess and made the DN deficit larger (tt: DN 45.2 fC to 43.5 fC, UP 56.6 fC to 51.7 fC, extracted). Ammeters on the switches showed that the DN DUM switch took 6.7 fC of the 8.1 fC of the end overlap at tt, against 6.3 fC of 12.1 fC in the UP stage, because the idle cascode source sat 89 mV above the source drain (DN) and 79 mV below it (UP). The drawn stages also ran DNB beside NBIAS and UPB beside PBIAS (4.09 fF and 4.35 fF).
 
-## 7 Repository
+## 8 Repository
 
 The project's folders are listed in the table below.
 
 | Folder | Contents |
 |---|---|
 | lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, command line |
-| blocks/charge_pump/ | sizing file, netlist generator and generated netlist |
-| benches/ | bench generators, the generated ngspice decks and the switch study |
+| blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part |
+| benches/ | bench generators, the generated ngspice decks, the switch study and the supply current by part |
 | layout/ | kit tables, device generators, the output stage generator and the coupling report |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
