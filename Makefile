@@ -41,6 +41,8 @@ netlists: $(VENV)/.installed
 	$(PYTHON) benches/stage_dc.py
 	$(PYTHON) benches/dc.py
 	$(PYTHON) benches/ota.py
+	$(PYTHON) benches/pulse.py
+	$(PYTHON) benches/ac.py
 
 layout: $(VENV)/.installed
 	$(PYTHON) layout/output_stage.py

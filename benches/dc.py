@@ -9,7 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dc.sp"
 
-LOW, HIGH, STEP = 0.45, 1.35, 0.05      # V, output window and sweep step
+# Each sweep point cost about 0.09 s under signoff's settings, and the
+# Monte Carlo row runs this deck 840 times, so the window is swept in
+# 0.15 V steps. A 50 mV sweep at the 21 corners put the worst mismatch at a
+# window edge at every one.
+LOW, HIGH, STEP = 0.45, 1.35, 0.15      # V, output window and sweep step
 MIDDLE = 0.9
 EDGES = (LOW, MIDDLE, HIGH)
 
@@ -24,10 +28,10 @@ def index(volts):
 
 def deck():
     mid = index(MIDDLE)
-    # Sweeps dc1 (UP on alone), dc2 (DN on alone) and dc3 (both off), each
-    # kept under its plot name so the later lines can combine them. The
-    # inputs are switched by alter, because a reset parses the deck again
-    # and took most of the run's time.
+    # Sweeps dc1 (UP on alone), dc2 (DN on alone) and dc3 (both off, at the
+    # centre alone), each kept under its plot name so the later lines can
+    # combine them. The inputs are switched by alter, because a reset
+    # parses the deck again.
     control = [
         "set num_threads=1",
         f"dc Vout {LOW:g} {HIGH:g} {STEP:g}",
@@ -41,7 +45,7 @@ def deck():
         "let i_dn = -i(vout)",
         "let dum_dn = v(xcp.dum) - v(out)",
         "alter vdn 0",
-        f"dc Vout {LOW:g} {HIGH:g} {STEP:g}",
+        f"dc Vout {MIDDLE:g} {MIDDLE:g} {STEP:g}",
         "let iq = -i(vsup)",
         "let dum_off = v(xcp.dum) - v(out)",
         "",
@@ -52,7 +56,7 @@ def deck():
         "let mismatch_pct = vecmax(mismatch)",
         f"let mismatch_mid_pct = 200 * (dc1.i_up[{mid}] - dc2.i_dn[{mid}]) "
         f"/ (dc1.i_up[{mid}] + dc2.i_dn[{mid}])",
-        f"let iq_ua = 1e6 * iq[{mid}]",
+        "let iq_ua = 1e6 * iq",
         "print i_up_ua i_dn_ua mismatch_pct mismatch_mid_pct iq_ua",
         "",
         "* DUM against OUT with one pump on, at the window edges and centre",
@@ -67,7 +71,7 @@ def deck():
         ]
     control += [
         "* DUM against OUT with both off, signed, for the OTA offset",
-        f"let ota_offset_mv = 1e3 * dum_off[{mid}]",
+        "let ota_offset_mv = 1e3 * dum_off",
         "print ota_offset_mv",
     ]
     return "\n".join([

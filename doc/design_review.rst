@@ -28,18 +28,22 @@ keeps it open.
        the current to OUT or DUM, make-before-break.
      - Stage level: stage_pulse rows dn_stage_charge_rest and
        up_stage_charge_rest at 21 corners after extraction (met, 49.6 fC
-       to 50.3 fC and 48.9 fC to 49.5 fC). Block level: lone-pulse rows
-       and the 20-pulse bias node train, not built
-       (charge_pump:spec:up_charge, charge_pump:spec:dn_charge).
+       to 50.3 fC and 48.9 fC to 49.5 fC). Block level: rows up_charge
+       and dn_charge on benches/pulse.sp (50.8 fC to 53.6 fC) and
+       bias_train_shift (at most 0.028 mV after each train of twenty), at
+       21 corners on the schematic; each waits for the layout in
+       signoff/pending.
    * - 2
      - The net-charge row passes a pump that delivers no charge, and a
        negative net charge meets a lone maximum.
      - high
      - q_net_fc is printed as a magnitude. Lone 1 ns UP and DN pulses must
        each deliver 45 fC to 55 fC.
-     - The pulse bench and its hand calculation, not built
-       (charge_pump:spec:net_charge, charge_pump:spec:up_charge,
-       charge_pump:spec:dn_charge).
+     - benches/pulse.sp at 21 corners on the schematic (net charge at most
+       3.05 fC, lone charges 50.8 fC to 53.6 fC). tests/test_benches.py
+       runs its measurements on a stand-in of 50 uA and 48 uA for exactly
+       1 ns, which gives 50.0 fC, 48.0 fC and 2.0 fC of net charge with
+       its sign, and with the currents swapped -2.0 fC.
    * - 3
      - The UP source runs in weak inversion, where a 40-sample Monte Carlo
        gives a 3-sigma mismatch of 9.3% against 6%, and no rule bounds it.
@@ -125,8 +129,9 @@ keeps it open.
        dn_stage_rest_loss and up_stage_rest_loss bound the difference to
        1 fC at 21 corners after extraction (met without bleed, 0.58 fC
        and 0.81 fC). Block level: rows up_charge_train and
-       dn_charge_train, not built (charge_pump:spec:up_charge_train,
-       charge_pump:spec:dn_charge_train).
+       dn_charge_train on benches/pulse.sp, the last pulse of each train
+       of twenty against 45 fC to 55 fC (51.3 fC to 53.0 fC on the
+       schematic).
    * - S2
      - The random mismatch rule is sized at tt, but gm/I of a weakly
        inverted device is 1.2 to 1.3 times higher at -40 C, so a point
@@ -155,8 +160,11 @@ keeps it open.
      - Stage level: rows dn_stage_charge_skew and up_stage_charge_skew,
        with the complement 80 ps late and 80 ps early, at 21 corners
        after extraction (met, 47.5 fC to 51.5 fC and 47.2 fC to 51.4 fC).
-       The steering driver and the block's pulse bench are not built
-       (charge_pump:spec:net_charge).
+       Block level: cp_driver makes both gate pairs from UP and DN, and
+       benches/pulse.sp drives UP and DN alone with 50 ps edges. Rows
+       dn_overlap and up_overlap hold the full-on overlap of each pair
+       between 10 ps and 150 ps at every edge (19.9 ps to 147.8 ps on the
+       schematic at 21 corners).
    * - S5
      - At 125 C a source with vgs - Vth = -60 mV and vds = 40 mV meets
        vds - (vgs - Vth) >= 0.1 V, yet carries about 70% of its saturated
@@ -204,9 +212,9 @@ keeps it open.
        schematic: dum_tracking at most 0.20 mV against 3 mV, ota_offset
        within 5.3 mV against 6 mV (three sigma of 40 samples a corner) and
        ota_phase_margin at least 65.0 deg against 60 deg. Each waits for
-       the layout in signoff/pending. The overlap rows and the net-charge
-       row at three output voltages come with the pulse bench, not built
-       (charge_pump:spec:net_charge).
+       the layout in signoff/pending. Rows dn_overlap and up_overlap cap
+       the full-on overlap at 150 ps, and net_charge is measured at 0.45
+       V, 0.9 V and 1.35 V (at most 3.05 fC on the schematic).
    * - U2
      - At the drain a single-type switch cannot drop 20 mV at both window
        edges, so a 20 mV rule at both has no feasible point.
@@ -234,7 +242,12 @@ keeps it open.
      - medium
      - The optimiser uses a short pulse bench without trains, and the full
        bench runs at each solution and in the sign-off.
-     - Not built (lompar:fronts:mismatch_window).
+     - benches/pulse_short.sp (lone UP, lone DN and simultaneous pulse at
+       0.9 V) is the optimiser's bench. tests/test_pulse_short.py requires
+       its figures to equal those of the full bench within 0.2 fC at tt.
+       One run took 1.5 s against 8.8 s for the full bench. The front
+       budget restated from it waits for the circuit problem
+       (lompar:fronts:mismatch_window).
 
 Findings 1 to 11 come from the first review. S1 to S5 are the cases of the
 second review, raised from the plan and the specification. Case 1 was run

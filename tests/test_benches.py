@@ -247,9 +247,9 @@ def test_block_dc_picks_worst_mismatch(tmp_path, current):
 
 def test_block_dc_sweep_points():
     assert block_dc.index(0.45) == 0
-    assert block_dc.index(0.9) == 9
-    assert block_dc.index(1.35) == 18
-    for volts in (0.47, 1.4, 0.4):
+    assert block_dc.index(0.9) == 3
+    assert block_dc.index(1.35) == 6
+    for volts in (0.47, 0.5, 1.4, 0.4):
         with pytest.raises(ValueError):
             block_dc.index(volts)
 
@@ -353,3 +353,79 @@ def test_branch_currents_by_hand(tmp_path):
     for name, current in (("bias", 10), ("driver", 20), ("up", 40), ("ota", 50)):
         assert values(done.stdout, f"{name}_ua") == [pytest.approx(current, rel=1e-6)]
     assert values(done.stdout, "total_ua") == [pytest.approx(120, rel=1e-6)]
+
+
+# ============================================================================
+# Block pulse benches
+# ============================================================================
+
+pulse_decks = load_script("benches/pulse.py")
+
+# A stand-in block whose UP current is 50 uA and DN current 48 uA while
+# their inputs are high, with the driver's and the bias network's nodes
+# made to follow them.
+PULSED_BLOCK = """
+.subckt charge_pump VDD VSS IREF UP DN OUT
+Bup VDD OUT I = 50u * v(UP) / 1.8
+Bdn OUT VSS I = 48u * v(DN) / 1.8
+Rref IREF VSS 10k
+Rnbias nbias VSS 1k
+Rpbias pbias VSS 1k
+Rpcas pcas VSS 1k
+Edns dns VSS DN VSS 1
+Ednbs dnbs VSS VDD DN 1
+Eupbs upbs VSS VDD UP 1
+Eups ups VSS UP VSS 1
+.ends charge_pump
+"""
+
+
+@pytest.fixture(scope="module")
+def pulsed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pulse")
+    pulse_decks.write(folder)
+    return {name: run_deck(folder, folder / f"{name}.sp", PULSED_BLOCK)
+            for name in ("pulse", "pulse_short")}
+
+
+@pytest.mark.parametrize("name", ["pulse", "pulse_short"])
+def test_pulse_charges_by_hand(pulsed, name):
+    """50 uA for exactly 1 ns is 50.0 fC, and 48 uA 48.0 fC."""
+    output = pulsed[name]
+    assert values(output, "q_up_fc") == [pytest.approx(50.0, rel=0.01)]
+    assert values(output, "q_dn_fc") == [pytest.approx(48.0, rel=0.01)]
+
+
+@pytest.mark.parametrize("name", ["pulse", "pulse_short"])
+def test_pulse_net_charge_by_hand(pulsed, name):
+    """UP exceeds DN by 2 uA for 1 ns: 2.0 fC into OUT, positive."""
+    output = pulsed[name]
+    assert values(output, "q_net_signed")[0] == pytest.approx(2.0, rel=0.01)
+    expected = 3 if name == "pulse" else 1
+    assert values(output, "q_net_fc") == [pytest.approx(2.0, rel=0.01)] * expected
+
+
+def test_pulse_net_charge_sign(tmp_path):
+    """With DN the larger, the signed net charge turns negative and its magnitude stays."""
+    pulse_decks.write(tmp_path)
+    swapped = PULSED_BLOCK.replace("50u * v(UP)", "48u * v(UP)").replace("48u * v(DN)",
+                                                                        "50u * v(DN)")
+    output = run_deck(tmp_path, tmp_path / "pulse_short.sp", swapped)
+    assert values(output, "q_net_signed") == [pytest.approx(-2.0, rel=0.01)]
+    assert values(output, "q_net_fc") == [pytest.approx(2.0, rel=0.01)]
+
+
+def test_pulse_train_and_driver_figures(pulsed):
+    output = pulsed["pulse"]
+    assert values(output, "q_up_train_fc") == [pytest.approx(50.0, rel=0.01)]
+    assert values(output, "q_dn_train_fc") == [pytest.approx(48.0, rel=0.01)]
+    assert len(values(output, "bias_shift_mv")) == 8
+    # The stand-in's gates follow the inputs exactly, so no pair overlaps.
+    assert all(value < 0 for value in values(output, "dn_overlap_ps"))
+    assert values(output, "dn_width_change_ps") == [pytest.approx(0.0, abs=1.0)]
+
+
+def test_pulse_decks_are_current(tmp_path):
+    pulse_decks.write(tmp_path)
+    for name in ("pulse", "pulse_short"):
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == (tmp_path / f"{name}.sp").read_text()

@@ -153,10 +153,13 @@ def nor(name, first, second, out_net, n, p):
 def driver(sizes):
     """Make-before-break gate pairs of both stages from UP and DN alone.
 
-    Each input runs down a chain of delay inverters. The OUT path closes
-    when the earliest tap rises and opens when the latest falls, and the
-    DUM path opens and closes on the taps between, so both paths conduct
-    for three inverter delays at every edge.
+    Each input runs down a chain of delay inverters. The OUT path conducts
+    while either of two taps one inverter apart on each side of a middle tap
+    is active, and the DUM path opens while the middle tap is, so both paths
+    conduct for one inverter delay at each edge. Both gates of a pair pass
+    the same kind of gate and an output inverter, the DUM gate's with its
+    inputs tied, so the two paths match in delay. Both pulses come out one
+    inverter delay wider than the input.
     """
     group = sizes["driver"]
     delay = (group["delay_n"], group["delay_p"])
@@ -164,26 +167,26 @@ def driver(sizes):
     out = (group["out_n"], group["out_p"])
     lines = [".subckt cp_driver UP DN UPS UPBS DNS DNBS VDD VSS"]
 
-    lines.append("* DN taps a1 to a6, odd ones inverted")
+    lines.append("* DN taps a1 to a4, even ones in phase with DN")
     previous = "DN"
-    for tap in range(1, 7):
+    for tap in range(1, 5):
         lines += inverter(f"MDA{tap}", previous, f"a{tap}", *delay)
         previous = f"a{tap}"
-    lines.append("* DN gates: OUT closed over a2 or a6, DUM open over a3 and a5")
-    lines += nor("MDO", "a2", "a6", "dn_out_b", *logic)
+    lines.append("* DN gates: OUT closed over a2 or a4, DUM open while a3 is low")
+    lines += nor("MDO", "a2", "a4", "dn_out_b", *logic)
     lines += inverter("MDOI", "dn_out_b", "DNS", *out)
-    lines += nor("MDD", "a3", "a5", "dn_dum_b", *logic)
+    lines += nor("MDD", "a3", "a3", "dn_dum_b", *logic)
     lines += inverter("MDDI", "dn_dum_b", "DNBS", *out)
 
-    lines.append("* UP taps b1 to b5, odd ones inverted")
+    lines.append("* UP taps b1 to b3, b2 in phase with UP")
     previous = "UP"
-    for tap in range(1, 6):
+    for tap in range(1, 4):
         lines += inverter(f"MUB{tap}", previous, f"b{tap}", *delay)
         previous = f"b{tap}"
-    lines.append("* UP gates, active low: OUT closed over b1 or b5, DUM open over b2 and b4")
-    lines += nand("MUO", "b1", "b5", "up_out_b", *logic)
+    lines.append("* UP gates, active low: OUT closed while b1 or b3 is low, DUM open while b2 is high")
+    lines += nand("MUO", "b1", "b3", "up_out_b", *logic)
     lines += inverter("MUOI", "up_out_b", "UPBS", *out)
-    lines += nand("MUD", "b2", "b4", "up_dum_b", *logic)
+    lines += nand("MUD", "b2", "b2", "up_dum_b", *logic)
     lines += inverter("MUDI", "up_dum_b", "UPS", *out)
     lines.append(".ends cp_driver")
     return lines

@@ -6,7 +6,7 @@ lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pare
 
 The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
 
-The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 7). The bias network, the OTA that holds DUM and a first steering driver are written as schematics, and every DC row of the block is met on them at 21 corners (section 5). The top cell is not drawn yet, and every item still open is listed in signoff/pending.
+The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 7). The bias network, the OTA that holds DUM and the steering driver are written as schematics, and every DC and pulse row of the block is met on them at 21 corners (section 5). The top cell is not drawn yet, and every item still open is listed in signoff/pending.
 
 ## 2 Set-up
 
@@ -114,7 +114,7 @@ The block charge_pump joins the parts listed in the table below. Every part is w
 | Part | Subcircuit | Function |
 |---|---|---|
 | bias network | cp_bias | NMOS reference from IREF, 1:5 feed of the PMOS diode, the diode, and the PMOS cascode gate |
-| steering driver | cp_driver | make-before-break gate pairs of both stages from UP and DN |
+| steering driver | cp_driver | make-before-break gate pairs of both stages from UP and DN alone |
 | DN output stage | cp_dn_stage | sinks 50 uA from OUT or DUM (section 7) |
 | UP output stage | cp_up_stage | sources 50 uA into OUT or DUM (section 7) |
 | OTA | cp_ota | holds DUM at OUT over the whole window |
@@ -140,11 +140,13 @@ The UP source units stay pfet_01v8. In pfet_01v8_lvt, which would leave the PMOS
 
 Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) each have a pair of crossover devices gated at VM, about 0.7 V, which take the tail once the input leaves that pair's range and return it to the same folding nodes, so only one pair works at a time. A folded cascode sums them into a Monticelli class AB output (pfet_01v8_lvt 6 x 10/1 and nfet_01v8 3 x 10/1). Two MIM capacitors of 29 um x 29 um compensate the loop, and three pfet_01v8 gates of 10/9 over an n-well tied to VSS add about 2.2 pF of hold capacitance on DUM. Every current is mirrored from NBIAS. The input devices and the top sources are sized for the offset row.
 
-Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 1 MHz to 3 MHz), so the hold capacitance, not the loop, carries DUM through a 1 ns pulse of one pump. A bench of the OTA alone with 0.1 pF besides, which is not kept in the project, moved DUM by 15 mV to 16.4 mV at the end of a 1 ns step of 50 uA at the 21 corners. The block's pulse bench of the next part will measure the effect on charge.
+Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 1 MHz to 3 MHz), so the hold capacitance, not the loop, carries DUM through a 1 ns pulse of one pump. A bench of the OTA alone with 0.1 pF besides, which is not kept in the project, moved DUM by 15 mV to 16.4 mV at the end of a 1 ns step of 50 uA at the 21 corners. The effect on charge is part of the lone-pulse rows of section 5.7.
 
 ### 5.4 Steering driver
 
-Each input runs down a chain of minimum inverters (five for UP, six for DN). The OUT path closes when the earliest tap rises and opens when the latest falls, and the DUM path opens and closes on the taps between, so both paths conduct for three inverter delays at every edge. This first driver is only checked for its static levels here. Its overlap rows and the pulse bench come with the next part.
+The block takes UP and DN alone and makes each switch pair's gates itself, because a PFD that forms the complements with one inverter gives them 60 ps to 100 ps late (design review S4). Each input runs down a chain of minimum inverters. The OUT path conducts while either of two taps one inverter apart on each side of a middle tap is active, and the DUM path opens while the middle tap is, so both paths conduct for one inverter delay at each edge. Both gates of a pair pass the same kind of gate (a NOR for DN, a NAND for UP) and an output inverter, the DUM gate's with its two inputs tied, so the two paths match in delay. A first version, whose OUT path spanned three inverter delays on each side, held the UP switches fully on together for up to 247 ps (ss_1v62_m40).
+
+The rows of the driver are measured at the simultaneous pulse of the pulse bench, at both edges of each pair. A switch is taken as fully on while its gate lies within a tenth of the supply of its on level (0.9 VDD for the nfet DN switches, 0.1 VDD for the pfet UP switches), and the full-on overlap is the time both switches of a pair are fully on. It must be at least 10 ps, so that Y never floats, and at most 150 ps, because OUT and DUM are joined through about 600 ohm meanwhile. A DUM error of 10 mV cost 4.1 fC with 80 ps of overlap (design review U1), so 150 ps keeps the cost of the 6 mV offset row to about 4.6 fC. The effective width of a pulse, the mean of the two gate widths at half the supply, comes out one inverter delay longer than the input. The pulse bench prints it, and its change at the 21 corners is given in section 5.7.
 
 ### 5.5 Supply current
 
@@ -160,7 +162,7 @@ The bias network carries 50 uA in the PMOS diode and 10 uA in the PCAS branch. T
 
 ### 5.6 DC rows on the schematic
 
-benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 50 mV steps three times, with UP on alone, with DN on alone and with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from `signoff run signoff/charge_pump.toml`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone and with DN on alone, holds it at 0.9 V with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from `signoff run signoff/charge_pump.toml`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
@@ -178,6 +180,27 @@ The OTA rows are limited from the net-charge row. A difference between DUM and O
 The schematic gives each multi-finger kit device both m and mult. ngspice multiplies the device by m, but the kit scales its random threshold by mult alone, so with m only every finger of a device drew the same threshold and the Monte Carlo read √m times too wide (OTA offset 3 sigma of 10.7 mV against 5.3 mV).
 
 The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 0.77% of window mismatch on the schematic against 0.82% as designed. The entry stays, and the miss stands in signoff/pending.
+
+### 5.7 Pulse rows on the schematic
+
+benches/pulse.sp drives UP and DN alone, with 50 ps edges, and holds OUT at 0.9 V. After the DC operating point it applies a lone 1 ns UP pulse at 20 ns, a lone DN pulse at 60 ns and a simultaneous pulse at 100 ns, then a 25 MHz train of twenty UP pulses and one of twenty DN pulses. Two more transients repeat the simultaneous pulse at 0.45 V and 1.35 V. Each charge is the integral of the current into OUT from 1 ns before the pulse to 20 ns after it (40 ns in a train), less the idle current averaged over the 5 ns before, and the net charge is printed as a magnitude. The transient uses Gear integration. The bias nodes (NBIAS, the NMOS cascode gate at IREF, PBIAS and PCAS) are compared with their DC values 38 ns after the last pulse of each train.
+
+The results over the 21 corners on the schematic, from `signoff sim signoff/charge_pump.toml pulse --schematic`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+
+| Row | Limit | Worst on the schematic | At |
+|---|---|---|---|
+| net_charge | 10 fC | 3.05 fC | ff_1v98_125 |
+| up_charge | 45 fC to 55 fC | 53.01 fC (50.85 to 53.01) | ss_1v62_m40 |
+| dn_charge | 45 fC to 55 fC | 53.58 fC (51.31 to 53.58) | sf_1v62_m40 |
+| up_charge_train | 45 fC to 55 fC | 52.99 fC (51.33 to 52.99) | ss_1v62_m40 |
+| dn_charge_train | 45 fC to 55 fC | 52.96 fC (51.39 to 52.96) | sf_1v62_m40 |
+| dn_overlap | 10 ps to 150 ps | 19.9 ps (19.9 to 65.3) | ff_1v98_125 |
+| up_overlap | 10 ps to 150 ps | 147.8 ps (45.5 to 147.8) | ss_1v62_m40 |
+| bias_train_shift | 1 mV | 0.028 mV | ss_1v62_125 |
+
+The effective pulse width grows by 26.9 ps to 61.6 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 49.5 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the same run. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
+
+benches/pulse_short.sp is the optimiser's bench: the lone UP, the lone DN and the simultaneous pulse at 0.9 V, without the trains and the other output voltages. tests/test_pulse_short.py runs both decks at tt on the schematic and requires the short deck's lone charges and signed net charge to equal the full deck's within 0.2 fC. They are the same to all printed digits, because the short deck is the first 140 ns of the full one. One ngspice run at tt took 8.8 s for the full deck and 1.5 s for the short one, on one thread of this machine.
 
 ## 6 Cells
 
