@@ -10,7 +10,7 @@ SIZING  := blocks/charge_pump/sizing.toml
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all front netlists layout coupling signoff test test-nbi study branches clean
+.PHONY: all front netlists layout coupling signoff test test-nbi study branches crossings noise mc plots clean
 
 all: front
 
@@ -72,6 +72,25 @@ study: netlists layout
 
 branches: netlists
 	$(PYTHON) benches/branches.py tt ff_1v98_125 sf_1v62_m40
+
+CROSSINGS := $(foreach corner,ss_lowrc ff_highrc,$(foreach supply,1v62 1v98,$(foreach temp,m40 125,$(corner)_$(supply)_$(temp))))
+
+# signoff sim exits non-zero when a row is missed, and every run is printed
+crossings: netlists
+	@for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml dc --corner $$corner --schematic --samples 0 | grep -v '^Not a sign-off'; \
+	done
+
+noise: netlists
+	$(PYTHON) benches/noise_budget.py tt
+
+# tt, and the corner where the 40-sample mismatch_mc row is worst
+mc: netlists
+	$(PYTHON) benches/mc.py tt sf_1v62_m40
+
+# tt, and the corner where mismatch_window is worst
+plots: netlists
+	$(PYTHON) benches/plots.py ss_1v62_125
 
 clean:
 	rm -rf build

@@ -5,25 +5,21 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.stage_study import figure, subcircuit  # noqa: E402
+from benches import runs  # noqa: E402
 
-CONFIG = "signoff/charge_pump.toml"
 RUNS = ROOT / "build" / "branches"
 PARTS = ("Xbias", "Xdriver", "Xup", "Xota")         # the parts with a VDD pin
-TOOLS = {"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"}
 
 
 def ammeters(text):
     """The charge_pump subcircuit with a zero-volt source in each part's VDD."""
-    start, end = subcircuit(text, "charge_pump")
+    start, end = runs.subcircuit(text, "charge_pump")
     lines = text[start:end].splitlines()
     found = []
     for index, line in enumerate(lines):
@@ -45,39 +41,24 @@ def ammeters(text):
 def control(deck):
     """The run deck with both pumps off and an operating point printed."""
     deck = re.sub(r"^Vup up 0 .*$", "Vup up 0 0", deck, flags=re.M)
-    lines = [".control", "set num_threads=1", "op"]
+    lines = ["set num_threads=1", "op"]
     for part in PARTS:
         name = part[1:]
         lines.append(f"let {name}_ua = 1e6 * i(v.xcp.vsupply_{name})")
         lines.append(f"print {name}_ua")
-    lines.append("let total_ua = -1e6 * i(vsup)")
-    lines.append("print total_ua")
-    return deck.split(".control")[0] + "\n".join(lines) + "\n.endc\n.end\n"
+    lines += ["let total_ua = -1e6 * i(vsup)", "print total_ua"]
+    return runs.control(deck, lines)
 
 
 def run(corner):
-    command = ["signoff", "sim", CONFIG, "dc", "--corner", corner, "--schematic",
-               "--samples", "0"]
-    # signoff sim exits non-zero when a row is missed, so a run is judged by
-    # the figures line it prints for the corner.
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if not re.search(rf"^dc {corner}: ", done.stdout, re.M):
-        raise RuntimeError(f"signoff sim gave no figures at {corner}:\n{done.stdout}{done.stderr}")
-    source = ROOT / "build" / "signoff" / "charge_pump.sim.dc" / "spec" / "dc" / corner
-    folder = RUNS / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(source, folder)
+    folder = runs.copy("dc", corner, RUNS / corner)
     cells = folder / "cells.spice"
     cells.write_text(ammeters(cells.read_text()))
     deck = folder / "run.sp"
     deck.write_text(control(deck.read_text()))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, env=TOOLS)
-    if done.returncode:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return {part[1:]: figure(done.stdout, f"{part[1:]}_ua") for part in PARTS} | {
-        "total": figure(done.stdout, "total_ua")}
+    output = runs.ngspice(folder)
+    found = {part[1:]: runs.figure(output, f"{part[1:]}_ua") for part in PARTS}
+    return found | {"total": runs.figure(output, "total_ua")}
 
 
 def main(argv=None):

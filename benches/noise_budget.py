@@ -6,20 +6,16 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import runs  # noqa: E402
 from benches.ac import FREQUENCY  # noqa: E402
-from benches.stage_study import figure  # noqa: E402
 
-CONFIG = "signoff/charge_pump.toml"
 RUNS = ROOT / "build" / "noise_budget"
-TOOLS = {"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"}
 
 # Contributors by instance path inside the block, first match wins
 GROUPS = (
@@ -72,31 +68,20 @@ def budget(found):
 
 
 def control(deck):
-    lines = [".control", "set num_threads=1", "op",
-             "let level = v(vdd)", 'set level = "$&level"', "alter vdn $level",
-             f"noise v(sense) vsup lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
-             "setplot noise1", "print all", "let total_pa = 1e12 * onoise_spectrum",
-             "print total_pa"]
-    return deck.split(".control")[0] + "\n".join(lines) + "\n.endc\n.end\n"
+    return runs.control(deck, [
+        "set num_threads=1", "op",
+        "let level = v(vdd)", 'set level = "$&level"', "alter vdn $level",
+        f"noise v(sense) vsup lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+        "setplot noise1", "print all", "let total_pa = 1e12 * onoise_spectrum",
+        "print total_pa"])
 
 
 def run(corner):
-    command = ["signoff", "sim", CONFIG, "ac", "--corner", corner, "--schematic"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if not re.search(rf"^ac {corner}: ", done.stdout, re.M):
-        raise RuntimeError(f"signoff sim gave no figures at {corner}:\n{done.stdout}{done.stderr}")
-    source = ROOT / "build" / "signoff" / "charge_pump.sim.ac" / "spec" / "ac" / corner
-    folder = RUNS / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(source, folder)
+    folder = runs.copy("ac", corner, RUNS / corner)
     deck = folder / "run.sp"
     deck.write_text(control(deck.read_text()))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, env=TOOLS)
-    if done.returncode:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return budget(contributions(done.stdout)), figure(done.stdout, "total_pa")
+    output = runs.ngspice(folder)
+    return budget(contributions(output)), runs.figure(output, "total_pa")
 
 
 def main(argv=None):

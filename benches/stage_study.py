@@ -4,10 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,31 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import stage_pulse as bench  # noqa: E402
+from benches.runs import copy, figure, ngspice, subcircuit  # noqa: E402
 
-CONFIG = "signoff/charge_pump.toml"
 RUNS = ROOT / "build" / "study"
-TOOLS = {"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"}
-
-
-def figure(text, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-    if not match:
-        raise RuntimeError(f"{name} is missing from the run's output")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise RuntimeError(f"{name} = {match.group(1)} is not a number")
-    return value
-
-
-def subcircuit(text, cell):
-    """Start of the header line and of the .ends line of a subcircuit."""
-    header = re.search(rf"^\.subckt {cell} .*$", text, re.M)
-    if not header:
-        raise RuntimeError(f"no subcircuit {cell}")
-    return header.start(), text.index(".ends", header.start())
 
 
 # ============================================================================
@@ -70,36 +45,6 @@ def ammeters(folder):
         lines += ["Vswitch_out y_out y 0", "Vswitch_dum y_dum y 0"]
         text = text[:start] + "\n".join(lines) + "\n" + text[end:]
     cells.write_text(text)
-
-
-# ============================================================================
-# Runs
-# ============================================================================
-
-def simulate(corner):
-    """Run the stage bench on the extracted stages and return its run folder."""
-    command = ["signoff", "sim", CONFIG, "stage", "--corner", corner]
-    # signoff sim exits non-zero when a row is missed, so a run is judged by
-    # the figures line it prints for the corner.
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if not re.search(rf"^stage {corner}: ", done.stdout, re.M):
-        raise RuntimeError(f"signoff sim gave no figures at {corner}:\n{done.stdout}{done.stderr}")
-    return ROOT / "build" / "signoff" / "charge_pump.sim.stage" / "spec" / "stage" / corner
-
-
-def ngspice(folder):
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, env=TOOLS)
-    if done.returncode:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return done.stdout
-
-
-def copy(source, folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(source, folder)
-    return folder
 
 
 # ============================================================================
@@ -146,7 +91,7 @@ def switch_deck(deck):
 
 def switches(corner):
     """Charge through each steering switch in each part of the lone pulse, fC."""
-    folder = copy(simulate(corner), RUNS / "switches" / corner)
+    folder = copy("stage", corner, RUNS / "switches" / corner, schematic=False)
     ammeters(folder)
     deck = folder / "run.sp"
     deck.write_text(switch_deck(deck.read_text()))

@@ -100,8 +100,12 @@ keeps it open.
        diode is multiplied by five.
      - medium
      - The PMOS diode is fed 50 uA and mirrored 1:1.
-     - The ac bench at 21 corners, not built. Every signoff run prints the
-       stretch row output_noise as not measured.
+     - benches/ac.sp at 21 corners on the schematic: 9.72 pA/rtHz to
+       10.69 pA/rtHz against the 10 pA/rtHz stretch row, which is not
+       met. `make noise` splits it at tt: PMOS diode and feed 7.31, DN
+       sources 6.57, UP sources 3.22 pA/rtHz. tests/test_ac_hand.py
+       compares the bench with 4 k T (2/3) gm of one transistor. After
+       extraction it waits for the layout.
    * - 10
      - A net charge moves 1.6% between reltol 1e-4 and 1e-6, so a 1%
        comparison fails on solver noise alone.
@@ -141,8 +145,10 @@ keeps it open.
        40 samples at each of the 21 corners.
      - Row mismatch_mc on benches/dc.sp, 40 samples at each of the 21
        corners on the schematic: mean plus and minus three sigma within
-       4.7% (charge_pump:spec:mismatch_mc waits for the layout). The
-       200-sample check and the sizing rule in the optimiser are not built
+       4.74% (charge_pump:spec:mismatch_mc waits for the layout). `make mc`
+       runs 300 samples at tt and at sf_1v62_m40, the worst corner of the
+       40-sample row (4.68% against 4.74%). The sizing rule in the
+       optimiser and its estimate are not built
        (lompar:fronts:mismatch_window).
    * - S3
      - Front B lets the pump current run from about 20 uA to 80 uA, but the
@@ -210,7 +216,7 @@ keeps it open.
        edges and centre, and the OTA covers the whole window.
      - Rows on benches/dc.sp and benches/ota.sp at 21 corners on the
        schematic: dum_tracking at most 0.20 mV against 3 mV, ota_offset
-       within 5.3 mV against 6 mV (three sigma of 40 samples a corner) and
+       within 4.1 mV against 6 mV (three sigma of 40 samples a corner) and
        ota_phase_margin at least 65.0 deg against 60 deg. Each waits for
        the layout in signoff/pending. Rows dn_overlap and up_overlap cap
        the full-on overlap at 150 ps, and net_charge is measured at 0.45
@@ -234,8 +240,10 @@ keeps it open.
      - medium
      - The rule is 1.26 x 3 sigma_est + systematic <= 6%, and the estimate
        is checked against 200 samples outside CI.
-     - Not built (charge_pump:spec:mismatch_mc,
-       lompar:fronts:mismatch_window).
+     - `make mc`: 300 samples gave 3.83% at tt and 4.68% at sf_1v62_m40,
+       against 3.86% and 4.74% from the first 40, the sign-off's seeds.
+       The 1.26 factor belongs to the sizing rule of the optimiser, which
+       is not built (lompar:fronts:mismatch_window).
    * - U4
      - The front budget leaves out the pulse bench, whose full sequence
        would cost about 39 CPU-hours a front.

@@ -120,18 +120,21 @@ def test_dc_bench_by_hand(tmp_path):
 # Stage study reader
 # ============================================================================
 
+runs = load_script("benches/runs.py")
+
+
 def test_study_reads_a_figure():
-    assert study.figure("swing_dn_mv = 2.5\n", "swing_dn_mv") == 2.5
+    assert runs.figure("swing_dn_mv = 2.5\n", "swing_dn_mv") == 2.5
 
 
 def test_study_refuses_missing_figure():
     with pytest.raises(RuntimeError, match="swing_up_mv"):
-        study.figure("swing_dn_mv = 2.5\n", "swing_up_mv")
+        runs.figure("swing_dn_mv = 2.5\n", "swing_up_mv")
 
 
 def test_study_refuses_garbled_figure():
     with pytest.raises(RuntimeError, match="not a number"):
-        study.figure("swing_dn_mv = nan-ish\n", "swing_dn_mv")
+        runs.figure("swing_dn_mv = nan-ish\n", "swing_dn_mv")
 
 
 def test_dc_bench_is_current(tmp_path):
@@ -429,3 +432,93 @@ def test_pulse_decks_are_current(tmp_path):
     pulse_decks.write(tmp_path)
     for name in ("pulse", "pulse_short"):
         assert (ROOT / "benches" / f"{name}.sp").read_text() == (tmp_path / f"{name}.sp").read_text()
+
+
+# ============================================================================
+# Noise budget
+# ============================================================================
+
+noise_budget = load_script("benches/noise_budget.py")
+
+
+def test_noise_groups():
+    assert noise_budget.group_of("xcp.xbias.xmps3") == "PMOS diode and its feed"
+    assert noise_budget.group_of("xcp.xdn.xms2") == "DN stage sources"
+    assert noise_budget.group_of("xcp.xota.xmip1") == "OTA"
+    with pytest.raises(RuntimeError, match="xcp.xnew.xm1"):
+        noise_budget.group_of("xcp.xnew.xm1")
+
+
+def test_noise_budget_by_hand():
+    """3 pA and 4 pA in one group make 5 pA; 12 pA alone stays 12 pA."""
+    text = "\n".join([
+        "onoise.m.xcp.xdn.xms1.msky130_fd_pr__nfet_01v8 = 3e-12",
+        "onoise.m.xcp.xdn.xms1.msky130_fd_pr__nfet_01v8.id = 2.9e-12",
+        "onoise.m.xcp.xdn.xms2.msky130_fd_pr__nfet_01v8 = 4e-12",
+        "onoise.r.xcp.xbias.xrn.x0.rsky130_fd_pr__res_high_po = 12e-12",
+    ])
+    found = noise_budget.contributions(text)
+    assert set(found) == {"xcp.xdn.xms1", "xcp.xdn.xms2", "xcp.xbias.xrn.x0"}
+    parts = noise_budget.budget(found)
+    assert parts["DN stage sources"] == pytest.approx(5.0)
+    assert parts["reference"] == pytest.approx(12.0)
+    assert parts["OTA"] == 0.0
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no device noise"),
+    ("onoise.m.xcp.xdn.xms1.msky130_fd_pr__nfet_01v8 = nan", "not a density"),
+    ("onoise.m.xcp.xdn.xms1.msky130_fd_pr__nfet_01v8 = -1e-12", "not a density"),
+])
+def test_noise_budget_refuses(text, words):
+    with pytest.raises(RuntimeError, match=words):
+        noise_budget.budget(noise_budget.contributions(text))
+
+
+def test_noise_control_keeps_both_on():
+    deck = noise_budget.control("* x\nVdn dn 0 0\n.control\ntran 1n 2n\n.endc\n.end\n")
+    assert "alter vdn $level" in deck and "noise v(sense) vsup lin 1 1e+06 1e+06 1" in deck
+    assert "tran" not in deck
+
+
+# ============================================================================
+# Long Monte Carlo and plots
+# ============================================================================
+
+mc = load_script("benches/mc.py")
+plots = load_script("benches/plots.py")
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, 3.0], 2 + 3 * 2 ** 0.5),
+                                           ([-1.0, -3.0], 2 + 3 * 2 ** 0.5),
+                                           ([0.0, 0.0, 0.0], 0.0)])
+def test_mc_spread_by_hand(values, worst):
+    """Mean 2 and sigma sqrt(2): the farther of the two ends, on either side."""
+    mean, sigma, found = mc.spread(values)
+    assert abs(mean) == pytest.approx(abs(sum(values) / len(values)))
+    assert found == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan")], []])
+def test_mc_spread_refuses(values):
+    with pytest.raises(RuntimeError):
+        mc.spread(values)
+
+
+def test_plot_table_reader(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" v-sweep  i(vout)\n 0.45 5e-05\n 0.46 5.01e-05\n")
+    volts, (current,) = plots.single(path)
+    assert list(volts) == [0.45, 0.46] and list(current) == [5e-05, 5.01e-05]
+    path.write_text(" v-sweep\n 0.45\n 0.46\n")
+    with pytest.raises(RuntimeError):
+        plots.single(path)
+
+
+def test_runs_control_and_subcircuit():
+    assert runs.control("* x\nV1 a 0 1\n.control\nop\n.endc\n.end\n", ["tran 1n 2n"]) == (
+        "* x\nV1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n")
+    with pytest.raises(RuntimeError, match="no control block"):
+        runs.control("* x\nV1 a 0 1\n.end\n", ["op"])
+    with pytest.raises(RuntimeError, match="no subcircuit cp_bias"):
+        runs.subcircuit(".subckt other A\n.ends other\n", "cp_bias")

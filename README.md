@@ -162,22 +162,22 @@ The bias network carries 50 uA in the PMOS diode and 10 uA in the PCAS branch. T
 
 ### 5.6 DC rows on the schematic
 
-benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone and with DN on alone, holds it at 0.9 V with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from `signoff run signoff/charge_pump.toml`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone and with DN on alone, holds it at 0.9 V with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from `signoff run signoff/charge_pump.toml` in CI, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
 | up_current | 45 uA to 55 uA | 50.24 uA (49.94 to 50.24) | ff_1v98_125 |
 | dn_current | 45 uA to 55 uA | 50.16 uA (50.00 to 50.16) | ff_1v98_125 |
 | mismatch_window | 3% | 0.82% | ss_1v62_125 |
-| mismatch_mc, 40 samples a corner | -6% to 6% | 4.71% | ss_1v98_m40 |
-| quiescent_current | 200 uA | 176.2 uA | ff_1v98_125 |
+| mismatch_mc, 40 samples a corner | -6% to 6% | 4.74% | sf_1v62_m40 |
+| quiescent_current | 200 uA | 175.5 uA | ff_1v98_125 |
 | dum_tracking | 3 mV | 0.20 mV | fs_1v62_125 |
-| ota_offset, 40 samples a corner | -6 mV to 6 mV | 5.26 mV | ff_1v98_m40 |
+| ota_offset, 40 samples a corner | -6 mV to 6 mV | 4.07 mV | ff_1v98_m40 |
 | ota_phase_margin | at least 60 deg | 65.0 deg | sf_1v62_m40 |
 
 The OTA rows are limited from the net-charge row. A difference between DUM and OUT flows into OUT through each overlap of a steering pair, about 0.4 fC a millivolt with 80 ps of overlap (design review U1), so 3 mV of tracking error and 6 mV of offset cost at most about 4 fC of the 10 fC row.
 
-The schematic gives each multi-finger kit device both m and mult. ngspice multiplies the device by m, but the kit scales its random threshold by mult alone, so with m only every finger of a device drew the same threshold and the Monte Carlo read √m times too wide (OTA offset 3 sigma of 10.7 mV against 5.3 mV).
+The schematic gives each multi-finger kit device both m and mult. ngspice multiplies the device by m, but the kit scales its random threshold by mult alone, so with m only every finger of a device drew the same threshold and the Monte Carlo read up to √m times too wide (an OTA offset of 10.7 mV against 5.3 mV in an earlier run).
 
 The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 0.77% of window mismatch on the schematic against 0.82% as designed. The entry stays, and the miss stands in signoff/pending.
 
@@ -201,6 +201,65 @@ The results over the 21 corners on the schematic, from `signoff sim signoff/char
 The effective pulse width grows by 26.9 ps to 61.6 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 49.5 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the same run. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
 
 benches/pulse_short.sp is the optimiser's bench: the lone UP, the lone DN and the simultaneous pulse at 0.9 V, without the trains and the other output voltages. tests/test_pulse_short.py runs both decks at tt on the schematic and requires the short deck's lone charges and signed net charge to equal the full deck's within 0.2 fC. They are the same to all printed digits, because the short deck is the first 140 ns of the full one. One ngspice run at tt took 8.8 s for the full deck and 1.5 s for the short one, on one thread of this machine.
+
+### 5.8 Supply rejection and noise
+
+benches/ac.sp holds OUT at 0.9 V with UP on and DN off, puts a 1 V disturbance on VDD, and reads the pump-current rejection at 1 MHz as 20 log10(I_UP / |i_out|). With DN on as well it runs a noise analysis of the current into OUT, which a current-controlled source turns into volts, and reads the density at 1 MHz. Both rows are stretch rows and gate nothing. Over the 21 corners on the schematic, from `signoff sim signoff/charge_pump.toml ac --schematic`, the rejection lies between 26.7 dB (sf_1v62_m40) and 31.6 dB (ff_1v98_m40) against 40 dB, and the noise between 9.72 pA/rtHz (ff_1v62_125) and 10.69 pA/rtHz (ss_1v98_m40) against 10 pA/rtHz. Neither stretch row is met. At DC the rejection is better: at tt, I_UP moved by 0.41% per volt between 1.62 V and 1.98 V at -40 C and by 0.68% per volt at 125 C in the run of section 5.6, which is 48 dB and 43 dB. The path that loses it at 1 MHz is not found yet.
+
+The output noise at 1 MHz at tt by contributor, from `make noise` (benches/noise_budget.py, which sums the squares of ngspice's device contributions by group), is given in the table below.
+
+| Contributor | Noise (pA/rtHz) |
+|---|---|
+| reference (NMOS reference unit, its cascode and rn) | 0.19 |
+| PMOS diode and its NMOS feed | 7.31 |
+| PCAS branch | 0.04 |
+| DN stage sources | 6.57 |
+| UP stage sources | 3.22 |
+| stage cascodes | 0.32 |
+| stage switches | 0.00 |
+| OTA | 0.31 |
+| steering driver | 0.00 |
+| all, as the analysis gives it | 10.36 |
+
+The reference's noise reaches UP and DN alike and cancels at OUT with both pumps on. Design review finding 9 predicted about 9 pA/rtHz for this topology, and the PMOS diode with its feed and the DN sources carry most of the remainder.
+
+tests/test_ac_hand.py runs the bench on one saturated pfet_01v8 (40/4, its gate 1.3 V below VDD) in place of the block. The rejection read 41.7 dB against 20 log10(I / gds) = 42.1 dB from the operating point, and the noise 1.67 pA/rtHz against sqrt(4 k T (2/3) gm) = 1.38 pA/rtHz. The test requires 2 dB and 25%.
+
+### 5.9 Crossings
+
+`make crossings` runs the dc bench on the schematic at the crossings that the ranges allow and the 21 corners leave out: ss transistors with low resistors and capacitors, and ff transistors with high ones, each at both supply and both temperature extremes. They are the corners of signoff/crossings.toml, a configuration that includes the locked limits and is used outside CI only. Every dc row is met at all eight, as the table below gives.
+
+| Corner | I_UP (uA) | I_DN (uA) | Mismatch over the window | Quiescent current (uA) |
+|---|---|---|---|---|
+| ss_lowrc_1v62_m40 | 49.90 | 50.00 | 0.33% | 145.3 |
+| ss_lowrc_1v62_125 | 50.07 | 50.10 | 0.69% | 158.3 |
+| ss_lowrc_1v98_m40 | 50.03 | 50.06 | 0.22% | 153.1 |
+| ss_lowrc_1v98_125 | 50.26 | 50.17 | 0.76% | 164.0 |
+| ff_highrc_1v62_m40 | 49.97 | 50.01 | 0.40% | 151.9 |
+| ff_highrc_1v62_125 | 50.03 | 50.04 | 0.86% | 164.0 |
+| ff_highrc_1v98_m40 | 50.02 | 50.03 | 0.09% | 159.1 |
+| ff_highrc_1v98_125 | 50.08 | 50.06 | 0.23% | 171.9 |
+
+DUM stayed within 0.15 mV of OUT at all eight.
+
+### 5.10 Long Monte Carlo
+
+`make mc` (benches/mc.py) runs the dc bench with 300 fixed-seed samples at tt and at sf_1v62_m40, where the 40-sample mismatch_mc row was worst, and reads mismatch_mid_pct of every sample. The results are given in the table below, beside the three sigma of the first 40 samples, whose seeds are those of the sign-off (4.735% at sf_1v62_m40 in both).
+
+| Corner | Samples | Mean | Sigma | Mean plus or minus 3 sigma, farther | First 40 samples |
+|---|---|---|---|---|---|
+| tt | 300 | -0.126% | 1.236% | 3.83% | 3.86% |
+| sf_1v62_m40 | 300 | -0.248% | 1.476% | 4.68% | 4.74% |
+
+The 300-sample figure lies within 1.2% of the 40-sample one at both corners, well inside the 11% that a three sigma from 40 samples can be off by (design review U3).
+
+### 5.11 Plots
+
+`make plots` (benches/plots.py) writes the two plots below from the schematic. The first shows I_UP and I_DN against the output voltage at tt and at ss_1v62_125, where mismatch_window is worst, and the second the current into OUT during a lone UP pulse, a lone DN pulse and a simultaneous pulse at tt.
+
+![Pump currents over the window](doc/plots/currents.png)
+
+![Output current of 1 ns pulses](doc/plots/pulses.png)
 
 ## 6 Cells
 
@@ -266,33 +325,33 @@ Magic couples only facing edges, so a shielded pair reads as zero. The nearest a
 
 ### 7.3 Characterisation
 
-Two benches drive the extracted stages from a bench bias: an ideal 10 uA reference into a low-voltage cascode replica of one unit, whose cascode gate sits 0.25 V above the bias node. stage_dc holds both pumps on with OUT and DUM swept together over 0.45 V, 0.9 V and 1.35 V. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point in each of three drive cases, and a train of twenty at 25 MHz in the first. In the overlap case the steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. In the late and early cases the OUT gate is exactly 1 ns wide and its complement comes 80 ps late or 80 ps early, as from a PFD that forms the complement with one inverter, so one edge of each pulse breaks before it makes. Each case has its own bias and stages. The transient uses Gear integration, because the trapezoidal rule left a spurious current of tens of nA on the sources that hold OUT after each train pulse. The idle current, averaged over 5 ns before each pulse, is taken off every charge.
+Two benches drive the extracted stages from a copy of the block's bias network (section 5.2), written into each deck under a name of its own and fed an ideal 10 uA, so that the stages can be judged after extraction before the bias network is drawn. stage_dc holds both pumps on with OUT and DUM swept together over 0.45 V, 0.9 V and 1.35 V. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point in each of three drive cases, and a train of twenty at 25 MHz in the first. In the overlap case the steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. In the late and early cases the OUT gate is exactly 1 ns wide and its complement comes 80 ps late or 80 ps early, as from a PFD that forms the complement with one inverter, so one edge of each pulse breaks before it makes. Each case has its own bias and stages. The transient uses Gear integration, because the trapezoidal rule left a spurious current of tens of nA on the sources that hold OUT after each train pulse. The idle current, averaged over 5 ns before each pulse, is taken off every charge.
 
-Each stage may move its output current by 1% between the window centre and either edge. The mismatch_window row allows 3% between UP and DN, so two stages moving apart by 1% each leave 1% for the mismatch at the centre. The results over the 21 corners of the specification, from the same run, are given in the table below.
+Each stage may move its output current by 1% between the window centre and either edge. The mismatch_window row allows 3% between UP and DN, so two stages moving apart by 1% each leave 1% for the mismatch at the centre. The results over the 21 corners of the specification after extraction, from `signoff run signoff/charge_pump.toml` in CI, are given in the table below.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| dn_stage_charge_rest | 45 fC to 55 fC | 49.60 fC (49.60 to 50.29) | tt |
-| up_stage_charge_rest | 45 fC to 55 fC | 48.93 fC (48.93 to 49.47) | ss_1v98_125 |
-| dn_stage_rest_loss | 1 fC | 0.58 fC | ss_1v98_125 |
-| up_stage_rest_loss | 1 fC | 0.81 fC | fs_1v62_125 |
-| dn_stage_charge_skew | 45 fC to 55 fC | 47.48 fC (47.48 to 51.49) | fs_1v62_125 |
-| up_stage_charge_skew | 45 fC to 55 fC | 47.19 fC (47.19 to 51.38) | ss_1v62_m40 |
-| dn_stage_current_edges | -1% to 1% | -0.17% | fs_1v98_125 |
-| up_stage_current_edges | -1% to 1% | -0.73% | ss_1v62_125 |
+| dn_stage_charge_rest | 45 fC to 55 fC | 49.57 fC (49.57 to 50.35) | tt |
+| up_stage_charge_rest | 45 fC to 55 fC | 49.22 fC (49.22 to 49.53) | tt |
+| dn_stage_rest_loss | 1 fC | 0.49 fC | sf_1v98_125 |
+| up_stage_rest_loss | 1 fC | 0.55 fC | ff_1v98_125 |
+| dn_stage_charge_skew | 45 fC to 55 fC | 47.49 fC (47.49 to 51.63) | fs_1v62_125 |
+| up_stage_charge_skew | 45 fC to 55 fC | 46.84 fC (46.84 to 51.98) | ss_1v62_m40 |
+| dn_stage_current_edges | -1% to 1% | -0.46% | ff_1v98_125 |
+| up_stage_current_edges | -1% to 1% | -0.78% | ss_1v62_125 |
 | dn_switch_drop, at 0.45 V | 20 mV | 16.1 mV | ss_1v62_125 |
-| up_switch_drop, at 1.35 V | 20 mV | 18.8 mV | sf_1v98_m40 |
+| up_switch_drop, at 1.35 V | 20 mV | 18.9 mV | sf_1v98_m40 |
 
 `make study` puts an ammeter between Y and each steering switch of the extracted stages in the overlap case and integrates its current over the parts of the lone pulse. The charges in fC at tt, counted in the direction of the pump current, are given in the table below.
 
 | Stage | Switch | Before | Start overlap | Body | End overlap | Tail |
 |---|---|---|---|---|---|---|
-| DN | OUT | 0.00 | 8.43 | 43.70 | -1.84 | -0.16 |
-| DN | DUM | 47.53 | -1.76 | -0.16 | 8.36 | 996.73 |
-| UP | OUT | 0.00 | 9.08 | 43.77 | -2.30 | -0.19 |
-| UP | DUM | 47.49 | -2.16 | -0.20 | 9.02 | 996.01 |
+| DN | OUT | 0.00 | 8.23 | 43.83 | -1.78 | -0.16 |
+| DN | DUM | 47.54 | -1.70 | -0.16 | 8.16 | 997.19 |
+| UP | OUT | 0.00 | 8.93 | 43.43 | -1.66 | -0.09 |
+| UP | DUM | 47.52 | -1.55 | -0.10 | 8.88 | 996.22 |
 
-Both stages now share each overlap alike between their switches, and the OUT switch carries 50.1 fC (DN) and 50.4 fC (UP) in all. Y moves by at most 52 mV (DN) and 59 mV (UP) from its rest level during the pulse at tt, and by at most 68 mV at sf_1v98_125, from the same run.
+Both stages share each overlap alike between their switches, and the OUT switch carries 50.1 fC (DN) and 50.6 fC (UP) in all. Y moves by at most 50 mV (DN) and 39 mV (UP) from its rest level during the pulse at tt, and by at most 46 mV at sf_1v98_125, from the same run.
 
 ### 7.4 Source-side record
 
@@ -319,8 +378,8 @@ The project's folders are listed in the table below.
 |---|---|
 | lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, command line |
 | blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part |
-| benches/ | bench generators, the generated ngspice decks, the switch study and the supply current by part |
+| benches/ | bench generators, the generated ngspice decks, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, plots) |
 | layout/ | kit tables, device generators, the output stage generator and the coupling report |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | design review table |
+| doc/ | design review table and the datasheet plots |
