@@ -33,7 +33,7 @@ The project needs the tools listed in the table below on PATH, and PDK_ROOT must
 
 `signoff` is the sign-off command of this machine, and nothing in the project reimplements its checks. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The Python packages are numpy, scipy (1.15 or later), matplotlib, spicelib and klayout, with pytest for the tests. All are installed from PyPI as named.
+The Python packages are numpy, scipy (1.15 or later), matplotlib and klayout, with pytest for the tests. All are installed from PyPI as named, and each is imported by the project.
 
 ## 4 Optimiser
 
