@@ -37,8 +37,8 @@ def currents(corner):
         "let level = v(vdd)[0]", 'set level = "$&level"',
         "alter vup 0", "alter vdn $level",
         "dc Vout 0.45 1.35 0.01", "let sunk = -i(vout)", "wrdata dn.txt sunk"])
-    volts, (up,) = single(target / "up.txt")
-    _, (dn,) = single(target / "dn.txt")
+    volts, up = single(target / "up.txt")
+    _, dn = single(target / "dn.txt")
     return volts, up * 1e6, dn * 1e6
 
 
@@ -46,7 +46,7 @@ def single(path):
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[1] < 2:
         raise RuntimeError(f"{path} holds no table of two columns")
-    return data[:, 0], [data[:, 1]]
+    return data[:, 0], data[:, 1]
 
 
 def pulses(corner):
@@ -54,7 +54,7 @@ def pulses(corner):
     target = rerun("pulse_short", corner, [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=gear",
         f"tran 5p {(BOTH + 12e-9) * 1e9:.0f}n", "let into = i(vout)", "wrdata out.txt into"])
-    time, (current,) = single(target / "out.txt")
+    time, current = single(target / "out.txt")
     return time, current * 1e6
 
 

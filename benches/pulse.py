@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import frame  # noqa: E402
+from benches import frame, stage_pulse  # noqa: E402
 from benches.frame import SUPPLY  # noqa: E402
 
 DECKS = {"pulse": ROOT / "benches" / "pulse.sp", "pulse_short": ROOT / "benches" / "pulse_short.sp"}
@@ -19,7 +19,6 @@ EDGE = 50e-12
 PERIOD = 40e-9          # 25 MHz
 PULSES = 20
 TAIL = 20e-9            # settling allowed after a pulse
-IDLE = 5e-9             # window of the idle current before each charge
 STEP = 100e-12
 
 UP_ALONE = 20e-9        # lone pulses and the simultaneous one, from rest
@@ -47,11 +46,7 @@ def pwl(name, node, starts):
 
 def charge(name, sign, start, stop):
     """Charge into OUT over [start, stop], its idle current taken off."""
-    return [
-        f"meas tran {name}_idle integ i(vout) from={start - IDLE:.6g} to={start:.6g}",
-        f"meas tran {name}_raw integ i(vout) from={start:.6g} to={stop:.6g}",
-        f"let {name} = {sign}1e15 * ({name}_raw - {name}_idle * {(stop - start) / IDLE:.6g})",
-    ]
+    return stage_pulse.charge(name, "vout", sign, start, stop)
 
 
 def window(start):

@@ -508,7 +508,7 @@ def test_mc_spread_refuses(values):
 def test_plot_table_reader(tmp_path):
     path = tmp_path / "out.txt"
     path.write_text(" v-sweep  i(vout)\n 0.45 5e-05\n 0.46 5.01e-05\n")
-    volts, (current,) = plots.single(path)
+    volts, current = plots.single(path)
     assert list(volts) == [0.45, 0.46] and list(current) == [5e-05, 5.01e-05]
     path.write_text(" v-sweep\n 0.45\n 0.46\n")
     with pytest.raises(RuntimeError):
