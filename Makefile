@@ -10,7 +10,8 @@ SIZING  := blocks/charge_pump/sizing.toml
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all front netlists layout coupling signoff test test-nbi study branches crossings noise mc plots clean
+.PHONY: all front rules netlists layout coupling signoff test test-nbi study branches crossings \
+        noise mc plots pelgrom area bench-evaluate clean
 
 all: front
 
@@ -30,6 +31,10 @@ $(VENV)/.installed: pyproject.toml
 
 front: $(VENV)/.installed
 	$(PYTHON) -m lompar.cli front
+
+# Every sizing rule of the designer's sizing at the 21 corners
+rules: $(VENV)/.installed
+	$(PYTHON) -m lompar.cli rules blocks/charge_pump
 
 # ============================================================================
 # Views
@@ -83,6 +88,18 @@ crossings: netlists
 
 noise: netlists
 	$(PYTHON) benches/noise_budget.py tt
+
+# Pelgrom coefficients of the kit's transistors, from pairs at four sizes
+pelgrom: $(VENV)/.installed
+	$(PYTHON) benches/pelgrom.py
+
+# Area coefficients fitted on the layout generators' rows and stages
+area: $(VENV)/.installed
+	$(PYTHON) layout/area_fit.py
+
+# Evaluator cost on one thread, a batch of 18 at tt
+bench-evaluate: $(VENV)/.installed
+	$(PYTHON) benches/bench_evaluate.py blocks/charge_pump --corner tt --batch 18
 
 # tt, and the corner where the 40-sample mismatch_mc row is worst
 mc: netlists

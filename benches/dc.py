@@ -22,6 +22,17 @@ LOW, HIGH, STEP = 0.45, 1.35, 0.15      # V, output window and sweep step
 MIDDLE = 0.9
 EDGES = (LOW, MIDDLE, HIGH)
 
+# Figures of both the sign-off bench and the optimiser's rules bench
+I_UP = "i(vout)"
+I_DN = "-i(vout)"
+DUM_ERROR = "v(xcp.dum) - v(out)"
+SUPPLY_CURRENT = "-i(vsup)"
+
+
+def mismatch(up, dn):
+    """Signed UP/DN mismatch in percent of the mean pump current."""
+    return f"200 * ({up} - {dn}) / ({up} + {dn})"
+
 
 def index(volts):
     """Sweep point of an output voltage."""
@@ -40,27 +51,26 @@ def deck():
     control = [
         "set num_threads=1",
         f"dc Vout {LOW:g} {HIGH:g} {STEP:g}",
-        "let i_up = i(vout)",
-        "let dum_up = v(xcp.dum) - v(out)",
+        f"let i_up = {I_UP}",
+        f"let dum_up = {DUM_ERROR}",
         "let level = v(vdd)[0]",
         'set level = "$&level"',
         "alter vup 0",
         "alter vdn $level",
         f"dc Vout {LOW:g} {HIGH:g} {STEP:g}",
-        "let i_dn = -i(vout)",
-        "let dum_dn = v(xcp.dum) - v(out)",
+        f"let i_dn = {I_DN}",
+        f"let dum_dn = {DUM_ERROR}",
         "alter vdn 0",
         f"dc Vout {MIDDLE:g} {MIDDLE:g} {STEP:g}",
-        "let iq = -i(vsup)",
-        "let dum_off = v(xcp.dum) - v(out)",
+        f"let iq = {SUPPLY_CURRENT}",
+        f"let dum_off = {DUM_ERROR}",
         "",
         "* pump currents and their mismatch",
         f"let i_up_ua = 1e6 * dc1.i_up[{mid}]",
         f"let i_dn_ua = 1e6 * dc2.i_dn[{mid}]",
-        "let mismatch = 200 * abs(dc1.i_up - dc2.i_dn) / (dc1.i_up + dc2.i_dn)",
+        f"let mismatch = abs({mismatch('dc1.i_up', 'dc2.i_dn')})",
         "let mismatch_pct = vecmax(mismatch)",
-        f"let mismatch_mid_pct = 200 * (dc1.i_up[{mid}] - dc2.i_dn[{mid}]) "
-        f"/ (dc1.i_up[{mid}] + dc2.i_dn[{mid}])",
+        f"let mismatch_mid_pct = {mismatch(f'dc1.i_up[{mid}]', f'dc2.i_dn[{mid}]')}",
         "let iq_ua = 1e6 * iq",
         "print i_up_ua i_dn_ua mismatch_pct mismatch_mid_pct iq_ua",
         "",
@@ -90,6 +100,94 @@ def deck():
     ]
     return frame.deck("dc", "Charge pump, pump currents, mismatch over the window and supply "
                       "current", body, control)
+
+
+# ============================================================================
+# Rules bench of the optimiser
+# ============================================================================
+
+# One DC sweep of a control voltage visits every point that the rules need,
+# UP alone across the window, DN alone across it, then both off at 0.9 V.
+# A sweep restarts from the previous solution, so the whole visit costs
+# one operating point from scratch where separate sweeps cost three.
+POINTS = ("lo", "centre", "hi", "mid")
+SWEEP = ([("up", point) for point in POINTS] + [("dn", point) for point in POINTS]
+         + [("off", "mid")])
+
+
+def index_of(state, point):
+    """Sweep index of a pump state and a point of the window."""
+    return SWEEP.index((state, point))
+
+
+def while_in(state):
+    """A B-source factor that is 1 on the sweep points of state, else 0."""
+    indices = [index for index, (name, _) in enumerate(SWEEP) if name == state]
+    return f"(v(x) > {indices[0] - 0.5:g}) * (v(x) < {indices[-1] + 0.5:g})"
+
+
+def rules_body(low="v_lo", high="v_hi"):
+    levels = {"lo": f"{{{low}}}", "centre": f"{{({low} + {high}) / 2}}", "hi": f"{{{high}}}",
+              "mid": f"{MIDDLE:g}"}
+    drive = ", ".join(f"{index}, {levels[point]}" for index, (_, point) in enumerate(SWEEP))
+    return SUPPLY + [
+        "",
+        "* pump inputs and OUT, each a function of the swept control voltage",
+        "Vx x 0 0",
+        f"Bup up 0 V = {{vdd}} * {while_in('up')}",
+        f"Bdn dn 0 V = {{vdd}} * {while_in('dn')}",
+        f"Bout drive 0 V = pwl(v(x), {drive})",
+        "Vout out drive 0",
+        "",
+        "Xcp vdd 0 iref up dn out charge_pump",
+    ]
+
+
+def rules_names(devices, nodes, quiet_devices, quiet_nodes):
+    """Figures of the rules bench with the sweep index of each."""
+    pumped = [index for index, (state, _) in enumerate(SWEEP) if state != "off"]
+    quiet = [index_of("off", "mid")]
+    names = [(f"up_current", index) for index in pumped if SWEEP[index][0] == "up"]
+    names += [(f"dn_current", index) for index in pumped if SWEEP[index][0] == "dn"]
+    names += [("dum", index) for index in pumped] + [("supply", quiet[0]), ("dum", quiet[0])]
+    for chosen, table, points in ((devices, nodes, pumped), (quiet_devices, quiet_nodes, quiet)):
+        names += [(f"{label}_{quantity}", index) for label, (_, quantities) in chosen.items()
+                  for quantity in quantities for index in points]
+        names += [(f"v_{label}", index) for label in table for index in points]
+    return names
+
+
+def rules_control(devices, nodes, quiet_devices, quiet_nodes):
+    """The sweep, and every figure printed at its own sweep points.
+
+    devices maps a label to an instance path and the quantities read with
+    a pump on, quiet_devices those read with both off, and the nodes maps
+    do the same for node voltages.
+    """
+    every = {**devices, **quiet_devices}
+    saved = [f"{path}[{quantity}]" for path, quantities in every.values()
+             for quantity in quantities]
+    lines = ["save all " + " ".join(saved),
+             f"dc Vx 0 {len(SWEEP) - 1} 1",
+             f"let up_current = {I_UP}",
+             f"let dn_current = {I_DN}",
+             f"let dum = {DUM_ERROR}",
+             f"let supply = {SUPPLY_CURRENT}"]
+    for label, (path, quantities) in every.items():
+        lines += [f"let {label}_{quantity} = {path}[{quantity}]" for quantity in quantities]
+    lines += [f"let v_{label} = v({node})" for label, node in {**nodes, **quiet_nodes}.items()]
+    names = rules_names(devices, nodes, quiet_devices, quiet_nodes)
+    return lines + print_lines([f"{name}[{index}]" for name, index in names])
+
+
+def rules_figures(devices, nodes, quiet_devices, quiet_nodes):
+    return [f"{name}[{index}]" for name, index in rules_names(devices, nodes, quiet_devices,
+                                                               quiet_nodes)]
+
+
+def print_lines(names, width=8):
+    return ["print " + " ".join(names[start:start + width])
+            for start in range(0, len(names), width)]
 
 
 def write(out_path=DECK):

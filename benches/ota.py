@@ -21,11 +21,11 @@ STATES = {                              # (upon, dnon): which pump drives OUT
 }
 
 
-def deck():
-    control = ["set num_threads=1"]
+def control():
+    lines = ["set num_threads=1"]
     for volts in OUTPUTS:
         for upon, dnon in STATES.values():
-            control += [
+            lines += [
                 f"alterparam vout={volts:g}",
                 f"alterparam upon={upon}",
                 f"alterparam dnon={dnon}",
@@ -39,7 +39,11 @@ def deck():
                 "let phase_margin_deg = 180 + loop_at_unity",
                 "print phase_margin_deg",
             ]
-    body = [
+    return lines
+
+
+def body():
+    return [
         "Vsup vdd 0 {vdd}",
         "",
         "* the block's bias and stages, steered by DC levels",
@@ -60,8 +64,14 @@ def deck():
         "Vinject inject 0 dc 0 ac 1",
         "Xota out inn dum nbias vdd 0 cp_ota",
     ]
+
+
+FIGURES = ["phase_margin_deg"] * len(OUTPUTS) * len(STATES)
+
+
+def deck():
     return frame.deck("ota", "OTA loop gain with the stages on DUM, window edges and centre",
-                      body, control)
+                      body(), control())
 
 
 def write(out_path=DECK):

@@ -100,9 +100,7 @@ def driver(start):
     return lines
 
 
-def deck(full=True):
-    ups = [UP_ALONE, BOTH] + (train(UP_TRAIN) if full else [])
-    dns = [DN_ALONE, BOTH] + (train(DN_TRAIN) if full else [])
+def control(full=True):
     stop = (DN_TRAIN + PULSES * PERIOD) if full else BOTH + PERIOD
     # Gear integration, because the trapezoidal rule leaves a spurious
     # current of tens of nA on the source that holds OUT after a pulse. The
@@ -139,10 +137,13 @@ def deck(full=True):
                         *charge("q_net_signed", "", *window(BOTH)),
                         "let q_net_fc = abs(q_net_signed)",
                         "print q_net_fc"]
-    name = "pulse" if full else "pulse_short"
-    title = ("Charge pump, lone, simultaneous and train pulses driven by UP and DN" if full
-             else "Charge pump, lone and simultaneous pulses at 0.9 V, the optimiser's bench")
-    body = SUPPLY + [
+    return control
+
+
+def body(full=True):
+    ups = [UP_ALONE, BOTH] + (train(UP_TRAIN) if full else [])
+    dns = [DN_ALONE, BOTH] + (train(DN_TRAIN) if full else [])
+    return SUPPLY + [
         "",
         "* UP and DN from the PFD, 50 ps edges, the output held",
         pwl("up", "up", ups),
@@ -151,7 +152,20 @@ def deck(full=True):
         "",
         "Xcp vdd 0 iref up dn out charge_pump",
     ]
-    return frame.deck(name, title, body, control, script="pulse")
+
+
+# Figures of the short bench, each printed once except the overlaps, which
+# are printed at both edges of a pulse
+SHORT_FIGURES = ["q_up_fc", "q_dn_fc", "q_net_fc", "q_net_signed",
+                 "dn_overlap_ps", "dn_overlap_ps", "up_overlap_ps", "up_overlap_ps",
+                 "dn_width_change_ps", "up_width_change_ps"]
+
+
+def deck(full=True):
+    name = "pulse" if full else "pulse_short"
+    title = ("Charge pump, lone, simultaneous and train pulses driven by UP and DN" if full
+             else "Charge pump, lone and simultaneous pulses at 0.9 V, the optimiser's bench")
+    return frame.deck(name, title, body(full), control(full), script="pulse")
 
 
 def write(folder=None):

@@ -10,13 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from lompar import analytic, baselines, front, nbi, sensitivity, spacing
-from lompar.problem import ProblemError
+from lompar import report as margins
+from lompar.problem import EvaluationError, ProblemError
+from lompar.pelgrom import PelgromError
+from lompar.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_CASE = ROOT / "tests" / "cases" / "nbi" / "convex.toml"
 
 
-def load_problem(case):
+def load_problem(case, **settings):
     """A problem from a case file (.toml) or a block folder with problem.py."""
     case = Path(case)
     if case.suffix == ".toml":
@@ -29,7 +32,30 @@ def load_problem(case):
     spec.loader.exec_module(module)
     if not hasattr(module, "problem"):
         raise ProblemError(f"{script}: defines no problem()")
-    return module.problem()
+    return module.problem(**settings)
+
+
+def run_rules(args):
+    """Every rule of a block's sizing with its worst margin and corner."""
+    settings = {"sizing": Path(args.sizing)} if args.sizing else {}
+    problem = load_problem(args.case, **settings)
+    start = getattr(problem, "start", None)
+    if start is None:
+        raise ProblemError(f"{args.case}: the problem has no start sizing")
+    evaluation = problem.evaluate(np.atleast_2d(start))
+    rules, values = list(problem.rules), list(evaluation.rules[0])
+    if not args.dc_only and hasattr(problem, "evaluate_solution"):
+        rules += problem.solution_rules
+        values += list(problem.evaluate_solution(np.atleast_2d(start))[0])
+    rows = margins.worst(rules, values)
+    corners = max(1, len(getattr(problem, "corners", [])))
+    print(f"{problem.title}: {len(rules)} rows, {len(rows)} rules at {corners} corners")
+    print("\n".join(margins.table(rows)))
+    for name in getattr(problem, "edges", lambda point: [])(start):
+        print(f"on a model bin edge: {name}")
+    missed = [row for row in rows if not row.met]
+    print(f"{len(rows) - len(missed)} of {len(rows)} rules met at every corner")
+    return 1 if missed else 0
 
 
 def run_front(args):
@@ -179,10 +205,18 @@ def main(argv=None):
     command.add_argument("--max-batches", type=int, default=400)
     command.add_argument("--resume", action="store_true",
                          help="keep the points already in front.csv")
+    command = commands.add_parser("rules", help="worst margin of every rule of a sizing")
+    command.add_argument("case", help="block folder with problem.py")
+    command.add_argument("--sizing", help="sizing file, the block's own by default")
+    command.add_argument("--dc-only", action="store_true",
+                         help="leave out the ota and short pulse benches")
     args = parser.parse_args(argv)
     try:
+        if args.command == "rules":
+            return run_rules(args)
         return run_front(args)
-    except (analytic.CaseError, ProblemError, nbi.FrontError) as error:
+    except (analytic.CaseError, ProblemError, EvaluationError, SizingError, PelgromError,
+            nbi.FrontError) as error:
         print(f"lompar: {error}", file=sys.stderr)
         return 1
 

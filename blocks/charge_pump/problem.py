@@ -1,0 +1,454 @@
+# ----------------------------------------------------------------------------
+# problem.py      Charge pump sizing problem for lompar
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+
+import netlist  # noqa: E402
+from benches import dc, ota, pulse  # noqa: E402
+from layout import area  # noqa: E402
+from lompar import evaluate, pelgrom  # noqa: E402
+from lompar.sizing import DEVICES as TRANSISTORS  # noqa: E402
+from lompar.problem import (EvaluationError, Evaluation, Objective, Parameter,  # noqa: E402
+                            Problem, Rule, row_name, saturation_margin)
+
+LIMITS = ROOT / "signoff" / "charge_pump.limits.toml"
+SIZING = HERE / "sizing.toml"
+MISMATCH_TABLE = ROOT / "benches" / "pelgrom.toml"
+RUNS = ROOT / "build" / "evaluate"
+
+# ============================================================================
+# Limits of the sizing rules
+# ============================================================================
+
+DUM_ERROR_MAX = 3.0         # mV
+EQUAL_DRAIN_MAX = 0.05      # V
+MISMATCH_MAX = 6.0          # %, 1.26 x 3 sigma plus the systematic part
+OFFSET_MAX = 6.0            # mV, 1.26 x 3 sigma
+SIGMA_FACTOR = 1.26         # 99th percentile of a 3 sigma from 40 samples
+SUPPLY_MAX = 200.0          # uA
+PUMP_MIN, PUMP_MAX = 45.0, 55.0     # uA
+AREA_MAX = 5000.0           # um2
+PHASE_MARGIN_MIN = 60.0     # deg
+CHARGE_MIN, CHARGE_MAX = 45.0, 55.0 # fC
+NET_CHARGE_MAX = 10.0       # fC
+OVERLAP_MIN, OVERLAP_MAX = 10.0, 150.0      # ps
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+# Name, the sizes it sets, box and unit. Mirror partners reuse a stage's
+# group in the netlist, so one width sets the stage and its references.
+# Widths are of one finger, and finger and unit counts stay as drawn.
+SIZES = [
+    ("dn_source_w",  ("dn_stage", "source", "w"),   1.0, 20.0),
+    ("dn_source_l",  ("dn_stage", "source", "l"),   0.15, 4.0),
+    ("dn_cascode_w", ("dn_stage", "cascode", "w"),  1.0, 20.0),
+    ("dn_cascode_l", ("dn_stage", "cascode", "l"),  0.15, 4.0),
+    ("dn_switch_w",  ("dn_stage", "switch", "w"),   0.42, 10.0),
+    ("up_source_w",  ("up_stage", "source", "w"),   1.0, 20.0),
+    ("up_source_l",  ("up_stage", "source", "l"),   0.15, 4.0),
+    ("up_cascode_w", ("up_stage", "cascode", "w"),  1.0, 20.0),
+    ("up_cascode_l", ("up_stage", "cascode", "l"),  0.15, 4.0),
+    ("up_switch_w",  ("up_stage", "switch", "w"),   0.42, 10.0),
+    ("rn_l",         ("bias", "rn", "l"),           5.0, 40.0),
+    ("rp_l",         ("bias", "rp", "l"),           5.0, 40.0),
+    ("pair_n_w",     ("ota", "pair_n", "w"),        1.0, 20.0),
+    ("pair_p_w",     ("ota", "pair_p", "w"),        1.0, 20.0),
+    ("top_w",        ("ota", "top", "w"),           1.0, 20.0),
+    ("hold_l",       ("ota", "hold", "l"),          1.0, 15.0),
+]
+WINDOW = [
+    ("v_lo", 0.30, 0.90, 0.45),
+    ("v_hi", 0.90, 1.50, 1.35),
+]
+
+# ============================================================================
+# Devices read at the operating point
+# ============================================================================
+
+SATURATION = ("vds", "vgs", "vth")
+CURRENT = ("gm", "id")
+
+
+@dataclass(frozen=True)
+class Device:
+    label: str
+    path: tuple         # instances from the block down, without the leading xcp
+    group: tuple        # (part, group) of its size
+
+
+# Read in both pump states at every point of the window
+STAGE_DEVICES = [
+    Device("dn_source",  ("xdn", "xms1"), ("dn_stage", "source")),
+    Device("dn_cascode", ("xdn", "xmc"), ("dn_stage", "cascode")),
+    Device("up_source",  ("xup", "xms1"), ("up_stage", "source")),
+    Device("up_cascode", ("xup", "xmc"), ("up_stage", "cascode")),
+]
+OTA_DEVICES = [
+    Device("ota_tail_n",         ("xota", "xmtn"), ("ota", "tail_n")),
+    Device("ota_tail_p",         ("xota", "xmtp"), ("ota", "tail_p")),
+    Device("ota_top_1",          ("xota", "xms1"), ("ota", "top")),
+    Device("ota_top_2",          ("xota", "xms2"), ("ota", "top")),
+    Device("ota_top_cascode_1",  ("xota", "xms3"), ("ota", "top_cascode")),
+    Device("ota_top_cascode_2",  ("xota", "xms4"), ("ota", "top_cascode")),
+    Device("ota_bottom_cascode_1", ("xota", "xms5"), ("ota", "bottom_cascode")),
+    Device("ota_bottom_cascode_2", ("xota", "xms6"), ("ota", "bottom_cascode")),
+    Device("ota_bottom_1",       ("xota", "xms7"), ("ota", "bottom")),
+    Device("ota_bottom_2",       ("xota", "xms8"), ("ota", "bottom")),
+]
+# Read once, with both pumps off at 0.9 V
+BIAS_DEVICES = [
+    Device("mrc", ("xbias", "xmrc"), ("dn_stage", "cascode")),
+    Device("mrs", ("xbias", "xmrs"), ("dn_stage", "source")),
+    Device("mfs", ("xbias", "xmfs1"), ("dn_stage", "source")),
+    Device("mfc", ("xbias", "xmfc"), ("dn_stage", "cascode")),
+    Device("mps", ("xbias", "xmps1"), ("up_stage", "source")),
+    Device("mpc", ("xbias", "xmpc"), ("up_stage", "cascode")),
+    Device("mgd", ("xbias", "xmgd"), ("up_stage", "cascode")),
+    Device("mgs", ("xbias", "xmgs"), ("dn_stage", "source")),
+]
+# The four groups whose mismatch reaches I_UP / I_DN. MRS sets both
+# currents alike and cancels, and the cascodes are degenerated by their
+# sources and left out.
+MISMATCH_DEVICES = {
+    "dn_source": Device("pump_dn_source", ("xdn", "xms1"), ("dn_stage", "source")),
+    "mfs":       Device("pump_mfs", ("xbias", "xmfs1"), ("dn_stage", "source")),
+    "mps":       Device("pump_mps", ("xbias", "xmps1"), ("up_stage", "source")),
+    "up_source": Device("pump_up_source", ("xup", "xms1"), ("up_stage", "source")),
+}
+# Every device whose current enters the OTA's summing nodes
+OFFSET_DEVICES = [
+    Device(f"offset_{name.lower()}", ("xota", f"x{name.lower()}"), ("ota", group))
+    for name, group in (("MIN1", "pair_n"), ("MIN2", "pair_n"), ("MIN3", "pair_n"),
+                        ("MIN4", "pair_n"), ("MIP1", "pair_p"), ("MIP2", "pair_p"),
+                        ("MIP3", "pair_p"), ("MIP4", "pair_p"), ("MS1", "top"),
+                        ("MS2", "top"), ("MS7", "bottom"), ("MS8", "bottom"))
+]
+# Mirror partners whose drains must sit together
+EQUAL_DRAINS = {
+    "dn_source_mrs": ("xcp.xdn.x", "xcp.xbias.xr"),
+    "mfs_mrs":       ("xcp.xbias.xf", "xcp.xbias.xr"),
+    "up_source_mps": ("xcp.xup.x", "xcp.xbias.xp"),
+}
+BIN_GUARD = 0.005          # um either side of a model bin edge
+POINTS = ("lo", "centre", "hi")
+PUMP_STATES = ("up", "dn")
+QUIET = dc.index_of("off", "mid")
+
+
+def instance(device, sizes):
+    model = f"sky130_fd_pr__{sizes[device.group[0]][device.group[1]]['device']}"
+    return "@m." + ".".join(("xcp",) + device.path + (f"m{model}",))
+
+
+def steering(device, state):
+    """out while the device's own stage steers to OUT, dum while to DUM."""
+    stage = device.label.split("_")[0]
+    if stage in PUMP_STATES:
+        return "out" if stage == state else "dum"
+    return state
+
+
+# ============================================================================
+# Problem
+# ============================================================================
+
+class ChargePump(Problem):
+    """The charge pump's front A: worst mismatch against window width."""
+
+    def __init__(self, sizing=SIZING, limits=LIMITS, folder=RUNS, executor=None,
+                 table=MISMATCH_TABLE, ngspice="ngspice"):
+        self.sizes = netlist.read(sizing)
+        self.table = pelgrom.load(table)
+        self.corner_list = evaluate.corners(limits)
+        parameters = [Parameter(name, lo, hi, "um") for name, _, lo, hi in SIZES]
+        parameters += [Parameter(name, lo, hi, "V") for name, lo, hi, _ in WINDOW]
+        self.names = {target: name for name, target, _, _ in SIZES}
+        self.bin_edges = {group["device"]: evaluate.bins(group["device"])
+                          for part in self.sizes.values() for group in part.values()
+                          if group["device"] in TRANSISTORS}
+        self.evaluator = evaluate.Evaluator(self.cells, [item.name for item in parameters],
+                                            Path(folder), executor=executor, ngspice=ngspice)
+        objectives = [Objective("mismatch", "min", 1.0, "%"),
+                      Objective("window", "max", 0.1, "V")]
+        names = [item.name for item in self.corner_list]
+        super().__init__(parameters, objectives, self.dc_rules(names), names,
+                         title="Charge pump: UP/DN mismatch against output window")
+        self.solution_rules = self.transient_rules(names)
+        for name, (part, group, key) in ((name, target) for name, target, _, _ in SIZES):
+            value = self.sizes[part][group][key]
+            if not self.lo[self.index(name)] <= value <= self.hi[self.index(name)]:
+                raise EvaluationError(f"the designer's {part}.{group}.{key} = {value} lies "
+                                      f"outside the box of {name}")
+
+    def index(self, name):
+        return [item.name for item in self.parameters].index(name)
+
+    @property
+    def start(self):
+        """The designer's sizing with the specification's window."""
+        values = [self.sizes[part][group][key] for _, (part, group, key), _, _ in SIZES]
+        return np.array(values + [default for _, _, _, default in WINDOW], dtype=float)
+
+    def cells(self, names):
+        return "\n".join(netlist.parametric(self.sizes, self.names)) + "\n"
+
+    def sized(self, point):
+        """The sizing dict with the sizes of one point."""
+        sizes = copy.deepcopy(self.sizes)
+        for (name, (part, group, key), _, _), value in zip(SIZES, point):
+            sizes[part][group][key] = float(value)
+        return sizes
+
+    def edges(self, point, step=None):
+        """Sizes within one difference step of a model bin edge, as text."""
+        step = self.step if step is None else step
+        flagged = []
+        for (name, (part, group, key), lo, hi), value in zip(SIZES, point):
+            device = self.sizes[part][group]["device"]
+            if key not in ("w", "l") or device not in self.bin_edges:
+                continue
+            lengths, widths = self.bin_edges[device]
+            edge = evaluate.near_edge(value, lengths if key == "l" else widths,
+                                      step * (hi - lo))
+            if edge is not None:
+                flagged.append(f"{name} = {value:.6g} um, edge of {device} at {edge:g} um")
+        return flagged
+
+    def steps(self, point, steps):
+        """Difference steps, scaled, turned back where one would cross a bin edge.
+
+        A size passed as a .param expression is binned up to about 2 nm
+        above the kit's edge (0.5 um reads as the lower bin until 0.5015 um,
+        where a literal 0.5 um reads as the upper), so a size within
+        BIN_GUARD of an edge is differenced downwards.
+        """
+        steps = np.array(steps, dtype=float)
+        for number, ((name, (part, group, key), lo, hi), value) in enumerate(zip(SIZES, point)):
+            device = self.sizes[part][group]["device"]
+            if key not in ("w", "l") or device not in self.bin_edges or steps[number] <= 0:
+                continue
+            lengths, widths = self.bin_edges[device]
+            reach = steps[number] * (hi - lo)
+            crossed = [edge for edge in (lengths if key == "l" else widths)
+                       if value - BIN_GUARD <= edge <= value + reach + BIN_GUARD]
+            if crossed and value - reach >= lo:
+                steps[number] = -steps[number]
+        return steps
+
+    def vector(self, point):
+        return {item.name: float(value) for item, value in zip(self.parameters, point)}
+
+    # ------------------------------------------------------------------------
+    # Benches
+    # ------------------------------------------------------------------------
+
+    def paths(self, devices, quantities):
+        return {device.label: (instance(device, self.sizes), quantities) for device in devices}
+
+    def rules_bench(self):
+        devices = self.paths(STAGE_DEVICES + OTA_DEVICES, SATURATION)
+        quiet = self.paths(BIAS_DEVICES, SATURATION)
+        quiet.update(self.paths(MISMATCH_DEVICES.values(), CURRENT))
+        quiet.update(self.paths(OFFSET_DEVICES, CURRENT))
+        quiet_nodes = {f"{label}_{index}": node for label, pair in EQUAL_DRAINS.items()
+                       for index, node in enumerate(pair)}
+        return evaluate.Bench(
+            "rules", "Charge pump sizing rules across the window",
+            dc.rules_body(),
+            lambda vector, corner: dc.rules_control(devices, {}, quiet, quiet_nodes),
+            lambda vector: dc.rules_figures(devices, {}, quiet, quiet_nodes))
+
+    def pulse_bench(self):
+        return evaluate.Bench("pulse_short", "Charge pump lone and simultaneous pulses",
+                              pulse.body(full=False), lambda vector, corner: pulse.control(False),
+                              lambda vector: pulse.SHORT_FIGURES, options="")
+
+    def ota_bench(self):
+        return evaluate.Bench("ota", "OTA loop gain with the stages on DUM", ota.body(),
+                              lambda vector, corner: ota.control(), lambda vector: ota.FIGURES,
+                              options="")
+
+    def simulate(self, bench, points, corners=None):
+        chosen = [corner for corner in self.corner_list
+                  if corners is None or corner.name in corners]
+        vectors = [self.vector(point) for point in points]
+        return self.evaluator.run(bench, vectors, chosen)
+
+    # ------------------------------------------------------------------------
+    # Rows
+    # ------------------------------------------------------------------------
+
+    def dc_rules(self, corners):
+        rules = []
+        for corner in corners:
+            for device in STAGE_DEVICES + OTA_DEVICES:
+                for point in POINTS:
+                    for state in PUMP_STATES:
+                        rules.append(Rule(row_name("saturation", f"{device.label}:{point}:"
+                                                   f"{steering(device, state)}", corner),
+                                          0.1, "V"))
+            rules += [Rule(row_name("saturation", device.label, corner), 0.1, "V")
+                      for device in BIAS_DEVICES]
+            rules += [Rule(row_name("dum_tracking", f"ota:{point}:{state}", corner), 1.0, "mV")
+                      for point in POINTS for state in PUMP_STATES]
+            rules += [Rule(row_name("equal_drain", label, corner), 0.01, "V")
+                      for label in EQUAL_DRAINS]
+            rules += [Rule(row_name("random_mismatch", "pump", corner), 1.0, "%"),
+                      Rule(row_name("ota_offset", "ota", corner), 1.0, "mV"),
+                      Rule(row_name("supply_current", "block", corner), 1.0, "uA")]
+            rules += [Rule(row_name(f"pump_current_{bound}", pump, corner), 1.0, "uA")
+                      for pump in PUMP_STATES for bound in ("min", "max")]
+        rules.append(Rule(row_name("area", "core"), 100.0, "um2"))
+        return rules
+
+    def transient_rules(self, corners):
+        rules = []
+        for corner in corners:
+            rules.append(Rule(row_name("phase_margin", "ota", corner), 1.0, "deg"))
+            for figure in ("q_up", "q_dn"):
+                rules += [Rule(row_name(f"charge_{bound}", figure, corner), 1.0, "fC")
+                          for bound in ("min", "max")]
+            rules.append(Rule(row_name("net_charge", "block", corner), 1.0, "fC"))
+            for pair in ("dn", "up"):
+                rules += [Rule(row_name(f"overlap_{bound}", pair, corner), 1.0, "ps")
+                          for bound in ("min", "max")]
+        return rules
+
+    def corner_rows(self, figures, point):
+        """Rule values and objectives of one point at one corner."""
+        sizes = self.sized(point)
+        window = point[self.index("v_hi")] - point[self.index("v_lo")]
+        quiet = QUIET
+        rows = []
+
+        def read(name, state, point):
+            return figures[f"{name}[{dc.index_of(state, point)}]"]
+
+        for device in STAGE_DEVICES + OTA_DEVICES:
+            for place in POINTS:
+                for state in PUMP_STATES:
+                    rows.append(float(saturation_margin(
+                        *(read(f"{device.label}_{quantity}", state, place)
+                          for quantity in SATURATION))))
+        rows += [float(saturation_margin(*(read(f"{device.label}_{quantity}", "off", "mid")
+                                           for quantity in SATURATION)))
+                 for device in BIAS_DEVICES]
+        rows += [DUM_ERROR_MAX - 1e3 * abs(read("dum", state, place))
+                 for place in POINTS for state in PUMP_STATES]
+        rows += [EQUAL_DRAIN_MAX - abs(figures[f"v_{label}_0[{quiet}]"]
+                                       - figures[f"v_{label}_1[{quiet}]"])
+                 for label in EQUAL_DRAINS]
+
+        up, dn = read("up_current", "up", "mid"), read("dn_current", "dn", "mid")
+        systematic = self.mismatch(up, dn)
+        spread = SIGMA_FACTOR * 3 * 100 * self.mismatch_sigma(figures, sizes)
+        rows.append(MISMATCH_MAX - (spread + abs(systematic)))
+        rows.append(OFFSET_MAX - SIGMA_FACTOR * 3 * 1e3 * self.offset_sigma(figures, sizes))
+        rows.append(SUPPLY_MAX - 1e6 * figures[f"supply[{quiet}]"])
+        for current in (up, dn):
+            rows += [1e6 * current - PUMP_MIN, PUMP_MAX - 1e6 * current]
+
+        worst = max(abs(self.mismatch(read("up_current", "up", place),
+                                      read("dn_current", "dn", place)))
+                    for place in POINTS)
+        return rows, [worst, window]
+
+    @staticmethod
+    def mismatch(up, dn):
+        """Signed UP/DN mismatch in percent, as the dc bench prints it."""
+        return 200 * (up - dn) / (up + dn)
+
+    def mismatch_sigma(self, figures, sizes):
+        """Relative sigma of I_UP / I_DN by Pelgrom's law, as a fraction."""
+        total = 0.0
+        for name, device in MISMATCH_DEVICES.items():
+            group = sizes[device.group[0]][device.group[1]]
+            gm, current = (figures[f"{device.label}_{quantity}[{QUIET}]"] for quantity in CURRENT)
+            # Every reference group is five units of the stage group it copies
+            fingers = group["fingers"] * group.get("units", 1)
+            total += pelgrom.sigma(self.table[group["device"]], abs(gm / current), group["w"],
+                                   group["l"], fingers) ** 2
+        return math.sqrt(total)
+
+    def offset_sigma(self, figures, sizes):
+        """Input-referred sigma of the OTA's offset, in volts."""
+        total = 0.0
+        for device in OFFSET_DEVICES:
+            group = sizes[device.group[0]][device.group[1]]
+            gm, current = (abs(figures[f"{device.label}_{quantity}[{QUIET}]"])
+                           for quantity in CURRENT)
+            if current <= 0:
+                continue
+            sigma = pelgrom.sigma(self.table[group["device"]], gm / current, group["w"],
+                                  group["l"], group["fingers"])
+            total += (current * sigma) ** 2
+        transconductance = sum(abs(figures[f"offset_{name}_gm[{QUIET}]"])
+                               for name in ("min1", "mip1"))
+        if transconductance <= 0:
+            raise EvaluationError("the OTA's input pairs carry no transconductance at 0.9 V")
+        return math.sqrt(total) / transconductance
+
+    def evaluate(self, points, corners=None):
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        results = self.simulate(self.rules_bench(), points, corners)
+        names = [corner.name for corner in self.corner_list
+                 if corners is None or corner.name in corners]
+        rules = np.full((len(points), len(self.rules)), np.nan)
+        objectives = np.full((len(points), self.scenarios, 2), np.nan)
+        per_corner = (len(self.rules) - 1) // len(self.corner_list)
+        for index, point in enumerate(points):
+            for name in names:
+                position = [corner.name for corner in self.corner_list].index(name)
+                rows, objective = self.corner_rows(results[name][index], point)
+                rules[index, position * per_corner:(position + 1) * per_corner] = rows
+                objectives[index, position] = objective
+            rules[index, -1] = self.area_row(point)
+        return Evaluation(objectives, rules)
+
+    def area_row(self, point):
+        try:
+            return AREA_MAX - area.total(self.sized(point))
+        except area.AreaError as error:
+            raise EvaluationError(f"area model: {error}") from None
+
+    def evaluate_solution(self, points, corners=None):
+        """Rows of the ota bench and the short pulse bench."""
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        margins = self.simulate(self.ota_bench(), points, corners)
+        charges = self.simulate(self.pulse_bench(), points, corners)
+        names = [corner.name for corner in self.corner_list
+                 if corners is None or corner.name in corners]
+        per_corner = len(self.solution_rules) // len(self.corner_list)
+        rules = np.full((len(points), len(self.solution_rules)), np.nan)
+        for index in range(len(points)):
+            for name in names:
+                position = [corner.name for corner in self.corner_list].index(name)
+                figures = charges[name][index]
+                rows = [min(margins[name][index]["phase_margin_deg"]) - PHASE_MARGIN_MIN]
+                for figure in ("q_up_fc", "q_dn_fc"):
+                    rows += [figures[figure] - CHARGE_MIN, CHARGE_MAX - figures[figure]]
+                rows.append(NET_CHARGE_MAX - figures["q_net_fc"])
+                for pair in ("dn", "up"):
+                    overlaps = figures[f"{pair}_overlap_ps"]
+                    rows += [min(overlaps) - OVERLAP_MIN, OVERLAP_MAX - max(overlaps)]
+                rules[index, position * per_corner:(position + 1) * per_corner] = rows
+        return rules
+
+
+def problem(**settings):
+    return ChargePump(**settings)

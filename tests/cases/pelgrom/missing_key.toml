@@ -1,0 +1,16 @@
+# Hand-written table without a_beta of nfet_01v8_lvt
+
+[nfet_01v8]
+a_vt   = 5.0
+a_beta = 1.0
+
+[pfet_01v8]
+a_vt   = 6.0
+a_beta = 0
+
+[nfet_01v8_lvt]
+a_vt   = 5.5
+
+[pfet_01v8_lvt]
+a_vt   = 11
+a_beta = 0.0

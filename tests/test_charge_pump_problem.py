@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------------
+# test_charge_pump_problem.py      Charge pump rows on stand-in figures
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import dc
+from lompar.problem import EvaluationError
+from lompar.sizing import SizingError
+from tests.conftest import CASES, load_script
+
+module = load_script("blocks/charge_pump/problem.py")
+PROBLEM = module.ChargePump()
+QUIET = module.QUIET
+
+
+def figures():
+    """A quiet operating point: every margin positive, nothing mismatched."""
+    bench = PROBLEM.rules_bench()
+    values = {}
+    for name in bench.figures(None):
+        quantity = name.split("[")[0].rsplit("_", 1)[-1]
+        values[name] = {"vds": 0.4, "vgs": 0.6, "vth": 0.5, "gm": 2e-4, "id": 1e-5}.get(
+            quantity, 0.0)
+        if name.startswith(("up_current", "dn_current")):
+            values[name] = 50e-6
+        elif name.startswith("supply"):
+            values[name] = 100e-6
+        elif name.startswith("v_"):
+            values[name] = 0.2
+    return values
+
+
+def row(values, name, point=None):
+    rows, objectives = PROBLEM.corner_rows(values, PROBLEM.start if point is None else point)
+    names = [rule.name[:-len("@tt")] for rule in PROBLEM.rules if rule.name.endswith("@tt")]
+    return rows[names.index(name)]
+
+
+def index(state, point):
+    return dc.index_of(state, point)
+
+
+# ============================================================================
+# Each row just past and just inside its limit
+# ============================================================================
+
+@pytest.mark.parametrize("offset, met", [(-1e-6, False), (1e-6, True)])
+def test_saturation_edge(offset, met):
+    values = figures()
+    # vgs - vth = 0.1 V, so vds must reach 0.2 V
+    values[f"dn_source_vds[{index('dn', 'lo')}]"] = 0.2 + offset
+    assert (row(values, "saturation(dn_source:lo:out)") >= 0) == met
+    assert row(values, "saturation(dn_source:lo:dum)") > 0
+
+
+def test_saturation_below_threshold_needs_vsat():
+    values = figures()
+    values[f"mrs_vgs[{QUIET}]"] = 0.4
+    values[f"mrs_vds[{QUIET}]"] = 0.099
+    assert row(values, "saturation(mrs)") == pytest.approx(-0.001, abs=1e-12)
+
+
+@pytest.mark.parametrize("error, met", [(3.001e-3, False), (-3.001e-3, False), (2.999e-3, True)])
+def test_dum_tracking_edge(error, met):
+    values = figures()
+    values[f"dum[{index('up', 'hi')}]"] = error
+    assert (row(values, "dum_tracking(ota:hi:up)") >= 0) == met
+
+
+@pytest.mark.parametrize("first, second, met", [(0.2501, 0.2, False), (0.2, 0.2501, False),
+                                                (0.2499, 0.2, True)])
+def test_equal_drain_edge(first, second, met):
+    values = figures()
+    values[f"v_up_source_mps_0[{QUIET}]"] = first
+    values[f"v_up_source_mps_1[{QUIET}]"] = second
+    assert (row(values, "equal_drain(up_source_mps)") >= 0) == met
+
+
+@pytest.mark.parametrize("current, met", [(200.01e-6, False), (199.99e-6, True)])
+def test_supply_current_edge(current, met):
+    values = figures()
+    values[f"supply[{QUIET}]"] = current
+    assert (row(values, "supply_current(block)") >= 0) == met
+
+
+@pytest.mark.parametrize("current, low, high", [(44.99e-6, False, True), (45.01e-6, True, True),
+                                                (55.01e-6, True, False)])
+def test_pump_current_edges(current, low, high):
+    values = figures()
+    values[f"dn_current[{index('dn', 'mid')}]"] = current
+    assert (row(values, "pump_current_min(dn)") >= 0) == low
+    assert (row(values, "pump_current_max(dn)") >= 0) == high
+
+
+def with_systematic(values, percent):
+    """DN current for a signed mismatch of percent against 50 uA UP."""
+    up = values[f"up_current[{index('up', 'mid')}]"]
+    values[f"dn_current[{index('dn', 'mid')}]"] = up * (200 - percent) / (200 + percent)
+    return values
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("beyond, met", [(1e-4, False), (-1e-4, True)])
+def test_random_mismatch_edge(sign, beyond, met):
+    values = figures()
+    # gm/I of 10 /V leaves room for a systematic part below 6%
+    for device in module.MISMATCH_DEVICES.values():
+        values[f"{device.label}_gm[{QUIET}]"] = 1e-4
+    spread = 1.26 * 3 * 100 * PROBLEM.mismatch_sigma(values, PROBLEM.sized(PROBLEM.start))
+    with_systematic(values, sign * (6.0 - spread + beyond))
+    assert (row(values, "random_mismatch(pump)") >= 0) == met
+
+
+def test_random_mismatch_hand_calculation():
+    # gm/I = 20 /V at every device. The DN source and MFS each hold 10
+    # fingers of 10 um x 1 um (100 um2), the UP source and MPS 20 fingers
+    # (200 um2).
+    values = figures()
+    sizes = PROBLEM.sized(PROBLEM.start)
+    table = PROBLEM.table
+    expected = 0.0
+    for device, area in (("nfet_01v8", 100.0), ("nfet_01v8", 100.0), ("pfet_01v8", 200.0),
+                         ("pfet_01v8", 200.0)):
+        vt = 20 * table[device].a_vt_mv_um * 1e-3 / math.sqrt(area)
+        beta = table[device].a_beta_pct_um * 1e-2 / math.sqrt(area)
+        expected += vt ** 2 + beta ** 2
+    assert sizes["dn_stage"]["source"]["w"] * sizes["dn_stage"]["source"]["l"] == 10.0
+    assert PROBLEM.mismatch_sigma(values, sizes) == pytest.approx(math.sqrt(expected), rel=1e-9)
+
+
+def offset_row(scale):
+    """The offset row with the input pairs' gm scaled."""
+    values = figures()
+    for name in ("min1", "mip1"):
+        values[f"offset_{name}_gm[{QUIET}]"] *= scale
+    return row(values, "ota_offset(ota)")
+
+
+def test_offset_edge():
+    low, high = 0.01, 100.0
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if offset_row(middle) < 0 else (low, middle)
+    assert offset_row(low * (1 - 1e-4)) < 0 <= offset_row(high * (1 + 1e-4))
+
+
+def test_offset_hand_calculation():
+    # Only MIN1 and MIN2 carry current, 10 uA at gm/I = 20 /V, so the
+    # input-referred sigma is sqrt(2) sigma_VT of one device with its
+    # current-factor term, over 3 fingers of 10 um x 3 um.
+    values = figures()
+    for device in module.OFFSET_DEVICES:
+        if device.label not in ("offset_min1", "offset_min2"):
+            values[f"{device.label}_id[{QUIET}]"] = 0.0
+            values[f"{device.label}_gm[{QUIET}]"] = 0.0
+    values[f"offset_mip1_gm[{QUIET}]"] = 0.0
+    coefficients = PROBLEM.table["nfet_01v8_lvt"]
+    area = 10.0 * 3.0 * 3
+    vt = coefficients.a_vt_mv_um * 1e-3 / math.sqrt(area)
+    beta = coefficients.a_beta_pct_um * 1e-2 / math.sqrt(area) / 20
+    expected = math.sqrt(2) * math.sqrt(vt ** 2 + beta ** 2)
+    assert PROBLEM.offset_sigma(values, PROBLEM.sized(PROBLEM.start)) == \
+        pytest.approx(expected, rel=1e-9)
+
+
+def test_offset_refuses_no_transconductance():
+    values = figures()
+    for name in ("min1", "mip1"):
+        values[f"offset_{name}_gm[{QUIET}]"] = 0.0
+    with pytest.raises(EvaluationError, match="no transconductance"):
+        PROBLEM.offset_sigma(values, PROBLEM.sized(PROBLEM.start))
+
+
+@pytest.mark.parametrize("total, met", [(5000.001, False), (4999.999, True)])
+def test_area_edge(monkeypatch, total, met):
+    monkeypatch.setattr(module.area, "total", lambda sizes: total)
+    assert (PROBLEM.area_row(PROBLEM.start) >= 0) == met
+
+
+# ============================================================================
+# Objectives
+# ============================================================================
+
+@pytest.mark.parametrize("first, second", [(2.0, -3.0), (-3.0, 2.0)])
+def test_worst_mismatch_over_the_window(first, second):
+    values = figures()
+    up = 50e-6
+    for point, percent in (("lo", first), ("hi", second)):
+        values[f"dn_current[{index('dn', point)}]"] = up * (200 - percent) / (200 + percent)
+    _, objectives = PROBLEM.corner_rows(values, PROBLEM.start)
+    assert objectives[0] == pytest.approx(3.0, rel=1e-12)
+    assert objectives[1] == pytest.approx(0.9, rel=1e-12)
+
+
+def test_mismatch_at_mid_is_not_in_the_window_objective():
+    values = with_systematic(figures(), 5.0)
+    _, objectives = PROBLEM.corner_rows(values, PROBLEM.start)
+    assert objectives[0] == 0.0
+
+
+# ============================================================================
+# Problem
+# ============================================================================
+
+def test_rows_of_every_corner():
+    per_corner = (len(PROBLEM.rules) - 1) // 21
+    assert len(PROBLEM.rules) == 21 * per_corner + 1
+    assert PROBLEM.rules[-1].name == "area(core)"
+    assert len(PROBLEM.corners) == 21
+    assert sum(rule.name.endswith("@sf_1v62_m40") for rule in PROBLEM.rules) == per_corner
+
+
+def test_start_is_the_designer_sizing():
+    start = PROBLEM.start
+    assert np.all(start >= PROBLEM.lo) and np.all(start <= PROBLEM.hi)
+    assert start[PROBLEM.index("rn_l")] == PROBLEM.sizes["bias"]["rn"]["l"]
+    assert start[PROBLEM.index("v_lo")] == 0.45 and start[PROBLEM.index("v_hi")] == 1.35
+
+
+def test_parametric_cells_share_mirror_sizes():
+    cells = PROBLEM.cells(None)
+    assert cells.count("W={dn_source_w} L={dn_source_l}") == 5 + 1 + 5 + 1
+    assert "L={rn_l}" in cells and "L={hold_l}" in cells
+
+
+def test_edges_flag_a_length_on_a_bin_edge():
+    point = PROBLEM.start.copy()
+    point[PROBLEM.index("dn_source_l")] = 0.5
+    point[PROBLEM.index("up_source_l")] = 0.7
+    flagged = " ".join(PROBLEM.edges(point))
+    assert "dn_source_l = 0.5 um" in flagged and "up_source_l" not in flagged
+
+
+def test_nokit_sizing_is_refused():
+    with pytest.raises(SizingError, match="nokit"):
+        module.ChargePump(sizing=CASES / "charge_pump" / "nokit.toml")

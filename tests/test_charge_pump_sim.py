@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_charge_pump_sim.py      Evaluator against sign-off and hand figures
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from benches import dc
+from tests.conftest import ROOT, load_script
+
+module = load_script("blocks/charge_pump/problem.py")
+LOW, MID, HIGH = (dc.index_of(state, point) for state, point in
+                  (("up", "lo"), ("up", "mid"), ("up", "hi")))
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None,
+                                reason="ngspice is not on PATH")
+
+
+def printed(text, name):
+    return [float(value) for value in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)]
+
+
+@pytest.fixture(scope="module")
+def problem(tmp_path_factory):
+    return module.ChargePump(folder=tmp_path_factory.mktemp("evaluate"))
+
+
+@pytest.fixture(scope="module")
+def evaluated(problem):
+    return problem.simulate(problem.rules_bench(), [problem.start], ["tt"])["tt"][0]
+
+
+@pytest.fixture(scope="module")
+def signoff():
+    """The sign-off dc bench at tt on the schematic, read from its run log."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, so the second simulation cannot run")
+    done = subprocess.run(["signoff", "sim", "signoff/charge_pump.toml", "dc", "--corner", "tt",
+                           "--schematic", "--samples", "0"], cwd=ROOT, capture_output=True,
+                          text=True)
+    log = ROOT / "build" / "signoff" / "charge_pump.sim.dc" / "spec" / "dc" / "tt" / "run.log"
+    if not re.search(r"^dc tt: ", done.stdout, re.M) or not log.exists():
+        pytest.fail(f"signoff sim gave no dc figures at tt:\n{done.stdout}{done.stderr}")
+    return log.read_text()
+
+
+# ============================================================================
+# Second simulation at the designer's point
+# ============================================================================
+
+def test_pump_currents_within_one_percent(evaluated, signoff):
+    up, dn = (1e6 * evaluated[f"{name}[{index}]"] for name, index in
+              (("up_current", MID), ("dn_current", dc.index_of("dn", "mid"))))
+    assert up == pytest.approx(printed(signoff, "i_up_ua")[0], rel=0.01)
+    assert dn == pytest.approx(printed(signoff, "i_dn_ua")[0], rel=0.01)
+
+
+def test_mismatch_within_five_hundredths_of_a_point(problem, evaluated, signoff):
+    up = evaluated[f"up_current[{MID}]"]
+    dn = evaluated[f"dn_current[{dc.index_of('dn', 'mid')}]"]
+    assert problem.mismatch(up, dn) == pytest.approx(printed(signoff, "mismatch_mid_pct")[0],
+                                                      abs=0.05)
+    # The sign-off sweep has seven points, and its worst lies at an edge
+    _, objectives = problem.corner_rows(evaluated, problem.start)
+    assert objectives[0] == pytest.approx(printed(signoff, "mismatch_pct")[0], abs=0.05)
+
+
+def test_dum_error_within_five_hundredths_of_a_millivolt(evaluated, signoff):
+    errors = printed(signoff, "dum_error_mv")
+    assert len(errors) == 6
+    # Printed as UP alone then DN alone at 0.45 V, 0.9 V and 1.35 V
+    order = [(state, point) for point in ("lo", "mid", "hi") for state in ("up", "dn")]
+    for (state, point), expected in zip(order, errors):
+        value = 1e3 * abs(evaluated[f"dum[{dc.index_of(state, point)}]"])
+        assert value == pytest.approx(expected, abs=0.05), f"{state} at {point}"
+    quiet = 1e3 * evaluated[f"dum[{module.QUIET}]"]
+    assert quiet == pytest.approx(printed(signoff, "ota_offset_mv")[0], abs=0.05)
+
+
+def test_supply_current_within_one_percent(evaluated, signoff):
+    assert 1e6 * evaluated[f"supply[{module.QUIET}]"] == pytest.approx(
+        printed(signoff, "iq_ua")[0], rel=0.01)
+
+
+def test_saturation_margin_by_hand(problem, evaluated):
+    """The DN source at the window's lower edge, from its printed figures."""
+    log = (problem.evaluator.folder / "rules" / "tt" / "run.log").read_text()
+    point = dc.index_of("dn", "lo")
+    vds, vgs, vth = (printed(log, f"dn_source_{quantity}[{point}]")[0]
+                     for quantity in ("vds", "vgs", "vth"))
+    hand = vds - max(vgs - vth, 0.0) - 0.1
+    rows, _ = problem.corner_rows(evaluated, problem.start)
+    names = [rule.name for rule in problem.rules if rule.name.endswith("@tt")]
+    assert rows[names.index("saturation(dn_source:lo:out)@tt")] == pytest.approx(hand, abs=1e-12)
+    assert 0.05 < vds < 0.5 and 0.3 < vth < 0.9
+
+
+# ============================================================================
+# Forward differences at two steps
+# ============================================================================
+
+# Each parameter kind and a row that moves with it
+KINDS = {
+    "width":    ("dn_source_w", "saturation(dn_source:centre:out)@tt"),
+    "length":   ("dn_source_l", "saturation(dn_source:centre:out)@tt"),
+    "resistor": ("rn_l", "saturation(dn_source:centre:out)@tt"),
+    "ota":      ("pair_n_w", "ota_offset(ota)@tt"),
+    "window":   ("v_lo", "saturation(dn_cascode:lo:out)@tt"),
+}
+STEPS = (1e-3, 2.5e-4)
+
+
+@pytest.fixture(scope="module")
+def differences(problem):
+    """Forward differences of each kind at 0.7 um, inside a length bin, and
+    of the length kind at 0.5 um, on the bin edge."""
+    interior = problem.start.copy()
+    interior[problem.index("dn_source_l")] = 0.7
+    edge = problem.start.copy()
+    edge[problem.index("dn_source_l")] = 0.5
+    points, plan = [interior, edge], []
+    span = problem.hi - problem.lo
+    for base_index, base in enumerate((interior, edge)):
+        kinds = KINDS.items() if base_index == 0 else [("edge", KINDS["length"])]
+        for kind, (name, rule) in kinds:
+            for step in STEPS:
+                number = problem.index(name)
+                scaled = problem.steps(base, np.full(len(base), step))[number]
+                moved = base.copy()
+                moved[number] += scaled * span[number]
+                plan.append((kind, rule, base_index, len(points), scaled * span[number]))
+                points.append(moved)
+    evaluation = problem.evaluate(np.array(points), corners=["tt"])
+    names = [rule.name for rule in problem.rules]
+    found = {}
+    for kind, rule, base, moved, size in plan:
+        row = names.index(rule)
+        value = (evaluation.rules[moved, row] - evaluation.rules[base, row]) / size
+        found.setdefault(kind, []).append(value)
+    return found
+
+
+@pytest.mark.parametrize("kind", list(KINDS))
+def test_interior_difference_agrees_within_five_percent(differences, kind):
+    coarse, fine = differences[kind]
+    assert coarse != 0
+    assert abs(coarse - fine) <= 0.05 * abs(fine), f"{kind}: {coarse:.6g} against {fine:.6g}"
+
+
+def test_edge_difference_keeps_its_sign(differences):
+    coarse, fine = differences["edge"]
+    assert np.sign(coarse) == np.sign(fine) != 0
+
+
+def test_steps_turn_back_at_an_edge(problem):
+    point = problem.start.copy()
+    number = problem.index("dn_source_l")
+    for length, sign in ((0.5, -1), (0.4985, -1), (0.7, 1), (0.45, 1)):
+        point[number] = length
+        assert np.sign(problem.steps(point, np.full(len(point), 1e-3))[number]) == sign, length
