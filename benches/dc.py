@@ -108,34 +108,38 @@ def deck():
 
 # One DC sweep of a control voltage visits every point that the rules need,
 # UP alone across the window, DN alone across it, then both off at 0.9 V.
-# A sweep restarts from the previous solution, so the whole visit costs
-# one operating point from scratch where separate sweeps cost three.
+# UP alone steers the UP stage to OUT and the DN stage to DUM, and DN alone
+# the reverse, so the two states hold every stage device in both steering
+# positions, as both on and both off do, with DUM within its tracking
+# error of OUT.
 POINTS = ("lo", "centre", "hi", "mid")
 SWEEP = ([("up", point) for point in POINTS] + [("dn", point) for point in POINTS]
          + [("off", "mid")])
+DRIVEN = {"up": ("up", "both"), "dn": ("dn", "both")}     # states in which each pump is on
 
 
-def index_of(state, point):
+def index_of(state, point, sweep=SWEEP):
     """Sweep index of a pump state and a point of the window."""
-    return SWEEP.index((state, point))
+    return sweep.index((state, point))
 
 
-def while_in(state):
-    """A B-source factor that is 1 on the sweep points of state, else 0."""
-    indices = [index for index, (name, _) in enumerate(SWEEP) if name == state]
-    return f"(v(x) > {indices[0] - 0.5:g}) * (v(x) < {indices[-1] + 0.5:g})"
+def while_on(pump, sweep=SWEEP):
+    """A B-source factor that is 1 on the sweep points where pump is on."""
+    terms = [f"(v(x) > {index - 0.5:g}) * (v(x) < {index + 0.5:g})"
+             for index, (state, _) in enumerate(sweep) if state in DRIVEN[pump]]
+    return "(" + " + ".join(terms or ["0"]) + ")"
 
 
-def rules_body(low="v_lo", high="v_hi"):
+def rules_body(low="v_lo", high="v_hi", sweep=SWEEP):
     levels = {"lo": f"{{{low}}}", "centre": f"{{({low} + {high}) / 2}}", "hi": f"{{{high}}}",
               "mid": f"{MIDDLE:g}"}
-    drive = ", ".join(f"{index}, {levels[point]}" for index, (_, point) in enumerate(SWEEP))
+    drive = ", ".join(f"{index}, {levels[point]}" for index, (_, point) in enumerate(sweep))
     return SUPPLY + [
         "",
         "* pump inputs and OUT, each a function of the swept control voltage",
         "Vx x 0 0",
-        f"Bup up 0 V = {{vdd}} * {while_in('up')}",
-        f"Bdn dn 0 V = {{vdd}} * {while_in('dn')}",
+        f"Bup up 0 V = {{vdd}} * {while_on('up', sweep)}",
+        f"Bdn dn 0 V = {{vdd}} * {while_on('dn', sweep)}",
         f"Bout drive 0 V = pwl(v(x), {drive})",
         "Vout out drive 0",
         "",
@@ -143,13 +147,14 @@ def rules_body(low="v_lo", high="v_hi"):
     ]
 
 
-def rules_names(devices, nodes, quiet_devices, quiet_nodes):
+def rules_names(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
     """Figures of the rules bench with the sweep index of each."""
-    pumped = [index for index, (state, _) in enumerate(SWEEP) if state != "off"]
-    quiet = [index_of("off", "mid")]
-    names = [(f"up_current", index) for index in pumped if SWEEP[index][0] == "up"]
-    names += [(f"dn_current", index) for index in pumped if SWEEP[index][0] == "dn"]
-    names += [("dum", index) for index in pumped] + [("supply", quiet[0]), ("dum", quiet[0])]
+    pumped = [index for index, (state, _) in enumerate(sweep) if state != "off"]
+    quiet = [index for index, (state, _) in enumerate(sweep) if state == "off"]
+    names = [("up_current", index) for index in pumped if sweep[index][0] == "up"]
+    names += [("dn_current", index) for index in pumped if sweep[index][0] == "dn"]
+    names += [("dum", index) for index in pumped]
+    names += [(name, index) for index in quiet for name in ("supply", "dum")]
     for chosen, table, points in ((devices, nodes, pumped), (quiet_devices, quiet_nodes, quiet)):
         names += [(f"{label}_{quantity}", index) for label, (_, quantities) in chosen.items()
                   for quantity in quantities for index in points]
@@ -157,7 +162,7 @@ def rules_names(devices, nodes, quiet_devices, quiet_nodes):
     return names
 
 
-def rules_control(devices, nodes, quiet_devices, quiet_nodes):
+def rules_control(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
     """The sweep, and every figure printed at its own sweep points.
 
     devices maps a label to an instance path and the quantities read with
@@ -168,7 +173,7 @@ def rules_control(devices, nodes, quiet_devices, quiet_nodes):
     saved = [f"{path}[{quantity}]" for path, quantities in every.values()
              for quantity in quantities]
     lines = ["save all " + " ".join(saved),
-             f"dc Vx 0 {len(SWEEP) - 1} 1",
+             f"dc Vx 0 {len(sweep) - 1} 1",
              f"let up_current = {I_UP}",
              f"let dn_current = {I_DN}",
              f"let dum = {DUM_ERROR}",
@@ -176,13 +181,13 @@ def rules_control(devices, nodes, quiet_devices, quiet_nodes):
     for label, (path, quantities) in every.items():
         lines += [f"let {label}_{quantity} = {path}[{quantity}]" for quantity in quantities]
     lines += [f"let v_{label} = v({node})" for label, node in {**nodes, **quiet_nodes}.items()]
-    names = rules_names(devices, nodes, quiet_devices, quiet_nodes)
+    names = rules_names(devices, nodes, quiet_devices, quiet_nodes, sweep)
     return lines + print_lines([f"{name}[{index}]" for name, index in names])
 
 
-def rules_figures(devices, nodes, quiet_devices, quiet_nodes):
+def rules_figures(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
     return [f"{name}[{index}]" for name, index in rules_names(devices, nodes, quiet_devices,
-                                                               quiet_nodes)]
+                                                               quiet_nodes, sweep)]
 
 
 def print_lines(names, width=8):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from benches import dc
+from lompar.problem import saturation_margin
 from tests.conftest import ROOT, load_script
 
 module = load_script("blocks/charge_pump/problem.py")
@@ -100,6 +101,38 @@ def test_saturation_margin_by_hand(problem, evaluated):
 
 
 # ============================================================================
+# Pumps alone against both on and both off
+# ============================================================================
+
+def margin(figures, device, state, point, sweep=dc.SWEEP):
+    return float(saturation_margin(*(figures[f"{device.label}_{quantity}"
+                                             f"[{dc.index_of(state, point, sweep)}]"]
+                                     for quantity in module.SATURATION)))
+
+
+def test_pumps_alone_cover_both_on_and_both_off(problem):
+    """Each stage device's margin, steered to OUT and to DUM, as with both
+    pumps on and both off, and each OTA device's quiescent margin between
+    its margins while it sources and sinks the pump current."""
+    sweep = [("both", point) for point in module.POINTS] + \
+            [("idle", point) for point in module.POINTS]
+    corner = "fs_1v62_125"
+    alone = problem.simulate(problem.rules_bench(), [problem.start], [corner])[corner][0]
+    steady = problem.simulate(problem.rules_bench(sweep), [problem.start], [corner])[corner][0]
+    for point in module.POINTS:
+        for device in module.STAGE_DEVICES:
+            for state in module.PUMP_STATES:
+                other = "both" if module.steering(device, state) == "out" else "idle"
+                assert margin(steady, device, other, point, sweep) == pytest.approx(
+                    margin(alone, device, state, point), abs=1e-3), (device.label, point, state)
+        for device in module.OTA_DEVICES:
+            ends = [margin(alone, device, state, point) for state in module.PUMP_STATES]
+            for state in ("both", "idle"):
+                quiescent = margin(steady, device, state, point, sweep)
+                assert min(ends) - 2e-3 <= quiescent <= max(ends) + 2e-3, (device.label, point)
+
+
+# ============================================================================
 # Forward differences at two steps
 # ============================================================================
 
@@ -162,3 +195,20 @@ def test_steps_turn_back_at_an_edge(problem):
     for length, sign in ((0.5, -1), (0.4985, -1), (0.7, 1), (0.45, 1)):
         point[number] = length
         assert np.sign(problem.steps(point, np.full(len(point), 1e-3))[number]) == sign, length
+
+
+# ============================================================================
+# Pelgrom estimate against the long Monte Carlo
+# ============================================================================
+
+# Sigma of mismatch_mid_pct over 300 samples of `make mc` on the designer's
+# sizing, in percent
+MONTE_CARLO = {"tt": 1.236, "sf_1v62_m40": 1.476}
+
+
+def test_mismatch_estimate_within_twenty_percent_of_monte_carlo(problem):
+    values = problem.simulate(problem.rules_bench(), [problem.start], list(MONTE_CARLO))
+    sizes = problem.sized(problem.start)
+    for corner, sigma in MONTE_CARLO.items():
+        estimate = 100 * problem.mismatch_sigma(values[corner][0], sizes)
+        assert estimate == pytest.approx(sigma, rel=0.2), corner

@@ -260,7 +260,7 @@ class ChargePump(Problem):
     def paths(self, devices, quantities):
         return {device.label: (instance(device, self.sizes), quantities) for device in devices}
 
-    def rules_bench(self):
+    def rules_bench(self, sweep=dc.SWEEP):
         devices = self.paths(STAGE_DEVICES + OTA_DEVICES, SATURATION)
         quiet = self.paths(BIAS_DEVICES, SATURATION)
         quiet.update(self.paths(MISMATCH_DEVICES.values(), CURRENT))
@@ -269,9 +269,9 @@ class ChargePump(Problem):
                        for index, node in enumerate(pair)}
         return evaluate.Bench(
             "rules", "Charge pump sizing rules across the window",
-            dc.rules_body(),
-            lambda vector, corner: dc.rules_control(devices, {}, quiet, quiet_nodes),
-            lambda vector: dc.rules_figures(devices, {}, quiet, quiet_nodes))
+            dc.rules_body(sweep=sweep),
+            lambda vector, corner: dc.rules_control(devices, {}, quiet, quiet_nodes, sweep),
+            lambda vector: dc.rules_figures(devices, {}, quiet, quiet_nodes, sweep))
 
     def pulse_bench(self):
         return evaluate.Bench("pulse_short", "Charge pump lone and simultaneous pulses",
