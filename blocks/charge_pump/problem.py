@@ -145,6 +145,13 @@ EQUAL_DRAINS = {
     "up_source_mps": ("xcp.xup.x", "xcp.xbias.xp"),
 }
 BIN_GUARD = 0.005          # um either side of a model bin edge
+
+# Newton from the previous sweep point never converges with the OTA in the
+# loop, and every point ends in gmin stepping. Giving up after 20 iterations
+# rather than ngspice's default saves a third of the rules bench, with the
+# figures unchanged in their twelfth digit. 10 iterations were slower,
+# because gmin stepping uses the same limit.
+RULES_OPTIONS = "itl2=20 noopiter"
 POINTS = ("lo", "centre", "hi")
 PUMP_STATES = ("up", "dn")
 QUIET = dc.index_of("off", "mid")
@@ -271,7 +278,8 @@ class ChargePump(Problem):
             "rules", "Charge pump sizing rules across the window",
             dc.rules_body(sweep=sweep),
             lambda vector, corner: dc.rules_control(devices, {}, quiet, quiet_nodes, sweep),
-            lambda vector: dc.rules_figures(devices, {}, quiet, quiet_nodes, sweep))
+            lambda vector: dc.rules_figures(devices, {}, quiet, quiet_nodes, sweep),
+            options=f"{evaluate.OPTIONS} {RULES_OPTIONS}".strip())
 
     def pulse_bench(self):
         return evaluate.Bench("pulse_short", "Charge pump lone and simultaneous pulses",
