@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.frame import deck  # noqa: E402
-from lompar import pelgrom  # noqa: E402
+from lompar import evaluate, pelgrom  # noqa: E402
 
 TABLE = ROOT / "benches" / "pelgrom.toml"
 BUILD = ROOT / "build" / "pelgrom"
@@ -56,30 +56,6 @@ NOTES = {
     ),
 }
 
-# The tt_mm section of the kit's library, written out as sign-off does
-MODELS = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
-
-SPICEINIT = (
-    "set ngbehavior=hsa",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set num_threads=1",
-    "set numdgt=15",
-)
 ENVIRONMENT = {"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|warning: can't find model|unable to find|"
                     r"could not find|timestep too small|aborted|no such command|"
@@ -115,7 +91,6 @@ def write_deck(device, size, pairs=PAIRS, seed_value=None):
     depend on the gate voltage.
     """
     w, l, fingers = size
-    root = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     count = 2 * pairs
     model = f"sky130_fd_pr__{device}"
     inner = f"m{model}"
@@ -123,12 +98,10 @@ def write_deck(device, size, pairs=PAIRS, seed_value=None):
     rail = VDD if pmos else 0.0
     drain = VDD - VDS if pmos else VDS
 
+    corner = evaluate.Corner("tt", "tt", VDD, TEMP)
     body = [
-        ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
-        "mismatch_factor=1",
-        *(f".include {root / name}" for name in MODELS),
-        f".option seed={seed(device, size) if seed_value is None else seed_value}",
-        f".temp {TEMP}",
+        *evaluate.header(corner, mismatch=True,
+                         seed=seed(device, size) if seed_value is None else seed_value),
         "",
         "* shared bias of every instance",
         f"Vs s 0 {rail:g}",
@@ -162,7 +135,7 @@ def run_deck(folder, text):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(evaluate.SPICEINIT + ["set numdgt=15"]) + "\n")
     environment = dict(ENVIRONMENT, HOME=str(folder), PDK_ROOT=os.environ["PDK_ROOT"])
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,

@@ -80,7 +80,15 @@ keeps it open.
      - medium
      - 15 significant digits (fewer than 12 is an error), one-sided steps
        away from bin edges, solutions on an edge flagged.
-     - The two-step derivative test, not built (lompar:fronts:mismatch_window).
+     - tests/test_charge_pump_sim.py at tt: forward differences of a
+       width, a length, a bias resistor, an OTA width and a window edge
+       at steps of 1e-3 and 2.5e-4 agree within 5% at dn_source_l =
+       0.7 um, and keep their sign at 0.5 um. A length passed as a .param
+       is binned up to about 2 nm above the kit's edge (0.5 um reads as the
+       lower bin until 0.5015 um), so a size within 5 nm of an edge is
+       differenced downwards, and `lompar rules` names every size that
+       sits on an edge. tests/test_evaluate.py refuses a figure of fewer
+       than 12 digits.
    * - 7
      - A front takes about 135,000 corner runs, four times the estimate.
      - medium
@@ -112,8 +120,12 @@ keeps it open.
      - medium
      - Absolute tolerances for difference figures, `--schematic`, and the
        same simulator options.
-     - The evaluator's comparison test, not built
-       (lompar:fronts:mismatch_window).
+     - tests/test_charge_pump_sim.py compares the evaluator with
+       `signoff sim signoff/charge_pump.toml dc --schematic` at tt, with
+       currents within 1%, mismatch within 0.05 points, DUM error and
+       offset within 0.05 mV. The transient benches keep the sign-off's
+       own solver settings, because the UP overlap at ss_1v62_m40 moved
+       from 147.8 ps to 159.4 ps at reltol 1e-6.
    * - 11
      - Seventeen locked rows of later stages would block every release.
      - medium
@@ -180,8 +192,10 @@ keeps it open.
        the reference's rule above threshold.
      - tests/test_problem.py: a device 60 mV below threshold with vds =
        99 mV fails the rule and passes the plain form, and one with
-       vds = 101 mV passes. The rule is not yet applied to a circuit
-       (lompar:fronts:mismatch_window).
+       vds = 101 mV passes. tests/test_charge_pump_problem.py holds the
+       charge pump's rows to the same form, and `lompar rules
+       blocks/charge_pump` applies it to every source, cascode and bias
+       transistor and to the OTA's current sources at 21 corners.
 
    * - T1
      - Steering at the source side of two cascodes leaves the idle

@@ -82,11 +82,12 @@ def corners(limits_path):
     return found
 
 
-def header(corner, kit_root=None):
+def header(corner, kit_root=None, mismatch=False, seed=1):
     """Kit model files of one corner, included directly rather than by .lib.
 
     The files are those of the corner's section of sky130.lib.spice. A .lib
     call reads the whole library and cost 3.6 s against 0.2 s a start.
+    mismatch turns on the kit's random threshold term of every transistor.
     """
     root = Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
     res, cap = SPREADS[corner.res], SPREADS[corner.cap]
@@ -106,10 +107,10 @@ def header(corner, kit_root=None):
     missing = [name for name in files if not (root / name).is_file()]
     if missing:
         raise EvaluationError(f"corner {corner.name}: kit file {root / missing[0]} is missing")
-    lines = [f".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
-             f"mismatch_factor=1"]
+    lines = [f".param MC_MM_SWITCH={int(mismatch)} MC_PR_SWITCH=0 corner_factor=1 "
+             f"process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {root / name}" for name in files]
-    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return lines
 
 
