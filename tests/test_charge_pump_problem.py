@@ -13,7 +13,8 @@ from lompar.sizing import SizingError
 from tests.conftest import CASES, load_script
 
 module = load_script("blocks/charge_pump/problem.py")
-PROBLEM = module.ChargePump()
+# The first cut of the sizing, whose device areas the hand calculations use
+PROBLEM = module.ChargePump(sizing=CASES / "charge_pump" / "first_cut.toml")
 QUIET = module.QUIET
 
 
@@ -238,3 +239,57 @@ def test_edges_flag_a_length_on_a_bin_edge():
 def test_nokit_sizing_is_refused():
     with pytest.raises(SizingError, match="nokit"):
         module.ChargePump(sizing=CASES / "charge_pump" / "nokit.toml")
+
+
+# ============================================================================
+# Rows checked at solutions
+# ============================================================================
+
+def solution_row(loop, pulses, name):
+    names = [rule.name[:-len("@tt")] for rule in PROBLEM.solution_rules
+             if rule.name.endswith("@tt")]
+    return PROBLEM.solution_rows(loop, pulses)[names.index(name)]
+
+
+LOOP = {"phase_margin_deg": [70.0] * 9}
+PULSES = {"q_up_fc": 50.0, "q_dn_fc": 50.0, "q_net_fc": 1.0, "q_net_signed": 1.0,
+          "dn_overlap_ps": [60.0, 70.0], "up_overlap_ps": [80.0, 90.0],
+          "dn_width_change_ps": 50.0, "up_width_change_ps": 50.0}
+
+
+@pytest.mark.parametrize("margins, met", [([70.0] * 8 + [59.99], False),
+                                          ([59.99] + [70.0] * 8, False),
+                                          ([60.01] * 9, True)])
+def test_phase_margin_edge(margins, met):
+    assert (solution_row({"phase_margin_deg": margins}, PULSES, "phase_margin(ota)") >= 0) == met
+
+
+@pytest.mark.parametrize("charge, low, high", [(44.99, False, True), (55.01, True, False),
+                                               (50.0, True, True)])
+def test_charge_edges(charge, low, high):
+    pulses = dict(PULSES, q_dn_fc=charge)
+    assert (solution_row(LOOP, pulses, "charge_min(q_dn)") >= 0) == low
+    assert (solution_row(LOOP, pulses, "charge_max(q_dn)") >= 0) == high
+    assert solution_row(LOOP, pulses, "charge_min(q_up)") > 0
+
+
+@pytest.mark.parametrize("charge, met", [(10.01, False), (9.99, True)])
+def test_net_charge_edge(charge, met):
+    assert (solution_row(LOOP, dict(PULSES, q_net_fc=charge), "net_charge(block)") >= 0) == met
+
+
+@pytest.mark.parametrize("overlaps, low, high", [([9.99, 100.0], False, True),
+                                                 ([100.0, 9.99], False, True),
+                                                 ([150.01, 20.0], True, False),
+                                                 ([20.0, 150.01], True, False)])
+def test_overlap_edges(overlaps, low, high):
+    pulses = dict(PULSES, up_overlap_ps=overlaps)
+    assert (solution_row(LOOP, pulses, "overlap_min(up)") >= 0) == low
+    assert (solution_row(LOOP, pulses, "overlap_max(up)") >= 0) == high
+
+
+def test_missing_solution_figure_is_refused():
+    pulses = dict(PULSES)
+    del pulses["q_net_fc"]
+    with pytest.raises(KeyError):
+        PROBLEM.solution_rows(LOOP, pulses)

@@ -446,16 +446,21 @@ class ChargePump(Problem):
         for index in range(len(points)):
             for name in names:
                 position = [corner.name for corner in self.corner_list].index(name)
-                figures = charges[name][index]
-                rows = [min(margins[name][index]["phase_margin_deg"]) - PHASE_MARGIN_MIN]
-                for figure in ("q_up_fc", "q_dn_fc"):
-                    rows += [figures[figure] - CHARGE_MIN, CHARGE_MAX - figures[figure]]
-                rows.append(NET_CHARGE_MAX - figures["q_net_fc"])
-                for pair in ("dn", "up"):
-                    overlaps = figures[f"{pair}_overlap_ps"]
-                    rows += [min(overlaps) - OVERLAP_MIN, OVERLAP_MAX - max(overlaps)]
+                rows = self.solution_rows(margins[name][index], charges[name][index])
                 rules[index, position * per_corner:(position + 1) * per_corner] = rows
         return rules
+
+    @staticmethod
+    def solution_rows(loop, pulses):
+        """Rows of one corner from the ota bench's and the pulse bench's figures."""
+        rows = [min(loop["phase_margin_deg"]) - PHASE_MARGIN_MIN]
+        for figure in ("q_up_fc", "q_dn_fc"):
+            rows += [pulses[figure] - CHARGE_MIN, CHARGE_MAX - pulses[figure]]
+        rows.append(NET_CHARGE_MAX - pulses["q_net_fc"])
+        for pair in ("dn", "up"):
+            overlaps = pulses[f"{pair}_overlap_ps"]
+            rows += [min(overlaps) - OVERLAP_MIN, OVERLAP_MAX - max(overlaps)]
+        return rows
 
 
 def problem(**settings):
