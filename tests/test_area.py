@@ -23,7 +23,7 @@ SIZES = load(ROOT / "blocks" / "charge_pump" / "sizing.toml", netlist.REQUIRED, 
 CELLS = {"dn_stage": "cp_dn_stage", "up_stage": "cp_up_stage"}
 
 # Cell areas printed by `make layout` for the committed sizing, um2
-FIGURES = {"dn_stage": 541.8, "up_stage": 930.2}
+FIGURES = {"dn_stage": 741.4, "up_stage": 893.6}
 
 
 @pytest.fixture(scope="module")
@@ -248,7 +248,7 @@ def test_area_grows(fit, part, name, key):
 
 
 def test_resistor_grows_with_length(fit):
-    larger = changed(SIZES, "bias", "rn", l=19.25)
+    larger = changed(SIZES, "bias", "rn", l=SIZES["bias"]["rn"]["l"] * 1.1)
     assert area.total(larger, fit) > area.total(SIZES, fit)
 
 

@@ -116,7 +116,7 @@ def test_table_rows(device):
 # ============================================================================
 
 def test_parse_valid_output():
-    nodes, values = bench.parse((HERE / "run_valid.log").read_text(), 4)
+    nodes, values = bench.parse((HERE / "run_valid.out").read_text(), 4)
     assert nodes == {"g": 0.9, "d": 0.9, "s": 0.0}
     assert values["vth"] == [0.500, 0.502, 0.510, 0.506]
     assert values["gm"][1] == pytest.approx(4.95e-5, rel=1e-15)
@@ -129,18 +129,18 @@ def test_parse_valid_output():
 ])
 def test_parse_bad_output_fails(name, message):
     with pytest.raises(bench.MeasureError, match=message):
-        bench.parse((HERE / f"{name}.log").read_text(), 4)
+        bench.parse((HERE / f"{name}.out").read_text(), 4)
 
 
 def test_parse_fewer_instances_than_expected_fails():
     with pytest.raises(bench.MeasureError, match="missing"):
-        bench.parse((HERE / "run_valid.log").read_text(), 6)
+        bench.parse((HERE / "run_valid.out").read_text(), 6)
 
 
 def test_measure_by_hand():
     # Threshold differences of -2 and +4 mV give 3 mV for one device, and
     # current differences of 2 % and 0 give 1 %, below 5 / V times 3 mV.
-    nodes, values = bench.parse((HERE / "run_valid.log").read_text(), 4)
+    nodes, values = bench.parse((HERE / "run_valid.out").read_text(), 4)
     row = bench.measure(nodes, values)
     assert row["sigma_vt"] == pytest.approx(3e-3, rel=1e-9)
     assert row["sigma_current"] == pytest.approx(1e-2, rel=1e-9)
@@ -151,14 +151,14 @@ def test_measure_by_hand():
 def test_measure_saturation_limit():
     # The lowest threshold is 0.5 V, so 0.4 V of overdrive needs 0.5 V
     # across the device.
-    nodes, values = bench.parse((HERE / "run_valid.log").read_text(), 4)
+    nodes, values = bench.parse((HERE / "run_valid.out").read_text(), 4)
     bench.measure(dict(nodes, d=0.51), values)
     with pytest.raises(bench.MeasureError, match="saturation"):
         bench.measure(dict(nodes, d=0.49), values)
 
 
 def test_measure_repeated_draw_fails():
-    nodes, values = bench.parse((HERE / "run_valid.log").read_text(), 4)
+    nodes, values = bench.parse((HERE / "run_valid.out").read_text(), 4)
     values["vth"][3] = values["vth"][0]
     with pytest.raises(bench.MeasureError, match="not independent"):
         bench.measure(nodes, values)
