@@ -107,7 +107,7 @@ mc: netlists
 
 # tt, and the corner where mismatch_window is worst
 plots: netlists
-	$(PYTHON) benches/plots.py ss_1v62_125
+	$(PYTHON) benches/plots.py ff_1v62_125
 
 clean:
 	rm -rf build

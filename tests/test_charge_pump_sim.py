@@ -203,7 +203,7 @@ def test_steps_turn_back_at_an_edge(problem):
 
 # Sigma of mismatch_mid_pct over 300 samples of `make mc` on the designer's
 # sizing, in percent
-MONTE_CARLO = {"tt": 1.236, "sf_1v62_m40": 1.476}
+MONTE_CARLO = {"tt": 1.100, "sf_1v62_m40": 1.339}
 
 
 def test_mismatch_estimate_within_twenty_percent_of_monte_carlo(problem):

@@ -132,13 +132,13 @@ The ports of charge_pump are listed in the table below.
 
 ### 5.2 Bias network
 
-IREF enters at the gate of the NMOS reference cascode and drops across rn (res_high_po_0p35, 17.5 um, about 21 kOhm) to NBIAS, which drives the reference unit. The NMOS sources of the block therefore sit one rn drop, less the cascode's body effect, above ground (0.13 V at tt). The DN stage mirrors the reference 1:5, and a second 1:5 NMOS branch feeds 50 uA into a PMOS diode of five UP units with its own cascode, which the UP stage mirrors 1:1. The PMOS cascode gate PCAS comes from a 10 uA branch through a diode-connected replica of the UP cascode and rp (25 um, about 30 kOhm), so the UP sources sit about 0.2 V below VDD. That branch's sink has no cascode, because PCAS falls to about 0.15 V at sf, 1.62 V, -40 C. Every reference device is one unit, or a fifth of a stage group, of the stage it biases, so mirror partners share size and drain voltage.
+IREF enters at the gate of the NMOS reference cascode and drops across rn (res_high_po_0p35, 26 um, about 31 kOhm) to NBIAS, which drives the reference unit. The NMOS sources of the block therefore sit one rn drop, less the cascode's body effect, above ground (0.24 V at tt). The DN stage mirrors the reference 1:5, and a second 1:5 NMOS branch feeds 50 uA into a PMOS diode of five UP units with its own cascode, which the UP stage mirrors 1:1. The PMOS cascode gate PCAS comes from a 10 uA branch through a diode-connected replica of the UP cascode and rp (15.6 um, about 19 kOhm), so the UP sources sit about 0.14 V below VDD. Each resistor length centres the source drains between the saturation limits of the source and its cascode over the 21 corners (section 6.6). That branch's sink has no cascode, because PCAS falls to about 0.15 V at sf, 1.62 V, -40 C. Every reference device is one unit, or a fifth of a stage group, of the stage it biases, so mirror partners share size and drain voltage.
 
 The UP source units stay pfet_01v8. In pfet_01v8_lvt, which would leave the PMOS diode more headroom, the UP current of a stage bench fell by 5.5% at the 1.35 V edge at fs, 1.62 V, 125 C, because the low-threshold device is in deep weak inversion there. The separate PCAS branch keeps the feed of the diode at PBIAS, 0.35 V at sf, 1.62 V, -40 C, which its source and cascode need.
 
 ### 5.3 OTA
 
-Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) each have a pair of crossover devices gated at VM, about 0.7 V, which take the tail once the input leaves that pair's range and return it to the same folding nodes, so only one pair works at a time. A folded cascode sums them into a Monticelli class AB output (pfet_01v8_lvt 6 x 10/1 and nfet_01v8 3 x 10/1). Two MIM capacitors of 29 um x 29 um compensate the loop, and three pfet_01v8 gates of 10/9 over an n-well tied to VSS add about 2.2 pF of hold capacitance on DUM. Every current is mirrored from NBIAS. The input devices and the top sources are sized for the offset row.
+Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) each have a pair of crossover devices gated at VM, about 0.7 V, which take the tail once the input leaves that pair's range and return it to the same folding nodes, so only one pair works at a time. A folded cascode sums them into a Monticelli class AB output (pfet_01v8_lvt 3 x 10/1.05 and nfet_01v8 3 x 10/1). Two MIM capacitors of 29 um x 29 um compensate the loop, and three pfet_01v8 gates of 10/6 over an n-well tied to VSS (180 um2 of gate) add hold capacitance on DUM. Every current is mirrored from NBIAS. The input devices and the top sources are sized for the offset row.
 
 Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 1 MHz to 3 MHz), so the hold capacitance, not the loop, carries DUM through a 1 ns pulse of one pump. A bench of the OTA alone with 0.1 pF besides, which is not kept in the project, moved DUM by 15 mV to 16.4 mV at the end of a 1 ns step of 50 uA at the 21 corners. The effect on charge is part of the lone-pulse rows of section 5.7.
 
@@ -154,9 +154,9 @@ The supply current of each part with both pumps off, from `make branches` (bench
 
 | Corner | cp_bias | cp_driver | cp_up_stage | cp_ota | VDD in all |
 |---|---|---|---|---|---|
-| tt | 60.9 uA | 0.0 uA | 50.0 uA | 45.6 uA | 156.5 uA |
-| ff_1v98_125 | 61.8 uA | 5.9 uA | 50.2 uA | 58.2 uA | 176.1 uA |
-| sf_1v62_m40 | 60.1 uA | 0.0 uA | 49.9 uA | 32.5 uA | 142.6 uA |
+| tt | 60.5 uA | 0.0 uA | 50.0 uA | 59.8 uA | 170.3 uA |
+| ff_1v98_125 | 60.8 uA | 5.1 uA | 50.1 uA | 68.9 uA | 184.9 uA |
+| sf_1v62_m40 | 60.1 uA | 0.0 uA | 49.9 uA | 37.8 uA | 147.8 uA |
 
 The bias network carries 50 uA in the PMOS diode and 10 uA in the PCAS branch. The driver's current at ff_1v98_125 is the leakage of its minimum-size gates.
 
@@ -166,60 +166,60 @@ benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone 
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
-| up_current | 45 uA to 55 uA | 50.24 uA (49.94 to 50.24) | ff_1v98_125 |
-| dn_current | 45 uA to 55 uA | 50.16 uA (50.00 to 50.16) | ff_1v98_125 |
-| mismatch_window | 3% | 0.82% | ss_1v62_125 |
-| mismatch_mc, 40 samples a corner | -6% to 6% | 4.74% | sf_1v62_m40 |
-| quiescent_current | 200 uA | 175.5 uA | ff_1v98_125 |
-| dum_tracking | 3 mV | 0.20 mV | fs_1v62_125 |
-| ota_offset, 40 samples a corner | -6 mV to 6 mV | 4.07 mV | ff_1v98_m40 |
-| ota_phase_margin | at least 60 deg | 65.0 deg | sf_1v62_m40 |
+| up_current | 45 uA to 55 uA | 49.91 uA (49.91 to 50.08) | sf_1v62_m40 |
+| dn_current | 45 uA to 55 uA | 50.02 uA (50.00 to 50.02) | ff_1v98_125 |
+| mismatch_window | 3% | 0.52% | ff_1v62_125 |
+| mismatch_mc, 40 samples a corner | -6% to 6% | 4.40% | sf_1v62_m40 |
+| quiescent_current | 200 uA | 184.8 uA | ff_1v98_125 |
+| dum_tracking | 3 mV | 0.04 mV | fs_1v98_125 |
+| ota_offset, 40 samples a corner | -6 mV to 6 mV | 3.77 mV | sf_1v98_m40 |
+| ota_phase_margin | at least 60 deg | 64.9 deg | sf_1v62_m40 |
 
 The OTA rows are limited from the net-charge row. A difference between DUM and OUT flows into OUT through each overlap of a steering pair, about 0.4 fC a millivolt with 80 ps of overlap (design review U1), so 3 mV of tracking error and 6 mV of offset cost at most about 4 fC of the 10 fC row.
 
 The schematic gives each multi-finger kit device both m and mult. ngspice multiplies the device by m, but the kit scales its random threshold by mult alone, so with m only every finger of a device drew the same threshold and the Monte Carlo read up to √m times too wide (an OTA offset of 10.7 mV against 5.3 mV in an earlier run).
 
-The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 0.77% of window mismatch on the schematic against 0.82% as designed. The entry stays, and the miss stands in signoff/pending.
+The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 1.19% of window mismatch on the schematic against 0.52% as designed (`signoff sim signoff/charge_pump.toml dc --schematic` on a patched copy), well inside the row's 3%. The entry stays, and the miss stands in signoff/pending.
 
 ### 5.7 Pulse rows on the schematic
 
 benches/pulse.sp drives UP and DN alone, with 50 ps edges, and holds OUT at 0.9 V. After the DC operating point it applies a lone 1 ns UP pulse at 20 ns, a lone DN pulse at 60 ns and a simultaneous pulse at 100 ns, then a 25 MHz train of twenty UP pulses and one of twenty DN pulses. Two more transients repeat the simultaneous pulse at 0.45 V and 1.35 V. Each charge is the integral of the current into OUT from 1 ns before the pulse to 20 ns after it (40 ns in a train), less the idle current averaged over the 5 ns before, and the net charge is printed as a magnitude. The transient uses Gear integration. The bias nodes (NBIAS, the NMOS cascode gate at IREF, PBIAS and PCAS) are compared with their DC values 38 ns after the last pulse of each train.
 
-The results over the 21 corners on the schematic, from `signoff sim signoff/charge_pump.toml pulse --schematic`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+The results over the 21 corners on the schematic, from `signoff run signoff/charge_pump.toml`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
-| net_charge | 10 fC | 3.05 fC | ff_1v98_125 |
-| up_charge | 45 fC to 55 fC | 53.01 fC (50.85 to 53.01) | ss_1v62_m40 |
-| dn_charge | 45 fC to 55 fC | 53.58 fC (51.31 to 53.58) | sf_1v62_m40 |
-| up_charge_train | 45 fC to 55 fC | 52.99 fC (51.33 to 52.99) | ss_1v62_m40 |
-| dn_charge_train | 45 fC to 55 fC | 52.96 fC (51.39 to 52.96) | sf_1v62_m40 |
-| dn_overlap | 10 ps to 150 ps | 19.9 ps (19.9 to 65.3) | ff_1v98_125 |
-| up_overlap | 10 ps to 150 ps | 147.8 ps (45.5 to 147.8) | ss_1v62_m40 |
-| bias_train_shift | 1 mV | 0.028 mV | ss_1v62_125 |
+| net_charge | 10 fC | 4.30 fC | ff_1v62_125 |
+| up_charge | 45 fC to 55 fC | 53.24 fC (50.69 to 53.24) | ss_1v62_m40 |
+| dn_charge | 45 fC to 55 fC | 53.97 fC (51.19 to 53.97) | sf_1v62_m40 |
+| up_charge_train | 45 fC to 55 fC | 53.27 fC (51.13 to 53.27) | ss_1v62_m40 |
+| dn_charge_train | 45 fC to 55 fC | 53.47 fC (51.29 to 53.47) | sf_1v62_m40 |
+| dn_overlap | 10 ps to 150 ps | 19.8 ps (19.8 to 65.8) | ff_1v98_125 |
+| up_overlap | 10 ps to 150 ps | 147.6 ps (45.6 to 147.6) | ss_1v62_m40 |
+| bias_train_shift | 1 mV | 0.042 mV | ss_1v98_125 |
 
-The effective pulse width grows by 26.9 ps to 61.6 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 49.5 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the same run. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
+The effective pulse width grows by 27.0 ps to 61.7 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 50.1 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the same run. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
 
 benches/pulse_short.sp is the optimiser's bench: the lone UP, the lone DN and the simultaneous pulse at 0.9 V, without the trains and the other output voltages. tests/test_pulse_short.py runs both decks at tt on the schematic and requires the short deck's lone charges and signed net charge to equal the full deck's within 0.2 fC. They are the same to all printed digits, because the short deck is the first 140 ns of the full one. One ngspice run at tt took 8.8 s for the full deck and 1.5 s for the short one, on one thread of this machine.
 
 ### 5.8 Supply rejection and noise
 
-benches/ac.sp holds OUT at 0.9 V with UP on and DN off, puts a 1 V disturbance on VDD, and reads the pump-current rejection at 1 MHz as 20 log10(I_UP / |i_out|). With DN on as well it runs a noise analysis of the current into OUT, which a current-controlled source turns into volts, and reads the density at 1 MHz. Both rows are stretch rows and gate nothing. Over the 21 corners on the schematic, from `signoff sim signoff/charge_pump.toml ac --schematic`, the rejection lies between 26.7 dB (sf_1v62_m40) and 31.6 dB (ff_1v98_m40) against 40 dB, and the noise between 9.72 pA/rtHz (ff_1v62_125) and 10.69 pA/rtHz (ss_1v98_m40) against 10 pA/rtHz. Neither stretch row is met. At DC the rejection is better: at tt, I_UP moved by 0.41% per volt between 1.62 V and 1.98 V at -40 C and by 0.68% per volt at 125 C in the run of section 5.6, which is 48 dB and 43 dB. The path that loses it at 1 MHz is not found yet.
+benches/ac.sp holds OUT at 0.9 V with UP on and DN off, puts a 1 V disturbance on VDD, and reads the pump-current rejection at 1 MHz as 20 log10(I_UP / |i_out|). With DN on as well it runs a noise analysis of the current into OUT, which a current-controlled source turns into volts, and reads the density at 1 MHz. Both rows are stretch rows and gate nothing. Over the 21 corners on the schematic, from `signoff run signoff/charge_pump.toml`, the rejection lies between 20.8 dB (sf_1v62_m40) and 25.8 dB against 40 dB, and the noise between 9.79 pA/rtHz and 10.23 pA/rtHz (ss_1v98_125) against 10 pA/rtHz. Neither stretch row is met. The rejection fell by about 6 dB with the resizing of section 6.6, and the path is not traced. At DC the rejection is better: at tt, I_UP moved by 0.36% per volt between 1.62 V and 1.98 V at -40 C and by 0.38% per volt at 125 C in the run of section 5.6, which is 49 dB and 48 dB. The path that loses it at 1 MHz is not found yet.
 
 The output noise at 1 MHz at tt by contributor, from `make noise` (benches/noise_budget.py, which sums the squares of ngspice's device contributions by group), is given in the table below.
 
 | Contributor | Noise (pA/rtHz) |
 |---|---|
-| reference (NMOS reference unit, its cascode and rn) | 0.19 |
-| PMOS diode and its NMOS feed | 7.31 |
-| PCAS branch | 0.04 |
-| DN stage sources | 6.57 |
-| UP stage sources | 3.22 |
-| stage cascodes | 0.32 |
+| reference (NMOS reference unit, its cascode and rn) | 0.17 |
+| PMOS diode and its NMOS feed | 7.06 |
+| PCAS branch | 0.07 |
+| DN stage sources | 6.37 |
+| UP stage sources | 3.07 |
+| stage cascodes | 0.10 |
 | stage switches | 0.00 |
-| OTA | 0.31 |
+| OTA | 0.30 |
 | steering driver | 0.00 |
-| all, as the analysis gives it | 10.36 |
+| all, as the analysis gives it | 10.00 |
 
 The reference's noise reaches UP and DN alike and cancels at OUT with both pumps on. Design review finding 9 predicted about 9 pA/rtHz for this topology, and the PMOS diode with its feed and the DN sources carry most of the remainder.
 
@@ -231,31 +231,31 @@ tests/test_ac_hand.py runs the bench on one saturated pfet_01v8 (40/4, its gate 
 
 | Corner | I_UP (uA) | I_DN (uA) | Mismatch over the window | Quiescent current (uA) |
 |---|---|---|---|---|
-| ss_lowrc_1v62_m40 | 49.90 | 50.00 | 0.33% | 145.3 |
-| ss_lowrc_1v62_125 | 50.07 | 50.10 | 0.69% | 158.3 |
-| ss_lowrc_1v98_m40 | 50.03 | 50.06 | 0.22% | 153.1 |
-| ss_lowrc_1v98_125 | 50.26 | 50.17 | 0.76% | 164.0 |
-| ff_highrc_1v62_m40 | 49.97 | 50.01 | 0.40% | 151.9 |
-| ff_highrc_1v62_125 | 50.03 | 50.04 | 0.86% | 164.0 |
-| ff_highrc_1v98_m40 | 50.02 | 50.03 | 0.09% | 159.1 |
-| ff_highrc_1v98_125 | 50.08 | 50.06 | 0.23% | 171.9 |
+| ss_lowrc_1v62_m40 | 49.87 | 50.00 | 0.43% | 157.0 |
+| ss_lowrc_1v62_125 | 49.96 | 50.01 | 0.63% | 168.0 |
+| ss_lowrc_1v98_m40 | 49.97 | 50.01 | 0.17% | 168.6 |
+| ss_lowrc_1v98_125 | 50.07 | 50.02 | 0.22% | 173.7 |
+| ff_highrc_1v62_m40 | 49.95 | 50.01 | 0.22% | 166.5 |
+| ff_highrc_1v62_125 | 50.00 | 50.01 | 0.33% | 176.0 |
+| ff_highrc_1v98_m40 | 50.00 | 50.01 | 0.09% | 174.4 |
+| ff_highrc_1v98_125 | 50.05 | 50.02 | 0.15% | 183.8 |
 
-DUM stayed within 0.15 mV of OUT at all eight.
+DUM stayed within 0.03 mV of OUT at all eight.
 
 ### 5.10 Long Monte Carlo
 
-`make mc` (benches/mc.py) runs the dc bench with 300 fixed-seed samples at tt and at sf_1v62_m40, where the 40-sample mismatch_mc row was worst, and reads mismatch_mid_pct of every sample. The results are given in the table below, beside the three sigma of the first 40 samples, whose seeds are those of the sign-off (4.735% at sf_1v62_m40 in both).
+`make mc` (benches/mc.py) runs the dc bench with 300 fixed-seed samples at tt and at sf_1v62_m40, where the 40-sample mismatch_mc row was worst, and reads mismatch_mid_pct of every sample. The results are given in the table below, beside the three sigma of the first 40 samples, whose seeds are those of the sign-off.
 
 | Corner | Samples | Mean | Sigma | Mean plus or minus 3 sigma, farther | First 40 samples |
 |---|---|---|---|---|---|
-| tt | 300 | -0.126% | 1.236% | 3.83% | 3.86% |
-| sf_1v62_m40 | 300 | -0.248% | 1.476% | 4.68% | 4.74% |
+| tt | 300 | -0.123% | 1.100% | 3.42% | 3.50% |
+| sf_1v62_m40 | 300 | -0.286% | 1.339% | 4.30% | 4.40% |
 
-The 300-sample figure lies within 1.2% of the 40-sample one at both corners, well inside the 11% that a three sigma from 40 samples can be off by (design review U3).
+The 300-sample figure lies within 2.5% of the 40-sample one at both corners, well inside the 11% that a three sigma from 40 samples can be off by (design review U3). The Pelgrom estimate of section 6.2 gives a sigma of 1.227% at tt and 1.489% at sf_1v62_m40, 11.5% and 11.2% above these, and tests/test_charge_pump_sim.py holds it within 20% of them.
 
 ### 5.11 Plots
 
-`make plots` (benches/plots.py) writes the two plots below from the schematic. The first shows I_UP and I_DN against the output voltage at tt and at ss_1v62_125, where mismatch_window is worst, and the second the current into OUT during a lone UP pulse, a lone DN pulse and a simultaneous pulse at tt.
+`make plots` (benches/plots.py) writes the two plots below from the schematic. The first shows I_UP and I_DN against the output voltage at tt and at ff_1v62_125, where mismatch_window is worst, and the second the current into OUT during a lone UP pulse, a lone DN pulse and a simultaneous pulse at tt.
 
 ![Pump currents over the window](doc/plots/currents.png)
 
@@ -297,11 +297,11 @@ Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, fro
 
 | Group | DN stage (nfet_01v8) | UP stage (pfet_01v8) |
 |---|---|---|
-| source | 5 units of 2 x 10/1 | 5 units of 4 x 10/1 |
-| cascode | 5 x 10/1 | 20 x 10/1 |
+| source | 5 units of 2 x 10/1.6 | 5 units of 4 x 14.3/0.75 |
+| cascode | 15 x 10/1.05 | 20 x 11.4/0.6 |
 | switch | 2 x 3.5/0.15 each | 4 x 6/0.15 each |
 
-The DN switch was widened from 2 x 2.5/0.15, which dropped 23.4 mV at ss_1v62_125 on the schematic (`signoff sim signoff/charge_pump.toml stage_dc --schematic`). The cascodes were lengthened from 0.5 um to 1 um, and the UP cascode widened from 10 to 20 fingers, for the current at the window edges (section 5.2).
+The DN switch was widened from 2 x 2.5/0.15, which dropped 23.4 mV at ss_1v62_125 on the schematic (`signoff sim signoff/charge_pump.toml stage_dc --schematic`). The cascodes were lengthened from 0.5 um to 1 um, and the UP cascode widened from 10 to 20 fingers, for the current at the window edges (section 5.2). The saturation rule of the sizing problem then moved every group again (section 6.6). At 1.35 V from 1.62 V the UP source, cascode and switch share 0.27 V, so both UP groups run at a W/L near 19 in weak inversion, where each needs only the rule's 0.1 V. The DN stack has room for more overdrive, so its sources are longer, which also lowers their share of the mismatch estimate, and 15 cascode fingers keep the DN cascode near weak inversion at 0.45 V.
 
 ### 7.2 Layout
 
@@ -309,8 +309,8 @@ Each stage lies inside a closed tap ring (p+ for the DN stage, n+ in the n-well 
 
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
-| cp_dn_stage | 21.60 um x 25.09 um | 541.8 um2 | 65.1 fF |
-| cp_up_stage | 36.92 um x 25.20 um | 930.2 um2 | 248.2 fF |
+| cp_dn_stage | 29.55 um x 25.09 um | 741.3 um2 | 99.7 fF |
+| cp_up_stage | 28.92 um x 30.90 um | 893.5 um2 | 248.7 fF |
 
 The coupling from each switch gate to each bias or cascode-gate net is read from Magic's extraction by `make coupling`, which fails above 0.1 fF for any pair. The figures are given in the table below, beside those of the source-side layout of commit 3c83044.
 
@@ -331,27 +331,27 @@ Each stage may move its output current by 1% between the window centre and eithe
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| dn_stage_charge_rest | 45 fC to 55 fC | 49.57 fC (49.57 to 50.35) | tt |
-| up_stage_charge_rest | 45 fC to 55 fC | 49.22 fC (49.22 to 49.53) | tt |
+| dn_stage_charge_rest | 45 fC to 55 fC | 49.49 fC (49.49 to 49.92) | ss_1v98_m40 |
+| up_stage_charge_rest | 45 fC to 55 fC | 49.18 fC (49.18 to 49.51) | ff_1v98_125 |
 | dn_stage_rest_loss | 1 fC | 0.49 fC | sf_1v98_125 |
-| up_stage_rest_loss | 1 fC | 0.55 fC | ff_1v98_125 |
-| dn_stage_charge_skew | 45 fC to 55 fC | 47.49 fC (47.49 to 51.63) | fs_1v62_125 |
-| up_stage_charge_skew | 45 fC to 55 fC | 46.84 fC (46.84 to 51.98) | ss_1v62_m40 |
-| dn_stage_current_edges | -1% to 1% | -0.46% | ff_1v98_125 |
-| up_stage_current_edges | -1% to 1% | -0.78% | ss_1v62_125 |
+| up_stage_rest_loss | 1 fC | 0.49 fC | ff_1v62_125 |
+| dn_stage_charge_skew | 45 fC to 55 fC | 46.90 fC (46.90 to 52.49) | fs_1v62_125 |
+| up_stage_charge_skew | 45 fC to 55 fC | 46.80 fC (46.80 to 52.01) | ss_1v62_m40 |
+| dn_stage_current_edges | -1% to 1% | -0.07% | ff_1v98_125 |
+| up_stage_current_edges | -1% to 1% | -0.44% | ff_1v62_125 |
 | dn_switch_drop, at 0.45 V | 20 mV | 16.1 mV | ss_1v62_125 |
-| up_switch_drop, at 1.35 V | 20 mV | 18.9 mV | sf_1v98_m40 |
+| up_switch_drop, at 1.35 V | 20 mV | 18.8 mV | sf_1v98_m40 |
 
 `make study` puts an ammeter between Y and each steering switch of the extracted stages in the overlap case and integrates its current over the parts of the lone pulse. The charges in fC at tt, counted in the direction of the pump current, are given in the table below.
 
 | Stage | Switch | Before | Start overlap | Body | End overlap | Tail |
 |---|---|---|---|---|---|---|
-| DN | OUT | 0.00 | 8.23 | 43.83 | -1.78 | -0.16 |
-| DN | DUM | 47.54 | -1.70 | -0.16 | 8.16 | 997.19 |
-| UP | OUT | 0.00 | 8.93 | 43.43 | -1.66 | -0.09 |
-| UP | DUM | 47.52 | -1.55 | -0.10 | 8.88 | 996.22 |
+| DN | OUT | 0.00 | 7.38 | 43.69 | -0.83 | -0.09 |
+| DN | DUM | 47.51 | -0.76 | -0.08 | 7.33 | 996.35 |
+| UP | OUT | 0.00 | 8.93 | 43.33 | -1.58 | -0.09 |
+| UP | DUM | 47.49 | -1.48 | -0.09 | 8.89 | 995.44 |
 
-Both stages share each overlap alike between their switches, and the OUT switch carries 50.1 fC (DN) and 50.6 fC (UP) in all. Y moves by at most 50 mV (DN) and 39 mV (UP) from its rest level during the pulse at tt, and by at most 46 mV at sf_1v98_125, from the same run.
+Both stages share each overlap alike between their switches, and the OUT switch carries 50.2 fC (DN) and 50.6 fC (UP) in all. Y moves by at most 28 mV (DN) and 37 mV (UP) from its rest level during the pulse at tt, and by at most 43 mV at sf_1v98_125, from the same run.
 
 ### 7.4 Source-side record
 
