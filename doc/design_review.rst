@@ -50,9 +50,12 @@ keeps it open.
      - high
      - A random-mismatch sizing rule (Pelgrom, from operating-point gm/I)
        on both fronts, with units wider than 20 um drawn as fingers.
-     - sigma_est against a 40-sample `signoff sim`, not built. The problem
-       form takes the rule, but the circuit problem that computes it is not
-       written (lompar:fronts:mismatch_window, charge_pump:spec:mismatch_mc).
+     - Row random_mismatch(pump) of blocks/charge_pump/problem.py at 21
+       corners, met with 0.17% to spare at sf_1v62_m40 (`make rules`).
+       tests/test_charge_pump_sim.py holds sigma_est within 20% of the
+       300-sample `make mc` (1.227% against 1.100% at tt, 1.489% against
+       1.339% at sf_1v62_m40), and row mismatch_mc gives 4.40% on the
+       schematic (charge_pump:spec:mismatch_mc waits for the layout).
    * - 4
      - Every front point sits on active rules, so 300 random candidates
        never give 200 feasible sizings within the CI budget.
@@ -159,9 +162,9 @@ keeps it open.
        corners on the schematic: mean plus and minus three sigma within
        4.74% (charge_pump:spec:mismatch_mc waits for the layout). `make mc`
        runs 300 samples at tt and at sf_1v62_m40, the worst corner of the
-       40-sample row (4.68% against 4.74%). The sizing rule in the
-       optimiser and its estimate are not built
-       (lompar:fronts:mismatch_window).
+       40-sample row (4.30% against 4.40%). The sizing rule is evaluated at
+       each corner with that corner's gm/I, and is worst at sf_1v62_m40
+       (`make rules`).
    * - S3
      - Front B lets the pump current run from about 20 uA to 80 uA, but the
        absolute charge rows pin it to 45 uA to 55 uA.
@@ -254,10 +257,11 @@ keeps it open.
      - medium
      - The rule is 1.26 x 3 sigma_est + systematic <= 6%, and the estimate
        is checked against 200 samples outside CI.
-     - `make mc`: 300 samples gave 3.83% at tt and 4.68% at sf_1v62_m40,
-       against 3.86% and 4.74% from the first 40, the sign-off's seeds.
-       The 1.26 factor belongs to the sizing rule of the optimiser, which
-       is not built (lompar:fronts:mismatch_window).
+     - `make mc`: 300 samples gave 3.42% at tt and 4.30% at sf_1v62_m40,
+       against 3.50% and 4.40% from the first 40, the sign-off's seeds.
+       Row random_mismatch(pump) of the sizing problem carries the 1.26
+       factor (tests/test_charge_pump_problem.py, a case just past 6% with
+       the systematic part of either sign).
    * - U4
      - The front budget leaves out the pulse bench, whose full sequence
        would cost about 39 CPU-hours a front.
@@ -271,9 +275,67 @@ keeps it open.
        budget restated from it waits for the circuit problem
        (lompar:fronts:mismatch_window).
 
+   * - V1
+     - The drawn stages and the OTA's gate already exceed what the area
+       row leaves, so the designer's start can be infeasible and no solve
+       can start.
+     - high
+     - A phase-one solve for an infeasible start, and the designer's
+       sizing meets every row at 21 corners.
+     - `lompar rules blocks/charge_pump` at 21 corners: after resizing,
+       118 of 119 rules are met and area(core) misses by 4587 um2 (9587 um2
+       by the area model). Three resizings reached 7142 um2 at best,
+       stopped by the offset row (datasheet section 6.6), so the row
+       stands in charge_pump:spec:core_area. The phase-one solve and its
+       case are not built (lompar:fronts:mismatch_window).
+   * - V2
+     - At 1.2 s a vector, 64 sizings at 21 corners take about 30 minutes
+       on two cores, against 4 minutes budgeted.
+     - high
+     - CI simulates only the committed front points again and checks
+       dominance against the committed scatter.
+     - Not built, as no front is committed yet
+       (lompar:fronts:validation). `make bench-evaluate` gives 0.844 s a
+       vector for the DC rules and 0.918 s for the short pulse bench at
+       tt on one thread.
+   * - V3
+     - Checking the transient rows only at the corners where the landed
+       design had them worst leaves out tt and lets a front point fail net
+       charge at a corner never run.
+     - high
+     - The short pulse bench and the OTA bench run at all 21 corners at
+       each solution.
+     - The sizing problem's solution rows (phase margin, lone charges,
+       net charge and both overlaps) run at all 21 corners in `lompar
+       rules`, and tests/test_charge_pump_problem.py holds each to a case
+       just past its limit. Their use at each solution of a front waits
+       for the front (lompar:fronts:mismatch_window).
+   * - V4
+     - The sensitivity re-solve repeats the whole solve and can move to
+       another corner or minimum.
+     - medium
+     - The re-solve starts from the solution with its kept corners
+       frozen, and all corners are simulated once at its end.
+     - Not built (lompar:fronts:mismatch_window).
+   * - V5
+     - A reset and four operating points cost at least 0.84 s a vector,
+       above the 0.6 s goal.
+     - medium
+     - The loop of alterparam and reset is kept, and the goal is a
+       benchmark.
+     - `make bench-evaluate`, batch of 18 at tt on one thread: 0.844 s a
+       vector for the DC rules (loading 0.343 s once, reset 0.144 s,
+       analyses 0.688 s) and 0.918 s for the short pulse bench. One sweep
+       visits all nine points of the rules, and Newton is given up after
+       20 iterations. Every sweep point still ends in gmin stepping with
+       the OTA in the loop, and the sweep took 0.17 s with an ideal
+       follower in its place, so the 0.6 s goal is not reached
+       (datasheet section 6.3).
+
 Findings 1 to 11 come from the first review. S1 to S5 are the cases of the
 second review, raised from the plan and the specification. Case 1 was run
 on the output stages and held, and the fixes of the other four are in the
 architecture, with their tests owed by the parts named above. T1 and T2 come
-from the first layout, and U1 to U4 from a review of the drain-side
-steering.
+from the first layout, U1 to U4 from a review of the drain-side
+steering, and V1 to V5 from a review of the circuit fronts before the
+first one.

@@ -4,9 +4,9 @@
 
 lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pareto trade-offs of a block, and carries a chosen sizing through layout and sign-off. Its first block is the charge pump of a PLL for clock IP that must hold from 1.62 V to 1.98 V and from -40 C to 125 C.
 
-The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The circuit problems of the charge pump are not written yet.
+The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The charge pump's first sizing problem, UP/DN mismatch against output window, is written with its sizing rules at the 21 corners, and the designer's sizing meets every electrical rule of it but not the area row (section 6). Its front is not computed yet.
 
-The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 7). The bias network, the OTA that holds DUM and the steering driver are written as schematics, and every DC and pulse row of the block is met on them at 21 corners (section 5). The top cell is not drawn yet, and every item still open is listed in signoff/pending.
+The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 8). The bias network, the OTA that holds DUM and the steering driver are written as schematics, and every DC and pulse row of the block is met on them at 21 corners (section 5). The top cell is not drawn yet, and every item still open is listed in signoff/pending.
 
 ## 2 Set-up
 
@@ -115,8 +115,8 @@ The block charge_pump joins the parts listed in the table below. Every part is w
 |---|---|---|
 | bias network | cp_bias | NMOS reference from IREF, 1:5 feed of the PMOS diode, the diode, and the PMOS cascode gate |
 | steering driver | cp_driver | make-before-break gate pairs of both stages from UP and DN alone |
-| DN output stage | cp_dn_stage | sinks 50 uA from OUT or DUM (section 7) |
-| UP output stage | cp_up_stage | sources 50 uA into OUT or DUM (section 7) |
+| DN output stage | cp_dn_stage | sinks 50 uA from OUT or DUM (section 8) |
+| UP output stage | cp_up_stage | sources 50 uA into OUT or DUM (section 8) |
 | OTA | cp_ota | holds DUM at OUT over the whole window |
 
 The ports of charge_pump are listed in the table below.
@@ -261,7 +261,169 @@ The 300-sample figure lies within 2.5% of the 40-sample one at both corners, wel
 
 ![Output current of 1 ns pulses](doc/plots/pulses.png)
 
-## 6 Cells
+## 6 Sizing problem
+
+blocks/charge_pump/problem.py states the charge pump as a sizing problem for lompar, the front of UP/DN mismatch against output window. Its parameters are the sizes of section 6.1 and the window edges V_lo and V_hi. Its objectives are the worst UP/DN mismatch over V_lo, the window centre and V_hi at each corner, minimised, and the window width V_hi - V_lo, maximised. Every electrical rule is a row at each of the 21 corners of signoff/charge_pump.limits.toml, named RULE(DEVICE)@CORNER, so the optimiser and the sign-off judge the same points. The start of every solve is the designer's sizing in blocks/charge_pump/sizing.toml with the window of the specification, 0.45 V to 1.35 V.
+
+`lompar rules blocks/charge_pump` (or `make rules`) evaluates a sizing file at the 21 corners and prints every rule with its worst margin and corner, the tightest first, and names every size that sits on a model bin edge. `--sizing FILE` checks another sizing file, and `--dc-only` leaves out the OTA and short pulse benches.
+
+### 6.1 Parameters
+
+Mirror partners share their group in the netlist, so one width or length sets a stage group and every reference device that copies it. The ratio of five units against one, the finger counts and the identity of the two switches of a pair are kept as drawn. Widths are per finger. The parameters are listed in the table below.
+
+| Parameter | Sets | Box |
+|---|---|---|
+| dn_source_w, dn_source_l | DN source units, MRS, MFS1 to MFS5, MGS | 1 um to 20 um, 0.15 um to 4 um |
+| dn_cascode_w, dn_cascode_l | DN cascode, MRC, MFC | 1 um to 20 um, 0.15 um to 4 um |
+| dn_switch_w | both DN switches, L = 0.15 um | 0.42 um to 10 um |
+| up_source_w, up_source_l | UP source units, MPS1 to MPS5 | 1 um to 20 um, 0.15 um to 4 um |
+| up_cascode_w, up_cascode_l | UP cascode, MPC, MGD | 1 um to 20 um, 0.15 um to 4 um |
+| up_switch_w | both UP switches, L = 0.15 um | 0.42 um to 10 um |
+| rn_l, rp_l | cascode gate resistors | 5 um to 40 um |
+| pair_n_w, pair_p_w | OTA input and crossover pairs | 1 um to 20 um |
+| top_w | OTA top sources MS1, MS2 | 1 um to 20 um |
+| hold_l | OTA hold capacitance | 1 um to 15 um |
+| v_lo, v_hi | window edges | 0.3 V to 0.9 V, 0.9 V to 1.5 V |
+
+### 6.2 Rules
+
+The rows of each corner are listed in the table below. The limits are those of the specification and of the sizing rules.
+
+| Rule | Devices | Where | Row |
+|---|---|---|---|
+| saturation | DN and UP source and cascode, steered to OUT and to DUM | V_lo, centre, V_hi | vds - max(vgs - Vth, 0) >= 0.1 V |
+| saturation | OTA tails, top sources and cascodes, bottom sources and cascodes, with UP alone and DN alone | V_lo, centre, V_hi | vds - max(vgs - Vth, 0) >= 0.1 V |
+| saturation | MRC, MRS, MFS, MFC, MPS, MPC, MGD, MGS | both off, 0.9 V | vds - max(vgs - Vth, 0) >= 0.1 V |
+| dum_tracking | OTA, UP alone and DN alone | V_lo, centre, V_hi | abs(V(DUM) - V(OUT)) <= 3 mV |
+| equal_drain | DN source against MRS, MFS against MRS, UP source against MPS | both off, 0.9 V | within 0.05 V |
+| random_mismatch | UP and DN paths | 0.9 V | 1.26 x 3 sigma_est + abs(systematic) <= 6% |
+| ota_offset | OTA | both off, 0.9 V | 1.26 x 3 sigma_est <= 6 mV |
+| supply_current | block | both off, 0.9 V | at most 200 uA |
+| pump_current_min, _max | UP and DN | 0.9 V | 45 uA to 55 uA |
+| area | core, by the area model of section 6.5 | | at most 5000 um2 |
+| phase_margin | OTA, ota bench | 0.45 V, 0.9 V, 1.35 V in three drive states | at least 60 deg |
+| charge_min, _max | lone 1 ns UP and DN pulses, short pulse bench | 0.9 V | 45 fC to 55 fC |
+| net_charge | simultaneous 1 ns pulses, short pulse bench | 0.9 V | at most 10 fC |
+| overlap_min, _max | both steering pairs, short pulse bench | both edges | 10 ps to 150 ps |
+
+The last four rules are transient or AC figures, which a front checks at each solution rather than in every gradient. The others come from one DC bench.
+
+The saturation rule is evaluated with UP on alone and DN on alone. Each state steers one stage to OUT and the other to DUM, so together they hold every stage device in both steering positions, as both pumps on and both pumps off do. At fs_1v62_125 the margins of every stage device with both on and both off lie within 0.14 mV of those of the two single states, and the OTA's quiescent margins lie between its margins while it sources and sinks the pump current (tests/test_charge_pump_sim.py).
+
+sigma_est of the pump mismatch adds, by Pelgrom's law, the DN source, MFS, MPS and UP source groups, each from its own gm/I at the operating point and its whole gate area. MRS sets both currents alike and cancels, and the cascodes are degenerated by their sources and left out. sigma_est of the offset adds the current error of every device that feeds the OTA's summing nodes (both input pairs with their crossover devices, the top sources and the bottom sources) and divides it by the input pairs' transconductance.
+
+### 6.3 Evaluator
+
+lompar/evaluate.py writes one deck for each corner of a batch, with the kit's model files of that corner included directly, as the sign-off decks do. The block's subcircuits come from the same netlist generator as the sign-off netlist, with every parameter written as a .param name, and the bench bodies and figure definitions come from the sign-off bench generators. The control block loops over the batch with alterparam and reset, and prints every figure with 15 digits. A figure that is missing, repeated, garbled or printed with fewer than 12 digits, an ngspice error, a time step too small and a non-zero exit all raise an error that names the corner, the vector and the run folder. Each run has its own folder under build/evaluate, its own start-up file with the sign-off's settings and one thread, and the runs of a batch are spread over a concurrent.futures executor with one worker a core (LOMPAR_JOBS sets another count, and any executor may be passed).
+
+The DC rules come from one sweep of a control voltage, which drives UP alone at V_lo, the centre, V_hi and 0.9 V, then DN alone at the same points, then both off at 0.9 V, with the solver tightened to reltol = 1e-6, abstol = 1e-15 and vntol = 1e-9. The OTA and short pulse benches keep the sign-off's own settings, because their figures are checked at solutions and must match the sign-off. The UP overlap at ss_1v62_m40 reads 147.8 ps at the sign-off's settings and 159.4 ps at the tightened ones.
+
+The kit's transistor models are binned in length and width. A length written as a .param expression is binned up to about 2 nm above the kit's edge (0.5 um reads as the lower bin until 0.5015 um, where a literal 0.5 um reads as the upper one), so a size within 5 nm of an edge is differenced downwards, and the rule report names every size within one difference step of an edge.
+
+`make bench-evaluate` prints the cost on one thread with a batch of 18 at tt, split into loading, each reset and each vector's analyses. The figures of the committed sizing are given in the table below.
+
+| Bench | Seconds a vector | Loading (once) | Each reset | Analyses of a vector |
+|---|---|---|---|---|
+| DC rules | 0.844 | 0.343 | 0.144 | 0.688 |
+| short pulse bench | 0.918 | 0.408 | 0.178 | 0.727 |
+
+The goal of 0.6 s a vector for the DC rules is not reached. Newton's method from the previous sweep point never converges with the OTA in the loop, so every point of the sweep ends in gmin stepping, and the nine points cost about as much as nine separate operating points. With the OTA replaced by an ideal follower (a diagnostic deck, not kept), the same sweep took 0.17 s and needed no gmin stepping. Ending Newton after 20 iterations instead of ngspice's default saved about a third, and 10 iterations were slower, because gmin stepping uses the same limit. A larger limit, a shunt conductance and looser tolerances did not help, and skipping gmin stepping fell back to a pseudo-transient start that took 40 s.
+
+### 6.4 Mismatch coefficients
+
+`make pelgrom` (benches/pelgrom.py) fits the Pelgrom coefficients of the four transistor kinds from a fixed-seed Monte Carlo of 200 pairs at each of four sizes, at tt, 27 C and 1.8 V, and writes benches/pelgrom.toml. Each size is one deck of 400 instances, each of which draws its own threshold. The coefficients are given in the table below, for one device, as sigma = A / sqrt(W L fingers).
+
+| Device | A_VT (mV um) | Kit threshold term (mV um) | A_beta (% um) |
+|---|---|---|---|
+| nfet_01v8 | 3.719 | 3.356 | 0.387 |
+| pfet_01v8 | 6.064 | 5.856 | 0.832 |
+| nfet_01v8_lvt | 5.603 | 5.456 | 0.540 |
+| pfet_01v8_lvt | 11.092 | 10.89 | 0 |
+
+The kit's mismatch is a threshold term alone, scaled by a weak function of W and L for nfet_01v8. A_beta only absorbs how far the current's response to a threshold shift differs from gm/I, and its fit for pfet_01v8_lvt was negative and is taken as zero.
+
+The estimate of the committed sizing is compared in the table below with the 300-sample `make mc` of section 5.10, and tests/test_charge_pump_sim.py holds it within 20% of both.
+
+| Corner | sigma_est | Monte Carlo sigma, 300 samples | Difference |
+|---|---|---|---|
+| tt | 1.227% | 1.100% | +11.5% |
+| sf_1v62_m40 | 1.489% | 1.339% | +11.2% |
+
+The nfet_01v8 coefficient rests on one seed at each size, and its smallest size drew low. From the kit's own formula these sizes would fit to about 3.93 mV um, 6% above the table.
+
+### 6.5 Area model
+
+`make area` (layout/area_fit.py) draws 2448 device rows and 151 stages of each kind with the layout generators and fits each row's width and height and each stage's ring, channel and shield, and writes layout/area_fit.toml. layout/area.py gives the area of each part from it. The drawn output stages are reproduced within 0.001%. The bias network, the steering driver and the OTA are not drawn yet, so their areas are estimates until they are, from their device rows times a stated overhead (1.6 for the bias network, 2.0 for the driver and 1.7 for the OTA, against 2.1 and 1.5 for the drawn DN and UP stages). The MIM capacitors lie between met3 and met4 over the OTA's devices, so the OTA takes the larger of its devices and its capacitors with their spacing. The KLayout deck of the kit holds a rule (capm.10) against a capacitor over diffusion, poly, li or met1 that the sign-off deck does not, so this assumption waits for the OTA's layout.
+
+The area of each part of the committed sizing is given in the table below, from `lompar rules blocks/charge_pump`.
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| cp_dn_stage | 741.3 | drawn, model within 0.001% |
+| cp_up_stage | 893.5 | drawn, model within 0.001% |
+| cp_bias | 2028.3 | estimate, not drawn |
+| cp_driver | 224.7 | estimate, not drawn |
+| cp_ota | 5698.8 | estimate, not drawn (capacitors alone 1731.0) |
+| core | 9586.6 | against 5000 |
+
+### 6.6 Rule report of the designer's sizing
+
+The committed sizing meets 118 of the 119 rules at all 21 corners in `make rules`, and misses the area row by 4587 um2. The tightest rules are given in the table below.
+
+| Rule | Worst margin | At |
+|---|---|---|
+| area(core) | -4587 um2 | |
+| saturation(up_cascode:hi) | 6.6 mV | ss_1v62_m40 |
+| saturation(up_source:hi) | 7.0 mV | ff_1v62_m40 |
+| saturation(dn_cascode:lo) | 15.1 mV | ss_1v62_125 |
+| random_mismatch(pump) | 0.17% | sf_1v62_m40 |
+| saturation(ota_top_1, ota_top_2) | 18.9 mV | fs_1v98_m40 |
+| saturation(dn_source:lo) | 20.3 mV | ff_1v62_125 |
+| ota_offset(ota) | 0.32 mV | sf_1v98_m40 |
+| overlap_max(up) | 2.4 ps | ss_1v62_m40 |
+| phase_margin(ota) | 5.0 deg | sf_1v62_m40 |
+
+The first cut of the sizing met only 79 of the rules. The DN sources sat 0.13 V above ground at tt (59 mV short of the saturation rule at ff_1v62_125), the UP cascode was in triode at 1.35 V from 1.62 V (137 mV short at ss_1v62_125), the OTA's bottom sources were 108 mV short, its top sources and a top cascode 41 mV and 27 mV short, and both estimates missed (mismatch 0.34%, offset 0.16 mV). The changes that followed are listed in the table below. Every block row still holds on the schematic at 21 corners and every stage row after extraction (sections 5.6, 5.7 and 8.3).
+
+| Group | First cut | Now | Reason |
+|---|---|---|---|
+| dn_stage.source | 10/1.0 | 10/1.6 | off the bin edge, lower gm/I for the mismatch estimate |
+| dn_stage.cascode | 5 x 10/1.0 | 15 x 10/1.05 | near weak inversion, so source and cascode both clear 0.45 V |
+| up_stage.source | 10/1.0 | 14.3/0.75 | W/L near 19, in weak inversion at 1.35 V |
+| up_stage.cascode | 10/1.0 | 11.4/0.6 | W/L near 19, in weak inversion at 1.35 V |
+| bias.rn, bias.rp | 17.5 um, 25 um | 26 um, 15.6 um | source drains centred between source and cascode limits |
+| ota.cascode_gate_p | 0.42/0.65 | 0.42/1.1 | lowers A1 and A2, room for the top sources when cold |
+| ota.bottom_gate_n | 0.42/10 | 0.42/14 | raises VCN, and with it B1 and B2 |
+| ota.bottom | 6/6 | 12/6 | bottom sources in saturation (24/6 cut the phase margin to 29 deg) |
+| ota.ab_p, ota.copy_p | 6/1, 12/1 | 20/1.05, 24/1.05 | drive of MO1 while the OTA sinks, room for MS4 |
+| ota.out_p, ota.replica_p | 6 x 10/1, 5.2/1 | 3 x 10/1.05, 2.6/1.05 | same output current at a higher gate drive |
+| ota.pair_n | 10/3 | 13/3 | offset row |
+| ota.hold | 3 x 10/9 | 3 x 10/6 | 153 um2 saved, net charge 3.7 fC to 4.3 fC |
+
+The area row is out of reach with this OTA and bias network. The first cut's stages, bias network and driver already took 3346 um2, and the two 29 um x 29 um capacitors, which set the compensation, take 1731 um2, so the core could not fall below 5077 um2 before any rule was met. The rules then fixed the gate area of the sources (the UP devices must run at a W/L near 19, and the mismatch row sets their area), and each source group is copied again in the bias network. Three resizings were tried, as listed in the table below.
+
+| Attempt | Change | Area reached | Stopped by |
+|---|---|---|---|
+| 1 | OTA trimmed by the rules alone: PMOS tail halved, pair_p 2.5 um wide, top sources 7.5/3, bottom 9/6, hold 3 um long, pair_n 8 um wide | 7142 um2, every row met; 6943 um2 one step further | ota_offset (-0.05 mV at ff_1v98_m40) |
+| 2 | stage and bias sources shrunk: UP sources 11.4/0.6, DN sources 1.3 um long | 9337 um2 and 9513 um2 | random_mismatch (-0.76% and -0.13%) |
+| 3 | OTA trimmed with its PMOS side kept: pair_n 11 um and then 10 um wide, hold 3 um long, copy_p 12 um wide, Miller capacitors 20 um x 20 um | 9244 um2 met, 9174 um2 | ota_offset (-0.002 mV at sf_1v98_m40), phase margin 49 deg with the smaller capacitors |
+
+Attempt 1 was not kept. The offset rule is judged at 0.9 V, where the NMOS pair works, and below VM (about 0.7 V) the PMOS pair works and no rule or row judges the offset. By the same Pelgrom estimate, 1.26 x 3 sigma of the offset there is 8.2 mV for the first cut, 7.95 mV for the committed sizing and 32.6 mV for attempt 1, against the 6 mV that the net-charge budget of section 5.6 assumes. The PMOS pair, its tail and the top sources are therefore kept at their first sizes, and the offset below VM stays an open finding. The area row stands in signoff/pending with its best figure.
+
+### 6.7 Second simulation
+
+tests/test_charge_pump_sim.py compares the evaluator at the designer's sizing with `signoff sim signoff/charge_pump.toml dc --schematic` at tt. The largest differences are given in the table below.
+
+| Figure | Limit | Largest difference |
+|---|---|---|
+| I_UP and I_DN at 0.9 V | 1% | 1.3e-9% |
+| mismatch at 0.9 V and worst over the window | 0.05 points | 1.7e-9 points |
+| DUM error at six points, and offset with both off | 0.05 mV | 1.0e-8 mV |
+| supply current | 1% | 2.5e-9% |
+
+The two agree to the ninth digit, because both run the same netlist with the same models, and differ only in the solver tolerances. tests/test_charge_pump_sim.py also works one saturation margin out by hand from the printed vds, vgs and Vth of the DN source at the window's lower edge, and compares each parameter kind's forward difference at steps of 1e-3 and 2.5e-4.
+
+## 7 Cells
 
 The output stages are drawn as cells of their own, placed later in the top cell charge_pump. Their ports are listed in the tables below.
 
@@ -287,9 +449,9 @@ The UP output stage cp_up_stage has the following ports.
 | DUM | inout | dummy node, held at the OUT voltage |
 | VDD | supply | supply and n-well ring |
 
-## 7 Output stages
+## 8 Output stages
 
-### 7.1 Topology and sizing
+### 8.1 Topology and sizing
 
 Each stage holds five source units, one static cascode and a pair of single-type steering switches at the cascode drain Y. The DN stage uses nfet_01v8 throughout, and the UP stage pfet_01v8. A switch is strong at the window edge where its stack is tight (DN at 0.45 V, UP at 1.35 V) and drops at most 20 mV there. At the other edge it works as a second cascode, which its stack has the headroom for. No bleed transistor is needed, because no node of the stage is left idle while its path is open.
 
@@ -303,7 +465,7 @@ Widths are per finger. The sizes are kept in blocks/charge_pump/sizing.toml, fro
 
 The DN switch was widened from 2 x 2.5/0.15, which dropped 23.4 mV at ss_1v62_125 on the schematic (`signoff sim signoff/charge_pump.toml stage_dc --schematic`). The cascodes were lengthened from 0.5 um to 1 um, and the UP cascode widened from 10 to 20 fingers, for the current at the window edges (section 5.2). The saturation rule of the sizing problem then moved every group again (section 6.6). At 1.35 V from 1.62 V the UP source, cascode and switch share 0.27 V, so both UP groups run at a W/L near 19 in weak inversion, where each needs only the rule's 0.1 V. The DN stack has room for more overdrive, so its sources are longer, which also lowers their share of the mismatch estimate, and 15 cascode fingers keep the DN cascode near weak inversion at 0.45 V.
 
-### 7.2 Layout
+### 8.2 Layout
 
 Each stage lies inside a closed tap ring (p+ for the DN stage, n+ in the n-well for the UP stage). The source units fill one row, or several equal rows where that gives a smaller cell (one row in both stages at these sizes), each with a dummy finger at both ends whose gate is tied to the rail, and a tap strip of the rail runs above every source row, so no diffusion lies further than 14.9 um from a tap. The cascode and the switch pair share one band above them, and the switches share the Y diffusion. A rail bar in poly, li1, met1 and met2 runs across the ring under that band, and a rail wall of the same layers stands between the cascode and the switches. The trunks of the bias, cascode gate, X, Y, OUT and DUM nets run left of the ring and the switch gate trunks right of it, so the rail lies between every switch gate line and every bias line. Every port is labelled on met1 in the top cell. The figures below come from `signoff run signoff/charge_pump.toml` on the committed sources.
 
@@ -323,7 +485,7 @@ The coupling from each switch gate to each bias or cascode-gate net is read from
 
 Magic couples only facing edges, so a shielded pair reads as zero. The nearest approach is a switch gate bar about 1.1 um from the cascode poly, behind the rail wall.
 
-### 7.3 Characterisation
+### 8.3 Characterisation
 
 Two benches drive the extracted stages from a copy of the block's bias network (section 5.2), written into each deck under a name of its own and fed an ideal 10 uA, so that the stages can be judged after extraction before the bias network is drawn. stage_dc holds both pumps on with OUT and DUM swept together over 0.45 V, 0.9 V and 1.35 V. stage_pulse holds OUT and DUM at 0.9 V and applies one 1 ns pulse after the DC operating point in each of three drive cases, and a train of twenty at 25 MHz in the first. In the overlap case the steering pair is make-before-break with 100 ps of overlap at each edge, and the mean of the two gate widths is 1 ns. In the late and early cases the OUT gate is exactly 1 ns wide and its complement comes 80 ps late or 80 ps early, as from a PFD that forms the complement with one inverter, so one edge of each pulse breaks before it makes. Each case has its own bias and stages. The transient uses Gear integration, because the trapezoidal rule left a spurious current of tens of nA on the sources that hold OUT after each train pulse. The idle current, averaged over 5 ns before each pulse, is taken off every charge.
 
@@ -353,7 +515,7 @@ Each stage may move its output current by 1% between the window centre and eithe
 
 Both stages share each overlap alike between their switches, and the OUT switch carries 50.2 fC (DN) and 50.6 fC (UP) in all. Y moves by at most 28 mV (DN) and 37 mV (UP) from its rest level during the pulse at tt, and by at most 43 mV at sf_1v98_125, from the same run.
 
-### 7.4 Source-side record
+### 8.4 Source-side record
 
 The first stages steered each source between two cascodes at the cascode sources, with a bleed transistor of about 1 uA on each cascode source. The figures in this section were measured on commit 3c83044 by `signoff run` and by that commit's `make study`, and they are the reason the topology changed. After extraction a lone pulse delivered 43.6 fC (DN, sf_1v98_m40) and 59.8 fC (UP, sf_1v98_125). The switch drops were 15.0 mV and 13.8 mV and the rest losses 0.15 fC and 0.53 fC.
 
@@ -370,16 +532,16 @@ Without the bleed transistors the idle cascode source drifted during a long rest
 
 A half-size dummy switch on each OUT cascode source, driven by the exact complement of the OUT switch gate, took 5 fC to 7 fC off the UP excess and made the DN deficit larger (tt: DN 45.2 fC to 43.5 fC, UP 56.6 fC to 51.7 fC, extracted). Ammeters on the switches showed that the DN DUM switch took 6.7 fC of the 8.1 fC of the end overlap at tt, against 6.3 fC of 12.1 fC in the UP stage, because the idle cascode source sat 89 mV above the source drain (DN) and 79 mV below it (UP). The drawn stages also ran DNB beside NBIAS and UPB beside PBIAS (4.09 fF and 4.35 fF).
 
-## 8 Repository
+## 9 Repository
 
 The project's folders are listed in the table below.
 
 | Folder | Contents |
 |---|---|
-| lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, command line |
-| blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part |
-| benches/ | bench generators, the generated ngspice decks, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, plots) |
-| layout/ | kit tables, device generators, the output stage generator and the coupling report |
+| lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, evaluator, Pelgrom table reader, rule report, command line |
+| blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part, sizing problem |
+| benches/ | bench generators, the generated ngspice decks, the kit's Pelgrom table and its pair Monte Carlo, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, plots, evaluator cost) |
+| layout/ | kit tables, device generators, the output stage generator, the coupling report and the area model with its fit |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | design review table and the datasheet plots |
