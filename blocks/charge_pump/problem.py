@@ -4,7 +4,6 @@
 
 import copy
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -196,7 +195,7 @@ class ChargePump(Problem):
         super().__init__(parameters, objectives, self.dc_rules(names), names,
                          title="Charge pump: UP/DN mismatch against output window")
         self.solution_rules = self.transient_rules(names)
-        for name, (part, group, key) in ((name, target) for name, target, _, _ in SIZES):
+        for name, (part, group, key), _, _ in SIZES:
             value = self.sizes[part][group][key]
             if not self.lo[self.index(name)] <= value <= self.hi[self.index(name)]:
                 raise EvaluationError(f"the designer's {part}.{group}.{key} = {value} lies "
@@ -212,6 +211,7 @@ class ChargePump(Problem):
         return np.array(values + [default for _, _, _, default in WINDOW], dtype=float)
 
     def cells(self, names):
+        """The block's subcircuits with every size of SIZES as a .param name."""
         return "\n".join(netlist.parametric(self.sizes, self.names)) + "\n"
 
     def sized(self, point):
