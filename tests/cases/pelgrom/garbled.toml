@@ -1,4 +1,4 @@
-# Hand-written table whose nfet_01v8 section is cut short
+# Test table whose nfet_01v8 section is cut short
 
 [nfet_01v8
 a_vt   = 5.0

@@ -1,4 +1,4 @@
-# Hand-written table without pfet_01v8_lvt
+# Test table without pfet_01v8_lvt
 
 [nfet_01v8]
 a_vt   = 5.0

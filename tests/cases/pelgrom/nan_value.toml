@@ -1,4 +1,4 @@
-# Hand-written table with a_beta of nfet_01v8 not a number
+# Test table with a_beta of nfet_01v8 not a number
 
 [nfet_01v8]
 a_vt   = 5.0

@@ -1,4 +1,4 @@
-# Hand-written table with a_vt of nfet_01v8_lvt just below zero
+# Test table with a_vt of nfet_01v8_lvt just below zero
 
 [nfet_01v8]
 a_vt   = 5.0

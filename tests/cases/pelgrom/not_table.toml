@@ -1,4 +1,4 @@
-# Hand-written table whose nfet_01v8 is a number, not a section
+# Test table whose nfet_01v8 is a number, not a section
 
 nfet_01v8 = 5.0
 

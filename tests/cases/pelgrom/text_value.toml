@@ -1,4 +1,4 @@
-# Hand-written table with a_vt of pfet_01v8 written as text
+# Test table with a_vt of pfet_01v8 written as text
 
 [nfet_01v8]
 a_vt   = 5.0

@@ -1,4 +1,4 @@
-# Hand-written table of round coefficients for the reader's tests
+# Test table of round coefficients for the reader's tests
 
 [nfet_01v8]
 a_vt   = 5.0
