@@ -247,6 +247,14 @@ def parse(output, expected, where):
 # Runs
 # ============================================================================
 
+def cores():
+    """Cores this process may run on, which taskset or a cgroup can narrow."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 @dataclass
 class Timing:
     """Wall seconds of one ngspice run and its batch size."""
@@ -336,7 +344,7 @@ class Evaluator:
             raise EvaluationError(f"{bench.name}: the batch is empty")
         executor, own = self.executor, False
         if executor is None:
-            jobs = self.jobs or int(os.environ.get("LOMPAR_JOBS", 0) or os.cpu_count() or 1)
+            jobs = self.jobs or int(os.environ.get("LOMPAR_JOBS", 0) or cores())
             executor, own = ThreadPoolExecutor(max_workers=jobs), True
         try:
             futures = {corner.name: executor.submit(self.run_one, bench, corner, vectors)
