@@ -255,6 +255,16 @@ def cores():
         return os.cpu_count() or 1
 
 
+def workers():
+    """LOMPAR_JOBS, or one worker a core."""
+    text = os.environ.get("LOMPAR_JOBS", "").strip()
+    if not text:
+        return cores()
+    if not text.isdigit() or int(text) < 1:
+        raise EvaluationError(f"LOMPAR_JOBS = {text!r} is not a whole number of at least 1")
+    return int(text)
+
+
 @dataclass
 class Timing:
     """Wall seconds of one ngspice run and its batch size."""
@@ -344,7 +354,7 @@ class Evaluator:
             raise EvaluationError(f"{bench.name}: the batch is empty")
         executor, own = self.executor, False
         if executor is None:
-            jobs = self.jobs or int(os.environ.get("LOMPAR_JOBS", 0) or cores())
+            jobs = self.jobs or workers()
             executor, own = ThreadPoolExecutor(max_workers=jobs), True
         try:
             futures = {corner.name: executor.submit(self.run_one, bench, corner, vectors)

@@ -206,3 +206,16 @@ def test_run_takes_any_executor(tmp_path):
     values = evaluator(tmp_path, executor=recorder).run(bench(), [{"width": 1.0},
                                                                  {"width": 2.0}], corners)
     assert recorder.calls == 2 and set(values) == {"tt", "ss_1v62_m40"}
+
+
+@pytest.mark.parametrize("text, count", [("3", 3), ("", None)])
+def test_workers_from_lompar_jobs(monkeypatch, text, count):
+    monkeypatch.setenv("LOMPAR_JOBS", text)
+    assert evaluate.workers() == (count or evaluate.cores())
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5"])
+def test_workers_refuse_a_garbled_count(monkeypatch, text):
+    monkeypatch.setenv("LOMPAR_JOBS", text)
+    with pytest.raises(EvaluationError, match="LOMPAR_JOBS"):
+        evaluate.workers()
