@@ -147,7 +147,7 @@ def rules_body(low="v_lo", high="v_hi", sweep=SWEEP):
     ]
 
 
-def rules_names(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
+def rules_names(devices, quiet_devices, quiet_nodes, sweep=SWEEP):
     """Figures of the rules bench with the sweep index of each."""
     pumped = [index for index, (state, _) in enumerate(sweep) if state != "off"]
     quiet = [index for index, (state, _) in enumerate(sweep) if state == "off"]
@@ -155,19 +155,19 @@ def rules_names(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
     names += [("dn_current", index) for index in pumped if sweep[index][0] == "dn"]
     names += [("dum", index) for index in pumped]
     names += [(name, index) for index in quiet for name in ("supply", "dum")]
-    for chosen, table, points in ((devices, nodes, pumped), (quiet_devices, quiet_nodes, quiet)):
+    for chosen, points in ((devices, pumped), (quiet_devices, quiet)):
         names += [(f"{label}_{quantity}", index) for label, (_, quantities) in chosen.items()
                   for quantity in quantities for index in points]
-        names += [(f"v_{label}", index) for label in table for index in points]
+    names += [(f"v_{label}", index) for label in quiet_nodes for index in quiet]
     return names
 
 
-def rules_control(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
+def rules_control(devices, quiet_devices, quiet_nodes, sweep=SWEEP):
     """The sweep, and every figure printed at its own sweep points.
 
     devices maps a label to an instance path and the quantities read with
-    a pump on, quiet_devices those read with both off, and the nodes maps
-    do the same for node voltages.
+    a pump on, quiet_devices those read with both off, and quiet_nodes the
+    node voltages read with both off.
     """
     every = {**devices, **quiet_devices}
     saved = [f"{path}[{quantity}]" for path, quantities in every.values()
@@ -180,13 +180,12 @@ def rules_control(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
              f"let supply = {SUPPLY_CURRENT}"]
     for label, (path, quantities) in every.items():
         lines += [f"let {label}_{quantity} = {path}[{quantity}]" for quantity in quantities]
-    lines += [f"let v_{label} = v({node})" for label, node in {**nodes, **quiet_nodes}.items()]
-    names = rules_names(devices, nodes, quiet_devices, quiet_nodes, sweep)
-    return lines + print_lines([f"{name}[{index}]" for name, index in names])
+    lines += [f"let v_{label} = v({node})" for label, node in quiet_nodes.items()]
+    return lines + print_lines(rules_figures(devices, quiet_devices, quiet_nodes, sweep))
 
 
-def rules_figures(devices, nodes, quiet_devices, quiet_nodes, sweep=SWEEP):
-    return [f"{name}[{index}]" for name, index in rules_names(devices, nodes, quiet_devices,
+def rules_figures(devices, quiet_devices, quiet_nodes, sweep=SWEEP):
+    return [f"{name}[{index}]" for name, index in rules_names(devices, quiet_devices,
                                                                quiet_nodes, sweep)]
 
 

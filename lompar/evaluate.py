@@ -7,11 +7,10 @@ import os
 import re
 import shutil
 import subprocess
-import time
 import tomllib
 from collections import Counter, defaultdict
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
@@ -82,6 +81,11 @@ def corners(limits_path):
     return found
 
 
+def kit(kit_root=None):
+    """The kit's combined model folder, from PDK_ROOT unless given."""
+    return Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+
+
 def header(corner, kit_root=None, mismatch=False, seed=1):
     """Kit model files of one corner, included directly rather than by .lib.
 
@@ -89,7 +93,7 @@ def header(corner, kit_root=None, mismatch=False, seed=1):
     call reads the whole library and cost 3.6 s against 0.2 s a start.
     mismatch turns on the kit's random threshold term of every transistor.
     """
-    root = Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    root = kit(kit_root)
     res, cap = SPREADS[corner.res], SPREADS[corner.cap]
     files = [f"continuous/parameters_fet_{corner.process}.spice",
              f"continuous/parameters_res_{res}.spice",
@@ -127,8 +131,7 @@ def bins(device, kit_root=None):
     The kit's subcircuit of each device holds one .model statement a bin,
     with limits in metres.
     """
-    path = Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / \
-        "continuous" / "models_fet.spice"
+    path = kit(kit_root) / "continuous" / "models_fet.spice"
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -266,13 +269,6 @@ def workers():
 
 
 @dataclass
-class Timing:
-    """Wall seconds of one ngspice run and its batch size."""
-    total: float = 0.0
-    vectors: int = 0
-
-
-@dataclass
 class Evaluator:
     """Writes and runs one deck for each corner of a batch.
 
@@ -288,7 +284,6 @@ class Evaluator:
     jobs: int = 0
     ngspice: str = "ngspice"
     kit_root: str = None
-    timings: dict = field(default_factory=dict)
 
     def deck(self, bench, corner, vectors):
         if not vectors:
@@ -315,36 +310,28 @@ class Evaluator:
         lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def run_one(self, bench, corner, vectors):
+    def run_one(self, bench, corner, vectors, cells):
         folder = Path(self.folder) / bench.name / corner.name
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        for vector in vectors:
-            missing = [name for name in self.parameters if name not in vector]
-            if missing:
-                raise EvaluationError(f"{bench.name} at {corner.name}: a vector has no "
-                                      f"parameter {missing[0]}")
-        (folder / "cells.spice").write_text(self.cells(self.parameters))
+        (folder / "cells.spice").write_text(cells)
         (folder / "run.sp").write_text(self.deck(bench, corner, vectors))
         (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"),
                        "HOME": str(folder), "OMP_NUM_THREADS": "1",
                        "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
         where = f"{bench.name} at {corner.name} in {folder}"
-        start = time.perf_counter()
         try:
             done = subprocess.run([self.ngspice, "-b", "run.sp"], cwd=folder, env=environment,
                                   capture_output=True, text=True)
         except OSError as error:
             raise EvaluationError(f"{where}: ngspice did not start ({error})") from None
-        seconds = time.perf_counter() - start
         (folder / "run.log").write_text(done.stdout + done.stderr)
         expected = [list(bench.figures(vector)) for vector in vectors]
         values = parse(done.stdout + "\n" + done.stderr, expected, where)
         if done.returncode:
             raise EvaluationError(f"{where}: ngspice exited with {done.returncode}")
-        self.timings[(bench.name, corner.name)] = Timing(seconds, len(vectors))
         return values
 
     def run(self, bench, vectors, corners):
@@ -352,12 +339,17 @@ class Evaluator:
         vectors = list(vectors)
         if not vectors:
             raise EvaluationError(f"{bench.name}: the batch is empty")
+        for vector in vectors:
+            missing = [name for name in self.parameters if name not in vector]
+            if missing:
+                raise EvaluationError(f"{bench.name}: a vector has no parameter {missing[0]}")
+        cells = self.cells(self.parameters)
         executor, own = self.executor, False
         if executor is None:
             jobs = self.jobs or workers()
             executor, own = ThreadPoolExecutor(max_workers=jobs), True
         try:
-            futures = {corner.name: executor.submit(self.run_one, bench, corner, vectors)
+            futures = {corner.name: executor.submit(self.run_one, bench, corner, vectors, cells)
                        for corner in corners}
             return {name: future.result() for name, future in futures.items()}
         finally:

@@ -277,8 +277,8 @@ class ChargePump(Problem):
         return evaluate.Bench(
             "rules", "Charge pump sizing rules across the window",
             dc.rules_body(sweep=sweep),
-            lambda vector, corner: dc.rules_control(devices, {}, quiet, quiet_nodes, sweep),
-            lambda vector: dc.rules_figures(devices, {}, quiet, quiet_nodes, sweep),
+            lambda vector, corner: dc.rules_control(devices, quiet, quiet_nodes, sweep),
+            lambda vector: dc.rules_figures(devices, quiet, quiet_nodes, sweep),
             options=f"{evaluate.OPTIONS} {RULES_OPTIONS}".strip())
 
     def pulse_bench(self):
@@ -337,9 +337,9 @@ class ChargePump(Problem):
                           for bound in ("min", "max")]
         return rules
 
-    def corner_rows(self, figures, point):
+    def corner_rows(self, figures, point, sizes=None):
         """Rule values and objectives of one point at one corner."""
-        sizes = self.sized(point)
+        sizes = self.sized(point) if sizes is None else sizes
         window = point[self.index("v_hi")] - point[self.index("v_lo")]
         quiet = QUIET
         rows = []
@@ -414,23 +414,22 @@ class ChargePump(Problem):
     def evaluate(self, points, corners=None):
         points = np.atleast_2d(np.asarray(points, dtype=float))
         results = self.simulate(self.rules_bench(), points, corners)
-        names = [corner.name for corner in self.corner_list
-                 if corners is None or corner.name in corners]
         rules = np.full((len(points), len(self.rules)), np.nan)
         objectives = np.full((len(points), self.scenarios, 2), np.nan)
-        per_corner = (len(self.rules) - 1) // len(self.corner_list)
+        per_corner = (len(self.rules) - 1) // len(self.corners)
         for index, point in enumerate(points):
-            for name in names:
-                position = [corner.name for corner in self.corner_list].index(name)
-                rows, objective = self.corner_rows(results[name][index], point)
+            sizes = self.sized(point)
+            for name, figures in results.items():
+                position = self.corners.index(name)
+                rows, objective = self.corner_rows(figures[index], point, sizes)
                 rules[index, position * per_corner:(position + 1) * per_corner] = rows
                 objectives[index, position] = objective
-            rules[index, -1] = self.area_row(point)
+            rules[index, -1] = self.area_row(point, sizes)
         return Evaluation(objectives, rules)
 
-    def area_row(self, point):
+    def area_row(self, point, sizes=None):
         try:
-            return AREA_MAX - area.total(self.sized(point))
+            return AREA_MAX - area.total(self.sized(point) if sizes is None else sizes)
         except area.AreaError as error:
             raise EvaluationError(f"area model: {error}") from None
 
@@ -439,13 +438,11 @@ class ChargePump(Problem):
         points = np.atleast_2d(np.asarray(points, dtype=float))
         margins = self.simulate(self.ota_bench(), points, corners)
         charges = self.simulate(self.pulse_bench(), points, corners)
-        names = [corner.name for corner in self.corner_list
-                 if corners is None or corner.name in corners]
-        per_corner = len(self.solution_rules) // len(self.corner_list)
+        per_corner = len(self.solution_rules) // len(self.corners)
         rules = np.full((len(points), len(self.solution_rules)), np.nan)
         for index in range(len(points)):
-            for name in names:
-                position = [corner.name for corner in self.corner_list].index(name)
+            for name in charges:
+                position = self.corners.index(name)
                 rows = self.solution_rows(margins[name][index], charges[name][index])
                 rules[index, position * per_corner:(position + 1) * per_corner] = rows
         return rules
