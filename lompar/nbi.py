@@ -104,9 +104,7 @@ class Model:
         # Steps stay inside the box, one-sided away from its edge
         step = self.settings.step or self.problem.step
         steps = np.where(x + step <= 1.0, step, -step)
-        # A circuit problem turns a step back where it would cross a model bin edge
-        if hasattr(self.problem, "steps"):
-            steps = np.asarray(self.problem.steps(self.problem.unscale(x), steps), dtype=float)
+        steps = np.asarray(self.problem.steps(self.problem.unscale(x), steps), dtype=float)
         scaled = np.vstack([x, x + np.diag(steps)])
         points = self.problem.unscale(scaled)
         evaluation = checked(self.problem, points, self.problem.evaluate(points))

@@ -126,6 +126,13 @@ class Problem:
     def evaluate(self, points):
         raise NotImplementedError
 
+    def steps(self, point, steps):
+        """Difference steps in the scaled parameters at point, own units.
+
+        A circuit problem turns back a step that would cross a model bin edge.
+        """
+        return steps
+
     # Scaling to the unit box
     def unscale(self, x):
         return self.lo + np.asarray(x, dtype=float) * (self.hi - self.lo)
