@@ -34,50 +34,85 @@ def mismatch(up, dn):
     return f"200 * ({up} - {dn}) / ({up} + {dn})"
 
 
-def index(volts):
+def index(volts, low=LOW, step=STEP, high=HIGH):
     """Sweep point of an output voltage."""
-    position = (volts - LOW) / STEP
-    if abs(position - round(position)) > 1e-9 or not LOW <= volts <= HIGH:
+    position = (volts - low) / step
+    if abs(position - round(position)) > 1e-9 or not low - 1e-12 <= volts <= high + 1e-12:
         raise ValueError(f"{volts} V is not a point of the sweep")
     return int(round(position))
 
 
-def deck():
-    mid = index(MIDDLE)
+def deck(low=LOW, high=HIGH):
+    """The dc bench over a window, the specification's by default.
+
+    Another window is swept in six equal steps. Where 0.9 V is no point of
+    that sweep, the pump currents at 0.9 V come from two sweeps of one point
+    after the three of the window.
+    """
+    if not (0.0 < low < MIDDLE < high):
+        raise ValueError(f"window {low} V to {high} V does not hold {MIDDLE} V")
+    default = (low, high) == (LOW, HIGH)
+    step = STEP if default else (high - low) / 6
+    points = [index(volts, low, step, high) for volts in (low, (low + high) / 2, high)]
+
+    # ngspice drops the last point of a sweep whose step does not divide
+    # the span exactly in binary, so another window's step is shortened by
+    # one part in 1e9, which ends the sweep a few nanovolts short of HIGH.
+    sweep = (f"{low:g} {high:g} {step:g}" if default
+             else f"{low:.15g} {high:.15g} {step * (1 - 1e-9):.15g}")
+    try:
+        mid = index(MIDDLE, low, step, high)
+        up_mid, dn_mid = f"dc1.i_up[{mid}]", f"dc2.i_dn[{mid}]"
+    except ValueError:
+        mid = None
+        up_mid, dn_mid = "dc4.i_up[0]", "dc5.i_dn[0]"
+
     # Sweeps dc1 (UP on alone), dc2 (DN on alone) and dc3 (both off, at the
     # centre alone), each kept under its plot name so the later lines can
     # combine them. The inputs are switched by alter, because a reset
     # parses the deck again.
     control = [
         "set num_threads=1",
-        f"dc Vout {LOW:g} {HIGH:g} {STEP:g}",
+        f"dc Vout {sweep}",
         f"let i_up = {I_UP}",
         f"let dum_up = {DUM_ERROR}",
         "let level = v(vdd)[0]",
         'set level = "$&level"',
         "alter vup 0",
         "alter vdn $level",
-        f"dc Vout {LOW:g} {HIGH:g} {STEP:g}",
+        f"dc Vout {sweep}",
         f"let i_dn = {I_DN}",
         f"let dum_dn = {DUM_ERROR}",
         "alter vdn 0",
         f"dc Vout {MIDDLE:g} {MIDDLE:g} {STEP:g}",
         f"let iq = {SUPPLY_CURRENT}",
         f"let dum_off = {DUM_ERROR}",
+    ]
+    if mid is None:
+        control += [
+            "alter vup $level",
+            f"dc Vout {MIDDLE:g} {MIDDLE:g} {STEP:g}",
+            f"let i_up = {I_UP}",
+            "alter vup 0",
+            "alter vdn $level",
+            f"dc Vout {MIDDLE:g} {MIDDLE:g} {STEP:g}",
+            f"let i_dn = {I_DN}",
+            "alter vdn 0",
+        ]
+    control += [
         "",
         "* pump currents and their mismatch",
-        f"let i_up_ua = 1e6 * dc1.i_up[{mid}]",
-        f"let i_dn_ua = 1e6 * dc2.i_dn[{mid}]",
+        f"let i_up_ua = 1e6 * {up_mid}",
+        f"let i_dn_ua = 1e6 * {dn_mid}",
         f"let mismatch = abs({mismatch('dc1.i_up', 'dc2.i_dn')})",
         "let mismatch_pct = vecmax(mismatch)",
-        f"let mismatch_mid_pct = {mismatch(f'dc1.i_up[{mid}]', f'dc2.i_dn[{mid}]')}",
+        f"let mismatch_mid_pct = {mismatch(up_mid, dn_mid)}",
         "let iq_ua = 1e6 * iq",
         "print i_up_ua i_dn_ua mismatch_pct mismatch_mid_pct iq_ua",
         "",
         "* DUM against OUT with one pump on, at the window edges and centre",
     ]
-    for volts in EDGES:
-        point = index(volts)
+    for point in points:
         control += [
             f"let dum_error_mv = 1e3 * abs(dc1.dum_up[{point}])",
             "print dum_error_mv",
@@ -98,8 +133,10 @@ def deck():
         "",
         "Xcp vdd 0 iref up dn out charge_pump",
     ]
-    return frame.deck("dc", "Charge pump, pump currents, mismatch over the window and supply "
-                      "current", body, control)
+    title = "Charge pump, pump currents, mismatch over the window and supply current"
+    if (low, high) != (LOW, HIGH):
+        title = f"Charge pump dc bench over the window {low:.6g} V to {high:.6g} V"
+    return frame.deck("dc", title, body, control)
 
 
 # ============================================================================
@@ -194,9 +231,15 @@ def print_lines(names, width=8):
             for start in range(0, len(names), width)]
 
 
-def write(out_path=DECK):
-    Path(out_path).write_text(deck())
+def write(out_path=DECK, low=LOW, high=HIGH):
+    Path(out_path).write_text(deck(low, high))
 
 
 if __name__ == "__main__":
-    write()
+    import argparse
+    parser = argparse.ArgumentParser(description="Write the dc bench deck.")
+    parser.add_argument("--window", nargs=2, type=float, metavar=("LOW", "HIGH"),
+                        default=(LOW, HIGH), help="output window in V")
+    parser.add_argument("--out", default=DECK)
+    args = parser.parse_args()
+    write(args.out, *args.window)

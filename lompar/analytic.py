@@ -107,13 +107,15 @@ class KnownFront:
 
 class FormulaProblem(Problem):
     def __init__(self, title, parameters, objectives, rules, corners,
-                 objective_formulas, rule_formulas, front=None, step=1e-3):
-        super().__init__(parameters, objectives, rules, corners, title, step)
+                 objective_formulas, rule_formulas, front=None, step=1e-3, start=None,
+                 settings=None):
+        super().__init__(parameters, objectives, rules, corners, title, step,
+                         start=start, settings=dict(settings or {}))
         self.objective_formulas = objective_formulas
         self.rule_formulas = rule_formulas
         self.front = front
 
-    def evaluate(self, points):
+    def evaluate(self, points, corners=None):
         points = np.atleast_2d(np.asarray(points, dtype=float))
         batch = len(points)
         values = {item.name: points[:, index] for index, item in enumerate(self.parameters)}
@@ -124,6 +126,18 @@ class FormulaProblem(Problem):
         rules = np.empty((batch, len(self.rules)))
         for index, formula in enumerate(self.rule_formulas):
             rules[:, index] = formula(values, batch)
+
+        # Corners not asked for are left unknown, as a simulator leaves them
+        if corners is not None:
+            unknown = [name for name in corners if name not in self.corners]
+            if unknown:
+                raise ProblemError(f"no corner named {unknown[0]!r}")
+            asked = np.isin(self.corners, corners)
+            objectives[:, ~asked, :] = np.nan
+            for index, rule in enumerate(self.rules):
+                corner = rule.name.rpartition("@")[2]
+                if "@" in rule.name and corner not in corners:
+                    rules[:, index] = np.nan
         return Evaluation(objectives, rules)
 
 
@@ -159,7 +173,8 @@ def load(path):
         raise CaseError(f"{path}: no such case file") from None
     except tomllib.TOMLDecodeError as error:
         raise CaseError(f"{path}: not valid TOML ({error})") from None
-    known = {"title", "corners", "step", "parameter", "objective", "rule", "front"}
+    known = {"title", "corners", "step", "start", "settings", "parameter", "objective",
+             "rule", "front"}
     for key in data:
         if key not in known:
             raise CaseError(f"{path}: unknown key {key!r}")
@@ -237,10 +252,21 @@ def load(path):
         if not front.lo < front.hi:
             raise CaseError(f"{where}: lo = {front.lo} is not below hi = {front.hi}")
 
+    start = None
+    if "start" in data:
+        table = data["start"]
+        if not isinstance(table, dict) or sorted(table) != sorted(names):
+            raise CaseError(f"{path}: [start] must give exactly the parameters {names}")
+        start = np.array([number(table, name, f"{path}: [start]") for name in names])
+    settings = data.get("settings", {})
+    if not isinstance(settings, dict):
+        raise CaseError(f"{path}: [settings] is not a table")
+
     try:
         step = number(data, "step", path) if "step" in data else 1e-3
         return FormulaProblem(data.get("title", path.stem), parameters, objectives, rules,
-                              corners, objective_formulas, rule_formulas, front, step)
+                              corners, objective_formulas, rule_formulas, front, step,
+                              start, settings)
     except ProblemError as error:
         raise CaseError(f"{path}: {error}") from None
 

@@ -58,11 +58,30 @@ def run_rules(args):
     return 1 if missed else 0
 
 
+def front_settings(args, problem):
+    """Settings from the command line, then the problem file, then the defaults."""
+    chosen = dict(getattr(problem, "settings", {}) or {})
+    unknown = sorted(set(chosen) - set(nbi.SETTING_NAMES))
+    if unknown:
+        raise ProblemError(f"the problem's settings name {unknown[0]!r}, which is no setting")
+    for name in ("k", "starts", "seed", "maxiter", "max_batches"):
+        value = getattr(args, name)
+        if value is not None:
+            chosen[name] = value
+    if args.all_corners:
+        chosen["kept"] = False
+    return nbi.Settings(**chosen)
+
+
 def run_front(args):
-    problem = load_problem(args.case)
-    settings = nbi.Settings(k=args.k, starts=args.starts, seed=args.seed,
-                            maxiter=args.maxiter, max_batches=args.max_batches)
-    out = Path(args.out or ROOT / "build" / "fronts" / Path(args.case).stem)
+    problem = load_problem(args.case, **({"front": args.front} if args.front else {}))
+    settings = front_settings(args, problem)
+    if args.out:
+        out = Path(args.out)
+    elif Path(args.case).suffix == ".toml":
+        out = ROOT / "build" / "fronts" / Path(args.case).stem
+    else:
+        out = ROOT / "fronts" / Path(args.case).name / (args.front or "front")
     path = out / "front.csv"
     model = nbi.Model(problem, settings)
 
@@ -70,8 +89,9 @@ def run_front(args):
     if args.resume and path.exists():
         done = front.read(path, problem, model)
     elif not args.resume:
-        for stale in (path, out / "front.png"):
+        for stale in (path, out / "front.png", out / "log.txt"):
             stale.unlink(missing_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
     writer = None
 
     def record(point):
@@ -80,28 +100,53 @@ def run_front(args):
             writer = front.Writer(path, problem, model, resume=args.resume)
         writer(point)
 
-    result = nbi.compute(problem, settings, done, record)
+    def journal(text):
+        with (out / "log.txt").open("a") as handle:
+            handle.write(text + "\n")
+
+    model.journal = journal
+    journal(f"run of {problem.title}: {settings}")
+    if done:
+        journal(f"resumed with points {', '.join(str(point.index) for point in done)} "
+                "from front.csv")
+    try:
+        result = nbi.compute(problem, settings, done, record, model=model)
+    except nbi.ConflictError:
+        if not args.resume:
+            path.unlink(missing_ok=True)
+        raise
     activities, checks = sensitivity.analyse(model, result)
     front.write(path, problem, model, result.points)
     sensitivity.write_tables(out, problem, result, activities, checks)
     known = getattr(problem, "front", None)
     front.plot(out / "front.png", problem, model, result.points, known)
+    written = ["front.csv", "front.png", "active.csv", "active.txt", "sensitivity.csv",
+               "log.txt"]
 
     # Baselines on the same minima and weights
-    others = {"weighted_sum": baselines.weighted_sum(model, result),
-              "constraint": baselines.constraint_method(model, result)}
-    for kind, points in others.items():
-        front.write(out / f"{kind}.csv", problem, model, points)
-    lines = spacing_report(out, problem, model)
+    others = {}
+    if settings.baselines:
+        others = {"weighted_sum": baselines.weighted_sum(model, result),
+                  "constraint": baselines.constraint_method(model, result)}
+        for kind, points in others.items():
+            front.write(out / f"{kind}.csv", problem, model, points)
+        written += ["weighted_sum.csv", "constraint.csv"]
+    lines = spacing_report(out, problem, model, others)
     (out / "spacing.txt").write_text("\n".join(lines) + "\n")
-    if len(problem.objectives) == 2:
+    written.append("spacing.txt")
+    if len(problem.objectives) == 2 and others:
         solved = {"nbi": result.points}
         solved.update(others)
         front.compare(out / "compare.png", problem, model,
                       {kind: [point for point in points if point.solved]
                        for kind, points in solved.items()})
+        written.append("compare.png")
 
     report(problem, model, result, known, sys.stdout)
+    for warning in result.warnings:
+        print(f"warning: {warning}")
+    print(f"simulated {model.vectors} vector-corners in this run")
+    journal(f"simulated {model.vectors} vector-corners in this run")
     print()
     print(open(out / "active.txt").read(), end="")
     if checks:
@@ -120,10 +165,7 @@ def run_front(args):
             if point.status in ("infeasible", "failed"):
                 print(f"{kind} point {point.index}: {point.status}: {point.message}")
     print("\n".join(lines))
-    print(f"wrote {out}: front.csv, front.png, active.csv, active.txt, sensitivity.csv, "
-          "weighted_sum.csv, constraint.csv, spacing.txt" + (", compare.png"
-                                                             if len(problem.objectives) == 2
-                                                             else ""))
+    print(f"wrote {out}: {', '.join(written)}")
     good = all(point.status in ("pareto", "weak") for point in result.points)
     return 0 if good and all(item.passed for item in checks) else 1
 
@@ -145,7 +187,7 @@ def known_difference(model, result, activities, known):
     return largest
 
 
-def spacing_report(out, problem, model):
+def spacing_report(out, problem, model, others=None):
     """Spacing of each front file, read back from out."""
     nbi_points = front.read(out / "front.csv", problem, model)
     minima = sorted((point for point in nbi_points if point.kind == "minimum"),
@@ -153,8 +195,10 @@ def spacing_report(out, problem, model):
     names = [item.name for item in problem.objectives]
     f_min, f_max = nbi.normalisation(minima, names)
     lines = []
-    for label, name in (("NBI", "front.csv"), ("weighted sum", "weighted_sum.csv"),
-                        ("constraint method", "constraint.csv")):
+    files = [("NBI", "front.csv")]
+    if others is None or others:
+        files += [("weighted sum", "weighted_sum.csv"), ("constraint method", "constraint.csv")]
+    for label, name in files:
         points = [point for point in front.read(out / name, problem, model)
                   if point.status in front.SOLVED]
         values = [(point.g - f_min) / (f_max - f_min) for point in points]
@@ -166,7 +210,8 @@ def spacing_report(out, problem, model):
 def report(problem, model, result, known, stream):
     names = [item.name for item in problem.objectives]
     head = (["point", "kind"] + [f"w_{name}" for name in names] + ["t"] + names
-            + ["status", "nit", "nfev", "npoints"] + (["distance"] if known else []))
+            + ["status", "nit", "nfev", "npoints", "vectors"]
+            + (["distance"] if known else []))
     print("  ".join(f"{item:>10}" for item in head), file=stream)
     largest = 0.0
     for point in result.points:
@@ -174,7 +219,8 @@ def report(problem, model, result, known, stream):
         cells.append(f"{point.t:.6f}")
         own = model.own(point.g) if point.g is not None else [float("nan")] * len(names)
         cells += [f"{value:.6g}" for value in own]
-        cells += [point.status, str(point.nit), str(point.nfev), str(point.npoints)]
+        cells += [point.status, str(point.nit), str(point.nfev), str(point.npoints),
+                  str(point.vectors)]
         if known:
             if point.g is None:
                 cells.append("-")
@@ -198,11 +244,14 @@ def main(argv=None):
     command.add_argument("case", nargs="?", default=str(DEFAULT_CASE),
                          help="case file (.toml) or block folder; the convex case by default")
     command.add_argument("--out", help="folder for front.csv and front.png")
-    command.add_argument("-k", type=int, default=6, help="points per dimension")
-    command.add_argument("--starts", type=int, default=8)
-    command.add_argument("--seed", type=int, default=1)
-    command.add_argument("--maxiter", type=int, default=100)
-    command.add_argument("--max-batches", type=int, default=400)
+    command.add_argument("--front", help="which front of a block, as its problem names them")
+    command.add_argument("-k", type=int, help="points per dimension (6)")
+    command.add_argument("--starts", type=int, help="hypercube starts (8)")
+    command.add_argument("--seed", type=int)
+    command.add_argument("--maxiter", type=int, help="SLSQP iterations a solve (100)")
+    command.add_argument("--max-batches", type=int, help="batches a solve (400)")
+    command.add_argument("--all-corners", action="store_true",
+                         help="simulate every corner at every step, not the kept ones")
     command.add_argument("--resume", action="store_true",
                          help="keep the points already in front.csv")
     command = commands.add_parser("rules", help="worst margin of every rule of a sizing")

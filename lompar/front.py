@@ -21,7 +21,8 @@ def columns(problem):
             + ["t"]
             + [item.name for item in problem.objectives]
             + [item.name for item in problem.parameters]
-            + ["status", "nit", "nfev", "npoints", "message"])
+            + ["status", "nit", "nfev", "npoints", "vectors", "corners", "transient",
+               "message"])
 
 
 def figure(value):
@@ -34,13 +35,15 @@ def row(problem, model, point):
     own = model.own(point.g) if point.g is not None else [None] * len(problem.objectives)
     params = (problem.unscale(point.x) if point.x is not None
               else [None] * len(problem.parameters))
+    kept = point.extra.get("kept")
+    corners, transient = model.describe(kept) if kept is not None else ([], [])
     return ([str(point.index), point.kind]
             + [figure(value) for value in point.weights]
             + [figure(point.t)]
             + [figure(value) for value in own]
             + [figure(value) for value in params]
             + [point.status, str(point.nit), str(point.nfev), str(point.npoints),
-               point.message])
+               str(point.vectors), " ".join(corners), " ".join(transient), point.message])
 
 
 def write(path, problem, model, points):
@@ -106,7 +109,7 @@ def read(path, problem, model):
                              f"{', '.join(STATUSES)}")
         try:
             index = int(record["point"])
-            counts = [int(record[key]) for key in ("nit", "nfev", "npoints")]
+            counts = [int(record[key]) for key in ("nit", "nfev", "npoints", "vectors")]
         except ValueError:
             raise FrontError(f"{where}: point and counts must be whole numbers") from None
         weights = np.array([parse(record[f"w_{item.name}"], where) for item in problem.objectives])
@@ -125,6 +128,13 @@ def read(path, problem, model):
             point.g = own * model.sign / model.objective_scale
         if len(weights) != n or len(params) != m:
             raise FrontError(f"{where}: wrong number of values")
+        corners, transient = record["corners"].split(), record["transient"].split()
+        unknown = [name for name in corners if name not in problem.corners] + [
+            name for name in transient if name not in [rule.name for rule in model.rules]]
+        if unknown:
+            raise FrontError(f"{where}: kept corner or row {unknown[0]!r} is not of this problem")
+        if corners or transient or not problem.corners:
+            point.extra["kept"] = model.frozen(corners, transient)
         if any(item.index == index for item in points):
             raise FrontError(f"{where}: point {index} appears twice")
         points.append(point)

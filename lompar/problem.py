@@ -36,6 +36,7 @@ class Objective:
     sense: str = "min"
     scale: float = 1.0
     unit: str = ""
+    per_corner: bool = True     # False for a value that no corner changes
 
     @property
     def sign(self):
@@ -76,7 +77,11 @@ class Problem:
     """A sizing problem whose evaluate(points) returns an Evaluation.
 
     points has shape (batch, m) in the parameters' own units. corners is
-    empty for a problem whose objectives have one value each.
+    empty for a problem whose objectives have one value each. An objective
+    that is the largest of several smooth pieces at each corner has pieces
+    scenarios a corner, corner by corner, so that each piece is a row of its
+    own. solution_rules are rows of costly benches, which evaluate_solution
+    returns and which the optimiser checks at solutions only.
     """
     parameters: list
     objectives: list
@@ -84,12 +89,19 @@ class Problem:
     corners: list = field(default_factory=list)
     title: str = ""
     step: float = 1e-3      # forward difference in the scaled parameters
+    pieces: int = 1
+    solution_rules: list = field(default_factory=list)
+    start: object = None    # own start in the parameters' units, or None
+    settings: dict = field(default_factory=dict)
 
     def __post_init__(self):
         check_names("parameter", [item.name for item in self.parameters])
         check_names("objective", [item.name for item in self.objectives])
         check_names("rule", [item.name for item in self.rules])
         check_names("corner", list(self.corners))
+        check_names("rule", [item.name for item in self.rules + list(self.solution_rules)])
+        if not (isinstance(self.pieces, int) and self.pieces >= 1):
+            raise ProblemError(f"pieces {self.pieces!r} is not a whole number of at least 1")
         if not (math.isfinite(self.step) and 0 < self.step < 0.5):
             raise ProblemError(f"difference step {self.step} is not between 0 and 0.5")
         if len(self.objectives) < 2:
@@ -121,9 +133,14 @@ class Problem:
 
     @property
     def scenarios(self):
-        return max(1, len(self.corners))
+        return max(1, len(self.corners)) * self.pieces
 
-    def evaluate(self, points):
+    def evaluate(self, points, corners=None):
+        """Values at the named corners, every one by default; nan elsewhere."""
+        raise NotImplementedError
+
+    def evaluate_solution(self, points, corners=None):
+        """Solution rules, shape (batch, len(solution_rules)), nan elsewhere."""
         raise NotImplementedError
 
     def steps(self, point, steps):
@@ -151,9 +168,17 @@ def check_names(kind, names):
         seen.add(name)
 
 
-def checked(problem, points, evaluation):
-    """The evaluation, refused where a value is missing or not finite."""
+def checked(problem, points, evaluation, rows=None, scenarios=None):
+    """The evaluation, refused where a value is missing or not finite.
+
+    rows and scenarios are masks of the values that were asked for, every
+    one by default; the others may be nan.
+    """
     batch = len(points)
+    rows = np.ones(len(problem.rules), dtype=bool) if rows is None else np.asarray(rows)
+    scenarios = (np.ones(problem.scenarios, dtype=bool) if scenarios is None
+                 else np.asarray(scenarios))
+    wanted = {"objectives": scenarios[None, :, None], "rules": rows[None, :]}
     shapes = {
         "objectives": (evaluation.objectives, (batch, problem.scenarios, len(problem.objectives))),
         "rules":      (evaluation.rules, (batch, len(problem.rules))),
@@ -163,7 +188,7 @@ def checked(problem, points, evaluation):
         if values.shape != shape:
             raise EvaluationError(f"{kind} came back with shape {values.shape}, "
                                   f"expected {shape}")
-        bad = ~np.isfinite(values)
+        bad = ~np.isfinite(values) & wanted[kind]
         if bad.any():
             index = np.argwhere(bad)[0]
             point = ", ".join(f"{item.name}={value:.6g}"

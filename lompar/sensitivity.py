@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import lsq_linear
 
-from lompar.nbi import FrontError, nbi_point
+from lompar.nbi import FrontError, line_rows, nbi_point
 
 RELATIVE = 1e-3         # multiplier that counts, against the largest at the point
 AGREEMENT = 0.2         # re-solve check, relative to the prediction
@@ -69,25 +69,29 @@ def multipliers(model, point, F, normal, f_min, f_max):
     squares, and the point notes it.
     """
     values = point.extra.get("multipliers")
+    kept = point.extra.get("kept")
     problem = model.problem
     settings = model.settings
-    rules = len(problem.rules)
-    lead = model.n * max(1, len(problem.corners))
-    if values is None or len(values) != lead + rules:
+    if kept is None:
+        raise FrontError(f"point {point.index}: no kept corners are known")
+    rows = list(kept.rows)
+    lead = sum(len(item) for item in kept.scenarios)
+    if values is None or len(values) != lead + len(rows):
         got = "none" if values is None else len(values)
         raise FrontError(f"point {point.index}: SLSQP gave {got} multipliers, "
-                         f"expected {lead + rules}")
+                         f"expected {lead + len(rows)}")
     values = np.asarray(values, dtype=float)
 
-    # Gradients of every row over (x, t)
-    sample = model.sample(point.x)
-    span = f_max - f_min
-    value = (sample.g - f_min) / span
-    gap = (F @ point.weights + point.t * normal)[None, :] - value
-    line = -(sample.dg / span[None, :, None]).reshape(-1, model.m)
-    line_t = np.tile(normal, max(1, len(problem.corners)))
+    # Gradients of every kept row over (x, t)
+    model.view = kept
+    try:
+        sample = model.sample(point.x)
+    finally:
+        model.view = None
+    gap, line, line_t = line_rows(model, sample, kept, point.weights, point.t, F, normal,
+                                  f_min, f_max)
     gradients = np.vstack([np.hstack([line, line_t[:, None]]),
-                           np.hstack([sample.dc, np.zeros((rules, 1))])])
+                           np.hstack([sample.dc[rows], np.zeros((len(rows), 1))])])
     goal = np.zeros(model.m + 1)
     goal[-1] = -1.0
 
@@ -95,9 +99,9 @@ def multipliers(model, point, F, normal, f_min, f_max):
     free = np.append(~at_bound, True)
     residual = goal - values @ gradients
     if np.linalg.norm(residual[free]) > STATIONARY:
-        holds = np.concatenate([gap.ravel() <= settings.tolerance if problem.corners
+        holds = np.concatenate([gap <= settings.tolerance if problem.corners
                                 else np.ones(lead, dtype=bool),
-                                np.abs(sample.c) <= model.rule_tolerance])
+                                np.abs(sample.c[rows]) <= model.rule_tolerance[rows]])
         lower = np.zeros(len(holds))
         if not problem.corners:
             lower[:lead] = -np.inf
@@ -110,7 +114,9 @@ def multipliers(model, point, F, normal, f_min, f_max):
         residual = goal - values @ gradients
         point.extra["recovered"] = (f"multipliers fitted to stationarity, where SLSQP's "
                                     f"left a residual of {before:.3g}")
-    return values[lead:], residual[:model.m], -residual[:model.m]
+    every = np.zeros(len(model.rules))
+    every[rows] = values[lead:]
+    return every, residual[:model.m], -residual[:model.m], sample
 
 
 def states(values, tolerances, multipliers):
@@ -139,11 +145,11 @@ def classify(model, point, F, normal, f_min, f_max):
     """Rules and bounds that hold the point, each with its sensitivity."""
     settings = model.settings
     problem = model.problem
-    rule_values, lower_values, upper_values = multipliers(model, point, F, normal,
-                                                          f_min, f_max)
-    sample = model.sample(point.x)
+    rule_values, lower_values, upper_values, sample = multipliers(model, point, F, normal,
+                                                                  f_min, f_max)
     candidates = []
-    for index, rule in enumerate(problem.rules):
+    for index in point.extra["kept"].rows:
+        rule = model.rules[index]
         candidates.append((rule.name, "rule", index, rule.unit, sample.c[index],
                            model.rule_tolerance[index], rule_values[index], rule.scale))
     for index, parameter in enumerate(problem.parameters):
@@ -177,13 +183,13 @@ def check(model, point, activity, F, normal, f_min, f_max):
     """Re-solve with the row held check_step tighter and compare the change."""
     eps = model.settings.check_step
     if activity.kind == "rule":
-        per_unit = model.problem.rules[activity.index].scale
+        per_unit = model.rules[activity.index].scale
     else:
         parameter = model.problem.parameters[activity.index]
         per_unit = parameter.hi - parameter.lo
-    start, t0 = point.extra.get("start", (point.x, point.t))
-    moved = nbi_point(model, point.weights, F, normal, f_min, f_max, start, t0,
-                      perturb=(activity.kind, activity.index, eps))
+    moved = nbi_point(model, point.weights, F, normal, f_min, f_max, point.x, point.t,
+                      perturb=(activity.kind, activity.index, eps),
+                      frozen=point.extra["kept"])
     names = [item.name for item in model.problem.objectives]
     if moved.status == "failed":
         return [Check(point.index, activity.name, name, float(predicted), float("nan"), False,
@@ -210,7 +216,7 @@ def restore(model, point, front):
     tolerance of its recorded objectives.
     """
     again = nbi_point(model, point.weights, front.F, front.normal, front.f_min, front.f_max,
-                      point.x, point.t)
+                      point.x, point.t, frozen=point.extra.get("kept"))
     if not again.solved:
         raise FrontError(f"point {point.index}: solving it again from the front file failed "
                          f"({again.message})")
@@ -219,6 +225,7 @@ def restore(model, point, front):
         raise FrontError(f"point {point.index}: solving it again from the front file moved it "
                          f"by {moved:.3g} of the range")
     point.extra["multipliers"] = again.extra["multipliers"]
+    point.extra["kept"] = again.extra["kept"]
 
 
 def analyse(model, front):

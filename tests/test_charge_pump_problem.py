@@ -179,7 +179,7 @@ def test_offset_refuses_no_transconductance():
 @pytest.mark.parametrize("total, met", [(5000.001, False), (4999.999, True)])
 def test_area_edge(monkeypatch, total, met):
     monkeypatch.setattr(module.area, "total", lambda sizes: total)
-    assert (PROBLEM.area_row(PROBLEM.start) >= 0) == met
+    assert (PROBLEM.area_margin(PROBLEM.start) >= 0) == met
 
 
 # ============================================================================
@@ -192,15 +192,15 @@ def test_worst_mismatch_over_the_window(first, second):
     up = 50e-6
     for point, percent in (("lo", first), ("hi", second)):
         values[f"dn_current[{index('dn', point)}]"] = up * (200 - percent) / (200 + percent)
-    _, objectives = PROBLEM.corner_rows(values, PROBLEM.start)
-    assert objectives[0] == pytest.approx(3.0, rel=1e-12)
-    assert objectives[1] == pytest.approx(0.9, rel=1e-12)
+    _, pieces = PROBLEM.corner_rows(values, PROBLEM.start)
+    assert max(piece[0] for piece in pieces) == pytest.approx(3.0, rel=1e-12)
+    assert [piece[1] for piece in pieces] == pytest.approx([0.9] * 6, rel=1e-12)
 
 
 def test_mismatch_at_mid_is_not_in_the_window_objective():
     values = with_systematic(figures(), 5.0)
-    _, objectives = PROBLEM.corner_rows(values, PROBLEM.start)
-    assert objectives[0] == 0.0
+    _, pieces = PROBLEM.corner_rows(values, PROBLEM.start)
+    assert max(piece[0] for piece in pieces) == 0.0
 
 
 # ============================================================================

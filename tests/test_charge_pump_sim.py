@@ -66,8 +66,8 @@ def test_mismatch_within_five_hundredths_of_a_point(problem, evaluated, signoff)
     assert problem.mismatch(up, dn) == pytest.approx(printed(signoff, "mismatch_mid_pct")[0],
                                                       abs=0.05)
     # The sign-off sweep has seven points, and its worst lies at an edge
-    _, objectives = problem.corner_rows(evaluated, problem.start)
-    assert objectives[0] == pytest.approx(printed(signoff, "mismatch_pct")[0], abs=0.05)
+    _, pieces = problem.corner_rows(evaluated, problem.start)
+    assert max(piece[0] for piece in pieces) == pytest.approx(printed(signoff, "mismatch_pct")[0], abs=0.05)
 
 
 def test_dum_error_within_five_hundredths_of_a_millivolt(evaluated, signoff):

@@ -181,12 +181,14 @@ class Failing:
         self.calls = set(calls)
         self.window = window
         self.count = 0
+        self.vectors = 0
 
     def __getattr__(self, name):
         return getattr(self.inner, name)
 
-    def evaluate(self, points):
+    def evaluate(self, points, corners=None):
         self.count += 1
+        self.vectors += len(points)
         if self.count in self.calls:
             raise EvaluationError(f"simulator failed on call {self.count}")
         if self.window is not None:
@@ -287,9 +289,9 @@ def test_resume_skips_points_in_file(tmp_path):
     resumed = nbi.compute(counting, done=kept,
                           record=front.Writer(out, problem, model, resume=True))
     assert len(out.read_text().splitlines()) == 8
-    solved_again = sum(point.nfev for point in resumed.points
+    solved_again = sum(point.vectors for point in resumed.points
                        if point.index not in {item.index for item in kept})
-    assert counting.count == solved_again
+    assert counting.vectors == solved_again
     for a, b in zip(full.points, resumed.points):
         assert a.index == b.index
         assert np.allclose(a.g, b.g, atol=1e-7)

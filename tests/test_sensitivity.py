@@ -31,8 +31,8 @@ class Noisy:
     def __getattr__(self, name):
         return getattr(self.inner, name)
 
-    def evaluate(self, points):
-        evaluation = self.inner.evaluate(points)
+    def evaluate(self, points, corners=None):
+        evaluation = self.inner.evaluate(points, corners)
         for row, point in enumerate(points):
             digest = hashlib.sha256(np.asarray(point, dtype=float).tobytes()).digest()
             rng = np.random.default_rng(int.from_bytes(digest[:8], "little"))
@@ -157,7 +157,8 @@ def test_states_no_multiplier():
 def test_missing_multipliers_refused(analysed):
     problem, model, result, _, _ = analysed["convex"]
     point = next(item for item in result.points if item.kind == "nbi")
-    broken = replace(point, extra={"multipliers": point.extra["multipliers"][:-1]})
+    broken = replace(point, extra={"multipliers": point.extra["multipliers"][:-1],
+                                   "kept": point.extra["kept"]})
     with pytest.raises(nbi.FrontError, match="expected 3"):
         sensitivity.classify(model, broken, result.F, result.normal, result.f_min, result.f_max)
 

@@ -152,6 +152,23 @@ BIN_GUARD = 0.005          # um either side of a model bin edge
 # because gmin stepping uses the same limit.
 RULES_OPTIONS = "itl2=20 noopiter"
 POINTS = ("lo", "centre", "hi")
+PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
+
+# Optimiser settings that differ from the analytic defaults. The designer's
+# start and two hypercube starts, fewer iterations and batches, and no
+# baselines, because a batch of 19 vectors at 21 corners costs about 60 s
+# on 8 cores. The
+# sensitivity check perturbs a row by a hundredth of its scale, so that the
+# change stands clear of the solve's tolerance.
+SETTINGS = {
+    "starts":      2,
+    "maxiter":     30,
+    "max_batches": 60,
+    "phase_maxiter": 10,
+    "ftol":        1e-5,
+    "check_step":  1e-2,
+    "baselines":   False,
+}
 PUMP_STATES = ("up", "dn")
 QUIET = dc.index_of("off", "mid")
 
@@ -177,7 +194,7 @@ class ChargePump(Problem):
     """The charge pump's front A: worst mismatch against window width."""
 
     def __init__(self, sizing=SIZING, limits=LIMITS, folder=RUNS, executor=None,
-                 table=MISMATCH_TABLE, ngspice="ngspice"):
+                 table=MISMATCH_TABLE, ngspice="ngspice", area_row=True):
         self.sizes = netlist.read(sizing)
         self.table = pelgrom.load(table)
         self.corner_list = evaluate.corners(limits)
@@ -190,11 +207,13 @@ class ChargePump(Problem):
         self.evaluator = evaluate.Evaluator(self.cells, [item.name for item in parameters],
                                             Path(folder), executor=executor, ngspice=ngspice)
         objectives = [Objective("mismatch", "min", 1.0, "%"),
-                      Objective("window", "max", 0.1, "V")]
+                      Objective("window", "max", 0.1, "V", per_corner=False)]
         names = [item.name for item in self.corner_list]
+        self.area_row = area_row
         super().__init__(parameters, objectives, self.dc_rules(names), names,
-                         title="Charge pump: UP/DN mismatch against output window")
-        self.solution_rules = self.transient_rules(names)
+                         title="Charge pump: UP/DN mismatch against output window",
+                         pieces=PIECES, solution_rules=self.transient_rules(names),
+                         start=self.designer(), settings=dict(SETTINGS))
         for name, (part, group, key), _, _ in SIZES:
             value = self.sizes[part][group][key]
             if not self.lo[self.index(name)] <= value <= self.hi[self.index(name)]:
@@ -204,8 +223,7 @@ class ChargePump(Problem):
     def index(self, name):
         return [item.name for item in self.parameters].index(name)
 
-    @property
-    def start(self):
+    def designer(self):
         """The designer's sizing with the specification's window."""
         values = [self.sizes[part][group][key] for _, (part, group, key), _, _ in SIZES]
         return np.array(values + [default for _, _, _, default in WINDOW], dtype=float)
@@ -321,7 +339,8 @@ class ChargePump(Problem):
                       Rule(row_name("supply_current", "block", corner), 1.0, "uA")]
             rules += [Rule(row_name(f"pump_current_{bound}", pump, corner), 1.0, "uA")
                       for pump in PUMP_STATES for bound in ("min", "max")]
-        rules.append(Rule(row_name("area", "core"), 100.0, "um2"))
+        if self.area_row:
+            rules.append(Rule(row_name("area", "core"), 100.0, "um2"))
         return rules
 
     def transient_rules(self, corners):
@@ -371,10 +390,11 @@ class ChargePump(Problem):
         for current in (up, dn):
             rows += [1e6 * current - PUMP_MIN, PUMP_MAX - 1e6 * current]
 
-        worst = max(abs(self.mismatch(read("up_current", "up", place),
-                                      read("dn_current", "dn", place)))
-                    for place in POINTS)
-        return rows, [worst, window]
+        pieces = []
+        for place in POINTS:
+            signed = self.mismatch(read("up_current", "up", place), read("dn_current", "dn", place))
+            pieces += [[signed, window], [-signed, window]]
+        return rows, pieces
 
     @staticmethod
     def mismatch(up, dn):
@@ -416,18 +436,19 @@ class ChargePump(Problem):
         results = self.simulate(self.rules_bench(), points, corners)
         rules = np.full((len(points), len(self.rules)), np.nan)
         objectives = np.full((len(points), self.scenarios, 2), np.nan)
-        per_corner = (len(self.rules) - 1) // len(self.corners)
+        per_corner = (len(self.rules) - int(self.area_row)) // len(self.corners)
         for index, point in enumerate(points):
             sizes = self.sized(point)
             for name, figures in results.items():
                 position = self.corners.index(name)
-                rows, objective = self.corner_rows(figures[index], point, sizes)
+                rows, pieces = self.corner_rows(figures[index], point, sizes)
                 rules[index, position * per_corner:(position + 1) * per_corner] = rows
-                objectives[index, position] = objective
-            rules[index, -1] = self.area_row(point, sizes)
+                objectives[index, position * PIECES:(position + 1) * PIECES] = pieces
+            if self.area_row:
+                rules[index, -1] = self.area_margin(point, sizes)
         return Evaluation(objectives, rules)
 
-    def area_row(self, point, sizes=None):
+    def area_margin(self, point, sizes=None):
         try:
             return AREA_MAX - area.total(self.sized(point) if sizes is None else sizes)
         except area.AreaError as error:
@@ -460,5 +481,18 @@ class ChargePump(Problem):
         return rows
 
 
-def problem(**settings):
+# Front A leaves the area row out. The area model puts the designer's
+# sizing at 9587 um2, and the stages, bias network and driver alone take
+# 3888 um2 with every size of the front at its least, which leaves less
+# than the two Miller capacitors need, so no sizing of its parameters meets
+# 5000 um2. The area of each front point is reported beside it instead.
+FRONTS = {"window": {"area_row": False}}
+
+
+def problem(front=None, **settings):
+    if front is not None:
+        if front not in FRONTS:
+            raise EvaluationError(f"the charge pump has no front {front!r}; "
+                                  f"known: {', '.join(FRONTS)}")
+        settings = {**FRONTS[front], **settings}
     return ChargePump(**settings)

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# test_front_check.py      Front points through the sign-off benches
+# ----------------------------------------------------------------------------
+
+import subprocess
+import tomllib
+
+import pytest
+
+from conftest import CASES, ROOT, load_script
+
+check = load_script("blocks/charge_pump/front_check.py")
+dc = load_script("benches/dc.py")
+FIXTURES = CASES / "front_check"
+
+
+def test_rows_are_read_with_their_status():
+    rows = check.rows((FIXTURES / "valid.txt").read_text(), "dc")
+    assert [(row["row"], row["status"]) for row in rows] == [("up_current", "met"),
+                                                           ("mismatch_window", "missed")]
+    assert rows[1]["value"] == "3.216" and rows[1]["limit"] == "at most 3"
+    assert rows[1]["where"].startswith("ff_1v62_125")
+
+
+def test_garbled_row_line_fails():
+    with pytest.raises(check.CheckError, match="unparsed row line"):
+        check.rows((FIXTURES / "garbled.txt").read_text(), "dc")
+
+
+def test_output_without_rows_fails():
+    with pytest.raises(check.CheckError, match="printed no row"):
+        check.rows((FIXTURES / "no_rows.txt").read_text(), "dc")
+
+
+def test_configuration_names_the_point_netlist_and_deck():
+    text = check.config_text("charge_pump_window_point_3", "build/x/charge_pump.spice",
+                             "build/x/dc.sp")
+    data = tomllib.loads(text)
+    assert data["library"]["schematic"] == "build/x/charge_pump.spice"
+    decks = {bench["name"]: bench["deck"] for bench in data["bench"]}
+    assert decks == {"dc": "build/x/dc.sp", "pulse": "benches/pulse.sp",
+                     "ota": "benches/ota.sp"}
+    assert {row["figure"].split(".")[0] for row in data["spec"]} <= {"dc", "pulse", "ota"}
+    assert "up_overlap" in [row["name"] for row in data["spec"]]
+
+
+def test_specification_window_deck_is_the_committed_deck():
+    assert dc.deck() == (ROOT / "benches" / "dc.sp").read_text()
+
+
+@pytest.mark.parametrize("low, high", [(0.41234567891, 1.2987654321), (0.3, 1.5),
+                                       (0.61, 1.19)])
+def test_window_deck_sweeps_seven_points_from_edge_to_edge(tmp_path, low, high):
+    """The sweep lines of a window deck, run on a resistor, end at HIGH."""
+    text = dc.deck(low, high)
+    sweeps = [line for line in text.splitlines() if line.startswith("dc Vout")]
+    window = [line for line in sweeps if not line.startswith("dc Vout 0.9 0.9")]
+    assert len(window) == 2 and window[0] == window[1]
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("\n".join(["* sweep", "Vout a 0 0", "R1 a 0 1k", ".control", "set numdgt=15",
+                               window[0], "let n = length(v(a))", "let last = v(a)[6]",
+                               "print n", "print last", ".endc", ".end", ""]))
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
+    values = dict(line.split(" = ") for line in out.splitlines()
+                  if line.startswith(("n = ", "last = ")))
+    assert float(values["n"]) == 7
+    assert float(values["last"]) == pytest.approx(high, abs=1e-8)
+
+
+def test_window_deck_reads_the_pump_currents_at_nine_tenths():
+    text = dc.deck(0.41234567891, 1.2987654321)
+    assert "let i_up_ua = 1e6 * dc4.i_up[0]" in text
+    assert "let i_dn_ua = 1e6 * dc5.i_dn[0]" in text
+    assert "let i_up_ua = 1e6 * dc1.i_up[3]" in dc.deck(0.6, 1.2)
+
+
+@pytest.mark.parametrize("low, high", [(0.9, 1.35), (0.45, 0.9), (0.0, 1.2)])
+def test_window_without_nine_tenths_is_refused(low, high):
+    with pytest.raises(ValueError, match="does not hold"):
+        dc.deck(low, high)
