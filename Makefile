@@ -10,7 +10,7 @@ SIZING  := blocks/charge_pump/sizing.toml
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all front rules netlists layout coupling signoff test test-nbi study branches crossings \
+.PHONY: all front front-window front-check rules netlists layout coupling signoff test test-nbi study branches crossings \
         noise mc plots pelgrom area bench-evaluate clean
 
 all: front
@@ -31,6 +31,17 @@ $(VENV)/.installed: pyproject.toml
 
 front: $(VENV)/.installed
 	$(PYTHON) -m lompar.cli front
+
+# Front A of the charge pump takes hours, so it runs in the background and
+# picks up the points already in front.csv
+front-window: $(VENV)/.installed
+	nohup $(PYTHON) -m lompar.cli front blocks/charge_pump --front window --resume \
+	    > build/front_window.out 2>&1 &
+
+# Each point of front A through the dc bench over its own window, the
+# pulse bench and the ota bench at 21 corners
+front-check: netlists
+	$(PYTHON) blocks/charge_pump/front_check.py fronts/charge_pump/window
 
 # Every sizing rule of the designer's sizing at the 21 corners
 rules: $(VENV)/.installed

@@ -282,12 +282,18 @@ keeps it open.
      - high
      - A phase-one solve for an infeasible start, and the designer's
        sizing meets every row at 21 corners.
-     - `lompar rules blocks/charge_pump` at 21 corners: after resizing,
-       118 of 119 rules are met and area(core) misses by 4587 um2 (9587 um2
-       by the area model). Three resizings reached 7142 um2 at best,
-       stopped by the offset row (datasheet section 6.6), so the row
-       stands in charge_pump:spec:core_area. The phase-one solve and its
-       case are not built (lompar:fronts:mismatch_window).
+     - The phase-one solve is built (lompar/nbi.py), and
+       tests/test_kept.py runs it on tests/cases/nbi/infeasible_start.toml,
+       which starts outside the circle and ends with every point within
+       2.1e-7 of the front, and on a case that no sizing meets, where the
+       run stops with the least violation and its row. `lompar rules
+       blocks/charge_pump` at 21 corners: 118 of 119 rules are met, and
+       area(core) misses by 4587 um2 (9587 um2 by the area model). The
+       stages, bias network and driver take 3888 um2 with every size of
+       front A at its least, which leaves less than the two Miller
+       capacitors need, so front A is computed without the area row and
+       reports the area of each point (charge_pump:spec:core_area and
+       lompar:fronts:mismatch_window).
    * - V2
      - At 1.2 s a vector, 64 sizings at 21 corners take about 30 minutes
        on two cores, against 4 minutes budgeted.
@@ -305,18 +311,25 @@ keeps it open.
      - high
      - The short pulse bench and the OTA bench run at all 21 corners at
        each solution.
-     - The sizing problem's solution rows (phase margin, lone charges,
-       net charge and both overlaps) run at all 21 corners in `lompar
-       rules`, and tests/test_charge_pump_problem.py holds each to a case
-       just past its limit. Their use at each solution of a front waits
-       for the front (lompar:fronts:mismatch_window).
+     - Every solve of a problem with solution rows simulates them at every
+       corner at its solution, and a violated row joins at its own corner
+       (lompar/nbi.py). tests/test_kept.py holds a late row on the convex
+       case to it. In front A each round of each solve in
+       fronts/charge_pump/window/log.txt names the transient rows it kept,
+       and each front point is run through the full pulse bench at 21
+       corners by blocks/charge_pump/front_check.py (datasheet section
+       6.8).
    * - V4
      - The sensitivity re-solve repeats the whole solve and can move to
        another corner or minimum.
      - medium
      - The re-solve starts from the solution with its kept corners
        frozen, and all corners are simulated once at its end.
-     - Not built (lompar:fronts:mismatch_window).
+     - Built (lompar/sensitivity.py). Every analytic case passes its
+       re-solve checks from the solution, with errors of 0.20% or less
+       (datasheet section 4.5). Front A's checks and the rounds of each
+       re-solve are in fronts/charge_pump/window/sensitivity.csv and
+       log.txt (datasheet section 6.8).
    * - V5
      - A reset and four operating points cost at least 0.84 s a vector,
        above the 0.6 s goal.

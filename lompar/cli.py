@@ -86,10 +86,13 @@ def run_front(args):
     model = nbi.Model(problem, settings)
 
     done = []
+    activities, checks, analysed = [], [], set()
     if args.resume and path.exists():
         done = front.read(path, problem, model)
+        activities, checks, analysed = sensitivity.read_analysis(out, problem)
     elif not args.resume:
-        for stale in (path, out / "front.png", out / "log.txt"):
+        for stale in (path, out / "front.png", out / "log.txt", out / "activities.csv",
+                      out / "sensitivity.csv"):
             stale.unlink(missing_ok=True)
     out.mkdir(parents=True, exist_ok=True)
     writer = None
@@ -104,19 +107,32 @@ def run_front(args):
         with (out / "log.txt").open("a") as handle:
             handle.write(text + "\n")
 
+    def analyse(point, known):
+        found, checked = sensitivity.analyse_point(model, point, known)
+        activities.extend(found)
+        checks.extend(checked)
+        analysed.add(point.index)
+        sensitivity.append_point(out, problem, point, found, checked)
+
     model.journal = journal
     journal(f"run of {problem.title}: {settings}")
     if done:
         journal(f"resumed with points {', '.join(str(point.index) for point in done)} "
                 "from front.csv")
     try:
-        result = nbi.compute(problem, settings, done, record, model=model)
+        result = nbi.compute(problem, settings, done, record, model=model, analyse=analyse)
     except nbi.ConflictError:
         if not args.resume:
             path.unlink(missing_ok=True)
         raise
-    activities, checks = sensitivity.analyse(model, result)
+
+    # Points read back from front.csv that were never analysed
+    for point in result.points:
+        if point.kind == "nbi" and point.solved and point.index not in analysed:
+            analyse(point, result)
     front.write(path, problem, model, result.points)
+    spent = model.vectors
+    journal(f"simulated {spent} vector-corners for the front and its sensitivities")
     sensitivity.write_tables(out, problem, result, activities, checks)
     known = getattr(problem, "front", None)
     front.plot(out / "front.png", problem, model, result.points, known)
@@ -145,8 +161,8 @@ def run_front(args):
     report(problem, model, result, known, sys.stdout)
     for warning in result.warnings:
         print(f"warning: {warning}")
-    print(f"simulated {model.vectors} vector-corners in this run")
-    journal(f"simulated {model.vectors} vector-corners in this run")
+    print(f"simulated {spent} vector-corners for the front and its sensitivities"
+          + (f", {model.vectors - spent} for the baselines" if others else ""))
     print()
     print(open(out / "active.txt").read(), end="")
     if checks:

@@ -956,11 +956,13 @@ class Front:
     vectors:  int = 0
 
 
-def compute(problem, settings=None, done=None, record=None, model=None):
+def compute(problem, settings=None, done=None, record=None, model=None, analyse=None):
     """The individual minima and the NBI points of a problem.
 
     done holds points already in a front file, which are kept and not solved
-    again. record(point) is called as soon as each point is known.
+    again. record(point) is called as soon as each point is known, and
+    analyse(point, front) first for each NBI point solved here, with the
+    front known so far.
     """
     settings = settings or Settings()
     model = model or Model(problem, settings)
@@ -999,6 +1001,8 @@ def compute(problem, settings=None, done=None, record=None, model=None):
                           neighbour.x, neighbour.t, previous=neighbour.extra.get("kept"))
         point.index = index
         points.append(point)
+        if analyse is not None and point.solved:
+            analyse(point, Front(points, f_min, f_max, F, normal))
         record(point)
     points.sort(key=lambda point: point.index)
     return Front(points, f_min, f_max, F, normal, warnings, model.vectors)

@@ -228,28 +228,126 @@ def restore(model, point, front):
     point.extra["kept"] = again.extra["kept"]
 
 
-def analyse(model, front):
-    """Activities of every NBI point and the re-solve check of each active row."""
+def analyse_point(model, point, front):
+    """Activities of one NBI point and the re-solve check of each active row."""
+    if point.extra.get("multipliers") is None:
+        restore(model, point, front)
+    found = classify(model, point, front.F, front.normal, front.f_min, front.f_max)
+    if "recovered" in point.extra:
+        point.message = "; ".join(filter(None, [point.message, point.extra["recovered"]]))
+    stuck = [item.name for item in found if item.state == "unconverged"]
+    if stuck:
+        point.status = "unconverged"
+        point.message = "a large multiplier on a row that does not hold: " + ", ".join(stuck)
+    checks = []
+    for item in found:
+        if item.state == "active":
+            checks.extend(check(model, point, item, front.F, front.normal,
+                                front.f_min, front.f_max))
+    return found, checks
+
+
+def analyse(model, front, skip=()):
+    """Activities of every NBI point not in skip, with their re-solve checks."""
     activities, checks = [], []
     for point in front.points:
-        if point.kind != "nbi" or not point.solved:
+        if point.kind != "nbi" or not point.solved or point.index in skip:
             continue
-        if point.extra.get("multipliers") is None:
-            restore(model, point, front)
-        found = classify(model, point, front.F, front.normal, front.f_min, front.f_max)
-        if "recovered" in point.extra:
-            point.message = "; ".join(filter(None, [point.message, point.extra["recovered"]]))
-        stuck = [item.name for item in found if item.state == "unconverged"]
-        if stuck:
-            point.status = "unconverged"
-            point.message = ("a large multiplier on a row that does not hold: "
-                             + ", ".join(stuck))
+        found, checked = analyse_point(model, point, front)
         activities.extend(found)
-        for item in found:
-            if item.state == "active":
-                checks.extend(check(model, point, item, front.F, front.normal,
-                                    front.f_min, front.f_max))
+        checks.extend(checked)
     return activities, checks
+
+
+# ============================================================================
+# Analysis files, one point at a time
+# ============================================================================
+
+NOTHING = "(no rule active)"
+CHECK_FIELDS = ["point", "rule", "objective", "predicted", "resolved", "error_pct", "result",
+                "message"]
+
+
+def activity_fields(problem):
+    return (["point", "rule", "kind", "index", "unit", "value", "tolerance", "multiplier",
+             "state", "dt"] + [f"d_{item.name}" for item in problem.objectives])
+
+
+def check_row(item):
+    return [item.point, item.name, item.objective, repr(float(item.predicted)),
+            repr(float(item.resolved)), f"{100 * item.error:.3g}",
+            "pass" if item.passed else "fail", item.message]
+
+
+def append_point(out, problem, point, activities, checks):
+    """Add one analysed point to activities.csv and sensitivity.csv."""
+    out = Path(out)
+    files = ((out / "activities.csv", activity_fields(problem)),
+             (out / "sensitivity.csv", CHECK_FIELDS))
+    for path, fields in files:
+        if not path.exists():
+            with path.open("w", newline="") as handle:
+                csv.writer(handle).writerow(fields)
+    with files[0][0].open("a", newline="") as handle:
+        writer = csv.writer(handle)
+        for item in activities:
+            numbers = [item.value, item.tolerance, item.multiplier]
+            writer.writerow([item.point, item.name, item.kind, item.index, item.unit]
+                            + [repr(float(value)) for value in numbers]
+                            + [item.state, repr(float(item.dt))]
+                            + [repr(float(value)) for value in item.sensitivity])
+        if not activities:
+            writer.writerow([point.index, NOTHING, "", "", "", "", "", "", "none", ""]
+                            + [""] * len(problem.objectives))
+    with files[1][0].open("a", newline="") as handle:
+        writer = csv.writer(handle)
+        for item in checks:
+            writer.writerow(check_row(item))
+
+
+def read_analysis(out, problem):
+    """Activities and checks in the files of out, and the points analysed."""
+    out = Path(out)
+    activities, checks, analysed = [], [], set()
+    path = out / "activities.csv"
+    if not path.exists():
+        return activities, checks, analysed
+    fields = activity_fields(problem)
+    for number, row in enumerate(read_rows(path, fields), 2):
+        where = f"{path}, line {number}"
+        try:
+            analysed.add(int(row["point"]))
+            if row["rule"] == NOTHING:
+                continue
+            activities.append(Activity(
+                int(row["point"]), row["rule"], row["kind"], int(row["index"]), row["unit"],
+                float(row["value"]), float(row["tolerance"]), float(row["multiplier"]),
+                row["state"], float(row["dt"]),
+                np.array([float(row[f"d_{item.name}"]) for item in problem.objectives])))
+        except ValueError:
+            raise FrontError(f"{where}: a value does not parse") from None
+    path = out / "sensitivity.csv"
+    if path.exists():
+        for number, row in enumerate(read_rows(path, CHECK_FIELDS), 2):
+            try:
+                checks.append(Check(int(row["point"]), row["rule"], row["objective"],
+                                    float(row["predicted"]), float(row["resolved"]),
+                                    row["result"] == "pass", row["message"]))
+            except ValueError:
+                raise FrontError(f"{path}, line {number}: a value does not parse") from None
+    return activities, checks, analysed
+
+
+def read_rows(path, fields):
+    with Path(path).open(newline="") as handle:
+        table = list(csv.reader(handle))
+    if not table or table[0] != fields:
+        raise FrontError(f"{path}: the header is not that of this problem's analysis")
+    for number, cells in enumerate(table[1:], 2):
+        if len(cells) != len(fields):
+            raise FrontError(f"{path}, line {number}: {len(cells)} fields, "
+                             f"expected {len(fields)}")
+    return [dict(zip(fields, cells)) for cells in table[1:]]
 
 
 # ============================================================================
@@ -305,9 +403,6 @@ def write_tables(out, problem, front, activities, checks):
 
     with (out / "sensitivity.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["point", "rule", "objective", "predicted", "resolved",
-                         "error_pct", "result", "message"])
-        for item in checks:
-            writer.writerow([item.point, item.name, item.objective, f"{item.predicted:.6g}",
-                             f"{item.resolved:.6g}", f"{100 * item.error:.3g}",
-                             "pass" if item.passed else "fail", item.message])
+        writer.writerow(CHECK_FIELDS)
+        for item in sorted(checks, key=lambda item: item.point):
+            writer.writerow(check_row(item))

@@ -155,9 +155,55 @@ def test_all_corner_run_through_the_command_line(tmp_path, capsys):
                      "--all-corners"])
     out = capsys.readouterr().out
     assert code == 0, out
-    assert "vector-corners in this run" in out
+    assert "vector-corners for the front and its sensitivities" in out
     log = (tmp_path / "log.txt").read_text()
     assert "kept=False" in log
+
+
+def test_complete_resume_solves_nothing(tmp_path, capsys):
+    case = str(NBI / "eight_corner.toml")
+    assert cli.main(["front", case, "--out", str(tmp_path)]) == 0
+    tables = [(tmp_path / name).read_text() for name in ("active.csv", "sensitivity.csv")]
+    capsys.readouterr()
+    assert cli.main(["front", case, "--out", str(tmp_path), "--resume"]) == 0
+    out = capsys.readouterr().out
+    assert "simulated 0 vector-corners for the front and its sensitivities" in out
+    assert tables == [(tmp_path / name).read_text() for name in ("active.csv",
+                                                                 "sensitivity.csv")]
+
+
+def test_resume_analyses_only_the_points_left(tmp_path, capsys):
+    case = str(NBI / "eight_corner.toml")
+    assert cli.main(["front", case, "--out", str(tmp_path)]) == 0
+    whole = (tmp_path / "sensitivity.csv").read_text().splitlines()
+    lines = (tmp_path / "front.csv").read_text().splitlines()
+    (tmp_path / "front.csv").write_text("\n".join(lines[:5]) + "\n")
+    kept = [line for line in (tmp_path / "activities.csv").read_text().splitlines()
+            if line.split(",")[0] in ("point", "1", "2")]
+    (tmp_path / "activities.csv").write_text("\n".join(kept) + "\n")
+    (tmp_path / "sensitivity.csv").write_text("\n".join(
+        line for line in whole if line.split(",")[0] in ("point", "1", "2")) + "\n")
+    assert cli.main(["front", case, "--out", str(tmp_path), "--resume"]) == 0
+    again = (tmp_path / "sensitivity.csv").read_text().splitlines()
+    assert len(again) == len(whole)
+    assert [line.split(",")[:3] for line in again] == [line.split(",")[:3] for line in whole]
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda lines: ["point,rule"] + lines[1:], "header"),
+    (lambda lines: lines[:1] + [lines[1].replace(",active,", ",active,x,")] + lines[2:],
+     "fields"),
+    (lambda lines: lines[:1] + [",".join(["x"] + lines[1].split(",")[1:])] + lines[2:],
+     "does not parse"),
+])
+def test_garbled_analysis_file_fails(tmp_path, capsys, damage, words):
+    case = str(NBI / "eight_corner.toml")
+    assert cli.main(["front", case, "--out", str(tmp_path)]) == 0
+    path = tmp_path / "activities.csv"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    capsys.readouterr()
+    assert cli.main(["front", case, "--out", str(tmp_path), "--resume"]) == 1
+    assert words in capsys.readouterr().err
 
 
 # ============================================================================

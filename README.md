@@ -45,14 +45,19 @@ The saturation rule is vds - max(vgs - Vth, 0) >= 0.1 V, from magnitudes. Above 
 
 ### 4.2 Front
 
-`lompar front CASE` takes a case file (.toml) or a block folder that holds problem.py. The steps follow the reference's sections 3.3.2 and 3.3.3.
+`lompar front CASE` takes a case file (.toml) or a block folder that holds problem.py, and `--front NAME` chooses one of a block's fronts. The steps follow the reference's sections 3.3.2 and 3.3.3.
 
-1. Each objective is minimised alone from 8 starts of a fixed-seed Latin hypercube, and the best feasible result is kept. The others are then minimised in turn with that objective held at its minimum (the lexicographic step). An infeasible or failed start is followed by the next. When all fail the run stops.
-2. f_min, f_max, the normalisation and F follow equations (9) to (12), and n~ = -F 1 follows equation (14). An objective whose range over the minima is below 1e-9 of its magnitude stops the run with an error that names the objectives, and no front is written.
-3. The weights follow equation (16). Each NBI point maximises t by SLSQP, with the equality of equation (15) for a problem without corners. With corners every corner's normalised value must lie below the point on the quasi-normal, and a point where no corner of an objective meets it is reported as weakly Pareto.
-4. The points are solved inward from both individual minima, each from the nearest solved point. SLSQP takes no starting Hessian, so only p and t are carried over.
+1. Each objective is minimised alone from several starts, and the best feasible result is kept. An analytic case uses 8 starts of a fixed-seed Latin hypercube. A circuit problem supplies its own first start, the designer's sizing, and its problem file sets two hypercube starts after it. A start that violates a row at any corner is first moved by a phase-one solve, which minimises the largest scaled violation over every corner and stops 0.05 of a row scale inside the rules. A start whose phase-one solve ends infeasible is followed by the next, and when every start fails the run stops with the least violation reached and its row.
+2. The other objectives are then minimised in turn, from the next one round to the one before, with the objectives already minimised held at their minima (the lexicographic step). Taken cyclically, the minima of a problem whose minima are not unique each reach a vertex of their own. When a step fails from the best start it is tried from the next feasible start. A minimum whose step fails from every start is written as weak, and the run warns that f_max may be wrong.
+3. f_min, f_max, the normalisation and F follow equations (9) to (12), and n~ = -F 1 follows equation (14). An objective whose range over the minima is below 1e-9 of its magnitude stops the run with an error that names the objectives, and no front is written.
+4. The weights follow equation (16). Each NBI point maximises t by SLSQP, with the equality of equation (15) for a problem without corners. With corners every corner's normalised value must lie below the point on the quasi-normal, and a point where no corner of an objective meets it is reported as weakly Pareto.
+5. The points are solved inward from both individual minima, each from the nearest solved point. SLSQP takes no starting Hessian, so only p and t are carried over.
 
-Each solve is limited to 100 SLSQP iterations and 400 evaluated batches. A point that fails, or reaches either count, is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known, and `--resume` keeps the points already there. The columns of front.csv are listed in the table below.
+A solve on a problem with corners simulates every corner at its start, and keeps each rule at its worst corner and at every corner within a tenth of the rule's scale of it (or within its noise, if that is larger), and each objective likewise. SLSQP sees only the kept rows, and only the corners that they name are simulated. At the solution every corner is simulated again. A row that fails there, or an objective that lies above its bound, joins the kept set and the solve resumes from the solution, at most three times, after which the point fails with the row named. An NBI point starts from the kept set of the point it starts from. `--all-corners` keeps every corner instead.
+
+A problem may also hold rows of costly benches, which are simulated at every corner at each solution and never in a gradient until a solution violates one. That row then joins the kept set at its own corner, and the solve resumes, as for a corner.
+
+The settings that a problem file gives override the defaults, and the command line overrides both. Each solve is limited to 100 SLSQP iterations and 400 evaluated batches by default. A point that fails, or reaches either count, is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known, and `--resume` keeps the points already there. log.txt gets a line for every round of every solve, with its iterations, batches, vector-corners, kept corners and wall time, and the run prints the vector-corners it simulated. The columns of front.csv are listed in the table below.
 
 | Column | Content |
 |---|---|
@@ -63,13 +68,15 @@ Each solve is limited to 100 SLSQP iterations and 400 evaluated batches. A point
 | parameter names | sizing in the parameters' own units |
 | status | pareto, weak or failed |
 | nit, nfev, npoints | SLSQP iterations, evaluated batches, parameter vectors |
+| vectors | vector-corners simulated for the point, every bench |
+| corners, transient | kept corners at the end of the point's solve, and its kept rows of costly benches |
 | message | reason for a failure, or the starts used by a minimum |
 
 ### 4.3 Active rules and sensitivities
 
-At each NBI point the multipliers of the rule rows are read from SLSQP. SciPy lists the equality rows of equation (15) first, so the rules follow them. The multiplier of a bound that holds is recovered from stationarity, as the gradient of the goal less the sum of each row's multiplier times its gradient, on that parameter. With noise SLSQP can stop where its last subproblem had dropped an active row. Where its multipliers leave a residual above 0.05 on the free parameters and t, they are refitted to stationarity over the rows that hold, by bounded least squares, and the point's message says so.
+At each NBI point the multipliers of the kept rows are read from SLSQP. SciPy lists the equality rows of equation (15) first, or with corners the rows of the quasi-normal bound, so the rules follow them. The multiplier of a bound that holds is recovered from stationarity, as the gradient of the goal less the sum of each row's multiplier times its gradient, on that parameter. With noise SLSQP can stop where its last subproblem had dropped an active row. Where its multipliers leave a residual above 0.05 on the free parameters and t, they are refitted to stationarity over the rows that hold, by bounded least squares, and the point's message says so.
 
-A row is active when its multiplier exceeds 1e-3 of the largest at the point and its value lies within max(10 ftol, the rule's measured noise), which is 1e-5 of the rule's scale with the default ftol of 1e-6. A row within tolerance with a smaller multiplier is weakly active. A large multiplier on a row that does not hold marks the point as unconverged. The sensitivity of objective i to rule j follows equation (21), in the objective's own unit and sense per unit of the rule, where dt*/d eps_j is minus SciPy's multiplier. Each one is checked by solving the point again from the same warm start with the row held 1e-3 of its scale tighter, and must agree within 20% and in sign.
+A row is active when its multiplier exceeds 1e-3 of the largest at the point and its value lies within max(10 ftol, the rule's measured noise), which is 1e-5 of the rule's scale with the default ftol of 1e-6. A row within tolerance with a smaller multiplier is weakly active. A large multiplier on a row that does not hold marks the point as unconverged. The sensitivity of objective i to rule j follows equation (21), in the objective's own unit and sense per unit of the rule, where dt*/d eps_j is minus SciPy's multiplier. Each one is checked by solving the point again from its own solution, with its final kept set frozen and the row held check_step of its scale tighter (1e-3 by default), and all corners simulated once at the end. The change must agree with the prediction within 20% and in sign. A point read back with `--resume` is solved once more from itself on the kept corners of its row in front.csv, to recover its multipliers.
 
 `lompar front` writes active.csv and active.txt, with a row for each rule and objective and a column for each NBI point as in Table 1 of the reference, and sensitivity.csv with every check. The individual minima are not solutions of equation (15) and have no column.
 
@@ -83,13 +90,23 @@ Five cases with known fronts and known sensitivities are kept in tests/cases/nbi
 
 | Case | Front | Active rows | Largest distance | Sensitivity error | Batches per NBI point |
 |---|---|---|---|---|---|
-| convex | lower-left quarter of the unit circle about (1, 1) | circle | 2.1e-7 | 0.032% | 3 to 5 |
-| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 6.3e-7 | 0.032% | 2 to 4 |
-| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 1.0e-5 | 0.035% | 3 to 4 |
+| convex | lower-left quarter of the unit circle about (1, 1) | circle | 2.1e-7 | 0.042% | 3 to 5 |
+| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 6.3e-7 | 0.11% | 2 to 4 |
+| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 5.3e-7 | 0.085% | 3 to 4 |
 | knee | f2 = (exp(-20 f1) - exp(-20)) / (1 - exp(-20)) | knee | 4.6e-8 | 0.20% | 2 to 8 |
-| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 2.1e-7 | 0.032% | 3 to 5 |
+| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 2.1e-7 | 0.20% | 3 to 5 |
 
-The same runs print the largest relative difference of a predicted sensitivity from the case's closed form, which is 2.1e-6 or less in every case. The individual minima take 24 to 121 batches each, over their 8 starts and the lexicographic step. tests/test_sensitivity.py repeats the convex case with 1e-5 of uniform noise on the circle rule and a forward step of 1e-3, as a circuit problem would have. It requires the circle rule at every point, sensitivities within 5% of the closed form, and every re-solve check to pass.
+The same runs print the largest relative difference of a predicted sensitivity from the case's closed form, which is 2.1e-6 or less in every case. The individual minima take 24 to 153 batches each, over their 8 starts and the lexicographic step. tests/test_sensitivity.py repeats the convex case with 1e-5 of uniform noise on the circle rule and a forward step of 1e-3, as a circuit problem would have. It requires the circle rule at every point, sensitivities within 5% of the closed form, and every re-solve check to pass.
+
+Three more cases prove the parts that circuit fronts need, and tests/test_kept.py holds each to its figures.
+
+| Case | What it holds | Result |
+|---|---|---|
+| eight_corner | eight corners; the rule is held by corner k5 over the middle and by k4 or k6 at the minima, and the worst corner of f1 (k0 or k1) and of f2 (k2 or k3) changes along the front | NBI points within 3.6e-7 of the all-corner solve in normalised objectives; 4770 vector-corners on kept corners against 5240 on every corner for the minima and NBI points, and 503 against 704 for the five NBI points alone, which keep five or six of the eight corners |
+| sphere | three objectives outside the unit sphere, so the front is an octant of its surface and the minimum of each objective alone is a whole disk | 15 points on the sphere within 4.0e-7, the three minima at the vertices; with the lexicographic step made to fail, every minimum is weak and the run warns that f_max may be wrong |
+| infeasible_start | the convex case from its own start (1.9, 1.9) outside the circle, with no hypercube start | a phase-one solve at each minimum, then all seven points within 2.1e-7 of the quarter circle |
+
+The counts come from `lompar front tests/cases/nbi/eight_corner.toml` and the same command with `--all-corners`, which print 6154 and 6720 vector-corners for their whole runs with the sensitivity checks and the baselines. Kept corners cost the individual minima more batches (128 against 59), because each round of corners starts SLSQP again, but fewer vector-corners. A test also lets the lexicographic step fail once, after which it succeeds from the next start and the minimum stays Pareto, and another holds a row of a costly bench (p1 + p2 >= 0.7 on the convex case), which joins only at the middle points, where a solution violates it.
 
 The spacing of the three fronts is given in the table below, as the ratio of the largest to the smallest gap with the number of clustered points, from the same runs.
 
@@ -100,6 +117,7 @@ The spacing of the three fronts is given in the table below, as the ratio of the
 | two_corner | 1.23, none | 1.48, none | 3.86, none |
 | knee | 1.35, none | 16.1, 4 | 5.49, none |
 | bound | 1.24, none | 1.63, none | 3.45, none |
+| eight_corner | 1.14, none | 48, 3 | 5.18, none |
 
 On the nonconvex case every weighted-sum point falls on an individual minimum or at f1 = 0.75, and none reaches the stretch from 0 to 0.715 that bulges beyond the hull, where NBI places three points. On the knee case the weighted sum puts four points within 0.17 of each other at the knee.
 
