@@ -114,7 +114,16 @@ def run_front(args):
         analysed.add(point.index)
         sensitivity.append_point(out, problem, point, found, checked)
 
+    def progress(sample):
+        g = np.nanmax(sample.g, axis=0)
+        rows = sample.c[np.isfinite(sample.c)]
+        least = f", least scaled row {np.min(rows):.4g}" if len(rows) else ""
+        print(f"batch {model.batches}: worst objectives "
+              + " ".join(f"{value:.6g}" for value in model.own(g)) + least, flush=True)
+
     model.journal = journal
+    if problem.corners:
+        model.progress = progress
     journal(f"run of {problem.title}: {settings}")
     if done:
         journal(f"resumed with points {', '.join(str(point.index) for point in done)} "

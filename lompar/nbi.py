@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import resource
 import time
 from collections import OrderedDict
 from dataclasses import dataclass, field
@@ -149,6 +150,7 @@ class Model:
         self.points = 0
         self.vectors = 0
         self.journal = lambda text: None
+        self.progress = lambda sample: None
 
     def begin(self, limit):
         self.limit = limit
@@ -242,6 +244,7 @@ class Model:
         dg = np.moveaxis((g[1:] - g[0]) / steps[:, None, None], 0, -1)
         dc = ((c[1:] - c[0]) / steps[:, None]).T
         sample = Sample(x, g[0], c[0], dg, dc)
+        self.progress(sample)
         self.cache[key] = sample
         if len(self.cache) > 8:
             self.cache.popitem(last=False)
@@ -433,7 +436,7 @@ def in_rounds(model, label, kept, v0, once, excess, rounds=None):
     totals = dict(nit=0, nfev=0, npoints=0)
     begun = model.vectors
     for number in range(rounds + 1):
-        clock = time.monotonic()
+        clock, cpu = time.monotonic(), children_cpu()
         before = model.vectors
         model.view = kept
         solve = once(kept, v0)
@@ -461,8 +464,8 @@ def in_rounds(model, label, kept, v0, once, excess, rounds=None):
                       f"batches {solve.nfev}, vectors {model.vectors - before}, "
                       f"kept corners {' '.join(corners) or 'all'}"
                       f"{', transient ' + ' '.join(rows) if rows else ''}, "
-                      f"{time.monotonic() - clock:.1f} s"
-                      + (f"; {solve.message}" if solve.message else ""))
+                      f"{time.monotonic() - clock:.1f} s, {children_cpu() - cpu:.0f} s of "
+                      f"simulator CPU" + (f"; {solve.message}" if solve.message else ""))
         solve.kept = kept
         for key, value in totals.items():
             setattr(solve, key, value)
@@ -477,6 +480,12 @@ def in_rounds(model, label, kept, v0, once, excess, rounds=None):
         kept = model.settle(kept | Kept(tuple(new_rows), tuple(new_scenarios)))
         v0 = solve.v
     return solve
+
+
+def children_cpu():
+    """CPU seconds of every simulator run that has ended."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def describe_excess(model, rows, scenarios):

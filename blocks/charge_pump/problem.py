@@ -157,7 +157,8 @@ PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
 # Optimiser settings that differ from the analytic defaults. The designer's
 # start and two hypercube starts, fewer iterations and batches, and no
 # baselines, because a batch of 19 vectors at 21 corners costs about 60 s
-# on 8 cores. The
+# on 8 cores. An ftol of 1e-4 judges a row within 1e-3 of its scale, 0.1 mV
+# of a saturation margin, and the objectives to 1e-4 of theirs. The
 # sensitivity check perturbs a row by a hundredth of its scale, so that the
 # change stands clear of the solve's tolerance.
 SETTINGS = {
@@ -165,7 +166,7 @@ SETTINGS = {
     "maxiter":     30,
     "max_batches": 60,
     "phase_maxiter": 10,
-    "ftol":        1e-5,
+    "ftol":        1e-4,
     "check_step":  1e-2,
     "baselines":   False,
 }
@@ -194,13 +195,17 @@ class ChargePump(Problem):
     """The charge pump's front A: worst mismatch against window width."""
 
     def __init__(self, sizing=SIZING, limits=LIMITS, folder=RUNS, executor=None,
-                 table=MISMATCH_TABLE, ngspice="ngspice", area_row=True):
+                 table=MISMATCH_TABLE, ngspice="ngspice", area_row=True, fixed=()):
         self.sizes = netlist.read(sizing)
+        unknown = sorted(set(fixed) - {name for name, _, _, _ in SIZES})
+        if unknown:
+            raise EvaluationError(f"no size is named {unknown[0]!r}")
+        self.active = [entry for entry in SIZES if entry[0] not in fixed]
         self.table = pelgrom.load(table)
         self.corner_list = evaluate.corners(limits)
-        parameters = [Parameter(name, lo, hi, "um") for name, _, lo, hi in SIZES]
+        parameters = [Parameter(name, lo, hi, "um") for name, _, lo, hi in self.active]
         parameters += [Parameter(name, lo, hi, "V") for name, lo, hi, _ in WINDOW]
-        self.names = {target: name for name, target, _, _ in SIZES}
+        self.names = {target: name for name, target, _, _ in self.active}
         self.bin_edges = {group["device"]: evaluate.bins(group["device"])
                           for part in self.sizes.values() for group in part.values()
                           if group["device"] in TRANSISTORS}
@@ -214,7 +219,7 @@ class ChargePump(Problem):
                          title="Charge pump: UP/DN mismatch against output window",
                          pieces=PIECES, solution_rules=self.transient_rules(names),
                          start=self.designer(), settings=dict(SETTINGS))
-        for name, (part, group, key), _, _ in SIZES:
+        for name, (part, group, key), _, _ in self.active:
             value = self.sizes[part][group][key]
             if not self.lo[self.index(name)] <= value <= self.hi[self.index(name)]:
                 raise EvaluationError(f"the designer's {part}.{group}.{key} = {value} lies "
@@ -225,17 +230,17 @@ class ChargePump(Problem):
 
     def designer(self):
         """The designer's sizing with the specification's window."""
-        values = [self.sizes[part][group][key] for _, (part, group, key), _, _ in SIZES]
+        values = [self.sizes[part][group][key] for _, (part, group, key), _, _ in self.active]
         return np.array(values + [default for _, _, _, default in WINDOW], dtype=float)
 
     def cells(self, names):
-        """The block's subcircuits with every size of SIZES as a .param name."""
+        """The block's subcircuits with every size of a parameter as a .param name."""
         return "\n".join(netlist.parametric(self.sizes, self.names)) + "\n"
 
     def sized(self, point):
         """The sizing dict with the sizes of one point."""
         sizes = copy.deepcopy(self.sizes)
-        for (name, (part, group, key), _, _), value in zip(SIZES, point):
+        for (name, (part, group, key), _, _), value in zip(self.active, point):
             sizes[part][group][key] = float(value)
         return sizes
 
@@ -243,7 +248,7 @@ class ChargePump(Problem):
         """Sizes within one difference step of a model bin edge, as text."""
         step = self.step if step is None else step
         flagged = []
-        for (name, (part, group, key), lo, hi), value in zip(SIZES, point):
+        for (name, (part, group, key), lo, hi), value in zip(self.active, point):
             device = self.sizes[part][group]["device"]
             if key not in ("w", "l") or device not in self.bin_edges:
                 continue
@@ -263,7 +268,8 @@ class ChargePump(Problem):
         BIN_GUARD of an edge is differenced downwards.
         """
         steps = np.array(steps, dtype=float)
-        for number, ((name, (part, group, key), lo, hi), value) in enumerate(zip(SIZES, point)):
+        for number, ((name, (part, group, key), lo, hi), value) in enumerate(
+                zip(self.active, point)):
             device = self.sizes[part][group]["device"]
             if key not in ("w", "l") or device not in self.bin_edges or steps[number] <= 0:
                 continue
@@ -486,7 +492,10 @@ class ChargePump(Problem):
 # 3888 um2 with every size of the front at its least, which leaves less
 # than the two Miller capacitors need, so no sizing of its parameters meets
 # 5000 um2. The area of each front point is reported beside it instead.
-FRONTS = {"window": {"area_row": False}}
+# Without the area row the OTA's sizes trade nothing against the window or
+# the mismatch, so they stay at the designer's values, which meet the OTA's
+# rows, and each gradient is 15 vectors rather than 19.
+FRONTS = {"window": {"area_row": False, "fixed": ("pair_n_w", "pair_p_w", "top_w", "hold_l")}}
 
 
 def problem(front=None, **settings):

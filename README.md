@@ -441,6 +441,14 @@ tests/test_charge_pump_sim.py compares the evaluator at the designer's sizing wi
 
 The two agree to the ninth digit, because both run the same netlist with the same models, and differ only in the solver tolerances. tests/test_charge_pump_sim.py also works one saturation margin out by hand from the printed vds, vgs and Vth of the DN source at the window's lower edge, and compares each parameter kind's forward difference at steps of 1e-3 and 2.5e-4.
 
+### 6.8 Front A
+
+`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, 30 SLSQP iterations and 60 batches a solve, 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
+
+Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit.
+
+Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. A batch of 19 vectors then costs about 62 s on 7 workers, or 1.24 s of CPU a vector-corner, against 0.84 s on one thread alone (section 6.3).
+
 ## 7 Cells
 
 The output stages are drawn as cells of their own, placed later in the top cell charge_pump. Their ports are listed in the tables below.
