@@ -214,5 +214,16 @@ def saturation_margin(vds, vgs, vth, vsat_min=VSAT_MIN):
     return vds - np.maximum(vgs - vth, 0.0) - vsat_min
 
 
+def saturation_pieces(vds, vgs, vth, vsat_min=VSAT_MIN):
+    """The two smooth rows whose lesser is saturation_margin.
+
+    vds - (vgs - Vth) - Vsat,min binds above threshold and vds - Vsat,min
+    below it. Written apart, neither has the kink of the max at threshold,
+    where the rows of weakly inverted devices sit.
+    """
+    vds, vgs, vth = (np.asarray(value, dtype=float) for value in (vds, vgs, vth))
+    return vds - (vgs - vth) - vsat_min, vds - vsat_min
+
+
 def saturation(device, corner=None):
     return Rule(row_name("saturation", device, corner), scale=VSAT_MIN, unit="V")

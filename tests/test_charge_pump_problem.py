@@ -41,6 +41,11 @@ def row(values, name, point=None):
     return rows[names.index(name)]
 
 
+def lesser(values, rule, other, device):
+    """The rule, as the lesser of the two smooth rows it is written as."""
+    return min(row(values, f"{rule}({device})"), row(values, f"{other}({device})"))
+
+
 def index(state, point):
     return dc.index_of(state, point)
 
@@ -62,14 +67,17 @@ def test_saturation_below_threshold_needs_vsat():
     values = figures()
     values[f"mrs_vgs[{QUIET}]"] = 0.4
     values[f"mrs_vds[{QUIET}]"] = 0.099
-    assert row(values, "saturation(mrs)") == pytest.approx(-0.001, abs=1e-12)
+    assert row(values, "saturation_vds(mrs)") == pytest.approx(-0.001, abs=1e-12)
+    assert row(values, "saturation(mrs)") > 0
+    assert lesser(values, "saturation", "saturation_vds", "mrs") == pytest.approx(-0.001,
+                                                                                abs=1e-12)
 
 
 @pytest.mark.parametrize("error, met", [(3.001e-3, False), (-3.001e-3, False), (2.999e-3, True)])
 def test_dum_tracking_edge(error, met):
     values = figures()
     values[f"dum[{index('up', 'hi')}]"] = error
-    assert (row(values, "dum_tracking(ota:hi:up)") >= 0) == met
+    assert (lesser(values, "dum_tracking", "dum_tracking_neg", "ota:hi:up") >= 0) == met
 
 
 @pytest.mark.parametrize("first, second, met", [(0.2501, 0.2, False), (0.2, 0.2501, False),
@@ -78,7 +86,7 @@ def test_equal_drain_edge(first, second, met):
     values = figures()
     values[f"v_up_source_mps_0[{QUIET}]"] = first
     values[f"v_up_source_mps_1[{QUIET}]"] = second
-    assert (row(values, "equal_drain(up_source_mps)") >= 0) == met
+    assert (lesser(values, "equal_drain", "equal_drain_neg", "up_source_mps") >= 0) == met
 
 
 @pytest.mark.parametrize("current, met", [(200.01e-6, False), (199.99e-6, True)])
@@ -113,7 +121,7 @@ def test_random_mismatch_edge(sign, beyond, met):
         values[f"{device.label}_gm[{QUIET}]"] = 1e-4
     spread = 1.26 * 3 * 100 * PROBLEM.mismatch_sigma(values, PROBLEM.sized(PROBLEM.start))
     with_systematic(values, sign * (6.0 - spread + beyond))
-    assert (row(values, "random_mismatch(pump)") >= 0) == met
+    assert (lesser(values, "random_mismatch", "random_mismatch_neg", "pump") >= 0) == met
 
 
 def test_random_mismatch_hand_calculation():

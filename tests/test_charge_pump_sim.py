@@ -96,7 +96,11 @@ def test_saturation_margin_by_hand(problem, evaluated):
     hand = vds - max(vgs - vth, 0.0) - 0.1
     rows, _ = problem.corner_rows(evaluated, problem.start)
     names = [rule.name for rule in problem.rules if rule.name.endswith("@tt")]
-    assert rows[names.index("saturation(dn_source:lo:out)@tt")] == pytest.approx(hand, abs=1e-12)
+    pair = (rows[names.index("saturation(dn_source:lo:out)@tt")],
+            rows[names.index("saturation_vds(dn_source:lo:out)@tt")])
+    assert min(pair) == pytest.approx(hand, abs=1e-12)
+    assert pair[0] == pytest.approx(vds - (vgs - vth) - 0.1, abs=1e-12)
+    assert pair[1] == pytest.approx(vds - 0.1, abs=1e-12)
     assert 0.05 < vds < 0.5 and 0.3 < vth < 0.9
 
 

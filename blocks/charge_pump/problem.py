@@ -21,7 +21,7 @@ from layout import area  # noqa: E402
 from lompar import evaluate, pelgrom  # noqa: E402
 from lompar.sizing import DEVICES as TRANSISTORS  # noqa: E402
 from lompar.problem import (EvaluationError, Evaluation, Objective, Parameter,  # noqa: E402
-                            Problem, Rule, row_name, saturation_margin)
+                            Problem, Rule, row_name, saturation_pieces)
 
 LIMITS = ROOT / "signoff" / "charge_pump.limits.toml"
 SIZING = HERE / "sizing.toml"
@@ -326,22 +326,35 @@ class ChargePump(Problem):
     # ------------------------------------------------------------------------
 
     def dc_rules(self, corners):
+        """Rows of every corner, a rule with a max or an absolute value as two.
+
+        Each pair is written as two smooth rows, RULE and RULE_vds or
+        RULE_neg, whose lesser is the rule, so that SLSQP never meets the
+        kink of a max or of an absolute value.
+        """
         rules = []
+
+        def pair(rule, other, device, corner, scale, unit):
+            return [Rule(row_name(rule, device, corner), scale, unit),
+                    Rule(row_name(other, device, corner), scale, unit)]
+
         for corner in corners:
             for device in STAGE_DEVICES + OTA_DEVICES:
                 for point in POINTS:
                     for state in PUMP_STATES:
-                        rules.append(Rule(row_name("saturation", f"{device.label}:{point}:"
-                                                   f"{steering(device, state)}", corner),
-                                          0.1, "V"))
-            rules += [Rule(row_name("saturation", device.label, corner), 0.1, "V")
-                      for device in BIAS_DEVICES]
-            rules += [Rule(row_name("dum_tracking", f"ota:{point}:{state}", corner), 1.0, "mV")
-                      for point in POINTS for state in PUMP_STATES]
-            rules += [Rule(row_name("equal_drain", label, corner), 0.01, "V")
-                      for label in EQUAL_DRAINS]
-            rules += [Rule(row_name("random_mismatch", "pump", corner), 1.0, "%"),
-                      Rule(row_name("ota_offset", "ota", corner), 1.0, "mV"),
+                        rules += pair("saturation", "saturation_vds",
+                                      f"{device.label}:{point}:{steering(device, state)}",
+                                      corner, 0.1, "V")
+            for device in BIAS_DEVICES:
+                rules += pair("saturation", "saturation_vds", device.label, corner, 0.1, "V")
+            for point in POINTS:
+                for state in PUMP_STATES:
+                    rules += pair("dum_tracking", "dum_tracking_neg", f"ota:{point}:{state}",
+                                  corner, 1.0, "mV")
+            for label in EQUAL_DRAINS:
+                rules += pair("equal_drain", "equal_drain_neg", label, corner, 0.01, "V")
+            rules += pair("random_mismatch", "random_mismatch_neg", "pump", corner, 1.0, "%")
+            rules += [Rule(row_name("ota_offset", "ota", corner), 1.0, "mV"),
                       Rule(row_name("supply_current", "block", corner), 1.0, "uA")]
             rules += [Rule(row_name(f"pump_current_{bound}", pump, corner), 1.0, "uA")
                       for pump in PUMP_STATES for bound in ("min", "max")]
@@ -375,22 +388,24 @@ class ChargePump(Problem):
         for device in STAGE_DEVICES + OTA_DEVICES:
             for place in POINTS:
                 for state in PUMP_STATES:
-                    rows.append(float(saturation_margin(
+                    rows += [float(value) for value in saturation_pieces(
                         *(read(f"{device.label}_{quantity}", state, place)
-                          for quantity in SATURATION))))
-        rows += [float(saturation_margin(*(read(f"{device.label}_{quantity}", "off", "mid")
-                                           for quantity in SATURATION)))
-                 for device in BIAS_DEVICES]
-        rows += [DUM_ERROR_MAX - 1e3 * abs(read("dum", state, place))
-                 for place in POINTS for state in PUMP_STATES]
-        rows += [EQUAL_DRAIN_MAX - abs(figures[f"v_{label}_0[{quiet}]"]
-                                       - figures[f"v_{label}_1[{quiet}]"])
-                 for label in EQUAL_DRAINS]
+                          for quantity in SATURATION))]
+        for device in BIAS_DEVICES:
+            rows += [float(value) for value in saturation_pieces(
+                *(read(f"{device.label}_{quantity}", "off", "mid") for quantity in SATURATION))]
+        for place in POINTS:
+            for state in PUMP_STATES:
+                error = 1e3 * read("dum", state, place)
+                rows += [DUM_ERROR_MAX - error, DUM_ERROR_MAX + error]
+        for label in EQUAL_DRAINS:
+            step = figures[f"v_{label}_0[{quiet}]"] - figures[f"v_{label}_1[{quiet}]"]
+            rows += [EQUAL_DRAIN_MAX - step, EQUAL_DRAIN_MAX + step]
 
         up, dn = read("up_current", "up", "mid"), read("dn_current", "dn", "mid")
         systematic = self.mismatch(up, dn)
         spread = SIGMA_FACTOR * 3 * 100 * self.mismatch_sigma(figures, sizes)
-        rows.append(MISMATCH_MAX - (spread + abs(systematic)))
+        rows += [MISMATCH_MAX - spread - systematic, MISMATCH_MAX - spread + systematic]
         rows.append(OFFSET_MAX - SIGMA_FACTOR * 3 * 1e3 * self.offset_sigma(figures, sizes))
         rows.append(SUPPLY_MAX - 1e6 * figures[f"supply[{quiet}]"])
         for current in (up, dn):
