@@ -42,6 +42,7 @@ class Settings:
     margin:      float = 0.1      # kept corners lie within this many row scales of the worst
     kept:        bool  = True     # False simulates every corner at every step
     inside:      float = 0.05     # phase one stops this many row scales inside the rules
+    trust:       float = None     # largest step of one SLSQP solve, scaled; None for none
     phase_maxiter: int = 100      # SLSQP iterations of a phase-one solve
     baselines:   bool  = True     # weighted-sum and constraint-method fronts as well
 
@@ -347,6 +348,53 @@ class Solve:
 
 def run_slsqp(model, v0, objective, inequality, tolerance, equality=None, extra=0,
               lower=None, upper=None, extra_bounds=None, maxiter=None):
+    """SLSQP inside a box of settings.trust about its start, moved until it holds.
+
+    SLSQP has no trust region, and its first steps on a circuit cross the
+    box wherever an objective falls by several of its scales across it. With
+    settings.trust each solve is held within that distance of its start in
+    the scaled parameters and started again from its end while a parameter
+    ends on the edge of that box, until it ends inside, within the
+    iteration count of one solve. Without it this is one plain solve.
+    """
+    settings = model.settings
+    maxiter = maxiter or settings.maxiter
+    m = model.m
+    lower = np.zeros(m) if lower is None else np.asarray(lower, dtype=float)
+    upper = np.ones(m) if upper is None else np.asarray(upper, dtype=float)
+    arguments = dict(objective=objective, inequality=inequality, tolerance=tolerance,
+                     equality=equality, extra=extra, extra_bounds=extra_bounds)
+    if not settings.trust:
+        return slsqp_once(model, v0, lower=lower, upper=upper, maxiter=maxiter, **arguments)
+
+    v = np.asarray(v0, dtype=float).copy()
+    v[:m] = np.clip(v[:m], lower, upper)
+    spent = 0
+    edge = 1e-9
+    while True:
+        near_lo = np.maximum(lower, v[:m] - settings.trust)
+        near_hi = np.minimum(upper, v[:m] + settings.trust)
+        solve = slsqp_once(model, v, lower=near_lo, upper=near_hi, maxiter=maxiter - spent,
+                           **arguments)
+        spent += solve.nit
+        solve.nit = spent
+        if solve.v is None:
+            return solve
+        x = solve.v[:m]
+        pinned = (((x <= near_lo + edge) & (near_lo > lower + edge))
+                  | ((x >= near_hi - edge) & (near_hi < upper - edge)))
+        if not pinned.any():
+            return solve
+        if spent >= maxiter:
+            solve.ok = False
+            solve.message = (f"iteration limit of {maxiter} reached with the trust box "
+                             "still holding the step")
+            return solve
+        v = solve.v
+
+
+def slsqp_once(model, v0, objective, inequality, tolerance, equality=None, extra=0,
+               lower=None, upper=None, extra_bounds=None, maxiter=None):
     """Minimise objective(v) over v = (x, extra variables) by SLSQP.
 
     objective, inequality and equality take (sample, extra values) and return

@@ -373,3 +373,49 @@ def test_late_row_is_not_simulated_in_gradients_where_it_holds():
     free = sum(point.npoints for point in result.points
                if not model.describe(point.extra["kept"])[1])
     assert problem.vectors < model.vectors - free
+
+
+# ============================================================================
+# Trust box
+# ============================================================================
+
+@pytest.mark.parametrize("name", ["convex", "eight_corner"])
+def test_trust_box_gives_the_same_front(name):
+    problem = analytic.load(NBI / f"{name}.toml")
+    _, free, _ = solved(problem)
+    model, held, lines = solved(problem, trust=0.05)
+    span = free.f_max - free.f_min
+    for a, b in zip(free.points, held.points):
+        assert b.status == "pareto", b.message
+        assert np.max(np.abs((a.g - b.g) / span)) < 1e-4, b.index
+
+
+def test_trust_box_moves_and_ends_inside():
+    """From a far start, each step is held to the box, and the end is inside it."""
+    problem = analytic.load(NBI / "convex.toml")
+    model = nbi.Model(problem, nbi.Settings(trust=0.05))
+    steps = []
+    inner = nbi.slsqp_once
+
+    def recorded(model, v0, **arguments):
+        solve = inner(model, v0, **arguments)
+        if solve.v is not None:
+            steps.append(np.max(np.abs(solve.v[:2] - np.asarray(v0)[:2])))
+        return solve
+
+    original = nbi.slsqp_once
+    nbi.slsqp_once = recorded
+    try:
+        solve = nbi.minimise(model, 0, {}, np.array([0.9, 0.5]))
+    finally:
+        nbi.slsqp_once = original
+    assert solve.ok, solve.message
+    assert len(steps) > 5 and max(steps) <= 0.05 + 1e-12
+    assert solve.v[-1] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_trust_box_that_runs_out_of_iterations_fails():
+    problem = analytic.load(NBI / "convex.toml")
+    model = nbi.Model(problem, nbi.Settings(trust=0.01, maxiter=10))
+    solve = nbi.minimise(model, 0, {}, np.array([0.9, 0.5]))
+    assert not solve.ok and "trust box" in solve.message
