@@ -503,7 +503,9 @@ def in_rounds(model, label, kept, v0, once, excess, rounds=None):
                 new_rows, new_scenarios = excess(solve.v, g, c)
                 new_rows = [index for index in new_rows if index not in kept.rows]
                 new_scenarios = [tuple(index for index in scenarios if index not in mine)
-                                 for scenarios, mine in zip(new_scenarios, kept.scenarios)]
+                                 if model.per_corner[objective] else ()
+                                 for objective, (scenarios, mine) in enumerate(
+                                     zip(new_scenarios, kept.scenarios))]
                 solve.g, solve.c = g, c
                 if new_rows or any(new_scenarios):
                     found = describe_excess(model, new_rows, new_scenarios)

@@ -57,7 +57,8 @@ def test_window_deck_sweeps_seven_points_from_edge_to_edge(tmp_path, low, high):
     window = [line for line in sweeps if not line.startswith("dc Vout 0.9 0.9")]
     assert len(window) == 2 and window[0] == window[1]
     deck = tmp_path / "sweep.sp"
-    deck.write_text("\n".join(["* sweep", "Vout a 0 0", "R1 a 0 1k", ".control", "set numdgt=15",
+    deck.write_text("\n".join(["* sweep", "Vout a 0 0", "R1 a 0 1k", ".control",
+                               "set numdgt=15",
                                window[0], "let n = length(v(a))", "let last = v(a)[6]",
                                "print n", "print last", ".endc", ".end", ""]))
     out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
@@ -78,3 +79,28 @@ def test_window_deck_reads_the_pump_currents_at_nine_tenths():
 def test_window_without_nine_tenths_is_refused(low, high):
     with pytest.raises(ValueError, match="does not hold"):
         dc.deck(low, high)
+
+
+def test_front_folder_without_a_front_fails(tmp_path):
+    folder = tmp_path / "window"
+    folder.mkdir()
+    with pytest.raises(check.front.FrontError, match="no such front file"):
+        check.main([str(folder)])
+
+
+def test_front_without_a_solved_point_fails(tmp_path):
+    folder = tmp_path / "window"
+    folder.mkdir()
+    problem = check.block.problem(front="window")
+    model = check.nbi.Model(problem, check.nbi.Settings())
+    check.front.Writer(folder / "front.csv", problem, model)
+    with pytest.raises(check.CheckError, match="no solved point"):
+        check.main([str(folder)])
+
+
+def test_sizing_file_reads_back_as_the_same_sizes(tmp_path):
+    problem = check.block.problem(front="window")
+    sizes = problem.sized(problem.start)
+    path = tmp_path / "point.toml"
+    path.write_text(check.sizing_text(sizes, ["point.toml      test sizing"]))
+    assert check.netlist.read(path) == sizes

@@ -326,7 +326,7 @@ The rows of each corner are listed in the table below. The limits are those of t
 
 The last four rules are transient or AC figures, which a front checks at each solution rather than in every gradient. The others come from one DC bench.
 
-A rule that holds a max or an absolute value is written as two smooth rows whose lesser is the rule, so that SLSQP never meets a kink. saturation(DEVICE) holds vds - (vgs - Vth) >= 0.1 V and saturation_vds(DEVICE) holds vds >= 0.1 V, and the DUM tracking, equal drain and random mismatch rules each get a row for either sign of their difference, named RULE_neg for the negative side. A first run of front A with the saturation rule as one row went from 0.11% to 1.17% of mismatch in twelve batches, with rows 18 mV short, while the weakly inverted UP devices sat at the threshold kink.
+A rule that holds a max or an absolute value is written as two smooth rows whose lesser is the rule, so that SLSQP never meets a kink. saturation(DEVICE) holds vds - (vgs - Vth) >= 0.1 V and saturation_vds(DEVICE) holds vds >= 0.1 V, and the DUM tracking, equal drain and random mismatch rules each get a row for either sign of their difference, named RULE_neg for the negative side.
 
 The saturation rule is evaluated with UP on alone and DN on alone. Each state steers one stage to OUT and the other to DUM, so together they hold every stage device in both steering positions, as both pumps on and both pumps off do. At fs_1v62_125 the margins of every stage device with both on and both off lie within 0.14 mV of those of the two single states, and the OTA's quiescent margins lie between its margins while it sources and sinks the pump current (tests/test_charge_pump_sim.py).
 
@@ -445,9 +445,9 @@ The two agree to the ninth digit, because both run the same netlist with the sam
 
 ### 6.8 Front A
 
-`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, 30 SLSQP iterations and 60 batches a solve, 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
+`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of a tenth of the scaled box about each start, 60 SLSQP iterations and 80 batches a solve, 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
 
-Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit.
+Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit. The next two runs, from the designer's start towards the least mismatch, reached 0.11% within four batches and then left the feasible set. With the rules still holding their kinks the mismatch rose to 1.17% with rows 18 mV short after 16 batches, and with smooth rows but no trust box it rose to 20% with rows far outside after 12, because SLSQP's steps crossed the whole box. Both were stopped. With the trust box the solve keeps every row and lowers the mismatch a step at a time.
 
 Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. A batch of 19 vectors then costs about 62 s on 7 workers, or 1.24 s of CPU a vector-corner, against 0.84 s on one thread alone (section 6.3).
 
