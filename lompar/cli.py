@@ -84,6 +84,8 @@ def run_front(args):
         out = ROOT / "fronts" / Path(args.case).name / (args.front or "front")
     path = out / "front.csv"
     model = nbi.Model(problem, settings)
+    if args.report:
+        return report_only(out, problem, model)
 
     done = []
     activities, checks, analysed = [], [], set()
@@ -232,6 +234,30 @@ def spacing_report(out, problem, model, others=None):
     return lines
 
 
+def report_only(out, problem, model):
+    """Plot and tables of the points in a front folder, with nothing solved."""
+    path = out / "front.csv"
+    if not path.exists():
+        raise nbi.FrontError(f"{path}: no such front file")
+    points = sorted(front.read(path, problem, model), key=lambda point: point.index)
+    activities, checks, _ = sensitivity.read_analysis(out, problem)
+    front.plot(out / "front.png", problem, model, points)
+    known = nbi.Front(points, None, None, None, None)
+    sensitivity.write_tables(out, problem, known, activities, checks)
+    vectors = nbi.weights(len(problem.objectives), model.settings.k)
+    missing = [str(index) for index in range(len(vectors))
+               if index not in {point.index for point in points}]
+    for point in points:
+        own = model.own(point.g) if point.g is not None else []
+        print(f"point {point.index} ({point.kind}): {point.status}, "
+              + ", ".join(f"{item.name} {value:.6g}" for item, value in zip(problem.objectives,
+                                                                          own))
+              + f"; {point.vectors} vector-corners")
+    print(f"points not computed yet: {', '.join(missing) or 'none'}")
+    print(f"wrote {out}: front.png, active.csv, active.txt, sensitivity.csv")
+    return 0
+
+
 def report(problem, model, result, known, stream):
     names = [item.name for item in problem.objectives]
     head = (["point", "kind"] + [f"w_{name}" for name in names] + ["t"] + names
@@ -275,6 +301,8 @@ def main(argv=None):
     command.add_argument("--seed", type=int)
     command.add_argument("--maxiter", type=int, help="SLSQP iterations a solve (100)")
     command.add_argument("--max-batches", type=int, help="batches a solve (400)")
+    command.add_argument("--report", action="store_true",
+                         help="plot and tabulate the points already in front.csv, solving none")
     command.add_argument("--all-corners", action="store_true",
                          help="simulate every corner at every step, not the kept ones")
     command.add_argument("--resume", action="store_true",

@@ -189,6 +189,26 @@ def test_resume_analyses_only_the_points_left(tmp_path, capsys):
     assert [line.split(",")[:3] for line in again] == [line.split(",")[:3] for line in whole]
 
 
+def test_report_of_a_front_in_progress(tmp_path, capsys):
+    case = str(NBI / "eight_corner.toml")
+    assert cli.main(["front", case, "--out", str(tmp_path)]) == 0
+    lines = (tmp_path / "front.csv").read_text().splitlines()
+    (tmp_path / "front.csv").write_text("\n".join(lines[:5]) + "\n")
+    (tmp_path / "front.png").unlink()
+    capsys.readouterr()
+    assert cli.main(["front", case, "--out", str(tmp_path), "--report"]) == 0
+    out = capsys.readouterr().out
+    assert "points not computed yet: 2, 3, 4" in out
+    assert (tmp_path / "front.png").exists()
+    assert "point 1" in (tmp_path / "active.txt").read_text()
+
+
+def test_report_without_a_front_fails(tmp_path, capsys):
+    assert cli.main(["front", str(NBI / "eight_corner.toml"), "--out", str(tmp_path),
+                     "--report"]) == 1
+    assert "no such front file" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("damage, words", [
     (lambda lines: ["point,rule"] + lines[1:], "header"),
     (lambda lines: lines[:1] + [lines[1].replace(",active,", ",active,x,")] + lines[2:],
