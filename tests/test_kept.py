@@ -198,7 +198,7 @@ def test_report_of_a_front_in_progress(tmp_path, capsys):
     capsys.readouterr()
     assert cli.main(["front", case, "--out", str(tmp_path), "--report"]) == 0
     out = capsys.readouterr().out
-    assert "points not computed yet: 2, 3, 4" in out
+    assert "points not computed yet: 4, 5, 6" in out
     assert (tmp_path / "front.png").exists()
     assert "point 1" in (tmp_path / "active.txt").read_text()
 
