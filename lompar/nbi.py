@@ -289,12 +289,25 @@ class Model:
         return self.settle(kept)
 
     def settle(self, kept):
-        """The kept set with one scenario for each objective that has none."""
-        dc, _ = self.benches(Kept(kept.rows, tuple(() for _ in range(self.n))))
-        corners = [index for index in (dc or ()) if index >= 0]
-        first = corners[0] * self.pieces if corners else 0
-        scenarios = tuple(item if item else (first,) for item in kept.scenarios)
-        return Kept(kept.rows, scenarios)
+        """Every row and scenario at each corner that the kept set simulates.
+
+        A corner is simulated whole for any one of its rows, so SLSQP is
+        given all of that corner's rows and objective pieces, which cost
+        nothing more. An objective that no corner changes keeps one
+        scenario, at the first corner simulated.
+        """
+        if not self.corner_names:
+            rows = sorted(set(kept.rows) | set(range(self.dc_rows)))
+            return Kept(tuple(rows), tuple(item if item else (0,) for item in kept.scenarios))
+        dc, _ = self.benches(kept)
+        chosen = list(dc)
+        rows = {index for index in range(self.dc_rows) if self.row_corner[index] in chosen + [-1]}
+        rows |= {index for index in kept.rows if index >= self.dc_rows}
+        at = tuple(np.flatnonzero(np.isin(self.scenario_corner, chosen)))
+        scenarios = tuple(at if self.per_corner[objective] else
+                          (kept.scenarios[objective] or (chosen[0] * self.pieces,))[:1]
+                          for objective in range(self.n))
+        return Kept(tuple(sorted(rows)), scenarios)
 
     def frozen(self, corners, transient):
         """Every row and scenario at the named corners, and named solution rows."""

@@ -82,7 +82,11 @@ def kept_model(margin=0.1):
 
 @pytest.mark.parametrize("order", [(2, 5), (5, 2)])
 def test_initial_keeps_the_worst_and_those_within_the_margin(order):
-    """Worst at either of two corners, the next 0.1 above it, then just past."""
+    """Worst at either of two corners, the next 0.1 above it, then just past.
+
+    Each corner kept for a row or an objective is simulated whole, so SLSQP
+    sees every row and objective there.
+    """
     problem, model = kept_model()
     worst, near = order
     c = np.full(8, 0.9)
@@ -92,10 +96,10 @@ def test_initial_keeps_the_worst_and_those_within_the_margin(order):
     g = np.zeros((8, 2))
     g[3, 0], g[1, 1] = 1.0, 1.0
     kept = model.initial(g, c)
-    assert set(kept.rows) == {worst, near}
-    assert kept.scenarios == ((3,), (1,))
-    assert model.describe(kept)[0] == sorted(problem.corners[index]
-                                             for index in {1, 3, worst, near})
+    corners = sorted({1, 3, worst, near})
+    assert set(kept.rows) == set(corners)
+    assert kept.scenarios == (tuple(corners), tuple(corners))
+    assert model.describe(kept)[0] == [problem.corners[index] for index in corners]
 
 
 def test_initial_keeps_every_violated_row():
