@@ -92,9 +92,11 @@ def run_front(args):
     if args.resume and path.exists():
         done = front.read(path, problem, model)
         activities, checks, analysed = sensitivity.read_analysis(out, problem)
+    if args.resume and (out / "checkpoint.csv").exists():
+        model.checkpoints = front.read_checkpoint(out / "checkpoint.csv", problem)
     elif not args.resume:
         for stale in (path, out / "front.png", out / "log.txt", out / "activities.csv",
-                      out / "sensitivity.csv"):
+                      out / "sensitivity.csv", out / "checkpoint.csv"):
             stale.unlink(missing_ok=True)
     out.mkdir(parents=True, exist_ok=True)
     writer = None
@@ -122,6 +124,7 @@ def run_front(args):
         least = f", least scaled row {np.min(rows):.4g}" if len(rows) else ""
         print(f"batch {model.batches}: worst objectives "
               + " ".join(f"{value:.6g}" for value in model.own(g)) + least, flush=True)
+        front.write_checkpoint(out / "checkpoint.csv", problem, model.label, sample.x)
 
     model.journal = journal
     if problem.corners:

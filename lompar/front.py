@@ -142,6 +142,34 @@ def read(path, problem, model):
 
 
 # ============================================================================
+# Checkpoint of the solve under way
+# ============================================================================
+
+def write_checkpoint(path, problem, label, x):
+    """The last iterate of a solve, so that a stopped run resumes it there."""
+    path = Path(path)
+    temporary = path.with_suffix(".tmp")
+    with temporary.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["solve"] + [item.name for item in problem.parameters])
+        writer.writerow([label] + [repr(float(value)) for value in problem.unscale(x)])
+    temporary.replace(path)
+
+
+def read_checkpoint(path, problem):
+    """{solve label: scaled parameters} from a checkpoint file."""
+    path = Path(path)
+    table = list(csv.reader(path.read_text().splitlines()))
+    expected = ["solve"] + [item.name for item in problem.parameters]
+    if not table or table[0] != expected or len(table) != 2 or len(table[1]) != len(expected):
+        raise FrontError(f"{path}: not a checkpoint of this problem")
+    values = np.array([parse(text, str(path)) for text in table[1][1:]])
+    if not np.all(np.isfinite(values)):
+        raise FrontError(f"{path}: a parameter has no value")
+    return {table[1][0]: problem.scale(values)}
+
+
+# ============================================================================
 # Plot
 # ============================================================================
 

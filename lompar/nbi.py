@@ -152,6 +152,8 @@ class Model:
         self.vectors = 0
         self.journal = lambda text: None
         self.progress = lambda sample: None
+        self.label = ""
+        self.checkpoints = {}     # solve label: scaled parameters to resume it from
 
     def begin(self, limit):
         self.limit = limit
@@ -494,6 +496,11 @@ def in_rounds(model, label, kept, v0, once, excess, rounds=None):
     transient = len(model.rules) > model.dc_rows
     if not settings.kept:
         kept = kept | model.everything()
+    model.label = label
+    if label in model.checkpoints:
+        v0 = np.array(v0, dtype=float)
+        v0[:model.m] = model.checkpoints.pop(label)
+        model.journal(f"{label}: resumed from its last iterate in checkpoint.csv")
     totals = dict(nit=0, nfev=0, npoints=0)
     begun = model.vectors
     for number in range(rounds + 1):

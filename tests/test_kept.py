@@ -443,3 +443,34 @@ def test_trust_box_that_runs_out_of_iterations_fails():
     model = nbi.Model(problem, nbi.Settings(trust=0.01, maxiter=10))
     solve = nbi.minimise(model, 0, {}, np.array([0.9, 0.5]))
     assert not solve.ok and "trust box" in solve.message
+
+
+# ============================================================================
+# Checkpoint of the solve under way
+# ============================================================================
+
+def test_checkpoint_resumes_its_solve(tmp_path, capsys):
+    problem = analytic.load(NBI / "eight_corner.toml")
+    label = "minimum of f1, hypercube start 1"
+    front = cli.front
+    front.write_checkpoint(tmp_path / "checkpoint.csv", problem, label,
+                           problem.scale(np.array([0.45, 0.81])))
+    assert cli.main(["front", str(NBI / "eight_corner.toml"), "--out", str(tmp_path),
+                     "--resume"]) == 0
+    log = (tmp_path / "log.txt").read_text()
+    assert f"{label}: resumed from its last iterate in checkpoint.csv" in log
+
+
+def test_checkpoint_reads_back_and_refuses_another_problem(tmp_path):
+    problem = analytic.load(NBI / "eight_corner.toml")
+    path = tmp_path / "checkpoint.csv"
+    x = np.array([0.2, 0.7])
+    cli.front.write_checkpoint(path, problem, "some solve", x)
+    back = cli.front.read_checkpoint(path, problem)
+    assert list(back) == ["some solve"] and np.allclose(back["some solve"], x, atol=1e-15)
+    other = analytic.load(NBI / "sphere.toml")
+    with pytest.raises(nbi.FrontError, match="not a checkpoint of this problem"):
+        cli.front.read_checkpoint(path, other)
+    path.write_text(path.read_text().replace("some solve,", "some solve,x"))
+    with pytest.raises(nbi.FrontError, match="not a number"):
+        cli.front.read_checkpoint(path, problem)

@@ -53,11 +53,11 @@ The saturation rule is vds - max(vgs - Vth, 0) >= 0.1 V, from magnitudes. Above 
 4. The weights follow equation (16). Each NBI point maximises t by SLSQP, with the equality of equation (15) for a problem without corners. With corners every corner's normalised value must lie below the point on the quasi-normal, and a point where no corner of an objective meets it is reported as weakly Pareto.
 5. The points are solved inward from both individual minima, each from the nearest solved point. SLSQP takes no starting Hessian, so only p and t are carried over.
 
-A solve on a problem with corners simulates every corner at its start, and keeps each rule at its worst corner and at every corner within a tenth of the rule's scale of it (or within its noise, if that is larger), and each objective likewise. SLSQP sees only the kept rows, and only the corners that they name are simulated. At the solution every corner is simulated again. A row that fails there, or an objective that lies above its bound, joins the kept set and the solve resumes from the solution, at most three times, after which the point fails with the row named. An NBI point starts from the kept set of the point it starts from. `--all-corners` keeps every corner instead.
+A solve on a problem with corners simulates every corner at its start, and keeps each rule at its worst corner and at every corner within a tenth of the rule's scale of it (or within its noise, if that is larger), and each objective likewise. Only the kept corners are simulated, and SLSQP sees every row and objective piece at them. An early version gave SLSQP the kept rows and pieces alone, and on front A the mismatch at the pieces it did not see rose from 0.11% to 0.19% unnoticed within the solve. At the solution every corner is simulated again. A row that fails there, or an objective that lies above its bound, joins the kept set and the solve resumes from the solution, at most three times, after which the point fails with the row named. An NBI point starts from the kept set of the point it starts from. `--all-corners` keeps every corner instead.
 
 A problem may also hold rows of costly benches, which are simulated at every corner at each solution and never in a gradient until a solution violates one. That row then joins the kept set at its own corner, and the solve resumes, as for a corner.
 
-The settings that a problem file gives override the defaults, and the command line overrides both. Each solve is limited to 100 SLSQP iterations and 400 evaluated batches by default. A point that fails, or reaches either count, is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known, and `--resume` keeps the points already there. log.txt gets a line for every round of every solve, with its iterations, batches, vector-corners, kept corners and wall time, and the run prints the vector-corners it simulated. The columns of front.csv are listed in the table below.
+The settings that a problem file gives override the defaults, and the command line overrides both. Each solve is limited to 100 SLSQP iterations and 400 evaluated batches by default. A point that fails, or reaches either count, is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known, and `--resume` keeps the points already there. log.txt gets a line for every round of every solve, with its iterations, batches, vector-corners, kept corners, wall time and simulator CPU time, and the run prints the vector-corners it simulated. On a problem with corners each batch also prints its worst objectives and least scaled row, and checkpoint.csv keeps the last iterate of the solve under way, from which `--resume` starts that solve again. The columns of front.csv are listed in the table below.
 
 | Column | Content |
 |---|---|
@@ -102,11 +102,11 @@ Three more cases prove the parts that circuit fronts need, and tests/test_kept.p
 
 | Case | What it holds | Result |
 |---|---|---|
-| eight_corner | eight corners; the rule is held by corner k5 over the middle and by k4 or k6 at the minima, and the worst corner of f1 (k0 or k1) and of f2 (k2 or k3) changes along the front | NBI points within 3.6e-7 of the all-corner solve in normalised objectives; 4770 vector-corners on kept corners against 5240 on every corner for the minima and NBI points, and 503 against 704 for the five NBI points alone, which keep five or six of the eight corners |
+| eight_corner | eight corners; the rule is held by corner k5 over the middle and by k4 or k6 at the minima, and the worst corner of f1 (k0 or k1) and of f2 (k2 or k3) changes along the front | NBI points within 2.5e-7 of the all-corner solve in normalised objectives; 5100 vector-corners on kept corners against 5312 on every corner for the seven points, and 617 against 776 for the five NBI points alone, which keep five to seven of the eight corners |
 | sphere | three objectives outside the unit sphere, so the front is an octant of its surface and the minimum of each objective alone is a whole disk | 15 points on the sphere within 4.0e-7, the three minima at the vertices; with the lexicographic step made to fail, every minimum is weak and the run warns that f_max may be wrong |
 | infeasible_start | the convex case from its own start (1.9, 1.9) outside the circle, with no hypercube start | a phase-one solve at each minimum, then all seven points within 2.1e-7 of the quarter circle |
 
-The counts come from `lompar front tests/cases/nbi/eight_corner.toml` and the same command with `--all-corners`, which print 6154 and 6720 vector-corners for their whole runs with the sensitivity checks and the baselines. Kept corners cost the individual minima more batches (128 against 59), because each round of corners starts SLSQP again, but fewer vector-corners. A test also lets the lexicographic step fail once, after which it succeeds from the next start and the minimum stays Pareto, and another holds a row of a costly bench (p1 + p2 >= 0.7 on the convex case), which joins only at the middle points, where a solution violates it.
+The counts are the vectors column of front.csv from `lompar front tests/cases/nbi/eight_corner.toml` and the same command with `--all-corners`, which print 5269 and 5520 vector-corners for the front with its sensitivity checks. Kept corners cost the individual minima more batches (138 and 130 against 59 and 66), because each round of corners starts SLSQP again, but fewer vector-corners. A corner kept for any one row is simulated whole, so SLSQP sees every row and objective piece there. A test also lets the lexicographic step fail once, after which it succeeds from the next start and the minimum stays Pareto, and another holds a row of a costly bench (p1 + p2 >= 0.7 on the convex case), which joins only at the middle points, where a solution violates it.
 
 The spacing of the three fronts is given in the table below, as the ratio of the largest to the smallest gap with the number of clustered points, from the same runs.
 
@@ -445,9 +445,9 @@ The two agree to the ninth digit, because both run the same netlist with the sam
 
 ### 6.8 Front A
 
-`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of a tenth of the scaled box about each start, 60 SLSQP iterations and 80 batches a solve, 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
+`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of 3% of the scaled box about each start, 60 SLSQP iterations and 80 batches a solve, 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
 
-Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit. The next two runs, from the designer's start towards the least mismatch, reached 0.11% within four batches and then left the feasible set. With the rules still holding their kinks the mismatch rose to 1.17% with rows 18 mV short after 16 batches, and with smooth rows but no trust box it rose to 20% with rows far outside after 12, because SLSQP's steps crossed the whole box. Both were stopped. With the trust box the solve keeps every row and lowers the mismatch a step at a time.
+Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit. The next two runs, from the designer's start towards the least mismatch, reached 0.11% within four batches and then left the feasible set. With the rules still holding their kinks the mismatch rose to 1.17% with rows 18 mV short after 16 batches, and with smooth rows but no trust box it rose to 20% with rows far outside after 12, because SLSQP's steps crossed the whole box. Both were stopped. A trust box of a tenth of the box kept the first 33 batches within 0.1 mV of every row but lowered the mismatch only to 0.49% while the window fell to 0.52 V, and then left rows 80 mV short with 1.8% of mismatch, so it was stopped too and the box cut to 3%.
 
 Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. A batch of 19 vectors then costs about 62 s on 7 workers, or 1.24 s of CPU a vector-corner, against 0.84 s on one thread alone (section 6.3).
 
