@@ -157,8 +157,7 @@ PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
 # Optimiser settings that differ from the analytic defaults. The designer's
 # start and two hypercube starts, steps held to 3% of the box, because
 # SLSQP's first steps crossed the box and broke the circuit and steps of a
-# tenth of it left rows 80 mV short, fewer iterations and batches, and no
-# baselines, because a batch of 19 vectors at 21 corners costs about 60 s
+# tenth of it left rows 80 mV short, fewer batches, and no baselines, because a batch of 19 vectors at 21 corners costs about 60 s
 # on 8 cores. An ftol of 1e-4 judges a row within 1e-3 of its scale, 0.1 mV
 # of a saturation margin, and the objectives to 1e-4 of theirs. The
 # sensitivity check perturbs a row by a hundredth of its scale, so that the
@@ -166,8 +165,8 @@ PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
 SETTINGS = {
     "starts":      2,
     "trust":       0.03,
-    "maxiter":     60,
-    "max_batches": 80,
+    "maxiter":     100,
+    "max_batches": 150,
     "phase_maxiter": 10,
     "ftol":        1e-4,
     "check_step":  1e-2,

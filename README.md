@@ -445,7 +445,7 @@ The two agree to the ninth digit, because both run the same netlist with the sam
 
 ### 6.8 Front A
 
-`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of 3% of the scaled box about each start, 60 SLSQP iterations and 80 batches a solve, 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
+`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of 3% of the scaled box about each start, 100 SLSQP iterations and 150 batches a solve (counted afresh when `--resume` starts a solve again from its checkpoint), 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
 
 Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit. The next two runs, from the designer's start towards the least mismatch, reached 0.11% within four batches and then left the feasible set. With the rules still holding their kinks the mismatch rose to 1.17% with rows 18 mV short after 16 batches, and with smooth rows but no trust box it rose to 20% with rows far outside after 12, because SLSQP's steps crossed the whole box. Both were stopped. A trust box of a tenth of the box kept the first 33 batches within 0.1 mV of every row but lowered the mismatch only to 0.49% while the window fell to 0.52 V, and then left rows 80 mV short with 1.8% of mismatch, so it was stopped too and the box cut to 3%.
 
