@@ -154,23 +154,23 @@ RULES_OPTIONS = "itl2=20 noopiter"
 POINTS = ("lo", "centre", "hi")
 PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
 
-# Optimiser settings that differ from the analytic defaults. The designer's
-# start and two hypercube starts, steps held to 3% of the box, because
-# SLSQP's first steps crossed the box and broke the circuit and steps of a
-# tenth of it left rows 80 mV short, fewer batches, and no baselines, because a batch of 19 vectors at 21 corners costs about 60 s
-# on 8 cores. An ftol of 1e-4 judges a row within 1e-3 of its scale, 0.1 mV
-# of a saturation margin, and the objectives to 1e-4 of theirs. The
-# sensitivity check perturbs a row by a hundredth of its scale, so that the
-# change stands clear of the solve's tolerance.
+# Optimiser settings that differ from the analytic defaults: the designer's
+# start and two hypercube starts, steps held to 3% of the box, fewer
+# batches and no baselines. SLSQP's first steps crossed the whole box and
+# broke the circuit, and steps of a tenth of it left rows 80 mV short. A
+# batch of 15 vectors at 21 corners costs about 50 s on 7 workers. An ftol
+# of 1e-4 judges a row within 1e-3 of its scale, 0.1 mV of a saturation
+# margin. The sensitivity check perturbs a row by a hundredth of its scale,
+# so that the change stands clear of the solve's tolerance.
 SETTINGS = {
-    "starts":      2,
-    "trust":       0.03,
-    "maxiter":     100,
-    "max_batches": 150,
+    "starts":        2,
+    "trust":         0.03,
+    "maxiter":       100,
+    "max_batches":   150,
     "phase_maxiter": 10,
-    "ftol":        1e-4,
-    "check_step":  1e-2,
-    "baselines":   False,
+    "ftol":          1e-4,
+    "check_step":    1e-2,
+    "baselines":     False,
 }
 PUMP_STATES = ("up", "dn")
 QUIET = dc.index_of("off", "mid")
