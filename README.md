@@ -447,7 +447,14 @@ The two agree to the ninth digit, because both run the same netlist with the sam
 
 `lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of 3% of the scaled box about each start, 100 SLSQP iterations and 150 batches a solve (counted afresh when `--resume` starts a solve again from its checkpoint), 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
 
-Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. A first run with all 18 parameters and ftol 1e-5 was stopped after 45 minutes inside the first solve, which was still moving V_lo by tenths of a millivolt and would have reached its batch limit. The next two runs, from the designer's start towards the least mismatch, reached 0.11% within four batches and then left the feasible set. With the rules still holding their kinks the mismatch rose to 1.17% with rows 18 mV short after 16 batches, and with smooth rows but no trust box it rose to 20% with rows far outside after 12, because SLSQP's steps crossed the whole box. Both were stopped. A trust box of a tenth of the box kept the first 33 batches within 0.1 mV of every row but lowered the mismatch only to 0.49% while the window fell to 0.52 V, and then left rows 80 mV short with 1.8% of mismatch, so it was stopped too and the box cut to 3%.
+Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. Four runs were stopped inside the first solve, the least mismatch from the designer's start, before the settings above were reached. They are listed in the table below, with the worst objectives and least scaled row that each batch printed.
+
+| Run | Settings | Batches | Outcome |
+|---|---|---|---|
+| 1 | 18 parameters, ftol 1e-5, no trust box | not logged | still moving V_lo by tenths of a millivolt after 45 minutes, bound for its batch limit of 60 |
+| 2 | 14 parameters, ftol 1e-4 | 16 | 0.11% by batch 4, then 1.17% with rows short by 0.19 of their scale |
+| 3 | rules as smooth rows | 12 | 20% of mismatch with rows short by 220 of their scale, as SLSQP's steps crossed the box |
+| 4 | trust box of a tenth of the box | 42 | 0.108% by batch 11, then up to 2.3% with rows short by 1.7 of their scale, while SLSQP saw only the worst objective pieces and the others rose unseen |
 
 Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. A batch of 19 vectors then costs about 62 s on 7 workers, or 1.24 s of CPU a vector-corner, against 0.84 s on one thread alone (section 6.3).
 
