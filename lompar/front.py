@@ -159,7 +159,10 @@ def write_checkpoint(path, problem, label, x):
 def read_checkpoint(path, problem):
     """{solve label: scaled parameters} from a checkpoint file."""
     path = Path(path)
-    table = list(csv.reader(path.read_text().splitlines()))
+    try:
+        table = list(csv.reader(path.read_text().splitlines()))
+    except FileNotFoundError:
+        raise FrontError(f"{path}: no such checkpoint file") from None
     expected = ["solve"] + [item.name for item in problem.parameters]
     if not table or table[0] != expected or len(table) != 2 or len(table[1]) != len(expected):
         raise FrontError(f"{path}: not a checkpoint of this problem")

@@ -104,3 +104,10 @@ def test_sizing_file_reads_back_as_the_same_sizes(tmp_path):
     path = tmp_path / "point.toml"
     path.write_text(check.sizing_text(sizes, ["point.toml      test sizing"]))
     assert check.netlist.read(path) == sizes
+
+
+def test_checkpoint_check_without_a_checkpoint_fails(tmp_path):
+    folder = tmp_path / "window"
+    folder.mkdir()
+    with pytest.raises(check.front.FrontError, match="no such checkpoint file"):
+        check.main([str(folder), "--checkpoint"])
