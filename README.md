@@ -574,7 +574,8 @@ The project's folders are listed in the table below.
 | Folder | Contents |
 |---|---|
 | lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, evaluator, Pelgrom table reader, rule report, command line |
-| blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part, sizing problem |
+| blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part, sizing problem, front check through the sign-off benches |
+| fronts/charge_pump/window/ | front A as far as it is computed: front file, analysis files, log, checkpoint and batch records |
 | benches/ | bench generators, the generated ngspice decks, the kit's Pelgrom table and its pair Monte Carlo, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, plots, evaluator cost) |
 | layout/ | kit tables, device generators, the output stage generator, the coupling report and the area model with its fit |
 | signoff/ | configuration, copy of the locked limits, pending list |
