@@ -146,13 +146,20 @@ def read(path, problem, model):
 # ============================================================================
 
 def write_checkpoint(path, problem, label, x):
-    """The last iterate of a solve, so that a stopped run resumes it there."""
+    """The last iterate of each solve, so that a stopped run resumes it there.
+
+    A row a solve, replaced as the solve goes on. A solve that has ended
+    keeps its row, so that a run stopped later solves it again from its end.
+    """
     path = Path(path)
+    rows = read_checkpoint(path, problem) if path.exists() else {}
+    rows[label] = np.asarray(x, dtype=float)
     temporary = path.with_suffix(".tmp")
     with temporary.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["solve"] + [item.name for item in problem.parameters])
-        writer.writerow([label] + [repr(float(value)) for value in problem.unscale(x)])
+        for name, values in rows.items():
+            writer.writerow([name] + [repr(float(value)) for value in problem.unscale(values)])
     temporary.replace(path)
 
 
@@ -164,12 +171,18 @@ def read_checkpoint(path, problem):
     except FileNotFoundError:
         raise FrontError(f"{path}: no such checkpoint file") from None
     expected = ["solve"] + [item.name for item in problem.parameters]
-    if not table or table[0] != expected or len(table) != 2 or len(table[1]) != len(expected):
+    if not table or table[0] != expected or len(table) < 2 \
+            or any(len(row) != len(expected) for row in table[1:]):
         raise FrontError(f"{path}: not a checkpoint of this problem")
-    values = np.array([parse(text, str(path)) for text in table[1][1:]])
-    if not np.all(np.isfinite(values)):
-        raise FrontError(f"{path}: a parameter has no value")
-    return {table[1][0]: problem.scale(values)}
+    found = {}
+    for row in table[1:]:
+        values = np.array([parse(text, str(path)) for text in row[1:]])
+        if not np.all(np.isfinite(values)):
+            raise FrontError(f"{path}: a parameter of {row[0]!r} has no value")
+        if row[0] in found:
+            raise FrontError(f"{path}: solve {row[0]!r} appears twice")
+        found[row[0]] = problem.scale(values)
+    return found
 
 
 # ============================================================================

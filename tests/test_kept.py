@@ -474,3 +474,18 @@ def test_checkpoint_reads_back_and_refuses_another_problem(tmp_path):
     path.write_text(path.read_text().replace("some solve,", "some solve,x"))
     with pytest.raises(nbi.FrontError, match="not a number"):
         cli.front.read_checkpoint(path, problem)
+
+
+def test_checkpoint_keeps_a_row_a_solve(tmp_path):
+    problem = analytic.load(NBI / "eight_corner.toml")
+    path = tmp_path / "checkpoint.csv"
+    cli.front.write_checkpoint(path, problem, "first", np.array([0.1, 0.2]))
+    cli.front.write_checkpoint(path, problem, "second", np.array([0.3, 0.4]))
+    cli.front.write_checkpoint(path, problem, "first", np.array([0.5, 0.6]))
+    back = cli.front.read_checkpoint(path, problem)
+    assert list(back) == ["first", "second"]
+    assert np.allclose(back["first"], [0.5, 0.6]) and np.allclose(back["second"], [0.3, 0.4])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[1]]) + "\n")
+    with pytest.raises(nbi.FrontError, match="appears twice"):
+        cli.front.read_checkpoint(path, problem)

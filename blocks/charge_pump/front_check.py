@@ -162,7 +162,7 @@ def main(argv=None):
     model = nbi.Model(problem, nbi.Settings())
     work = ROOT / "build" / "front_check" / out.name
     if args.checkpoint:
-        (label, x), = front.read_checkpoint(out / "checkpoint.csv", problem).items()
+        label, x = list(front.read_checkpoint(out / "checkpoint.csv", problem).items())[-1]
         point = nbi.Point(-1, "checkpoint", None, "unconverged", x=x)
         table = check_point(problem, point, out, work, "checkpoint", "checkpoint.csv")
         write_table(out / "checkpoint_check.csv", table)
