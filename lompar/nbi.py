@@ -574,7 +574,7 @@ def describe_excess(model, rows, scenarios):
 # Phase one: a start moved to feasibility
 # ============================================================================
 
-def phase_one(model, x0, g, c):
+def phase_one(model, x0, g, c, label="phase one"):
     """Minimise the largest scaled violation over every corner from x0.
 
     The epigraph variable s bounds every kept row from below, c + s >= 0,
@@ -605,7 +605,7 @@ def phase_one(model, x0, g, c):
 
     kept = model.initial(g, c)
     try:
-        solve = in_rounds(model, "phase one", kept, np.append(x0, 0.0), once, excess)
+        solve = in_rounds(model, label, kept, np.append(x0, 0.0), once, excess)
         if solve.v is None:
             return solve
         c_all = solve.c
@@ -733,7 +733,7 @@ def feasible_start(model, label, x0):
         return x0, "", None
     model.journal(f"{label}: {len(broken)} rows violated, first "
                   f"{model.rules[broken[0]].name}; phase one")
-    solve = phase_one(model, x0, g, c)
+    solve = phase_one(model, x0, g, c, f"phase one of {label}")
     reached = solve.reached
     if not solve.ok:
         return None, f"{label}: {solve.message}", reached

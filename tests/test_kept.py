@@ -237,7 +237,7 @@ def test_garbled_analysis_file_fails(tmp_path, capsys, damage, words):
 def test_phase_one_moves_an_infeasible_start_to_the_front():
     problem = analytic.load(NBI / "infeasible_start.toml")
     model, result, lines = solved(problem)
-    assert sum("phase one round 0: ok" in line for line in lines) == 2
+    assert sum(line.startswith("phase one of ") and "round 0: ok" in line for line in lines) == 2
     for point in result.points:
         assert point.status == "pareto", point.message
         distance = analytic.front_distance(problem.front, model.own(point.g),
