@@ -314,11 +314,13 @@ keeps it open.
      - Every solve of a problem with solution rows simulates them at every
        corner at its solution, and a violated row joins at its own corner
        (lompar/nbi.py). tests/test_kept.py holds a late row on the convex
-       case to it. In front A each round of each solve in
-       fronts/charge_pump/window/log.txt names the transient rows it kept,
-       and each front point is run through the full pulse bench at 21
-       corners by blocks/charge_pump/front_check.py (datasheet section
-       6.8).
+       case to it. The first solve of front A simulated the OTA and short
+       pulse benches at all 21 corners at its solution, and none of their
+       rows failed (fronts/charge_pump/window/log.txt). Each front point is
+       to be run through the full pulse bench at 21 corners by
+       blocks/charge_pump/front_check.py, which ran the designer's sizing
+       with every row met, but no front point exists yet
+       (lompar:fronts:mismatch_window).
    * - V4
      - The sensitivity re-solve repeats the whole solve and can move to
        another corner or minimum.
@@ -327,9 +329,8 @@ keeps it open.
        frozen, and all corners are simulated once at its end.
      - Built (lompar/sensitivity.py). Every analytic case passes its
        re-solve checks from the solution, with errors of 0.20% or less
-       (datasheet section 4.5). Front A's checks and the rounds of each
-       re-solve are in fronts/charge_pump/window/sensitivity.csv and
-       log.txt (datasheet section 6.8).
+       (datasheet section 4.5). Front A has no NBI point yet, so none of
+       its checks has run (lompar:fronts:mismatch_window).
    * - V5
      - A reset and four operating points cost at least 0.84 s a vector,
        above the 0.6 s goal.

@@ -4,7 +4,7 @@
 
 lompar sizes SKY130 analog blocks by normal-boundary intersection, maps the Pareto trade-offs of a block, and carries a chosen sizing through layout and sign-off. Its first block is the charge pump of a PLL for clock IP that must hold from 1.62 V to 1.98 V and from -40 C to 125 C.
 
-The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The charge pump's first sizing problem, UP/DN mismatch against output window, is written with its sizing rules at the 21 corners, and the designer's sizing meets every electrical rule of it but not the area row (section 6). Its front is not computed yet.
+The optimiser computes the individual minima and an evenly spread Pareto front of any problem that supplies objectives and rules at a batch of parameter vectors, following "Performance Trade-off Analysis of Analog Circuits By Normal-Boundary Intersection" (section 3.3). It lists the rules that hold each front point with their sensitivities, and computes the weighted-sum and constraint-method fronts beside it. It is proved on five analytic fronts (section 4). The charge pump's first sizing problem, UP/DN mismatch against output window, is written with its sizing rules at the 21 corners, and the designer's sizing meets every electrical rule of it but not the area row (section 6). Its front is under way and has no point yet, and its first solve lowered the worst mismatch from 0.52% to 0.02% at 21 corners as the window shrank (section 6.8).
 
 The charge pump sources and sinks 50 uA at OUT through cascoded mirrors. Each source transistor group drives one static cascode, and a pair of triode switches at the cascode drain (node Y) steers the current to OUT or to a dummy node DUM, which the block holds at the OUT voltage. The source and its cascode therefore carry the full current at all times, and only Y is switched, between two nodes at the same voltage. The UP and DN output stages are drawn and pass DRC, LVS and extraction, and every stage row is met at 21 corners after extraction (section 8). The bias network, the OTA that holds DUM and the steering driver are written as schematics, and every DC and pulse row of the block is met on them at 21 corners (section 5). The top cell is not drawn yet, and every item still open is listed in signoff/pending.
 
@@ -456,7 +456,28 @@ Front A leaves the area row out. The stages, the bias network and the driver tak
 | 3 | rules as smooth rows | 12 | 20% of mismatch with rows short by 220 of their scale, as SLSQP's steps crossed the box |
 | 4 | trust box of a tenth of the box | 42 | 0.108% by batch 11, then up to 2.3% with rows short by 1.7 of their scale, while SLSQP saw only the worst objective pieces and the others rose unseen |
 
-Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. A batch of 19 vectors then costs about 62 s on 7 workers, or 1.24 s of CPU a vector-corner, against 0.84 s on one thread alone (section 6.3).
+Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. The last part of the first solve logged 3792 s of simulator CPU for 12 batches of 15 vectors at 21 corners, 1.0 s a vector-corner, in 616 s on 7 workers.
+
+The first solve, the least mismatch from the designer's sizing, ended after about 110 batches in three parts, resumed twice from its checkpoint, with every DC row met at 21 corners and, at its solution, every row of the OTA and short pulse benches as well (log.txt). No point of front A is written yet. The iterates of that solve trace how much window each step of mismatch cost, from the batch records (batches_before_resume.txt, batches_second_part.txt and the run's own output), and the table below gives those within 1e-3 of a row scale of every DC row at 21 corners. They are iterates of one solve, not Pareto points, and the rows of the OTA and pulse benches were simulated only at its end, so they show where the front lies at most.
+
+| Window (V) | Worst mismatch at 21 corners (%) |
+|---|---|
+| 0.900 (designer's sizing) | 0.517 |
+| 0.849 | 0.191 |
+| 0.813 | 0.138 |
+| 0.748 | 0.089 |
+| 0.711 | 0.073 |
+| 0.603 | 0.052 |
+| 0.495 | 0.043 |
+| 0.406 | 0.037 |
+| 0.315 | 0.033 |
+| 0.197 | 0.028 |
+| 0.099 | 0.025 |
+| 0.010 | 0.023 |
+
+The designer's sizing sits far inside the front. Within four batches the worst mismatch fell from 0.52% to 0.30% at a window of 0.88 V, and most of the rest of the gain came before the window fell below 0.7 V. At its end the solve had taken the DN source length to its 4 um bound.
+
+The cost is far above the estimate of section 9.3 of the plan, 36 CPU-minutes a solve with five kept corners and 20 iterations. The first solve took about 110 batches of 15 vectors at all 21 corners, about 35,000 vector-corners or about 10 CPU-hours. At that rate front A's two minima with their starts and lexicographic steps, five NBI points and their sensitivity checks come to well over 100 CPU-hours, many sessions on 8 cores. checkpoint.csv holds the last iterate of every solve, and `make front-window` resumes the front from it.
 
 ## 7 Cells
 
