@@ -49,7 +49,7 @@ def deck(low=LOW, high=HIGH):
     that sweep, the pump currents at 0.9 V come from two sweeps of one point
     after the three of the window.
     """
-    if not (0.0 < low < MIDDLE < high):
+    if not (0.0 < low <= MIDDLE <= high and low < high):
         raise ValueError(f"window {low} V to {high} V does not hold {MIDDLE} V")
     default = (low, high) == (LOW, HIGH)
     step = STEP if default else (high - low) / 6

@@ -68,6 +68,11 @@ def test_window_deck_sweeps_seven_points_from_edge_to_edge(tmp_path, low, high):
     assert float(values["last"]) == pytest.approx(high, abs=1e-8)
 
 
+def test_window_ending_at_nine_tenths_reads_its_last_point():
+    text = dc.deck(0.8923839219651828, 0.9)
+    assert "let i_up_ua = 1e6 * dc1.i_up[6]" in text
+
+
 def test_window_deck_reads_the_pump_currents_at_nine_tenths():
     text = dc.deck(0.41234567891, 1.2987654321)
     assert "let i_up_ua = 1e6 * dc4.i_up[0]" in text
@@ -75,7 +80,7 @@ def test_window_deck_reads_the_pump_currents_at_nine_tenths():
     assert "let i_up_ua = 1e6 * dc1.i_up[3]" in dc.deck(0.6, 1.2)
 
 
-@pytest.mark.parametrize("low, high", [(0.9, 1.35), (0.45, 0.9), (0.0, 1.2)])
+@pytest.mark.parametrize("low, high", [(0.9001, 1.35), (0.45, 0.8999), (0.0, 1.2), (0.9, 0.9)])
 def test_window_without_nine_tenths_is_refused(low, high):
     with pytest.raises(ValueError, match="does not hold"):
         dc.deck(low, high)
@@ -111,3 +116,11 @@ def test_checkpoint_check_without_a_checkpoint_fails(tmp_path):
     folder.mkdir()
     with pytest.raises(check.front.FrontError, match="no such checkpoint file"):
         check.main([str(folder), "--checkpoint"])
+
+
+def test_sizes_are_rounded_to_the_grid():
+    sizes = {"stage": {"source": {"device": "nfet_01v8", "w": 19.28777, "l": 4.0,
+                                  "fingers": 2}}}
+    check.on_grid(sizes)
+    assert sizes["stage"]["source"]["w"] == 19.29 and sizes["stage"]["source"]["l"] == 4.0
+    assert sizes["stage"]["source"]["fingers"] == 2

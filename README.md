@@ -475,6 +475,8 @@ The first solve, the least mismatch from the designer's sizing, ended after abou
 | 0.099 | 0.025 |
 | 0.010 | 0.023 |
 
+The end of the first solve was run through the sign-off benches with `blocks/charge_pump/front_check.py fronts/charge_pump/window --checkpoint "minimum of mismatch, the problem's start"`, which writes checkpoint.toml and checkpoint_check.csv. Its sizes are rounded to the 0.005 um grid, and the dc bench sweeps its own window, 0.892 V to 0.900 V. 13 of its 14 rows are met, with 0.023% of window mismatch, 3.4 fC of net charge and 65.3 deg of phase margin. dn_charge_train is missed, 55.07 fC against 55 fC at ss_1v62_m40, while the lone DN pulse gives 54.77 fC there. The cause is a row that the sizing problem lacks. The short pulse bench has no train, so the optimiser held the lone DN charge within 0.23 fC of its limit, and at this sizing the last pulse of a train draws 0.3 fC more than a lone one, where the designer's sizing drew 0.5 fC less. The train rows must join the rows checked at each solution, or the lone charge rows must keep that much margin, before front A's points can be sign-off candidates.
+
 The designer's sizing sits far inside the front. Within four batches the worst mismatch fell from 0.52% to 0.30% at a window of 0.88 V, and most of the rest of the gain came before the window fell below 0.7 V. At its end the solve had taken the DN source length to its 4 um bound.
 
 The cost is far above the estimate of section 9.3 of the plan, 36 CPU-minutes a solve with five kept corners and 20 iterations. The first solve took about 110 batches of 15 vectors at all 21 corners, about 35,000 vector-corners or about 10 CPU-hours. At that rate front A's two minima with their starts and lexicographic steps, five NBI points and their sensitivity checks come to well over 100 CPU-hours, many sessions on 8 cores. checkpoint.csv holds the last iterate of every solve, and `make front-window` resumes the front from it.
