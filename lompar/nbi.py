@@ -393,6 +393,8 @@ def run_slsqp(model, v0, objective, inequality, tolerance, equality=None, extra=
                            **arguments)
         spent += solve.nit
         solve.nit = spent
+        if solve.message.startswith("iteration limit"):
+            solve.message = f"iteration limit of {maxiter} reached"
         if solve.v is None:
             return solve
         x = solve.v[:m]
