@@ -95,10 +95,6 @@ class Kept:
                     tuple(tuple(sorted(set(mine) | set(theirs)))
                           for mine, theirs in zip(self.scenarios, other.scenarios)))
 
-    @property
-    def size(self):
-        return len(self.rows) + sum(len(item) for item in self.scenarios)
-
 
 # ============================================================================
 # Scaled model with batched forward differences
@@ -313,19 +309,11 @@ class Model:
 
     def frozen(self, corners, transient):
         """Every row and scenario at the named corners, and named solution rows."""
-        if not self.corner_names:
-            rows = list(range(self.dc_rows))
-            rows += [index for index in range(self.dc_rows, len(self.rules))
-                     if self.rules[index].name in transient]
-            return self.settle(Kept(tuple(rows), tuple(() for _ in range(self.n))))
         chosen = [self.corner_names.index(name) for name in corners]
-        rows = [index for index in range(self.dc_rows) if self.row_corner[index] in chosen + [-1]]
+        rows = [index for index in range(self.dc_rows) if self.row_corner[index] in chosen]
         rows += [index for index in range(self.dc_rows, len(self.rules))
                  if self.rules[index].name in transient]
-        scenarios = tuple(tuple(np.flatnonzero(np.isin(self.scenario_corner, chosen)))
-                          if self.per_corner[objective] else ()
-                          for objective in range(self.n))
-        return self.settle(Kept(tuple(rows), scenarios))
+        return self.settle(Kept(tuple(rows), tuple(() for _ in range(self.n))))
 
     def describe(self, kept):
         """Kept corners by name, and the kept solution rows."""
@@ -969,7 +957,6 @@ def nbi_point(model, weight, F, normal, f_min, f_max, start, t0, perturb=None,
     x0 = np.clip(start, lower, upper)
     before = model.vectors
     point = Point(-1, "nbi", weight, "failed")
-    point.extra["start"] = (np.array(start), float(t0))
     try:
         if frozen is not None:
             kept = frozen
@@ -1034,7 +1021,6 @@ class Front:
     F:        np.ndarray
     normal:   np.ndarray
     warnings: list = field(default_factory=list)
-    vectors:  int = 0
 
 
 def compute(problem, settings=None, done=None, record=None, model=None, analyse=None):
@@ -1086,4 +1072,4 @@ def compute(problem, settings=None, done=None, record=None, model=None, analyse=
             analyse(point, Front(points, f_min, f_max, F, normal))
         record(point)
     points.sort(key=lambda point: point.index)
-    return Front(points, f_min, f_max, F, normal, warnings, model.vectors)
+    return Front(points, f_min, f_max, F, normal, warnings)

@@ -97,9 +97,8 @@ class Problem:
     def __post_init__(self):
         check_names("parameter", [item.name for item in self.parameters])
         check_names("objective", [item.name for item in self.objectives])
-        check_names("rule", [item.name for item in self.rules])
-        check_names("corner", list(self.corners))
         check_names("rule", [item.name for item in self.rules + list(self.solution_rules)])
+        check_names("corner", list(self.corners))
         if not (isinstance(self.pieces, int) and self.pieces >= 1):
             raise ProblemError(f"pieces {self.pieces!r} is not a whole number of at least 1")
         if not (math.isfinite(self.step) and 0 < self.step < 0.5):
@@ -210,8 +209,7 @@ def saturation_margin(vds, vgs, vth, vsat_min=VSAT_MIN):
     vds >= Vsat,min. The reference's plain form would count a negative
     overdrive as extra margin that a weakly inverted device does not have.
     """
-    vds, vgs, vth = (np.asarray(value, dtype=float) for value in (vds, vgs, vth))
-    return vds - np.maximum(vgs - vth, 0.0) - vsat_min
+    return np.minimum(*saturation_pieces(vds, vgs, vth, vsat_min))
 
 
 def saturation_pieces(vds, vgs, vth, vsat_min=VSAT_MIN):

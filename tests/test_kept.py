@@ -245,15 +245,6 @@ def test_phase_one_moves_an_infeasible_start_to_the_front():
         assert distance < 1e-4
 
 
-def test_phase_one_that_ends_infeasible_gives_the_least_violation():
-    problem = analytic.load(NBI / "infeasible.toml")
-    with pytest.raises(nbi.FrontError) as error:
-        nbi.compute(problem, nbi.Settings(starts=2))
-    text = str(error.value)
-    assert "phase one ends with" in text
-    assert "the least violation reached is" in text
-
-
 @pytest.mark.parametrize("radius, phase", [(0.999, False), (1.001, True)])
 def test_phase_one_runs_only_from_outside(radius, phase):
     """A start with the circle rule at +1e-3 is kept, one at -1e-3 is moved."""

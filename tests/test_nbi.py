@@ -171,6 +171,8 @@ def test_all_starts_infeasible():
     text = str(error.value)
     assert "no start of the individual minimum of f1" in text
     assert "start 1:" in text and "start 3:" in text
+    assert "phase one ends with" in text
+    assert "the least violation reached is" in text
 
 
 class Failing:

@@ -159,8 +159,9 @@ PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
 # batches and no baselines. SLSQP's first steps crossed the whole box and
 # broke the circuit. A batch of 15 vectors at 21 corners costs about 45 s
 # on 7 workers. An ftol of 1e-4 judges a row within 1e-3 of its scale,
-# 0.1 mV of a saturation margin. The sensitivity check perturbs a row by a hundredth of its scale,
-# so that the change stands clear of the solve's tolerance.
+# 0.1 mV of a saturation margin. The sensitivity check perturbs a row by
+# a hundredth of its scale, so that the change stands clear of the solve's
+# tolerance.
 SETTINGS = {
     "starts":        2,
     "trust":         0.03,
