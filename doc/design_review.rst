@@ -285,9 +285,10 @@ keeps it open.
      - The phase-one solve is built (lompar/nbi.py), and
        tests/test_kept.py runs it on tests/cases/nbi/infeasible_start.toml,
        which starts outside the circle and ends with every point within
-       2.1e-7 of the front, and on a case that no sizing meets, where the
-       run stops with the least violation and its row. `lompar rules
-       blocks/charge_pump` at 21 corners: 118 of 119 rules are met, and
+       2.1e-7 of the front. tests/test_nbi.py runs it on a case that no
+       sizing meets, where the run stops with the least violation and its
+       row. `lompar rules
+       blocks/charge_pump` at 21 corners: 220 of 221 rules are met, and
        area(core) misses by 4587 um2 (9587 um2 by the area model). The
        stages, bias network and driver take 3888 um2 with every size of
        front A at its least, which leaves less than the two Miller

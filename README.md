@@ -388,7 +388,7 @@ The area of each part of the committed sizing is given in the table below, from 
 
 ### 6.6 Rule report of the designer's sizing
 
-The committed sizing meets 118 of the 119 rules at all 21 corners in `make rules`, and misses the area row by 4587 um2. The tightest rules are given in the table below.
+The committed sizing meets 220 of the 221 rules at all 21 corners in `make rules`, each rule with a max or an absolute value counted as its two smooth rows (section 6.2), and misses the area row by 4587 um2. The tightest rules are given in the table below.
 
 | Rule | Worst margin | At |
 |---|---|---|
@@ -456,7 +456,7 @@ Front A leaves the area row out. The stages, the bias network and the driver tak
 | 3 | rules as smooth rows | 12 | 20% of mismatch with rows short by 220 of their scale, as SLSQP's steps crossed the box |
 | 4 | trust box of a tenth of the box | 42 | 0.108% by batch 11, then up to 2.3% with rows short by 1.7 of their scale, while SLSQP saw only the worst objective pieces and the others rose unseen |
 
-Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one of the 109 rules, so every solve keeps all 21. The last part of the first solve logged 3792 s of simulator CPU for 12 batches of 15 vectors at 21 corners, 1.0 s a vector-corner, in 616 s on 7 workers.
+Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one rule, so every solve keeps all 21. The last part of the first solve logged 3792 s of simulator CPU for 12 batches of 15 vectors at 21 corners, 1.0 s a vector-corner, in 616 s on 7 workers.
 
 The first solve, the least mismatch from the designer's sizing, ended after about 110 batches in three parts, resumed twice from its checkpoint, with every DC row met at 21 corners and, at its solution, every row of the OTA and short pulse benches as well (log.txt). Both hypercube starts of that minimum ended their 10-iteration phase-one solves infeasible, with 400 and 538 rows violated at their start, so the designer's start is the minimum's only feasible one. Its lexicographic step, the widest window with the mismatch held, had reached 0.11 V at 0.0233% when the run was stopped at the end of the session (batches_third_part.txt), so no point of front A is written yet. The iterates of that solve trace how much window each step of mismatch cost, from the batch records (batches_before_resume.txt and batches_second_part.txt), and the table below gives those within 1e-3 of a row scale of every DC row at 21 corners. They are iterates of one solve, not Pareto points, and the rows of the OTA and pulse benches were simulated only at its end, so they show where the front lies at most.
 
