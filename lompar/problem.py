@@ -24,10 +24,12 @@ class EvaluationError(RuntimeError):
 
 @dataclass(frozen=True)
 class Parameter:
+    """A parameter and its box; a size (log) is scaled by the box's logarithm."""
     name: str
     lo: float
     hi: float
     unit: str = ""
+    log: bool = False
 
 
 @dataclass(frozen=True)
@@ -110,6 +112,9 @@ class Problem:
             if not (math.isfinite(item.lo) and math.isfinite(item.hi) and item.lo < item.hi):
                 raise ProblemError(f"parameter {item.name}: box [{item.lo}, {item.hi}] is empty "
                                    "or not finite")
+            if item.log and item.lo <= 0:
+                raise ProblemError(f"parameter {item.name}: a log-scaled box must lie above "
+                                   f"zero, got [{item.lo}, {item.hi}]")
         for item in self.objectives:
             if item.sense not in ("min", "max"):
                 raise ProblemError(f"objective {item.name}: sense {item.sense!r} "
@@ -149,12 +154,48 @@ class Problem:
         """
         return steps
 
+    def interior_edges(self):
+        """Model bin edges inside each parameter's box, own units; none by default."""
+        return [() for _ in self.parameters]
+
+    # ------------------------------------------------------------------------
     # Scaling to the unit box
+    # ------------------------------------------------------------------------
+
+    @property
+    def logarithmic(self):
+        return np.array([item.log for item in self.parameters], dtype=bool)
+
     def unscale(self, x):
-        return self.lo + np.asarray(x, dtype=float) * (self.hi - self.lo)
+        x = np.asarray(x, dtype=float)
+        lo, hi, log = self.lo, self.hi, self.logarithmic
+        linear = lo + x * (hi - lo)
+        if not log.any():
+            return linear
+        ratio = np.where(log, hi / np.where(log, lo, 1.0), 1.0)
+        return np.where(log, lo * ratio ** x, linear)
 
     def scale(self, p):
-        return (np.asarray(p, dtype=float) - self.lo) / (self.hi - self.lo)
+        p = np.asarray(p, dtype=float)
+        lo, hi, log = self.lo, self.hi, self.logarithmic
+        linear = (p - lo) / (hi - lo)
+        if not log.any():
+            return linear
+        positive = np.where(log, lo, 1.0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            logged = np.log(np.where(log, p, 1.0) / positive) / np.log(
+                np.where(log, hi, 2.0) / positive)
+        return np.where(log, logged, linear)
+
+    def spans(self, x):
+        """dp/dx of each parameter at scaled x, own units."""
+        x = np.asarray(x, dtype=float)
+        lo, hi, log = self.lo, self.hi, self.logarithmic
+        if not log.any():
+            return np.broadcast_to(hi - lo, x.shape).astype(float)
+        positive = np.where(log, lo, 1.0)
+        return np.where(log, self.unscale(x) * np.log(np.where(log, hi, 2.0) / positive),
+                        hi - lo)
 
 
 def check_names(kind, names):
