@@ -2,6 +2,7 @@
 # evaluate.py      Batches of sizings through ngspice at every corner
 # ----------------------------------------------------------------------------
 
+import functools
 import math
 import os
 import re
@@ -125,13 +126,17 @@ def header(corner, kit_root=None, mismatch=False, seed=1):
 BIN_LIMIT = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)")
 
 
-def bins(device, kit_root=None):
-    """Length and width edges, um, of a kit transistor's binned models.
+def model_bins(device, kit_root=None):
+    """(lmin, lmax, wmin, wmax) of each binned model of a kit transistor, um.
 
     The kit's subcircuit of each device holds one .model statement a bin,
     with limits in metres.
     """
-    path = kit(kit_root) / "continuous" / "models_fet.spice"
+    return read_bins(kit(kit_root) / "continuous" / "models_fet.spice", device)
+
+
+@functools.lru_cache(maxsize=None)
+def read_bins(path, device):
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -140,16 +145,42 @@ def bins(device, kit_root=None):
     if not header:
         raise EvaluationError(f"{path}: no subcircuit of {device}")
     body = text[header.end():text.index(".ends", header.end())]
-    lengths, widths = set(), set()
+    found = []
     for block in re.split(r"^\.model\s", body, flags=re.M)[1:]:
-        limits = dict((key, float(value) * 1e6) for key, value in BIN_LIMIT.findall(block))
+        limits = dict((key, round(float(value) * 1e6, 6))
+                      for key, value in BIN_LIMIT.findall(block))
         if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
             raise EvaluationError(f"{path}: a bin of {device} lacks its length or width limits")
-        lengths.update((round(limits["lmin"], 6), round(limits["lmax"], 6)))
-        widths.update((round(limits["wmin"], 6), round(limits["wmax"], 6)))
-    if not lengths:
+        found.append((limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]))
+    if not found:
         raise EvaluationError(f"{path}: {device} has no binned model")
+    return tuple(found)
+
+
+def bins(device, kit_root=None):
+    """Length and width edges, um, of a kit transistor's binned models."""
+    found = model_bins(device, kit_root)
+    lengths = {edge for lmin, lmax, _, _ in found for edge in (lmin, lmax)}
+    widths = {edge for _, _, wmin, wmax in found for edge in (wmin, wmax)}
     return sorted(lengths), sorted(widths)
+
+
+def interior_bins(device, kit_root=None):
+    """Length and width edges with a bin on each side, um.
+
+    An edge is interior where one bin ends and another begins. The least
+    sizes and the largest are not.
+    """
+    found = model_bins(device, kit_root)
+    lengths = ({lmax for _, lmax, _, _ in found} & {lmin for lmin, _, _, _ in found})
+    widths = ({wmax for _, _, _, wmax in found} & {wmin for _, _, wmin, _ in found})
+    return sorted(lengths), sorted(widths)
+
+
+def least(device, kit_root=None):
+    """Least length and width, um, that a kit transistor has a model for."""
+    found = model_bins(device, kit_root)
+    return min(bin[0] for bin in found), min(bin[2] for bin in found)
 
 
 def near_edge(value, edges, step):

@@ -6,14 +6,12 @@ import math
 import tomllib
 from pathlib import Path
 
-# Least gate length of each device, um (poly.1a; pfet_01v8_lvt poly.1b)
-L_MIN = {
-    "nfet_01v8":     0.15,
-    "pfet_01v8":     0.15,
-    "nfet_01v8_lvt": 0.15,
-    "pfet_01v8_lvt": 0.35,
-}
-DEVICES = tuple(L_MIN)
+from lompar import evaluate
+from lompar.problem import EvaluationError
+
+# Transistor kinds of the kit, whose least sizes and bin edges come from
+# its binned models
+DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 
 # Least body length of each poly resistor, um, whose width the name fixes
 RESISTORS = {
@@ -24,8 +22,8 @@ RESISTORS = {
 CAPACITORS = {
     "cap_mim_m3_1": 2.0,
 }
-W_MIN = 0.42        # um, difftap.2
 GRID = 0.005        # um
+EDGE_GUARD = 0.005  # um either side of an interior bin edge
 
 
 class SizingError(ValueError):
@@ -79,7 +77,16 @@ def check_group(where, entry):
     if entry["device"] not in DEVICES:
         raise SizingError(f"{where}: device {entry['device']!r} is not one of "
                           f"{', '.join(DEVICES + tuple(RESISTORS) + tuple(CAPACITORS))}")
-    for key, least in (("w", W_MIN), ("l", L_MIN[entry["device"]])):
+    device = entry["device"]
+    try:
+        lengths, widths = evaluate.interior_bins(device)
+        least_l, least_w = evaluate.least(device)
+    except EvaluationError as error:
+        raise SizingError(f"{where}: {error}") from None
+    for key, least, edges, kind in (("w", least_w, widths, "width"),
+                                    ("l", least_l, lengths, "length")):
+        size(where, key, entry[key], device, least, kind)
+        edge(where, key, entry[key], device, edges, kind)
         length(where, key, entry[key], least)
     for key in ("fingers", "units"):
         if key in entry:
@@ -107,6 +114,28 @@ def check_capacitor(where, entry):
         if key not in entry:
             raise SizingError(f"{where}: {key} is missing")
         length(where, key, entry[key], CAPACITORS[entry["device"]])
+
+
+def size(where, key, value, device, least, kind):
+    """A transistor size no smaller than its model's least."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value!r} is not a number of um")
+    if value < least - 1e-9:
+        raise SizingError(f"{where}: {key} = {value} um is below the least {kind} of "
+                          f"{device}, {least} um")
+
+
+def edge(where, key, value, device, edges, kind):
+    """A transistor size clear of the interior bin edges of its model.
+
+    The kit's bins do not join exactly, and a size passed as a .param
+    expression is binned up to about 2 nm from where a literal size is, so
+    the evaluator and the sign-off could read different bins.
+    """
+    for place in edges:
+        if abs(value - place) <= EDGE_GUARD + 1e-9:
+            raise SizingError(f"{where}: {key} = {value} um lies within {nm(EDGE_GUARD)} nm "
+                              f"of the {kind} bin edge of {device} at {place} um")
 
 
 def length(where, key, value, least):

@@ -120,6 +120,21 @@ def test_bins_of_the_kit():
 def test_bins_refuse_an_unknown_device():
     with pytest.raises(EvaluationError, match="no subcircuit of nokit"):
         evaluate.bins("nokit")
+    with pytest.raises(EvaluationError, match="no subcircuit of nokit"):
+        evaluate.least("nokit")
+
+
+def test_interior_bins_leave_out_the_least_and_largest_sizes():
+    lengths, widths = evaluate.interior_bins("nfet_01v8")
+    assert lengths == [0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0]
+    assert widths == [0.55, 1.0, 3.0, 5.0, 7.0]
+    assert 0.55 not in evaluate.interior_bins("nfet_01v8_lvt")[1]
+    assert evaluate.interior_bins("pfet_01v8_lvt")[0][0] == 0.5
+
+
+def test_least_sizes_of_each_model():
+    assert evaluate.least("nfet_01v8") == (0.15, 0.42)
+    assert evaluate.least("pfet_01v8_lvt") == (0.35, 0.42)
 
 
 @pytest.mark.parametrize("edges", [[0.5, 0.52], [0.52, 0.5]])

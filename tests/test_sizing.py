@@ -43,7 +43,9 @@ REFUSED = [
     ("stage_not_table.toml",  ["dn_stage", "not a table"]),
     ("units_in_switch.toml",  ["[dn_stage.switch]", "may not have units"]),
     ("../output_stage/stale_group.toml", ["[dn_stage.bleed]", "not a group of [dn_stage]"]),
-    ("lvt_l_below.toml",      ["[up_stage.source]", "l = 0.3", "0.35"]),
+    ("lvt_l_below.toml",      ["[up_stage.source]", "l = 0.3", "pfet_01v8_lvt", "0.35 um"]),
+    ("l_near_edge.toml",      ["[dn_stage.cascode]", "l = 0.504", "nfet_01v8 at 0.5 um"]),
+    ("w_near_edge.toml",      ["[dn_stage.switch]", "w = 0.996", "nfet_01v8 at 1.0 um"]),
 ]
 
 IDS = [entry[0] for entry in REFUSED]
@@ -77,6 +79,12 @@ def test_limit_accepted(tmp_path):
     out = tmp_path / "charge_pump.spice"
     netlist.write(SIZING / "w_at_limit.toml", out)
     assert "XMW1 OUT DN Y VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2" in out.read_text()
+
+
+def test_lvt_least_length_accepted(tmp_path):
+    out = tmp_path / "charge_pump.spice"
+    netlist.write(SIZING / "lvt_at_least.toml", out)
+    assert "sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35" in out.read_text()
 
 
 def test_netlist_main_writes(tmp_path, capsys):

@@ -12,14 +12,14 @@
 [dn_stage.source]
 device  = "nfet_01v8"
 w       = 4.0
-l       = 0.5
+l       = 0.51
 fingers = 4
 units   = 6
 
 [dn_stage.cascode]
 device  = "nfet_01v8"
 w       = 4.0
-l       = 0.5
+l       = 0.51
 fingers = 2
 
 [dn_stage.switch]
@@ -35,14 +35,14 @@ fingers = 2
 [up_stage.source]
 device  = "pfet_01v8"
 w       = 4.0
-l       = 0.5
+l       = 0.51
 fingers = 4
 units   = 6
 
 [up_stage.cascode]
 device  = "pfet_01v8"
 w       = 4.0
-l       = 0.5
+l       = 0.51
 fingers = 2
 
 [up_stage.switch]

@@ -13,7 +13,7 @@
 
 [dn_stage.source]
 device  = "nfet_01v8"
-w       = 1.005
+w       = 1.01
 l       = 0.73
 fingers = 2
 units   = 5
@@ -36,7 +36,7 @@ fingers = 2
 
 [up_stage.source]
 device  = "pfet_01v8"
-w       = 1.005
+w       = 1.01
 l       = 0.73
 fingers = 4
 units   = 5

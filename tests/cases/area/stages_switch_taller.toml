@@ -12,14 +12,14 @@
 [dn_stage.source]
 device  = "nfet_01v8"
 w       = 10.0
-l       = 1.0
+l       = 1.01
 fingers = 2
 units   = 5
 
 [dn_stage.cascode]
 device  = "nfet_01v8"
 w       = 2.0
-l       = 1.0
+l       = 1.01
 fingers = 20
 
 [dn_stage.switch]
@@ -35,14 +35,14 @@ fingers = 2
 [up_stage.source]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 1.0
+l       = 1.01
 fingers = 2
 units   = 5
 
 [up_stage.cascode]
 device  = "pfet_01v8"
 w       = 2.0
-l       = 1.0
+l       = 1.01
 fingers = 20
 
 [up_stage.switch]

@@ -12,14 +12,14 @@
 [dn_stage.source]
 device  = "nfet_01v8"
 w       = 10.0
-l       = 1.0
+l       = 1.01
 fingers = 2
 units   = 5
 
 [dn_stage.cascode]
 device  = "nfet_01v8"
 w       = 10.0
-l       = 0.5
+l       = 0.51
 fingers = 5
 
 [dn_stage.switch]
@@ -35,14 +35,14 @@ fingers = 3
 [up_stage.source]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 1.0
+l       = 1.01
 fingers = 4
 units   = 5
 
 [up_stage.cascode]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 0.5
+l       = 0.51
 fingers = 10
 
 [up_stage.switch]
@@ -73,7 +73,7 @@ l       = 25.0
 
 [driver.delay_n]
 device  = "nfet_01v8"
-w       = 1.0
+w       = 1.01
 l       = 0.15
 fingers = 1
 
@@ -85,7 +85,7 @@ fingers = 1
 
 [driver.gate_n]
 device  = "nfet_01v8"
-w       = 1.0
+w       = 1.01
 l       = 0.15
 fingers = 1
 
@@ -117,25 +117,25 @@ fingers = 2
 [ota.reference_n]
 device  = "nfet_01v8"
 w       = 4.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.reference_p]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 4.0
+l       = 4.01
 fingers = 4
 
 [ota.reference_cascode]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 0.5
+l       = 0.51
 fingers = 4
 
 [ota.cascode_gate_n]
 device  = "nfet_01v8"
 w       = 2.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.cascode_gate_p]
@@ -147,7 +147,7 @@ fingers = 1
 [ota.bottom_gate_p]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 4.0
+l       = 4.01
 fingers = 1
 
 [ota.bottom_gate_n]
@@ -159,43 +159,43 @@ fingers = 1
 [ota.crossover_p]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 4.0
+l       = 4.01
 fingers = 1
 
 [ota.crossover_n]
 device  = "nfet_01v8"
 w       = 0.5
-l       = 2.0
+l       = 2.01
 fingers = 1
 
 [ota.replica_p]
 device  = "pfet_01v8_lvt"
 w       = 5.2
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.replica_ab_p]
 device  = "pfet_01v8_lvt"
 w       = 12.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.replica_ab_n]
 device  = "nfet_01v8_lvt"
 w       = 2.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.replica_n]
 device  = "nfet_01v8"
 w       = 2.6
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.tail_p]
 device  = "pfet_01v8"
 w       = 9.0
-l       = 2.0
+l       = 2.01
 fingers = 4
 
 [ota.pair_p]
@@ -207,7 +207,7 @@ fingers = 6
 [ota.tail_n]
 device  = "nfet_01v8"
 w       = 8.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.pair_n]
@@ -219,31 +219,31 @@ fingers = 3
 [ota.top]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 4.0
+l       = 4.01
 fingers = 8
 
 [ota.top_cascode]
 device  = "pfet_01v8"
 w       = 10.0
-l       = 0.5
+l       = 0.51
 fingers = 4
 
 [ota.copy_n]
 device  = "nfet_01v8_lvt"
-w       = 1.0
-l       = 1.0
+w       = 1.01
+l       = 1.01
 fingers = 1
 
 [ota.copy_p]
 device  = "pfet_01v8_lvt"
 w       = 12.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.bottom_cascode]
 device  = "nfet_01v8"
 w       = 4.0
-l       = 0.5
+l       = 0.51
 fingers = 1
 
 [ota.bottom]
@@ -254,26 +254,26 @@ fingers = 1
 
 [ota.ab_n]
 device  = "nfet_01v8_lvt"
-w       = 1.0
-l       = 1.0
+w       = 1.01
+l       = 1.01
 fingers = 1
 
 [ota.ab_p]
 device  = "pfet_01v8_lvt"
 w       = 6.0
-l       = 1.0
+l       = 1.01
 fingers = 1
 
 [ota.out_p]
 device  = "pfet_01v8_lvt"
 w       = 10.0
-l       = 1.0
+l       = 1.01
 fingers = 6
 
 [ota.out_n]
 device  = "nfet_01v8"
 w       = 10.0
-l       = 1.0
+l       = 1.01
 fingers = 3
 
 [ota.miller]
