@@ -126,18 +126,19 @@ def test_random_mismatch_edge(sign, beyond, met):
 
 def test_random_mismatch_hand_calculation():
     # gm/I = 20 /V at every device. The DN source and MFS each hold 10
-    # fingers of 10 um x 1 um (100 um2), the UP source and MPS 20 fingers
-    # (200 um2).
+    # fingers of 10 um x 1.01 um (101 um2), the UP source and MPS 20 fingers
+    # (202 um2).
     values = figures()
     sizes = PROBLEM.sized(PROBLEM.start)
     table = PROBLEM.table
     expected = 0.0
-    for device, area in (("nfet_01v8", 100.0), ("nfet_01v8", 100.0), ("pfet_01v8", 200.0),
-                         ("pfet_01v8", 200.0)):
+    for device, area in (("nfet_01v8", 101.0), ("nfet_01v8", 101.0), ("pfet_01v8", 202.0),
+                         ("pfet_01v8", 202.0)):
         vt = 20 * table[device].a_vt_mv_um * 1e-3 / math.sqrt(area)
         beta = table[device].a_beta_pct_um * 1e-2 / math.sqrt(area)
         expected += vt ** 2 + beta ** 2
-    assert sizes["dn_stage"]["source"]["w"] * sizes["dn_stage"]["source"]["l"] == 10.0
+    assert sizes["dn_stage"]["source"]["w"] * sizes["dn_stage"]["source"]["l"] == \
+        pytest.approx(10.1, rel=1e-12)
     assert PROBLEM.mismatch_sigma(values, sizes) == pytest.approx(math.sqrt(expected), rel=1e-9)
 
 
@@ -205,6 +206,20 @@ def test_worst_mismatch_over_the_window(first, second):
     assert [piece[1] for piece in pieces] == pytest.approx([0.9] * 6, rel=1e-12)
 
 
+@pytest.mark.parametrize("point", module.POINTS)
+@pytest.mark.parametrize("percent, met", [(3.001, False), (-3.001, False), (2.999, True),
+                                          (-2.999, True)])
+def test_window_mismatch_edge(point, percent, met):
+    values = figures()
+    up = values[f"up_current[{index('up', point)}]"]
+    values[f"dn_current[{index('dn', point)}]"] = up * (200 - percent) / (200 + percent)
+    device = f"pump:{point}"
+    assert (lesser(values, "window_mismatch", "window_mismatch_neg", device) >= 0) == met
+    others = [place for place in module.POINTS if place != point]
+    assert all(lesser(values, "window_mismatch", "window_mismatch_neg", f"pump:{place}") == 3.0
+               for place in others)
+
+
 def test_mismatch_at_mid_is_not_in_the_window_objective():
     values = with_systematic(figures(), 5.0)
     _, pieces = PROBLEM.corner_rows(values, PROBLEM.start)
@@ -242,6 +257,45 @@ def test_edges_flag_a_length_on_a_bin_edge():
     point[PROBLEM.index("up_source_l")] = 0.7
     flagged = " ".join(PROBLEM.edges(point))
     assert "dn_source_l = 0.5 um" in flagged and "up_source_l" not in flagged
+
+
+def test_boxes_start_at_each_model_least_size():
+    lvt = module.ChargePump(sizing=CASES / "charge_pump" / "lvt_source.toml")
+    number = lvt.index("up_source_l")
+    assert lvt.lo[number] == 0.35 and PROBLEM.lo[number] == 0.15
+    assert PROBLEM.lo[PROBLEM.index("dn_switch_w")] == 0.42
+
+
+def test_box_bounds_sit_inside_interior_edges():
+    number = PROBLEM.index("dn_source_l")
+    assert PROBLEM.hi[number] == pytest.approx(3.99, abs=1e-12)
+    edges = PROBLEM.interior_edges()
+    assert edges[number] == (0.18, 0.25, 0.5, 1.0, 2.0)
+    assert edges[PROBLEM.index("rn_l")] == () and edges[PROBLEM.index("v_lo")] == ()
+    # nfet_01v8_lvt has no width edge at 0.55 um
+    assert edges[PROBLEM.index("pair_n_w")] == (1.0, 3.0, 5.0, 7.0)
+    for item, inside in zip(PROBLEM.parameters, edges):
+        assert all(item.lo < edge < item.hi for edge in inside), item.name
+
+
+def test_sizes_are_scaled_by_their_logarithm():
+    assert all(item.log == (item.unit == "um") for item in PROBLEM.parameters)
+    point = PROBLEM.start.copy()
+    number = PROBLEM.index("dn_source_l")
+    # A scaled step of 1e-3 moves a length by the ratio (3.99 / 0.15) ** 1e-3
+    point[number] = 1.6
+    assert PROBLEM.steps(point, np.full(len(point), 1e-3))[number] == 1e-3
+    up, down = PROBLEM.reach(point, 1e-3)
+    assert up[number] == pytest.approx(1.6 * ((3.99 / 0.15) ** 1e-3 - 1), rel=1e-9)
+    assert down[number] == pytest.approx(1.6 * (1 - (3.99 / 0.15) ** -1e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("length, sign", [(0.5, -1), (0.499, -1), (1.3, 1), (0.45, 1)])
+def test_steps_turn_back_at_an_edge(length, sign):
+    point = PROBLEM.start.copy()
+    number = PROBLEM.index("dn_source_l")
+    point[number] = length
+    assert np.sign(PROBLEM.steps(point, np.full(len(point), 1e-3))[number]) == sign
 
 
 def test_nokit_sizing_is_refused():

@@ -33,6 +33,7 @@ RUNS = ROOT / "build" / "evaluate"
 # ============================================================================
 
 DUM_ERROR_MAX = 3.0         # mV
+WINDOW_MISMATCH_MAX = 3.0   # %, UP/DN mismatch over the window
 EQUAL_DRAIN_MAX = 0.05      # V
 MISMATCH_MAX = 6.0          # %, 1.26 x 3 sigma plus the systematic part
 OFFSET_MAX = 6.0            # mV, 1.26 x 3 sigma
@@ -51,24 +52,26 @@ OVERLAP_MIN, OVERLAP_MAX = 10.0, 150.0      # ps
 
 # Name, the sizes it sets, box and unit. Mirror partners reuse a stage's
 # group in the netlist, so one width sets the stage and its references.
-# Widths are of one finger, and finger and unit counts stay as drawn.
+# Widths are of one finger, and finger and unit counts stay as drawn. A
+# transistor's box starts at the least size of its own model (LEAST).
+LEAST = None
 SIZES = [
-    ("dn_source_w",  ("dn_stage", "source", "w"),   1.0, 20.0),
-    ("dn_source_l",  ("dn_stage", "source", "l"),   0.15, 4.0),
-    ("dn_cascode_w", ("dn_stage", "cascode", "w"),  1.0, 20.0),
-    ("dn_cascode_l", ("dn_stage", "cascode", "l"),  0.15, 4.0),
-    ("dn_switch_w",  ("dn_stage", "switch", "w"),   0.42, 10.0),
-    ("up_source_w",  ("up_stage", "source", "w"),   1.0, 20.0),
-    ("up_source_l",  ("up_stage", "source", "l"),   0.15, 4.0),
-    ("up_cascode_w", ("up_stage", "cascode", "w"),  1.0, 20.0),
-    ("up_cascode_l", ("up_stage", "cascode", "l"),  0.15, 4.0),
-    ("up_switch_w",  ("up_stage", "switch", "w"),   0.42, 10.0),
-    ("rn_l",         ("bias", "rn", "l"),           5.0, 40.0),
-    ("rp_l",         ("bias", "rp", "l"),           5.0, 40.0),
-    ("pair_n_w",     ("ota", "pair_n", "w"),        1.0, 20.0),
-    ("pair_p_w",     ("ota", "pair_p", "w"),        1.0, 20.0),
-    ("top_w",        ("ota", "top", "w"),           1.0, 20.0),
-    ("hold_l",       ("ota", "hold", "l"),          1.0, 15.0),
+    ("dn_source_w",  ("dn_stage", "source", "w"),   LEAST, 20.0),
+    ("dn_source_l",  ("dn_stage", "source", "l"),   LEAST, 4.0),
+    ("dn_cascode_w", ("dn_stage", "cascode", "w"),  LEAST, 20.0),
+    ("dn_cascode_l", ("dn_stage", "cascode", "l"),  LEAST, 4.0),
+    ("dn_switch_w",  ("dn_stage", "switch", "w"),   LEAST, 10.0),
+    ("up_source_w",  ("up_stage", "source", "w"),   LEAST, 20.0),
+    ("up_source_l",  ("up_stage", "source", "l"),   LEAST, 4.0),
+    ("up_cascode_w", ("up_stage", "cascode", "w"),  LEAST, 20.0),
+    ("up_cascode_l", ("up_stage", "cascode", "l"),  LEAST, 4.0),
+    ("up_switch_w",  ("up_stage", "switch", "w"),   LEAST, 10.0),
+    ("rn_l",         ("bias", "rn", "l"),           5.0,   40.0),
+    ("rp_l",         ("bias", "rp", "l"),           5.0,   40.0),
+    ("pair_n_w",     ("ota", "pair_n", "w"),        LEAST, 20.0),
+    ("pair_p_w",     ("ota", "pair_p", "w"),        LEAST, 20.0),
+    ("top_w",        ("ota", "top", "w"),           LEAST, 20.0),
+    ("hold_l",       ("ota", "hold", "l"),          LEAST, 15.0),
 ]
 WINDOW = [
     ("v_lo", 0.30, 0.90, 0.45),
@@ -144,6 +147,7 @@ EQUAL_DRAINS = {
     "up_source_mps": ("xcp.xup.x", "xcp.xbias.xp"),
 }
 BIN_GUARD = 0.005          # um either side of a model bin edge
+BOUND_INSET = 0.010        # um, a box bound on an interior bin edge moves this far inside
 
 # Newton from the previous sweep point never converges with the OTA in the
 # loop, and every point ends in gmin stepping. Giving up after 20 iterations
@@ -202,15 +206,15 @@ class ChargePump(Problem):
         unknown = sorted(set(fixed) - {name for name, _, _, _ in SIZES})
         if unknown:
             raise EvaluationError(f"no size is named {unknown[0]!r}")
-        self.active = [entry for entry in SIZES if entry[0] not in fixed]
-        self.table = pelgrom.load(table)
-        self.corner_list = evaluate.corners(limits)
-        parameters = [Parameter(name, lo, hi, "um") for name, _, lo, hi in self.active]
-        parameters += [Parameter(name, lo, hi, "V") for name, lo, hi, _ in WINDOW]
-        self.names = {target: name for name, target, _, _ in self.active}
-        self.bin_edges = {group["device"]: evaluate.bins(group["device"])
+        self.bin_edges = {group["device"]: evaluate.interior_bins(group["device"])
                           for part in self.sizes.values() for group in part.values()
                           if group["device"] in TRANSISTORS}
+        self.active = [self.box(entry) for entry in SIZES if entry[0] not in fixed]
+        self.table = pelgrom.load(table)
+        self.corner_list = evaluate.corners(limits)
+        parameters = [Parameter(name, lo, hi, "um", log=True) for name, _, lo, hi in self.active]
+        parameters += [Parameter(name, lo, hi, "V") for name, lo, hi, _ in WINDOW]
+        self.names = {target: name for name, target, _, _ in self.active}
         self.evaluator = evaluate.Evaluator(self.cells, [item.name for item in parameters],
                                             Path(folder), executor=executor, ngspice=ngspice)
         objectives = [Objective("mismatch", "min", 1.0, "%"),
@@ -226,6 +230,33 @@ class ChargePump(Problem):
             if not self.lo[self.index(name)] <= value <= self.hi[self.index(name)]:
                 raise EvaluationError(f"the designer's {part}.{group}.{key} = {value} lies "
                                       f"outside the box of {name}")
+
+    def box(self, entry):
+        """A size's box, from its model's least size, with no bound on a bin edge."""
+        name, (part, group, key), lo, hi = entry
+        device = self.sizes[part][group]["device"]
+        if device not in TRANSISTORS:
+            return entry
+        if lo is LEAST:
+            least_l, least_w = evaluate.least(device)
+            lo = least_l if key == "l" else least_w
+        edges = self.edges_of(device, key)
+        lo = next((edge + BOUND_INSET for edge in edges if abs(lo - edge) <= BIN_GUARD), lo)
+        hi = next((edge - BOUND_INSET for edge in edges if abs(hi - edge) <= BIN_GUARD), hi)
+        return name, (part, group, key), round(lo, 6), round(hi, 6)
+
+    def edges_of(self, device, key):
+        lengths, widths = self.bin_edges[device]
+        return lengths if key == "l" else widths
+
+    def interior_edges(self):
+        """Interior bin edges of each size's model strictly inside its box."""
+        found = {}
+        for name, (part, group, key), lo, hi in self.active:
+            device = self.sizes[part][group]["device"]
+            if device in TRANSISTORS:
+                found[name] = tuple(edge for edge in self.edges_of(device, key) if lo < edge < hi)
+        return [found.get(item.name, ()) for item in self.parameters]
 
     def index(self, name):
         return [item.name for item in self.parameters].index(name)
@@ -246,17 +277,25 @@ class ChargePump(Problem):
             sizes[part][group][key] = float(value)
         return sizes
 
+    def reach(self, point, steps):
+        """Own-unit change of each parameter for a scaled step up and down."""
+        point = np.asarray(point, dtype=float)
+        steps = np.broadcast_to(np.asarray(steps, dtype=float), point.shape)
+        scaled = self.scale(point)
+        return self.unscale(scaled + steps) - point, point - self.unscale(scaled - steps)
+
     def edges(self, point, step=None):
-        """Sizes within one difference step of a model bin edge, as text."""
+        """Sizes within one difference step of an interior bin edge, as text."""
         step = self.step if step is None else step
+        up, down = self.reach(point, step)
         flagged = []
-        for (name, (part, group, key), lo, hi), value in zip(self.active, point):
+        for number, ((name, (part, group, key), lo, hi), value) in enumerate(
+                zip(self.active, point)):
             device = self.sizes[part][group]["device"]
-            if key not in ("w", "l") or device not in self.bin_edges:
+            if device not in self.bin_edges:
                 continue
-            lengths, widths = self.bin_edges[device]
-            edge = evaluate.near_edge(value, lengths if key == "l" else widths,
-                                      step * (hi - lo))
+            edge = evaluate.near_edge(value, self.edges_of(device, key),
+                                      max(up[number], down[number]))
             if edge is not None:
                 flagged.append(f"{name} = {value:.6g} um, edge of {device} at {edge:g} um")
         return flagged
@@ -270,16 +309,15 @@ class ChargePump(Problem):
         BIN_GUARD of an edge is differenced downwards.
         """
         steps = np.array(steps, dtype=float)
+        up, down = self.reach(point, np.abs(steps))
         for number, ((name, (part, group, key), lo, hi), value) in enumerate(
                 zip(self.active, point)):
             device = self.sizes[part][group]["device"]
-            if key not in ("w", "l") or device not in self.bin_edges or steps[number] <= 0:
+            if device not in self.bin_edges or steps[number] <= 0:
                 continue
-            lengths, widths = self.bin_edges[device]
-            reach = steps[number] * (hi - lo)
-            crossed = [edge for edge in (lengths if key == "l" else widths)
-                       if value - BIN_GUARD <= edge <= value + reach + BIN_GUARD]
-            if crossed and value - reach >= lo:
+            crossed = [edge for edge in self.edges_of(device, key)
+                       if value - BIN_GUARD <= edge <= value + up[number] + BIN_GUARD]
+            if crossed and value - down[number] >= lo:
                 steps[number] = -steps[number]
         return steps
 
@@ -360,6 +398,9 @@ class ChargePump(Problem):
                       Rule(row_name("supply_current", "block", corner), 1.0, "uA")]
             rules += [Rule(row_name(f"pump_current_{bound}", pump, corner), 1.0, "uA")
                       for pump in PUMP_STATES for bound in ("min", "max")]
+            for point in POINTS:
+                rules += pair("window_mismatch", "window_mismatch_neg", f"pump:{point}",
+                              corner, 1.0, "%")
         if self.area_row:
             rules.append(Rule(row_name("area", "core"), 100.0, "um2"))
         return rules
@@ -416,6 +457,7 @@ class ChargePump(Problem):
         pieces = []
         for place in POINTS:
             signed = self.mismatch(read("up_current", "up", place), read("dn_current", "dn", place))
+            rows += [WINDOW_MISMATCH_MAX - signed, WINDOW_MISMATCH_MAX + signed]
             pieces += [[signed, window], [-signed, window]]
         return rows, pieces
 
