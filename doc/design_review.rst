@@ -346,11 +346,36 @@ keeps it open.
        the OTA in the loop, and the sweep took 0.17 s with an ideal
        follower in its place, so the 0.6 s goal is not reached
        (datasheet section 6.3).
+   * - W1
+     - The bin-edge rule refuses the committed sizing, whose 21 sizes in
+       19 groups sat on interior bin edges, and the boxes' own bounds.
+     - high
+     - The rule covers interior edges only. The sizing reader refuses a
+       size within 5 nm of one, box bounds on an edge sit 10 nm inside
+       it, and the committed sizes moved 10 nm above their edges.
+     - tests/test_sizing.py (sizes 4 nm from a length and a width edge
+       refused with the size and the edge, the least sizes accepted).
+       `make rules` on the moved sizing meets 226 of 227 rules at 21
+       corners and misses the area row, which stands in
+       signoff/pending. The second simulation agrees within 1.7e-8 mV
+       at tt, ss_1v62_125 and ff_1v62_m40 (datasheet sections 6.6 and
+       6.7).
+   * - W4
+     - pfet_01v8_lvt has no model below L = 0.35 um, yet every length's
+       box started at 0.15 um.
+     - medium
+     - Each device's box starts at its own model's least length and
+       width, read from the model file.
+     - tests/test_charge_pump_problem.py (an UP source in pfet_01v8_lvt
+       gets a box from 0.35 um) and tests/test_sizing.py (a
+       pfet_01v8_lvt at 0.3 um refused with the device and its least
+       length).
 
 Findings 1 to 11 come from the first review. S1 to S5 are the cases of the
 second review, raised from the plan and the specification. Case 1 was run
 on the output stages and held, and the fixes of the other four are in the
 architecture, with their tests owed by the parts named above. T1 and T2 come
 from the first layout, U1 to U4 from a review of the drain-side
-steering, and V1 to V5 from a review of the circuit fronts before the
-first one.
+steering, V1 to V5 from a review of the circuit fronts before the
+first one, and the W rows from a review of the trust-region solver and the
+area plan.

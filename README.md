@@ -283,7 +283,7 @@ The 300-sample figure lies within 2.5% of the 40-sample one at both corners, wel
 
 blocks/charge_pump/problem.py states the charge pump as a sizing problem for lompar, the front of UP/DN mismatch against output window. Its parameters are the sizes of section 6.1 and the window edges V_lo and V_hi. Its objectives are the worst UP/DN mismatch over V_lo, the window centre and V_hi at each corner, minimised, and the window width V_hi - V_lo, maximised. Every electrical rule is a row at each of the 21 corners of signoff/charge_pump.limits.toml, named RULE(DEVICE)@CORNER, so the optimiser and the sign-off judge the same points. The start of every solve is the designer's sizing in blocks/charge_pump/sizing.toml with the window of the specification, 0.45 V to 1.35 V.
 
-`lompar rules blocks/charge_pump` (or `make rules`) evaluates a sizing file at the 21 corners and prints every rule with its worst margin and corner, the tightest first, and names every size that sits on a model bin edge. `--sizing FILE` checks another sizing file, and `--dc-only` leaves out the OTA and short pulse benches.
+`lompar rules blocks/charge_pump` (or `make rules`) evaluates a sizing file at the 21 corners and prints every rule with its worst margin and corner, the tightest first, and names every size within one difference step of an interior model bin edge. `--sizing FILE` checks another sizing file, and `--dc-only` leaves out the OTA and short pulse benches.
 
 ### 6.1 Parameters
 
@@ -291,17 +291,19 @@ Mirror partners share their group in the netlist, so one width or length sets a 
 
 | Parameter | Sets | Box |
 |---|---|---|
-| dn_source_w, dn_source_l | DN source units, MRS, MFS1 to MFS5, MGS | 1 um to 20 um, 0.15 um to 4 um |
-| dn_cascode_w, dn_cascode_l | DN cascode, MRC, MFC | 1 um to 20 um, 0.15 um to 4 um |
+| dn_source_w, dn_source_l | DN source units, MRS, MFS1 to MFS5, MGS | 0.42 um to 20 um, 0.15 um to 3.99 um |
+| dn_cascode_w, dn_cascode_l | DN cascode, MRC, MFC | 0.42 um to 20 um, 0.15 um to 3.99 um |
 | dn_switch_w | both DN switches, L = 0.15 um | 0.42 um to 10 um |
-| up_source_w, up_source_l | UP source units, MPS1 to MPS5 | 1 um to 20 um, 0.15 um to 4 um |
-| up_cascode_w, up_cascode_l | UP cascode, MPC, MGD | 1 um to 20 um, 0.15 um to 4 um |
+| up_source_w, up_source_l | UP source units, MPS1 to MPS5 | 0.42 um to 20 um, 0.15 um to 3.99 um |
+| up_cascode_w, up_cascode_l | UP cascode, MPC, MGD | 0.42 um to 20 um, 0.15 um to 3.99 um |
 | up_switch_w | both UP switches, L = 0.15 um | 0.42 um to 10 um |
 | rn_l, rp_l | cascode gate resistors | 5 um to 40 um |
-| pair_n_w, pair_p_w | OTA input and crossover pairs | 1 um to 20 um |
-| top_w | OTA top sources MS1, MS2 | 1 um to 20 um |
-| hold_l | OTA hold capacitance | 1 um to 15 um |
+| pair_n_w, pair_p_w | OTA input and crossover pairs | 0.42 um to 20 um |
+| top_w | OTA top sources MS1, MS2 | 0.42 um to 20 um |
+| hold_l | OTA hold capacitance | 0.15 um to 15 um |
 | v_lo, v_hi | window edges | 0.3 V to 0.9 V, 0.9 V to 1.5 V |
+
+Each transistor size's box starts at the least length and width of its own model, read from the kit's model file, so a box holds no size without a model (pfet_01v8_lvt has none below L = 0.35 um). A bound that falls on an interior bin edge, one with a bin on each side, is set 10 nm inside it, so the lengths end at 3.99 um. Sizes are scaled by the logarithm of their box and the window edges linearly. The interior edges inside each box are handed to the solver, which keeps an iterate within one step of an edge on its own side.
 
 ### 6.2 Rules
 
@@ -318,6 +320,7 @@ The rows of each corner are listed in the table below. The limits are those of t
 | ota_offset | OTA | both off, 0.9 V | 1.26 x 3 sigma_est <= 6 mV |
 | supply_current | block | both off, 0.9 V | at most 200 uA |
 | pump_current_min, _max | UP and DN | 0.9 V | 45 uA to 55 uA |
+| window_mismatch | UP against DN | V_lo, centre, V_hi | abs(mismatch) <= 3% |
 | area | core, by the area model of section 6.5 | | at most 5000 um2 |
 | phase_margin | OTA, ota bench | 0.45 V, 0.9 V, 1.35 V in three drive states | at least 60 deg |
 | charge_min, _max | lone 1 ns UP and DN pulses, short pulse bench | 0.9 V | 45 fC to 55 fC |
@@ -326,7 +329,7 @@ The rows of each corner are listed in the table below. The limits are those of t
 
 The last four rules are transient or AC figures, which a front checks at each solution rather than in every gradient. The others come from one DC bench.
 
-A rule that holds a max or an absolute value is written as two smooth rows whose lesser is the rule, so that SLSQP never meets a kink. saturation(DEVICE) holds vds - (vgs - Vth) >= 0.1 V and saturation_vds(DEVICE) holds vds >= 0.1 V, and the DUM tracking, equal drain and random mismatch rules each get a row for either sign of their difference, named RULE_neg for the negative side.
+A rule that holds a max or an absolute value is written as two smooth rows whose lesser is the rule, so that SLSQP never meets a kink. saturation(DEVICE) holds vds - (vgs - Vth) >= 0.1 V and saturation_vds(DEVICE) holds vds >= 0.1 V, and the DUM tracking, equal drain, random mismatch and window mismatch rules each get a row for either sign of their difference, named RULE_neg for the negative side. The window mismatch row holds the specification's 3% over each point's own window, so a front point cannot leave the specification's feasible set while its objective stays within the front.
 
 The saturation rule is evaluated with UP on alone and DN on alone. Each state steers one stage to OUT and the other to DUM, so together they hold every stage device in both steering positions, as both pumps on and both pumps off do. At fs_1v62_125 the margins of every stage device with both on and both off lie within 0.14 mV of those of the two single states, and the OTA's quiescent margins lie between its margins while it sources and sinks the pump current (tests/test_charge_pump_sim.py).
 
@@ -338,7 +341,7 @@ lompar/evaluate.py writes one deck for each corner of a batch, with the kit's mo
 
 The DC rules come from one sweep of a control voltage, which drives UP alone at V_lo, the centre, V_hi and 0.9 V, then DN alone at the same points, then both off at 0.9 V, with the solver tightened to reltol = 1e-6, abstol = 1e-15 and vntol = 1e-9. The OTA and short pulse benches keep the sign-off's own settings, because their figures are checked at solutions and must match the sign-off. The UP overlap at ss_1v62_m40 reads 147.8 ps at the sign-off's settings and 159.4 ps at the tightened ones.
 
-The kit's transistor models are binned in length and width. A length written as a .param expression is binned up to about 2 nm above the kit's edge (0.5 um reads as the lower bin until 0.5015 um, where a literal 0.5 um reads as the upper one), so a size within 5 nm of an edge is differenced downwards, and the rule report names every size within one difference step of an edge.
+The kit's transistor models are binned in length and width, and the bins do not join exactly. A length written as a .param expression is binned up to about 2 nm above the kit's edge (0.5 um reads as the lower bin until 0.5015 um, where a literal 0.5 um reads as the upper one), so the evaluator and the sign-off could read different bins for a size on an edge. The sizing reader therefore refuses any size within 5 nm of an interior edge and names the size and the edge. The least sizes of each model stay legal. A size of a point within 5 nm of an edge is differenced downwards, and the rule report names every size within one difference step of an interior edge.
 
 `make bench-evaluate` prints the cost on one thread with a batch of 18 at tt, split into loading, each reset and each vector's analyses. The figures of the committed sizing are given in the table below.
 
@@ -347,7 +350,9 @@ The kit's transistor models are binned in length and width. A length written as 
 | DC rules | 0.844 | 0.343 | 0.144 | 0.688 |
 | short pulse bench | 0.918 | 0.408 | 0.178 | 0.727 |
 
-The goal of 0.6 s a vector for the DC rules is not reached. Newton's method from the previous sweep point never converges with the OTA in the loop, so every point of the sweep ends in gmin stepping, and the nine points cost about as much as nine separate operating points. With the OTA replaced by an ideal follower (a diagnostic deck, not kept), the same sweep took 0.17 s and needed no gmin stepping. Ending Newton after 20 iterations instead of ngspice's default saved about a third, and 10 iterations were slower, because gmin stepping uses the same limit. A larger limit, a shunt conductance and looser tolerances did not help, and skipping gmin stepping fell back to a pseudo-transient start that took 40 s.
+The goal of 0.5 s a vector for the DC rules is not reached. Newton's method from the previous sweep point never converges with the OTA in the loop, so every point of the sweep ends in gmin stepping, and the nine points cost about as much as nine separate operating points. With the OTA replaced by an ideal follower (a diagnostic deck, not kept), the same sweep took 0.17 s and needed no gmin stepping. Ending Newton after 20 iterations instead of ngspice's default saved about a third, and 10 iterations were slower, because gmin stepping uses the same limit. A larger limit, a shunt conductance and looser tolerances did not help, and skipping gmin stepping fell back to a pseudo-transient start that took 40 s.
+
+A sweep by continuation was tried and not kept. OUT ran from 0.9 V down to V_lo and on to V_hi in 18 steps with UP alone, again with DN alone, and both pumps were then off at 0.9 V, 57 points in all. At tt it gave every current of the nine-point sweep within 5e-15 A and every voltage within 1.1e-11 V, but took 9.3 s for one vector against 2.1 s, loading included (diagnostic decks on one thread, not kept). Every point still ended in gmin stepping, at about 370 Newton iterations a point, even after a step of 0.1 uV from a converged point and with ngspice's default iteration limits. A variant of 41 points that jumped from 0.9 V straight to V_lo took 7.2 s. The goal of 0.5 s a vector therefore needs fewer points or a Newton step that converges from its neighbour, neither of which a longer sweep gives.
 
 ### 6.4 Mismatch coefficients
 
@@ -375,33 +380,49 @@ The nfet_01v8 coefficient rests on one seed at each size, and its smallest size 
 
 `make area` (layout/area_fit.py) draws 2448 device rows and 151 stages of each kind with the layout generators and fits each row's width and height and each stage's ring, channel and shield, and writes layout/area_fit.toml. layout/area.py gives the area of each part from it. The drawn output stages are reproduced within 0.001%. The bias network, the steering driver and the OTA are not drawn yet, so their areas are estimates until they are, from their device rows times a stated overhead (1.6 for the bias network, 2.0 for the driver and 1.7 for the OTA, against 2.1 and 1.5 for the drawn DN and UP stages). The MIM capacitors lie between met3 and met4 over the OTA's devices, so the OTA takes the larger of its devices and its capacitors with their spacing. The KLayout deck of the kit holds a rule (capm.10) against a capacitor over diffusion, poly, li or met1 that the sign-off deck does not, so this assumption waits for the OTA's layout.
 
-The area of each part of the committed sizing is given in the table below, from `lompar rules blocks/charge_pump`.
+The area of each part of the committed sizing is given in the table below, from `python layout/area.py`.
 
 | Part | Area (um2) | Source |
 |---|---|---|
 | cp_dn_stage | 741.3 | drawn, model within 0.001% |
 | cp_up_stage | 893.5 | drawn, model within 0.001% |
 | cp_bias | 2028.3 | estimate, not drawn |
-| cp_driver | 224.7 | estimate, not drawn |
-| cp_ota | 5698.8 | estimate, not drawn (capacitors alone 1731.0) |
-| core | 9586.6 | against 5000 |
+| cp_driver | 225.0 | estimate, not drawn |
+| cp_ota | 5706.9 | estimate, not drawn (capacitors alone 1731.0) |
+| core | 9595.0 | against 5000 |
 
 ### 6.6 Rule report of the designer's sizing
 
-The committed sizing meets 220 of the 221 rules at all 21 corners in `make rules`, each rule with a max or an absolute value counted as its two smooth rows (section 6.2), and misses the area row by 4587 um2. The tightest rules are given in the table below.
+The committed sizing meets 226 of the 227 rules at all 21 corners in `make rules`, each rule with a max or an absolute value counted as its two smooth rows (section 6.2), and misses the area row by 4595 um2. The rows with the least margin against their scale are given in the table below, in the order that `make rules` prints them. A row read in both steering states is given once, with the lesser margin.
 
 | Rule | Worst margin | At |
 |---|---|---|
-| area(core) | -4587 um2 | |
+| area(core) | -4595 um2 | |
 | saturation(up_cascode:hi) | 6.6 mV | ss_1v62_m40 |
 | saturation(up_source:hi) | 7.0 mV | ff_1v62_m40 |
+| saturation_vds(up_cascode:hi) | 7.5 mV | ss_1v62_125 |
+| saturation(up_source:centre) | 9.5 mV | ff_1v62_m40 |
+| saturation(up_source:lo) | 9.8 mV | ff_1v62_m40 |
+| saturation(mps) | 11.9 mV | ff_1v62_m40 |
+| saturation_vds(up_source:hi) | 13.3 mV | ff_1v62_m40 |
 | saturation(dn_cascode:lo) | 15.1 mV | ss_1v62_125 |
-| random_mismatch(pump) | 0.17% | sf_1v62_m40 |
-| saturation(ota_top_1, ota_top_2) | 18.9 mV | fs_1v98_m40 |
-| saturation(dn_source:lo) | 20.3 mV | ff_1v62_125 |
-| ota_offset(ota) | 0.32 mV | sf_1v98_m40 |
-| overlap_max(up) | 2.4 ps | ss_1v62_m40 |
-| phase_margin(ota) | 5.0 deg | sf_1v62_m40 |
+| saturation_vds(up_source:centre) | 15.7 mV | ff_1v62_m40 |
+| saturation_vds(up_source:lo) | 16.1 mV | ff_1v62_m40 |
+| saturation(ota_top_1, ota_top_2 at lo) | 16.8 mV | fs_1v98_m40 |
+| random_mismatch_neg(pump) | 0.17% | sf_1v62_m40 |
+
+Of the rows checked at solutions, the tightest are overlap_max(up) at 1.0 ps (ss_1v62_m40), charge_max(q_dn) at 1.02 fC (sf_1v62_m40) and phase_margin(ota) at 5.1 deg (sf_1v62_m40). The window mismatch rows keep at least 2.48% of their 3% (window_mismatch_neg(pump:hi) at ff_1v62_125).
+
+The sizes of the committed sizing that sat on an interior bin edge of their model were moved 10 nm above it, where the sign-off's literal sizes had already read their bin. They are listed in the table below. None is a parameter of the front, and neither drawn stage changed.
+
+| Groups | Size | Was | Now |
+|---|---|---|---|
+| driver.delay_n, driver.gate_n | w | 1.0 um | 1.01 um |
+| ota.reference_n, ota.cascode_gate_n, ota.replica_ab_n, ota.replica_n, ota.tail_n, ota.copy_n, ota.ab_n, ota.out_n | l | 1.0 um | 1.01 um |
+| ota.copy_n, ota.ab_n | w | 1.0 um | 1.01 um |
+| ota.crossover_n, ota.tail_p | l | 2.0 um | 2.01 um |
+| ota.reference_p, ota.bottom_gate_p, ota.crossover_p, ota.top | l | 4.0 um | 4.01 um |
+| ota.reference_cascode, ota.top_cascode, ota.bottom_cascode | l | 0.5 um | 0.51 um |
 
 The first cut of the sizing met only 79 of the rules. The DN sources sat 0.13 V above ground at tt (59 mV short of the saturation rule at ff_1v62_125), the UP cascode was in triode at 1.35 V from 1.62 V (137 mV short at ss_1v62_125), the OTA's bottom sources were 108 mV short, its top sources and a top cascode 41 mV and 27 mV short, and both estimates missed (mismatch 0.34%, offset 0.16 mV). The changes that followed are listed in the table below. Every block row still holds on the schematic at 21 corners and every stage row after extraction (sections 5.6, 5.7 and 8.3).
 
@@ -432,14 +453,14 @@ Attempt 1 was not kept. The offset rule is judged at 0.9 V, where the NMOS pair 
 
 ### 6.7 Second simulation
 
-tests/test_charge_pump_sim.py compares the evaluator at the designer's sizing with `signoff sim signoff/charge_pump.toml dc --schematic` at tt. The largest differences are given in the table below.
+tests/test_charge_pump_sim.py compares the evaluator at the designer's sizing with `signoff sim signoff/charge_pump.toml dc --schematic` at tt, or at the corner that LOMPAR_CORNER names. The largest differences at three corners are given in the table below, from `LOMPAR_CORNER=CORNER pytest tests/test_charge_pump_sim.py`, each figure worked out again from the same two runs.
 
-| Figure | Limit | Largest difference |
-|---|---|---|
-| I_UP and I_DN at 0.9 V | 1% | 1.3e-9% |
-| mismatch at 0.9 V and worst over the window | 0.05 points | 1.7e-9 points |
-| DUM error at six points, and offset with both off | 0.05 mV | 1.0e-8 mV |
-| supply current | 1% | 2.5e-9% |
+| Figure | Limit | tt | ss_1v62_125 | ff_1v62_m40 |
+|---|---|---|---|---|
+| I_UP and I_DN at 0.9 V | 1% | 4.3e-9% | 2.7e-9% | 2.3e-10% |
+| mismatch at 0.9 V and worst over the window | 0.05 points | 4.1e-9 points | 2.0e-9 points | 1.2e-9 points |
+| DUM error at six points, and offset with both off | 0.05 mV | 1.7e-8 mV | 9.4e-9 mV | 4.2e-9 mV |
+| supply current | 1% | 1.7e-9% | 2.0e-9% | 2.7e-9% |
 
 The two agree to the ninth digit, because both run the same netlist with the same models, and differ only in the solver tolerances. tests/test_charge_pump_sim.py also works one saturation margin out by hand from the printed vds, vgs and Vth of the DN source at the window's lower edge, and compares each parameter kind's forward difference at steps of 1e-3 and 2.5e-4.
 
