@@ -283,9 +283,9 @@ keeps it open.
      - A phase-one solve for an infeasible start, and the designer's
        sizing meets every row at 21 corners.
      - The phase-one solve is built (lompar/nbi.py), and
-       tests/test_kept.py runs it on tests/cases/nbi/infeasible_start.toml,
+       tests/test_solve.py runs it on tests/cases/nbi/infeasible_start.toml,
        which starts outside the circle and ends with every point within
-       2.1e-7 of the front. tests/test_nbi.py runs it on a case that no
+       1e-4 of the front (7.3e-8 in the run of datasheet section 4.6). tests/test_nbi.py runs it on a case that no
        sizing meets, where the run stops with the least violation and its
        row. `lompar rules
        blocks/charge_pump` at 21 corners: 220 of 221 rules are met, and
@@ -314,7 +314,7 @@ keeps it open.
        each solution.
      - Every solve of a problem with solution rows simulates them at every
        corner at its solution, and a violated row joins at its own corner
-       (lompar/nbi.py). tests/test_kept.py holds a late row on the convex
+       (lompar/solve.py). tests/test_solve.py holds a late row on the convex
        case to it. The first solve of front A simulated the OTA and short
        pulse benches at all 21 corners at its solution, and none of their
        rows failed (fronts/charge_pump/window/log.txt). Each front point is
@@ -326,11 +326,12 @@ keeps it open.
      - The sensitivity re-solve repeats the whole solve and can move to
        another corner or minimum.
      - medium
-     - The re-solve starts from the solution with its kept corners
-       frozen, and all corners are simulated once at its end.
-     - Built (lompar/sensitivity.py). Every analytic case passes its
-       re-solve checks from the solution, with errors of 0.20% or less
-       (datasheet section 4.5). Front A has no NBI point yet, so none of
+     - The re-solve starts from the solution with its trust radius, BFGS
+       matrix and Jacobian corners, and every trial point is simulated at
+       all corners.
+     - Built (lompar/sensitivity.py with the solver of lompar/solve.py).
+       Every analytic case passes its re-solve checks from the solution,
+       with errors of 0.20% or less (datasheet section 4.6). Front A has no NBI point yet, so none of
        its checks has run (lompar:fronts:mismatch_window).
    * - V5
      - A reset and four operating points cost at least 0.84 s a vector,
@@ -360,6 +361,21 @@ keeps it open.
        signoff/pending. The second simulation agrees within 1.7e-8 mV
        at tt, ss_1v62_125 and ff_1v62_m40 (datasheet sections 6.6 and
        6.7).
+   * - W3
+     - A phase-one solve that cannot reach feasibility ran to the solve's
+       own limit, and the hypercube starts of a circuit problem are mostly
+       infeasible, so the front budget was understated about three times.
+     - high
+     - Phase one has its own limit of 5 Jacobians and ends infeasible when
+       one Jacobian cuts its largest violation by less than a tenth. The
+       further starts of a problem with its own start move it by 1% to 3%
+       of the box.
+     - tests/test_solve.py: the infeasible case's phase-one solves end
+       within 5 Jacobians, the progress rule just either side of a tenth,
+       and the perturbed starts of tests/cases/nbi/infeasible_start.toml
+       within 1% to 3% of its start with a fixed seed. The front log gives
+       the Jacobians and trial points of every solve
+       (fronts/charge_pump/window/log.txt).
    * - W4
      - pfet_01v8_lvt has no model below L = 0.35 um, yet every length's
        box started at 0.15 um.
@@ -369,7 +385,20 @@ keeps it open.
      - tests/test_charge_pump_problem.py (an UP source in pfet_01v8_lvt
        gets a box from 0.35 um) and tests/test_sizing.py (a
        pfet_01v8_lvt at 0.3 um refused with the device and its least
-       length).
+       length). A trial point that fails to simulate is a rejected step
+       and halves the radius (lompar/solve.py), and
+       tests/test_nbi.py makes the first trial point of an NBI point
+       fail, after which the point is still solved to the same place.
+   * - W5
+     - A resumed front lost the warm start that each point carries, so a
+       committed front would depend on where a run was stopped.
+     - medium
+     - checkpoint.json keeps the trust radius, BFGS matrix and Jacobian
+       corners of every finished point and the last iterate of every
+       solve, and --resume restores them.
+     - tests/test_solve.py stops a run of the two-corner case after its
+       third point, resumes it, and requires every point to equal an
+       uninterrupted run within 1e-6.
 
 Findings 1 to 11 come from the first review. S1 to S5 are the cases of the
 second review, raised from the plan and the specification. Case 1 was run

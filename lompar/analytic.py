@@ -186,9 +186,16 @@ def load(path):
     parameters = []
     for item in entries(data, "parameter", path):
         where = f"{path}: parameter {item.get('name', '?')}"
+        log = item.get("log", False)
+        if not isinstance(log, bool):
+            raise CaseError(f"{where}: log = {log!r} is neither true nor false")
         parameters.append(Parameter(text(item, "name", where), number(item, "lo", where),
-                                    number(item, "hi", where), item.get("unit", "")))
+                                    number(item, "hi", where), item.get("unit", ""), log))
     names = [item.name for item in parameters]
+    for item in parameters:
+        if item.log and item.lo <= 0:
+            raise CaseError(f"{path}: parameter {item.name}: a log-scaled box must lie above "
+                            f"zero, got [{item.lo}, {item.hi}]")
     try:
         check_names("parameter", names)
     except ProblemError as error:

@@ -6,9 +6,10 @@ import itertools
 
 import numpy as np
 
-from lompar.nbi import (BudgetError, Point, Solve, least, order, run_slsqp, weights,
-                        worst)
+from lompar.nbi import (Point, least, objective_rows, order, rule_rows, solve_point, stack,
+                        weights, worst)
 from lompar.problem import EvaluationError
+from lompar.solve import Program, Solve, State
 
 
 def scalarised(model, weight, ceiling, f_min, f_max, x0):
@@ -19,44 +20,43 @@ def scalarised(model, weight, ceiling, f_min, f_max, x0):
     equation (6) has no ceiling, and the constraint method of equation (7)
     puts all weight on the first objective.
     """
-    n, m = model.n, model.m
-    scenarios = model.problem.scenarios
+    n = model.n
     span = f_max - f_min
 
-    def goal(sample, extra):
-        return float(weight @ extra), np.zeros(m), np.asarray(weight, dtype=float)
-
-    def rows(sample, extra):
-        value = (sample.g - f_min) / span
-        slope = sample.dg / span[None, :, None]
-        values = [(extra[None, :] - value).ravel(), sample.c]
-        jac_x = [-slope.reshape(-1, m), sample.dc]
-        jac_z = [np.tile(np.eye(n), (scenarios, 1)), np.zeros((len(sample.c), n))]
+    def rows(sample, transient):
+        parts = []
+        for index in range(n):
+            slope = np.zeros(n)
+            slope[index] = 1.0
+            parts.append(objective_rows(model, sample, index, 1.0, f_min[index] / span[index],
+                                        slope, "objective", span[index]))
         for index, bound in ceiling.items():
-            values.append(bound - value[:, index])
-            jac_x.append(-slope[:, index, :])
-            jac_z.append(np.zeros((scenarios, n)))
-        return np.concatenate(values), np.vstack(jac_x), np.vstack(jac_z)
+            parts.append(objective_rows(model, sample, index, 1.0,
+                                        bound + f_min[index] / span[index], np.zeros(n),
+                                        "held", span[index]))
+        parts.append(rule_rows(model, sample, transient, n))
+        return stack(parts, model.m, n)
 
-    model.begin(model.settings.max_batches)
     try:
-        z0 = worst((model.sample(x0).g - f_min) / span)
-    except (BudgetError, EvaluationError) as error:
-        return Solve(False, str(error), None, 0, model.batches, model.points)
-    tolerance = np.concatenate([np.full(scenarios * n, model.settings.tolerance),
-                                model.rule_tolerance,
-                                np.full(scenarios * len(ceiling), model.settings.tolerance)])
-    return run_slsqp(model, np.append(x0, z0), goal, rows, tolerance, extra=n)
+        g, _ = model.values(x0)
+    except EvaluationError as error:
+        return Solve(False, str(error))
+    z0 = worst((g - f_min) / span)
+    label = "weighted sum" if not ceiling else "constraint method"
+    program = Program(f"{label} w = {np.round(weight, 4)}", n, np.asarray(weight, dtype=float),
+                      rows)
+    return solve_point(model, program, State(x0, z0))
 
 
 def to_point(model, kind, index, weight, solve):
     point = Point(index, kind, np.asarray(weight, dtype=float),
                   "pareto" if solve.ok else ("infeasible" if solve.infeasible else "failed"),
-                  solve.message, nit=solve.nit, nfev=solve.nfev, npoints=solve.npoints)
-    if solve.v is not None:
-        point.x = solve.v[:model.m]
+                  solve.message, jacobians=solve.jacobians, trials=solve.trials,
+                  vectors=solve.vectors)
+    if solve.x is not None:
+        point.x = solve.x
     if solve.ok:
-        point.g = worst(model.sample(point.x).g)
+        point.g = worst(model.values(point.x)[0])
     return point
 
 

@@ -64,12 +64,12 @@ def front_settings(args, problem):
     unknown = sorted(set(chosen) - set(nbi.SETTING_NAMES))
     if unknown:
         raise ProblemError(f"the problem's settings name {unknown[0]!r}, which is no setting")
-    for name in ("k", "starts", "seed", "maxiter", "max_batches"):
+    for name in ("k", "starts", "seed", "jacobians", "trials"):
         value = getattr(args, name)
         if value is not None:
             chosen[name] = value
     if args.all_corners:
-        chosen["kept"] = False
+        chosen["every_corner"] = True
     return nbi.Settings(**chosen)
 
 
@@ -89,14 +89,21 @@ def run_front(args):
 
     done = []
     activities, checks, analysed = [], [], set()
+    checkpoint = front.Checkpoint(out / "checkpoint.json", problem)
     if args.resume and path.exists():
         done = front.read(path, problem, model)
         activities, checks, analysed = sensitivity.read_analysis(out, problem)
-    if args.resume and (out / "checkpoint.csv").exists():
-        model.checkpoints = front.read_checkpoint(out / "checkpoint.csv", problem)
+    if args.resume and checkpoint.path.exists():
+        checkpoint.read()
+        model.checkpoints = dict(checkpoint.solves)
+        for point in done:
+            state = checkpoint.points.get(point.index)
+            if state is not None:
+                point.x = state.x
+                point.extra["state"] = state
     elif not args.resume:
         for stale in (path, out / "front.png", out / "log.txt", out / "activities.csv",
-                      out / "sensitivity.csv", out / "checkpoint.csv"):
+                      out / "sensitivity.csv", checkpoint.path):
             stale.unlink(missing_ok=True)
     out.mkdir(parents=True, exist_ok=True)
     writer = None
@@ -106,10 +113,14 @@ def run_front(args):
         if writer is None:
             writer = front.Writer(path, problem, model, resume=args.resume)
         writer(point)
+        if point.solved and point.x is not None:
+            checkpoint.point(point.index, nbi.warm_start(point))
 
     def journal(text):
         with (out / "log.txt").open("a") as handle:
             handle.write(text + "\n")
+        if Path(args.case).suffix != ".toml":
+            print(text, flush=True)
 
     def analyse(point, known):
         found, checked = sensitivity.analyse_point(model, point, known)
@@ -118,17 +129,8 @@ def run_front(args):
         analysed.add(point.index)
         sensitivity.append_point(out, problem, point, found, checked)
 
-    def progress(sample):
-        g = np.nanmax(sample.g, axis=0)
-        rows = sample.c[np.isfinite(sample.c)]
-        least = f", least scaled row {np.min(rows):.4g}" if len(rows) else ""
-        print(f"batch {model.batches}: worst objectives "
-              + " ".join(f"{value:.6g}" for value in model.own(g)) + least, flush=True)
-        front.write_checkpoint(out / "checkpoint.csv", problem, model.label, sample.x)
-
     model.journal = journal
-    if problem.corners:
-        model.progress = progress
+    model.saved = checkpoint.solve
     journal(f"run of {problem.title}: {settings}")
     if done:
         journal(f"resumed with points {', '.join(str(point.index) for point in done)} "
@@ -264,7 +266,7 @@ def report_only(out, problem, model):
 def report(problem, model, result, known, stream):
     names = [item.name for item in problem.objectives]
     head = (["point", "kind"] + [f"w_{name}" for name in names] + ["t"] + names
-            + ["status", "nit", "nfev", "npoints", "vectors"]
+            + ["status", "jacobians", "trials", "vectors"]
             + (["distance"] if known else []))
     print("  ".join(f"{item:>10}" for item in head), file=stream)
     largest = 0.0
@@ -273,8 +275,7 @@ def report(problem, model, result, known, stream):
         cells.append(f"{point.t:.6f}")
         own = model.own(point.g) if point.g is not None else [float("nan")] * len(names)
         cells += [f"{value:.6g}" for value in own]
-        cells += [point.status, str(point.nit), str(point.nfev), str(point.npoints),
-                  str(point.vectors)]
+        cells += [point.status, str(point.jacobians), str(point.trials), str(point.vectors)]
         if known:
             if point.g is None:
                 cells.append("-")
@@ -300,14 +301,14 @@ def main(argv=None):
     command.add_argument("--out", help="folder for front.csv and front.png")
     command.add_argument("--front", help="which front of a block, as its problem names them")
     command.add_argument("-k", type=int, help="points per dimension (6)")
-    command.add_argument("--starts", type=int, help="hypercube starts (8)")
+    command.add_argument("--starts", type=int, help="starts of each individual minimum (8)")
     command.add_argument("--seed", type=int)
-    command.add_argument("--maxiter", type=int, help="SLSQP iterations a solve (100)")
-    command.add_argument("--max-batches", type=int, help="batches a solve (400)")
+    command.add_argument("--jacobians", type=int, help="Jacobians a solve (30)")
+    command.add_argument("--trials", type=int, help="trial points a solve (60)")
     command.add_argument("--report", action="store_true",
                          help="plot and tabulate the points already in front.csv, solving none")
     command.add_argument("--all-corners", action="store_true",
-                         help="simulate every corner at every step, not the kept ones")
+                         help="form every Jacobian at every corner, not the near ones")
     command.add_argument("--resume", action="store_true",
                          help="keep the points already in front.csv")
     command = commands.add_parser("rules", help="worst margin of every rule of a sizing")

@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 
 from lompar.nbi import FrontError, Point
+from lompar.solve import State
 
 KINDS = ("minimum", "nbi", "weighted_sum", "constraint")
 STATUSES = ("pareto", "weak", "unconverged", "infeasible", "failed")
@@ -21,8 +23,7 @@ def columns(problem):
             + ["t"]
             + [item.name for item in problem.objectives]
             + [item.name for item in problem.parameters]
-            + ["status", "nit", "nfev", "npoints", "vectors", "corners", "transient",
-               "message"])
+            + ["status", "jacobians", "trials", "vectors", "corners", "transient", "message"])
 
 
 def figure(value):
@@ -35,15 +36,17 @@ def row(problem, model, point):
     own = model.own(point.g) if point.g is not None else [None] * len(problem.objectives)
     params = (problem.unscale(point.x) if point.x is not None
               else [None] * len(problem.parameters))
-    kept = point.extra.get("kept")
-    corners, transient = model.describe(kept) if kept is not None else ([], [])
+    state = point.extra.get("state")
+    corners = model.corner_list(state.corners) if state is not None and model.corner_names \
+        else []
+    transient = [model.rules[index].name for index in sorted(point.extra.get("transient", ()))]
     return ([str(point.index), point.kind]
             + [figure(value) for value in point.weights]
             + [figure(point.t)]
             + [figure(value) for value in own]
             + [figure(value) for value in params]
-            + [point.status, str(point.nit), str(point.nfev), str(point.npoints),
-               str(point.vectors), " ".join(corners), " ".join(transient), point.message])
+            + [point.status, str(point.jacobians), str(point.trials), str(point.vectors),
+               " ".join(corners), " ".join(transient), point.message])
 
 
 def write(path, problem, model, points):
@@ -109,7 +112,7 @@ def read(path, problem, model):
                              f"{', '.join(STATUSES)}")
         try:
             index = int(record["point"])
-            counts = [int(record[key]) for key in ("nit", "nfev", "npoints", "vectors")]
+            counts = [int(record[key]) for key in ("jacobians", "trials", "vectors")]
         except ValueError:
             raise FrontError(f"{where}: point and counts must be whole numbers") from None
         weights = np.array([parse(record[f"w_{item.name}"], where) for item in problem.objectives])
@@ -129,12 +132,16 @@ def read(path, problem, model):
         if len(weights) != n or len(params) != m:
             raise FrontError(f"{where}: wrong number of values")
         corners, transient = record["corners"].split(), record["transient"].split()
+        names = [rule.name for rule in model.rules]
         unknown = [name for name in corners if name not in problem.corners] + [
-            name for name in transient if name not in [rule.name for rule in model.rules]]
+            name for name in transient if name not in names]
         if unknown:
-            raise FrontError(f"{where}: kept corner or row {unknown[0]!r} is not of this problem")
-        if corners or transient or not problem.corners:
-            point.extra["kept"] = model.frozen(corners, transient)
+            raise FrontError(f"{where}: Jacobian corner or row {unknown[0]!r} is not of this "
+                             "problem")
+        if point.x is not None:
+            point.extra["state"] = State(point.x, np.array([point.t]), None, None,
+                                         tuple(problem.corners.index(name) for name in corners))
+        point.extra["transient"] = {names.index(name) for name in transient}
         if any(item.index == index for item in points):
             raise FrontError(f"{where}: point {index} appears twice")
         points.append(point)
@@ -142,47 +149,98 @@ def read(path, problem, model):
 
 
 # ============================================================================
-# Checkpoint of the solve under way
+# Checkpoint
 # ============================================================================
 
-def write_checkpoint(path, problem, label, x):
-    """The last iterate of each solve, so that a stopped run resumes it there.
+class Checkpoint:
+    """Warm starts of the finished points and last iterates of the solves.
 
-    A row a solve, replaced as the solve goes on. A solve that has ended
-    keeps its row, so that a run stopped later solves it again from its end.
+    For each finished point it keeps the trust radius, the quasi-Newton
+    matrix and the Jacobian corners with the point's own x and t, and for
+    each solve its last iterate in the same form, so that a stopped run
+    resumes exactly where it stood. A solve that has ended keeps its
+    entry, and a run that starts it again ends at once.
     """
-    path = Path(path)
-    rows = read_checkpoint(path, problem) if path.exists() else {}
-    rows[label] = np.asarray(x, dtype=float)
-    temporary = path.with_suffix(".tmp")
-    with temporary.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["solve"] + [item.name for item in problem.parameters])
-        for name, values in rows.items():
-            writer.writerow([name] + [repr(float(value)) for value in problem.unscale(values)])
-    temporary.replace(path)
 
+    def __init__(self, path, problem):
+        self.path = Path(path)
+        self.problem = problem
+        self.points, self.solves = {}, {}
 
-def read_checkpoint(path, problem):
-    """{solve label: scaled parameters} from a checkpoint file."""
-    path = Path(path)
-    try:
-        table = list(csv.reader(path.read_text().splitlines()))
-    except FileNotFoundError:
-        raise FrontError(f"{path}: no such checkpoint file") from None
-    expected = ["solve"] + [item.name for item in problem.parameters]
-    if not table or table[0] != expected or len(table) < 2 \
-            or any(len(row) != len(expected) for row in table[1:]):
-        raise FrontError(f"{path}: not a checkpoint of this problem")
-    found = {}
-    for row in table[1:]:
-        values = np.array([parse(text, str(path)) for text in row[1:]])
-        if not np.all(np.isfinite(values)):
-            raise FrontError(f"{path}: a parameter of {row[0]!r} has no value")
-        if row[0] in found:
-            raise FrontError(f"{path}: solve {row[0]!r} appears twice")
-        found[row[0]] = problem.scale(values)
-    return found
+    def state(self, state):
+        return {"x": [float(value) for value in state.x],
+                "e": [float(value) for value in np.atleast_1d(state.e)],
+                "radius": None if state.radius is None else float(state.radius),
+                "B": None if state.B is None else [[float(value) for value in row]
+                                                   for row in state.B],
+                "corners": [self.problem.corners[index] for index in state.corners]}
+
+    def point(self, index, state):
+        if state is not None:
+            self.points[int(index)] = state
+            self.write()
+
+    def solve(self, label, state):
+        self.solves[label] = state
+        self.write()
+
+    def write(self):
+        data = {"problem": self.problem.title,
+                "parameters": [item.name for item in self.problem.parameters],
+                "points": {str(index): self.state(state)
+                           for index, state in sorted(self.points.items())},
+                "solves": {label: self.state(state) for label, state in self.solves.items()}}
+        temporary = self.path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(data, indent=1) + "\n")
+        temporary.replace(self.path)
+
+    def read(self):
+        """Points and solves of the file, refused if garbled or of another problem."""
+        def unique(pairs):
+            keys = [key for key, _ in pairs]
+            twice = sorted({key for key in keys if keys.count(key) > 1})
+            if twice:
+                raise FrontError(f"{self.path}: {twice[0]!r} appears twice")
+            return dict(pairs)
+
+        try:
+            data = json.loads(self.path.read_text(), object_pairs_hook=unique)
+        except FileNotFoundError:
+            raise FrontError(f"{self.path}: no such checkpoint file") from None
+        except json.JSONDecodeError as error:
+            raise FrontError(f"{self.path}: not a checkpoint ({error.msg})") from None
+        names = [item.name for item in self.problem.parameters]
+        if not isinstance(data, dict) or data.get("parameters") != names or \
+                not isinstance(data.get("points"), dict) or \
+                not isinstance(data.get("solves"), dict):
+            raise FrontError(f"{self.path}: not a checkpoint of this problem")
+        try:
+            self.points = {int(index): self.parse(entry, f"point {index}")
+                           for index, entry in data["points"].items()}
+        except ValueError:
+            raise FrontError(f"{self.path}: a point index is not a whole number") from None
+        self.solves = {label: self.parse(entry, f"solve {label!r}")
+                       for label, entry in data["solves"].items()}
+        return self
+
+    def parse(self, entry, where):
+        m = len(self.problem.parameters)
+        where = f"{self.path}: {where}"
+        try:
+            x = np.array(entry["x"], dtype=float)
+            e = np.array(entry["e"], dtype=float)
+            radius = entry["radius"]
+            B = None if entry["B"] is None else np.array(entry["B"], dtype=float)
+            corners = tuple(self.problem.corners.index(name) for name in entry["corners"])
+        except (KeyError, TypeError, ValueError):
+            raise FrontError(f"{where}: a value is missing or garbled") from None
+        if x.shape != (m,) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(e)):
+            raise FrontError(f"{where}: x is not {m} finite values")
+        if B is not None and (B.shape != (m, m) or not np.all(np.isfinite(B))):
+            raise FrontError(f"{where}: the quasi-Newton matrix is not {m} by {m}")
+        if radius is not None and not (isinstance(radius, (int, float)) and radius > 0):
+            raise FrontError(f"{where}: radius {radius!r} is not positive")
+        return State(x, e, radius, B, corners)
 
 
 # ============================================================================

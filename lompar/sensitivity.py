@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import lsq_linear
 
-from lompar.nbi import FrontError, line_rows, nbi_point
+from lompar.nbi import FrontError, nbi_point, warm_start
 
 RELATIVE = 1e-3         # multiplier that counts, against the largest at the point
 AGREEMENT = 0.2         # re-solve check, relative to the prediction
@@ -52,71 +52,58 @@ class Check:
 # Multipliers
 # ============================================================================
 
-def multipliers(model, point, F, normal, f_min, f_max):
+def multipliers(model, point):
     """Multipliers of the rule rows and of the bounds, SciPy's sign.
 
-    SciPy lists the equality rows first. Without corners they are the n rows
-    of equation (15), with corners the n x corners rows of the line come
-    first among the inequalities, so the rules follow either. Bounds get no
+    They are those of the last model solve at the point, whose rows are
+    the quasi-normal's and the rules' with a Jacobian there. Bounds get no
     multiplier from SLSQP; each one is recovered from stationarity, as the
     gradient of the goal less the sum of every row's multiplier times its
     gradient, on that parameter.
 
-    With noise SLSQP can stop where its last subproblem dropped an active
-    row, so its multipliers leave stationarity unmet. Where the residual on
-    the free parameters and t exceeds STATIONARY, the multipliers of the
-    rows that hold are fitted to stationarity instead, by bounded least
-    squares, and the point notes it.
+    With noise the last model can leave stationarity unmet. Where the
+    residual on the free parameters and t exceeds STATIONARY, the
+    multipliers of the rows that hold are fitted to stationarity instead,
+    by bounded least squares, and the point notes it.
     """
-    values = point.extra.get("multipliers")
-    kept = point.extra.get("kept")
-    problem = model.problem
+    result = point.extra.get("solve")
     settings = model.settings
-    if kept is None:
-        raise FrontError(f"point {point.index}: no kept corners are known")
-    rows = list(kept.rows)
-    lead = sum(len(item) for item in kept.scenarios)
-    if values is None or len(values) != lead + len(rows):
-        got = "none" if values is None else len(values)
-        raise FrontError(f"point {point.index}: SLSQP gave {got} multipliers, "
-                         f"expected {lead + len(rows)}")
-    values = np.asarray(values, dtype=float)
+    if result is None or result.multipliers is None or result.gradients is None:
+        raise FrontError(f"point {point.index}: the solve left no multipliers")
+    values = np.asarray(result.multipliers, dtype=float)
+    gradients, goal, ids = result.gradients, result.cost, result.ids
+    if len(values) != len(ids) or gradients.shape[0] != len(ids):
+        raise FrontError(f"point {point.index}: {len(values)} multipliers for {len(ids)} rows")
 
-    # Gradients of every kept row over (x, t)
-    model.view = kept
-    try:
-        sample = model.sample(point.x)
-    finally:
-        model.view = None
-    gap, line, line_t = line_rows(model, sample, kept, point.weights, point.t, F, normal,
-                                  f_min, f_max)
-    gradients = np.vstack([np.hstack([line, line_t[:, None]]),
-                           np.hstack([sample.dc[rows], np.zeros((len(rows), 1))])])
-    goal = np.zeros(model.m + 1)
-    goal[-1] = -1.0
-
+    held = result.edges or {}
     at_bound = (point.x <= settings.tolerance) | (point.x >= 1 - settings.tolerance)
-    free = np.append(~at_bound, True)
+    for index, (_, _, bound) in held.items():
+        at_bound[index] |= abs(point.x[index] - bound) <= settings.tolerance
+    free = np.append(~at_bound, np.ones(len(goal) - model.m, dtype=bool))
     residual = goal - values @ gradients
     if np.linalg.norm(residual[free]) > STATIONARY:
-        holds = np.concatenate([gap <= settings.tolerance if problem.corners
-                                else np.ones(lead, dtype=bool),
-                                np.abs(sample.c[rows]) <= model.rule_tolerance[rows]])
-        lower = np.zeros(len(holds))
-        if not problem.corners:
-            lower[:lead] = -np.inf
+        line = np.array([item[0] == "line" for item in ids])
+        tolerance = np.array([model.rule_tolerance[item[1]] if item[0] == "rule"
+                              else settings.tolerance for item in ids])
+        equality = line & (not model.problem.corners)
+        holds = np.abs(result.values) <= tolerance
+        holds |= equality
+        lower = np.where(equality, -np.inf, 0.0)
         chosen = np.flatnonzero(holds)
         fit = lsq_linear(gradients[chosen][:, free].T, goal[free],
                          bounds=(lower[chosen], np.inf))
         before = float(np.linalg.norm(residual[free]))
-        values = np.zeros(len(holds))
+        values = np.zeros(len(ids))
         values[chosen] = fit.x
         residual = goal - values @ gradients
-        point.extra["recovered"] = (f"multipliers fitted to stationarity, where SLSQP's "
-                                    f"left a residual of {before:.3g}")
+        point.extra["recovered"] = (f"multipliers fitted to stationarity, where the last "
+                                    f"model's left a residual of {before:.3g}")
     every = np.zeros(len(model.rules))
-    every[rows] = values[lead:]
-    return every, residual[:model.m], -residual[:model.m], sample
+    for item, value in zip(ids, values):
+        if item[0] == "rule":
+            every[item[1]] = value
+    values_at = {item[1]: value for item, value in zip(ids, result.values) if item[0] == "rule"}
+    return every, residual[:model.m], -residual[:model.m], values_at
 
 
 def states(values, tolerances, multipliers):
@@ -145,20 +132,30 @@ def classify(model, point, F, normal, f_min, f_max):
     """Rules and bounds that hold the point, each with its sensitivity."""
     settings = model.settings
     problem = model.problem
-    rule_values, lower_values, upper_values, sample = multipliers(model, point, F, normal,
-                                                                  f_min, f_max)
+    rule_values, lower_values, upper_values, values_at = multipliers(model, point)
+    spans = problem.spans(point.x)
     candidates = []
-    for index in point.extra["kept"].rows:
+    for index, value in values_at.items():
         rule = model.rules[index]
-        candidates.append((rule.name, "rule", index, rule.unit, sample.c[index],
+        candidates.append((rule.name, "rule", index, rule.unit, value,
                            model.rule_tolerance[index], rule_values[index], rule.scale))
+    held = point.extra["solve"].edges or {}
     for index, parameter in enumerate(problem.parameters):
-        width = parameter.hi - parameter.lo
         for kind, value, multiplier in (("lower", point.x[index], lower_values[index]),
                                         ("upper", 1.0 - point.x[index], upper_values[index])):
             if abs(value) <= settings.tolerance:
                 candidates.append((f"{kind}_bound({parameter.name})", kind, index,
-                                   parameter.unit, value, settings.tolerance, multiplier, width))
+                                   parameter.unit, value, settings.tolerance, multiplier,
+                                   spans[index]))
+        if index in held:
+            side, edge, bound = held[index]
+            value = point.x[index] - bound if side == "lower" else bound - point.x[index]
+            multiplier = lower_values[index] if side == "lower" else upper_values[index]
+            if abs(value) <= settings.tolerance:
+                candidates.append((f"edge_{side}({parameter.name} at {edge:g} "
+                                   f"{parameter.unit})".replace(" )", ")"), f"edge_{side}",
+                                   index, parameter.unit, value, settings.tolerance,
+                                   multiplier, spans[index]))
 
     own = model.sign * model.objective_scale
     found = []
@@ -179,17 +176,27 @@ def classify(model, point, F, normal, f_min, f_max):
 # Re-solve check of equation (21)
 # ============================================================================
 
-def check(model, point, activity, F, normal, f_min, f_max):
-    """Re-solve with the row held check_step tighter and compare the change."""
+def resolve(model, point, front, perturb=None):
+    """The point solved again from its own solution, its state and rows kept."""
+    return nbi_point(model, point.weights, front.F, front.normal, front.f_min, front.f_max,
+                     warm_start(point), perturb=perturb,
+                     transient=point.extra.get("transient", ()))
+
+
+def check(model, point, activity, front):
+    """Re-solve with the row held check_step tighter and compare the change.
+
+    An edge bound is a bin edge of the kit's models, which no design can
+    move, so it gets no check.
+    """
     eps = model.settings.check_step
     if activity.kind == "rule":
         per_unit = model.rules[activity.index].scale
+    elif activity.kind in ("lower", "upper"):
+        per_unit = model.problem.spans(point.x)[activity.index]
     else:
-        parameter = model.problem.parameters[activity.index]
-        per_unit = parameter.hi - parameter.lo
-    moved = nbi_point(model, point.weights, F, normal, f_min, f_max, point.x, point.t,
-                      perturb=(activity.kind, activity.index, eps),
-                      frozen=point.extra["kept"])
+        return []
+    moved = resolve(model, point, front, (activity.kind, activity.index, eps))
     names = [item.name for item in model.problem.objectives]
     if moved.status == "failed":
         return [Check(point.index, activity.name, name, float(predicted), float("nan"), False,
@@ -215,8 +222,7 @@ def restore(model, point, front):
     from itself, which ends where it starts, and must land within the
     tolerance of its recorded objectives.
     """
-    again = nbi_point(model, point.weights, front.F, front.normal, front.f_min, front.f_max,
-                      point.x, point.t, frozen=point.extra.get("kept"))
+    again = resolve(model, point, front)
     if not again.solved:
         raise FrontError(f"point {point.index}: solving it again from the front file failed "
                          f"({again.message})")
@@ -224,13 +230,13 @@ def restore(model, point, front):
     if moved > 10 * model.settings.tolerance:
         raise FrontError(f"point {point.index}: solving it again from the front file moved it "
                          f"by {moved:.3g} of the range")
-    point.extra["multipliers"] = again.extra["multipliers"]
-    point.extra["kept"] = again.extra["kept"]
+    for key in ("solve", "state", "transient"):
+        point.extra[key] = again.extra[key]
 
 
 def analyse_point(model, point, front):
     """Activities of one NBI point and the re-solve check of each active row."""
-    if point.extra.get("multipliers") is None:
+    if point.extra.get("solve") is None:
         restore(model, point, front)
     found = classify(model, point, front.F, front.normal, front.f_min, front.f_max)
     if "recovered" in point.extra:
@@ -242,8 +248,7 @@ def analyse_point(model, point, front):
     checks = []
     for item in found:
         if item.state == "active":
-            checks.extend(check(model, point, item, front.F, front.normal,
-                                front.f_min, front.f_max))
+            checks.extend(check(model, point, item, front))
     return found, checks
 
 

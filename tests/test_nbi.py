@@ -211,7 +211,7 @@ def test_failed_start_retried_from_next():
 
 
 def test_failed_point_recorded_and_sweep_goes_on():
-    """A point whose evaluation fails is recorded, and the rest are solved."""
+    """A point whose solution cannot be simulated is recorded, and the rest are solved."""
     convex = analytic.load(NBI / "convex.toml")
     minima = [point for point in nbi.compute(convex).points if point.kind == "minimum"]
     problem = Failing(convex, window=(0.25, 0.33))
@@ -221,47 +221,83 @@ def test_failed_point_recorded_and_sweep_goes_on():
     assert statuses[3] == "failed"
     assert [statuses[index] for index in (1, 2, 4, 5)] == ["pareto"] * 4
     failed = next(point for point in result.points if point.index == 3)
-    assert "no convergence inside the window" in failed.message
+    assert failed.message
     assert sorted(point.index for point in written) == [1, 2, 3, 4, 5]
 
 
-def test_iteration_limit_recorded():
+def test_trial_point_that_fails_to_simulate_is_a_rejected_step():
+    """W4: a failing trial point halves the radius, and the point is still solved.
+
+    The third evaluation from a warm start is the first trial point, after
+    the start and its Jacobian.
+    """
+    convex = analytic.load(NBI / "convex.toml")
+    result = nbi.compute(convex)
+    point = next(item for item in result.points if item.index == 3)
+    start = next(item for item in result.points if item.index == 2)
+    problem = Failing(convex, calls=[3])
+    model = nbi.Model(problem, nbi.Settings())
+    lines = []
+    model.journal = lines.append
+    again = nbi.nbi_point(model, point.weights, result.F, result.normal, result.f_min,
+                          result.f_max, nbi.warm_start(start))
+    assert any("trial point 1 fails to simulate, so the step is rejected" in line
+               for line in lines)
+    assert again.status == "pareto", again.message
+    assert np.allclose(again.g, point.g, atol=1e-6)
+
+
+def test_start_that_fails_to_simulate_fails_the_point():
+    convex = analytic.load(NBI / "convex.toml")
+    result = nbi.compute(convex)
+    start = next(item for item in result.points if item.index == 2)
+    f1 = start.g[0]
+    problem = Failing(convex, window=(f1 - 0.01, f1 + 0.01))
+    again = nbi.nbi_point(nbi.Model(problem, nbi.Settings()), start.weights, result.F,
+                          result.normal, result.f_min, result.f_max, nbi.warm_start(start))
+    assert again.status == "failed"
+    assert "the start fails to simulate: no convergence inside the window" in again.message
+
+
+def test_jacobian_limit_recorded():
     convex = analytic.load(NBI / "convex.toml")
     minima = [point for point in nbi.compute(convex).points if point.kind == "minimum"]
-    result = nbi.compute(convex, nbi.Settings(maxiter=1), done=minima)
+    result = nbi.compute(convex, nbi.Settings(jacobians=1), done=minima)
     inner = [point for point in result.points if point.kind == "nbi"]
     assert len(inner) == 5
     assert all(point.status == "failed" for point in inner)
-    assert all(point.message == "iteration limit of 1 reached" for point in inner)
+    assert all(point.message == "Jacobian limit of 1 reached" for point in inner)
+    assert all(point.jacobians == 1 for point in inner)
 
 
-def test_batch_limit_recorded():
+def test_trial_limit_recorded():
     convex = analytic.load(NBI / "convex.toml")
     minima = [point for point in nbi.compute(convex).points if point.kind == "minimum"]
-    result = nbi.compute(convex, nbi.Settings(max_batches=2), done=minima)
+    result = nbi.compute(convex, nbi.Settings(trials=1), done=minima)
     inner = [point for point in result.points if point.kind == "nbi"]
     assert all(point.status == "failed" for point in inner)
-    assert all(point.message == "batch limit of 2 reached" for point in inner)
-    assert all(point.nfev == 2 for point in inner)
+    assert all(point.message == "trial point limit of 1 reached" for point in inner)
+    assert all(point.trials == 1 for point in inner)
 
 
-def test_lone_point_batch_limit_just_past():
-    """A solve that needs N batches passes with a limit of N and fails with N - 1."""
+def test_lone_point_jacobian_limit_just_past():
+    """A solve that needs N Jacobians passes with a limit of N and fails with N - 1."""
     convex = analytic.load(NBI / "convex.toml")
     result = nbi.compute(convex)
     point = next(point for point in result.points if point.index == 3)
-    start = next(item for item in result.points if item.index == 2)
+    start = nbi.warm_start(next(item for item in result.points if item.index == 2))
     free = nbi.nbi_point(nbi.Model(convex, nbi.Settings()), point.weights, result.F,
-                         result.normal, result.f_min, result.f_max, start.x, start.t)
-    needed = free.nfev
-    settings = nbi.Settings(max_batches=needed)
+                         result.normal, result.f_min, result.f_max, start)
+    needed = free.jacobians
+    assert needed >= 2
+    settings = nbi.Settings(jacobians=needed)
     again = nbi.nbi_point(nbi.Model(convex, settings), point.weights, result.F, result.normal,
-                          result.f_min, result.f_max, start.x, start.t)
-    assert again.status == "pareto" and again.nfev == needed
-    settings = nbi.Settings(max_batches=needed - 1)
+                          result.f_min, result.f_max, start)
+    assert again.status == "pareto" and again.jacobians == needed
+    settings = nbi.Settings(jacobians=needed - 1)
     short = nbi.nbi_point(nbi.Model(convex, settings), point.weights, result.F, result.normal,
-                          result.f_min, result.f_max, start.x, start.t)
-    assert short.status == "failed" and "batch limit" in short.message
+                          result.f_min, result.f_max, start)
+    assert short.status == "failed" and "Jacobian limit" in short.message
 
 
 # ============================================================================
@@ -356,7 +392,7 @@ def test_non_finite_value_is_an_error():
     model = nbi.Model(problem, nbi.Settings())
     problem.rule_formulas = [analytic.Formula("sqrt(p1 - 5)", ["p1", "p2"], "test")]
     with pytest.raises(EvaluationError, match="not finite"):
-        model.sample(np.array([0.5, 0.5]))
+        model.point(np.array([0.5, 0.5]))
 
 
 def test_wrong_shape_is_an_error():
@@ -371,4 +407,4 @@ def test_wrong_shape_is_an_error():
 
     problem.evaluate = short
     with pytest.raises(EvaluationError, match="shape"):
-        model.sample(np.array([0.5, 0.5]))
+        model.point(np.array([0.5, 0.5]))

@@ -37,6 +37,8 @@ CASE_ERRORS = [
     ("unknown_key.toml",     ["unknown key 'titel'"]),
     ("no_expr.toml",         ["objective f1", "expr is missing"]),
     ("front_reversed.toml",  ["[front]", "not below"]),
+    ("log_word.toml",        ["parameter p1", "log = 'yes'"]),
+    ("log_zero.toml",        ["parameter p1", "log-scaled box must lie above zero"]),
 ]
 
 
@@ -72,6 +74,32 @@ def test_problem_scaling_round_trip():
     p = np.array([[0.42, 4.0], [10.21, 2.075]])
     assert np.allclose(problem.scale(p), [[0.0, 1.0], [0.5, 0.5]])
     assert np.allclose(problem.unscale(problem.scale(p)), p)
+
+
+def test_log_scaling_hand_calculation():
+    """A box of 1 um to 100 um puts 10 um at 0.5, and dp/dx there is 10 ln 100."""
+    problem = Problem([Parameter("w", 1.0, 100.0, "um", log=True),
+                       Parameter("v", 0.3, 0.9, "V")],
+                      [Objective("f1"), Objective("f2")], [])
+    assert np.allclose(problem.scale(np.array([10.0, 0.6])), [0.5, 0.5])
+    assert np.allclose(problem.unscale(np.array([[0.0, 0.0], [1.0, 1.0]])),
+                       [[1.0, 0.3], [100.0, 0.9]])
+    assert np.allclose(problem.spans(np.array([0.5, 0.5])), [10.0 * math.log(100.0), 0.6])
+    x = np.array([0.37, 0.81])
+    assert np.allclose(problem.scale(problem.unscale(x)), x, atol=1e-15)
+
+
+def test_log_scaled_case_keeps_its_front():
+    """The convex case with log-scaled parameters: points on the circle within 1e-4."""
+    from lompar import nbi
+    problem = analytic.load(NBI / "convex_log.toml")
+    assert problem.logarithmic.tolist() == [True, True]
+    model = nbi.Model(problem, nbi.Settings())
+    result = nbi.compute(problem, model=model)
+    for point in result.points:
+        assert point.status == "pareto", point.message
+        own = model.own(point.g)
+        assert abs(1 - (own[0] - 1) ** 2 - (own[1] - 1) ** 2) < 1e-4
 
 
 def test_maximised_objective_sign():

@@ -157,9 +157,13 @@ def test_states_no_multiplier():
 def test_missing_multipliers_refused(analysed):
     problem, model, result, _, _ = analysed["convex"]
     point = next(item for item in result.points if item.kind == "nbi")
-    broken = replace(point, extra={"multipliers": point.extra["multipliers"][:-1],
-                                   "kept": point.extra["kept"]})
-    with pytest.raises(nbi.FrontError, match="expected 3"):
+    solve = replace(point.extra["solve"], multipliers=point.extra["solve"].multipliers[:-1])
+    broken = replace(point, extra=dict(point.extra, solve=solve))
+    with pytest.raises(nbi.FrontError, match="2 multipliers for 3 rows"):
+        sensitivity.classify(model, broken, result.F, result.normal, result.f_min, result.f_max)
+    solve = replace(point.extra["solve"], multipliers=None)
+    broken = replace(point, extra=dict(point.extra, solve=solve))
+    with pytest.raises(nbi.FrontError, match="left no multipliers"):
         sensitivity.classify(model, broken, result.F, result.normal, result.f_min, result.f_max)
 
 

@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_kept.py      Kept corners, phase one, lexicographic step, late rows
+# test_solve.py      Trust-region steps, corners, phase one, resume
 # ----------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
 from conftest import CASES
-from lompar import analytic, cli, nbi, sensitivity
+from lompar import analytic, cli, nbi, sensitivity, solve
 from lompar.problem import EvaluationError, Rule
+from lompar.solve import Rows, State
 
 NBI = CASES / "nbi"
 
@@ -27,23 +28,23 @@ def solved(problem, **changes):
 @pytest.fixture(scope="module")
 def eight():
     problem = analytic.load(NBI / "eight_corner.toml")
-    return problem, solved(problem), solved(problem, kept=False)
+    return problem, solved(problem), solved(problem, every_corner=True)
 
 
 # ============================================================================
-# Kept corners against every corner
+# Jacobian corners against every corner
 # ============================================================================
 
-def test_kept_corners_give_the_all_corner_front(eight, capsys):
-    problem, (kept_model, kept, _), (all_model, every, _) = eight
+def test_near_corners_give_the_all_corner_front(eight, capsys):
+    problem, (near_model, near, _), (all_model, every, _) = eight
     span = every.f_max - every.f_min
-    for a, b in zip(kept.points, every.points):
+    for a, b in zip(near.points, every.points):
         assert a.status == b.status == "pareto"
         assert np.max(np.abs((a.g - b.g) / span)) < 1e-4, a.index
     with capsys.disabled():
-        print(f"\neight-corner front: {kept_model.vectors} vector-corners on kept corners, "
-              f"{all_model.vectors} on every corner")
-    assert kept_model.vectors < all_model.vectors
+        print(f"\neight-corner front: {near_model.vectors} vector-corners with Jacobians at "
+              f"the near corners, {all_model.vectors} with Jacobians at every corner")
+    assert near_model.vectors < all_model.vectors
 
 
 def test_worst_corner_moves_along_the_front(eight):
@@ -63,64 +64,70 @@ def test_worst_corner_moves_along_the_front(eight):
     assert sorted([sorted(held[0] - {"k5"}), sorted(held[-1] - {"k5"})]) == [["k4"], ["k6"]]
 
 
-def test_nbi_points_simulate_fewer_corners(eight):
+def test_nbi_points_take_jacobians_at_fewer_corners(eight):
     _, (model, result, _), _ = eight
     inner = [point for point in result.points if point.kind == "nbi"]
-    assert all(len(model.describe(point.extra["kept"])[0]) < 8 for point in inner)
+    assert all(max(point.extra["solve"].spread) < 8 for point in inner)
 
 
-def test_a_violated_corner_joins_and_the_solve_resumes(eight):
-    _, (_, _, lines), _ = eight
-    assert any(", adds circle@" in line and "round 0" in line for line in lines)
-    assert any("round 1: ok" in line for line in lines)
+def test_a_corner_off_the_jacobian_still_binds(eight):
+    """With a margin of nothing, only rows at or past their limits take Jacobians.
+
+    The trial points are simulated at every corner, so the binding corner
+    joins where a step reaches it, and the front is the same.
+    """
+    problem, _, (_, every, _) = eight
+    model, result, lines = solved(problem, margin=0.0)
+    span = every.f_max - every.f_min
+    for a, b in zip(result.points, every.points):
+        assert a.status == "pareto", a.message
+        assert np.max(np.abs((a.g - b.g) / span)) < 1e-4, a.index
 
 
-def kept_model(margin=0.1):
+def rows_of(values, corners, anywhere=None):
+    count = len(values)
+    return Rows(np.asarray(values, dtype=float), np.zeros((count, 2)), np.zeros((count, 1)),
+                np.full(count, 1e-5), np.asarray(corners), np.zeros(count, bool),
+                [("rule", index) for index in range(count)],
+                np.zeros(count, bool) if anywhere is None else np.asarray(anywhere))
+
+
+def eight_model(**changes):
     problem = analytic.load(NBI / "eight_corner.toml")
-    return problem, nbi.Model(problem, nbi.Settings(margin=margin))
+    return problem, nbi.Model(problem, nbi.Settings(**changes))
 
 
 @pytest.mark.parametrize("order", [(2, 5), (5, 2)])
-def test_initial_keeps_the_worst_and_those_within_the_margin(order):
-    """Worst at either of two corners, the next 0.1 above it, then just past.
-
-    Each corner kept for a row or an objective is simulated whole, so SLSQP
-    sees every row and objective there.
-    """
-    problem, model = kept_model()
-    worst, near = order
-    c = np.full(8, 0.9)
-    c[worst] = 0.2
-    c[near] = 0.2 + 0.1 - 1e-9
-    c[7] = 0.2 + 0.1 + 1e-6
-    g = np.zeros((8, 2))
-    g[3, 0], g[1, 1] = 1.0, 1.0
-    kept = model.initial(g, c)
-    corners = sorted({1, 3, worst, near})
-    assert set(kept.rows) == set(corners)
-    assert kept.scenarios == (tuple(corners), tuple(corners))
-    assert model.describe(kept)[0] == [problem.corners[index] for index in corners]
+def test_near_corners_take_rows_within_the_margin(order):
+    """One row at 0.1 less a hair and one at 0.1 plus a hair, in both orders."""
+    _, model = eight_model()
+    inside, outside = order
+    values = np.full(8, 0.9)
+    values[inside] = 0.1 - 1e-9
+    values[outside] = 0.1 + 1e-6
+    assert solve.near_corners(model, rows_of(values, range(8)), np.zeros(1)) == {inside}
 
 
-def test_initial_keeps_every_violated_row():
-    _, model = kept_model()
-    c = np.full(8, 0.9)
-    c[0], c[4] = -2.0, -0.5
-    kept = model.initial(np.zeros((8, 2)), c)
-    assert {0, 4} <= set(kept.rows)
+def test_near_corners_take_every_violated_row():
+    _, model = eight_model()
+    values = np.full(8, 0.9)
+    values[0], values[4] = -2.0, -0.5
+    assert solve.near_corners(model, rows_of(values, range(8)), np.zeros(1)) == {0, 4}
 
 
-def test_rounds_exhausted_name_the_corner(eight):
-    """A solve frozen off the binding corner fails with that corner's row."""
-    problem, (model, result, _), _ = eight
-    point = next(item for item in result.points if item.kind == "nbi")
-    frozen = nbi.Kept(tuple(index for index in range(8) if index not in (4, 5, 6)),
-                      ((0, 1), (2, 3)))
-    moved = nbi.nbi_point(model, point.weights, result.F, result.normal, result.f_min,
-                          result.f_max, point.x, point.t, frozen=frozen)
-    assert moved.status == "failed"
-    assert "after 0 rounds of kept corners" in moved.message
-    assert "circle@k" in moved.message
+def test_near_corners_leave_out_a_row_that_no_corner_changes():
+    """A window width is the same at every corner, so it picks none, and the
+    least row's corner stands in when nothing else is near."""
+    _, model = eight_model()
+    values = np.array([0.0, 0.5, 0.3, 0.9, 0.9, 0.9, 0.9, 0.9])
+    anywhere = np.array([True] + [False] * 7)
+    assert solve.near_corners(model, rows_of(values, range(8), anywhere), np.zeros(1)) == {2}
+
+
+def test_every_corner_setting_takes_them_all():
+    _, model = eight_model(every_corner=True)
+    values = np.full(8, 0.9)
+    assert solve.near_corners(model, rows_of(values, range(8)), np.zeros(1)) == set(range(8))
 
 
 class Holed:
@@ -139,7 +146,7 @@ class Holed:
         return evaluation
 
 
-def test_a_figure_missing_at_a_kept_corner_is_an_error():
+def test_a_figure_missing_at_a_corner_asked_for_is_an_error():
     problem = analytic.load(NBI / "eight_corner.toml")
     model = nbi.Model(Holed(problem, 5), nbi.Settings())
     with pytest.raises(EvaluationError, match="not finite"):
@@ -149,9 +156,8 @@ def test_a_figure_missing_at_a_kept_corner_is_an_error():
 def test_a_figure_missing_at_a_corner_not_asked_for_is_no_error():
     problem = analytic.load(NBI / "eight_corner.toml")
     model = nbi.Model(Holed(problem, 5), nbi.Settings())
-    model.view = nbi.Kept((4,), ((0,), (2,)))
-    sample = model.sample(np.full(2, 0.2))
-    assert np.isnan(sample.c[5]) and np.isfinite(sample.c[4])
+    _, c = model.run(problem.unscale(np.full((1, 2), 0.2)), corners=[4])
+    assert np.isnan(c[0, 5]) and np.isfinite(c[0, 4])
 
 
 def test_all_corner_run_through_the_command_line(tmp_path, capsys):
@@ -161,7 +167,7 @@ def test_all_corner_run_through_the_command_line(tmp_path, capsys):
     assert code == 0, out
     assert "vector-corners for the front and its sensitivities" in out
     log = (tmp_path / "log.txt").read_text()
-    assert "kept=False" in log
+    assert "every_corner=True" in log
 
 
 def test_complete_resume_solves_nothing(tmp_path, capsys):
@@ -237,7 +243,8 @@ def test_garbled_analysis_file_fails(tmp_path, capsys, damage, words):
 def test_phase_one_moves_an_infeasible_start_to_the_front():
     problem = analytic.load(NBI / "infeasible_start.toml")
     model, result, lines = solved(problem)
-    assert sum(line.startswith("phase one of ") and "round 0: ok" in line for line in lines) == 2
+    assert sum(line.startswith("phase one of ") and ": ended after" in line
+               for line in lines) == 2
     for point in result.points:
         assert point.status == "pareto", point.message
         distance = analytic.front_distance(problem.front, model.own(point.g),
@@ -293,12 +300,12 @@ def failing_steps(monkeypatch, fails):
     inner = nbi.minimise
     count = {"held": 0}
 
-    def patched(model, objective, held, x0, previous=None, label=None):
+    def patched(model, objective, held, start, label=None, transient=()):
         if held:
             count["held"] += 1
             if count["held"] <= fails:
                 return nbi.Solve(False, "held bound leaves no room")
-        return inner(model, objective, held, x0, previous, label)
+        return inner(model, objective, held, start, label, transient)
 
     monkeypatch.setattr(nbi, "minimise", patched)
 
@@ -366,7 +373,7 @@ def test_late_row_joins_where_a_solution_violates_it():
         assert point.status == "pareto", point.message
         assert sum(model.own(point.g)) >= 0.7 - 1e-5
     middle = next(point for point in result.points if point.weights[0] == 0.5)
-    assert model.describe(middle.extra["kept"])[1] == ["late(sum)"]
+    assert [model.rules[index].name for index in middle.extra["transient"]] == ["late(sum)"]
     assert sum(model.own(middle.g)) == pytest.approx(0.7, abs=1e-4)
     outer = [point for point in result.points if point.kind == "minimum"]
     assert all(sum(model.own(point.g)) > 0.8 for point in outer)
@@ -385,98 +392,228 @@ def test_late_row_is_not_simulated_in_gradients_where_it_holds():
     problem = Late(analytic.load(NBI / "convex.toml"))
     model = nbi.Model(problem, nbi.Settings())
     result = nbi.compute(problem, model=model)
-    free = sum(point.npoints for point in result.points
-               if not model.describe(point.extra["kept"])[1])
+    free = sum(point.vectors for point in result.points if not point.extra["transient"])
+    assert free > 0
     assert problem.vectors < model.vectors - free
 
 
 # ============================================================================
-# Trust box
+# Trust region
 # ============================================================================
 
-@pytest.mark.parametrize("name", ["convex", "eight_corner"])
-def test_trust_box_gives_the_same_front(name):
-    problem = analytic.load(NBI / f"{name}.toml")
-    _, free, _ = solved(problem)
-    model, held, lines = solved(problem, trust=0.05)
-    span = free.f_max - free.f_min
-    for a, b in zip(free.points, held.points):
-        assert b.status == "pareto", b.message
-        assert np.max(np.abs((a.g - b.g) / span)) < 1e-4, b.index
+def journal_of(case, objective=0, start=(0.9, 0.5), **changes):
+    problem = analytic.load(NBI / f"{case}.toml")
+    model = nbi.Model(problem, nbi.Settings(**changes))
+    lines, steps = [], []
+    model.journal = lines.append
+    inner = solve.model_step
 
+    def recorded(rows, keep, e0, B, lower, upper, *rest, **named):
+        steps.append(float(max(np.max(-lower), np.max(upper))))
+        return inner(rows, keep, e0, B, lower, upper, *rest, **named)
 
-def test_trust_box_moves_and_ends_inside():
-    """From a far start, each step is held to the box, and the end is inside it."""
-    problem = analytic.load(NBI / "convex.toml")
-    model = nbi.Model(problem, nbi.Settings(trust=0.05))
-    steps = []
-    inner = nbi.slsqp_once
-
-    def recorded(model, v0, **arguments):
-        solve = inner(model, v0, **arguments)
-        if solve.v is not None:
-            steps.append(np.max(np.abs(solve.v[:2] - np.asarray(v0)[:2])))
-        return solve
-
-    original = nbi.slsqp_once
-    nbi.slsqp_once = recorded
+    solve.model_step = recorded
     try:
-        solve = nbi.minimise(model, 0, {}, np.array([0.9, 0.5]))
+        result = nbi.minimise(model, objective, {}, State(np.array(start), np.zeros(0)))
     finally:
-        nbi.slsqp_once = original
-    assert solve.ok, solve.message
-    assert len(steps) > 5 and max(steps) <= 0.05 + 1e-12
-    assert solve.v[-1] == pytest.approx(0.0, abs=1e-4)
+        solve.model_step = inner
+    return result, lines, steps
 
 
-def test_trust_box_that_runs_out_of_iterations_fails():
-    problem = analytic.load(NBI / "convex.toml")
-    model = nbi.Model(problem, nbi.Settings(trust=0.01, maxiter=10))
-    solve = nbi.minimise(model, 0, {}, np.array([0.9, 0.5]))
-    assert not solve.ok and "trust box" in solve.message
+def test_steps_start_at_the_first_radius_and_double_after_good_ones():
+    result, lines, steps = journal_of("convex")
+    assert result.ok, result.message
+    assert result.e[0] == pytest.approx(0.0, abs=1e-6)
+    assert steps[0] == pytest.approx(0.05)
+    radii = [float(line.split("radius ")[1].split(",")[0]) for line in lines
+             if ": Jacobian " in line]
+    assert radii[:3] == pytest.approx([0.05, 0.1, 0.2])
+    assert max(radii) <= nbi.Settings().radius_cap
+
+
+def test_rejected_step_gets_a_second_order_correction():
+    """From a start near the circle with a wide radius the first steps
+    overshoot the curved row, and each rejection is corrected once."""
+    result, lines, _ = journal_of("convex", start=(0.2, 0.8), radius=0.4)
+    assert result.ok, result.message
+    rejected = [line for line in lines if "rejected" in line]
+    corrected = [line for line in lines if "second-order correction" in line]
+    assert rejected and corrected
+    assert result.e[0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("values, weight", [(None, 1.0), ([], 1.0), ([0.01, -0.2], 1.0),
+                                            ([3.0, -7.0], 14.0), ([-7.0, 3.0], 14.0),
+                                            ([0.5000001], 1.0000002)])
+def test_merit_weight_is_twice_the_largest_multiplier_at_least_one(values, weight):
+    assert solve.merit_weight(None if values is None else np.array(values)) == \
+        pytest.approx(weight)
+
+
+def test_merit_counts_violations_within_the_tolerance():
+    rows = rows_of([-5e-6, 0.2], [0, 1])
+    assert solve.merit(rows, np.zeros(1), np.zeros(1), 2.0) == pytest.approx(1e-5)
+    rows = rows_of([0.0, 0.2], [0, 1])
+    assert solve.merit(rows, np.zeros(1), np.zeros(1), 2.0) == 0.0
+
+
+def test_model_step_with_no_point_in_the_box_takes_the_least_violation():
+    """Rows p >= 0.3 and p <= 0.1 in one parameter cannot both hold."""
+    rows = Rows(np.array([-0.3, 0.1]), np.array([[1.0], [-1.0]]), np.zeros((2, 0)),
+                np.full(2, 1e-5), np.array([-1, -1]), np.zeros(2, bool),
+                [("rule", 0), ("rule", 1)], np.zeros(2, bool))
+    d, e, lam, relaxed = solve.model_step(rows, np.ones(2, bool), np.zeros(0), np.zeros((1, 1)),
+                                          np.array([-0.5]), np.array([0.5]), [], np.zeros(0))
+    assert relaxed
+    assert 0.1 - 1e-9 <= d[0] <= 0.3 + 1e-9
+
+
+def test_damped_update_stays_positive_definite():
+    """A step whose slope change points against it is damped, not taken."""
+    B = np.eye(2)
+    s = np.array([1.0, 0.0])
+    y = np.array([-1.0, 0.5])
+    updated = solve.bfgs(B, s, y)
+    assert np.all(np.linalg.eigvalsh(updated) > 0)
+    assert np.allclose(updated, updated.T)
+    first = solve.bfgs(np.zeros((2, 2)), np.array([0.1, 0.0]), np.array([0.2, 0.0]))
+    assert np.allclose(first @ np.array([0.1, 0.0]), [0.2, 0.0])
+
+
+def test_edge_bound_keeps_the_step_on_its_own_side():
+    """An edge at 0.5 scaled with a guard of 0.01: an iterate below it within
+    reach is held below, one above is held above, one out of reach is free."""
+    edges = [[(2.0, 0.49, 0.51)], []]
+    lower, upper = np.zeros(2), np.ones(2)
+    low, high, held = solve.edge_bounds(edges, np.array([0.45, 0.5]), 0.1, lower, upper)
+    assert high[0] == pytest.approx(0.49) and held == {0: ("upper", 2.0, 0.49)}
+    low, high, held = solve.edge_bounds(edges, np.array([0.55, 0.5]), 0.1, lower, upper)
+    assert low[0] == pytest.approx(0.51) and held == {0: ("lower", 2.0, 0.51)}
+    low, high, held = solve.edge_bounds(edges, np.array([0.3, 0.5]), 0.1, lower, upper)
+    assert held == {} and high[0] == 1.0
+
+
+def test_phase_one_ends_within_five_jacobians():
+    """W3: an infeasible case's phase one gives up in at most 5 Jacobians."""
+    problem = analytic.load(NBI / "infeasible.toml")
+    model = nbi.Model(problem, nbi.Settings(starts=2))
+    lines = []
+    model.journal = lines.append
+    with pytest.raises(nbi.FrontError, match="phase one"):
+        nbi.compute(problem, model.settings, model=model)
+    ends = [line for line in lines if line.startswith("phase one of ") and "failed after" in line]
+    assert ends
+    for line in ends:
+        assert int(line.split("failed after ")[1].split(" ")[0]) <= 5
+
+
+@pytest.mark.parametrize("previous, now, stalls", [(1.0, 0.89, False), (1.0, 0.91, True),
+                                                  (0.91, 1.0, True), (None, 5.0, False)])
+def test_phase_one_progress_just_past_a_tenth(previous, now, stalls):
+    """A Jacobian that cuts the violation to 0.89 of the last goes on, 0.91 stops."""
+    assert solve.phase_stalled(previous, now) == stalls
+
+
+def test_starts_of_a_problem_with_its_own_are_small_moves():
+    """W3: the further starts move the own start by 1% to 3% of the box."""
+    problem = analytic.load(NBI / "infeasible_start.toml")
+    model = nbi.Model(problem, nbi.Settings(starts=4))
+    found = nbi.starts(model, 0)
+    assert [label for label, _ in found] == ["the problem's start", "perturbed start 1",
+                                             "perturbed start 2", "perturbed start 3"]
+    own = found[0][1]
+    for _, x in found[1:]:
+        moved = np.abs(x - own)
+        assert np.all(moved >= 0.01 - 1e-12) and np.all(moved <= 0.03 + 1e-12)
+    again = nbi.starts(model, 0)
+    assert all(np.array_equal(a[1], b[1]) for a, b in zip(found, again))
 
 
 # ============================================================================
-# Checkpoint of the solve under way
+# Checkpoint and resume
 # ============================================================================
 
 def test_checkpoint_resumes_its_solve(tmp_path, capsys):
     problem = analytic.load(NBI / "eight_corner.toml")
     label = "minimum of f1, hypercube start 1"
-    front = cli.front
-    front.write_checkpoint(tmp_path / "checkpoint.csv", problem, label,
-                           problem.scale(np.array([0.45, 0.81])))
+    checkpoint = cli.front.Checkpoint(tmp_path / "checkpoint.json", problem)
+    checkpoint.solve(label, State(problem.scale(np.array([0.45, 0.81])), np.array([0.5]),
+                                  0.02, np.eye(2), (4, 5)))
     assert cli.main(["front", str(NBI / "eight_corner.toml"), "--out", str(tmp_path),
                      "--resume"]) == 0
     log = (tmp_path / "log.txt").read_text()
-    assert f"{label}: resumed from its last iterate in checkpoint.csv" in log
+    assert f"{label}: resumed from its last iterate in the checkpoint" in log
+    assert f"{label}: Jacobian 1 at" in log and "radius 0.02," in log
 
 
 def test_checkpoint_reads_back_and_refuses_another_problem(tmp_path):
     problem = analytic.load(NBI / "eight_corner.toml")
-    path = tmp_path / "checkpoint.csv"
-    x = np.array([0.2, 0.7])
-    cli.front.write_checkpoint(path, problem, "some solve", x)
-    back = cli.front.read_checkpoint(path, problem)
-    assert list(back) == ["some solve"] and np.allclose(back["some solve"], x, atol=1e-15)
+    path = tmp_path / "checkpoint.json"
+    checkpoint = cli.front.Checkpoint(path, problem)
+    state = State(np.array([0.2, 0.7]), np.array([0.3]), 0.1, np.array([[2.0, 0.1], [0.1, 1.0]]),
+                  (0, 5))
+    checkpoint.solve("some solve", state)
+    checkpoint.point(3, state)
+    back = cli.front.Checkpoint(path, problem).read()
+    assert list(back.solves) == ["some solve"] and list(back.points) == [3]
+    for item in (back.solves["some solve"], back.points[3]):
+        assert np.array_equal(item.x, state.x) and np.array_equal(item.B, state.B)
+        assert item.radius == 0.1 and item.corners == (0, 5)
     other = analytic.load(NBI / "sphere.toml")
     with pytest.raises(nbi.FrontError, match="not a checkpoint of this problem"):
-        cli.front.read_checkpoint(path, other)
-    path.write_text(path.read_text().replace("some solve,", "some solve,x"))
-    with pytest.raises(nbi.FrontError, match="not a number"):
-        cli.front.read_checkpoint(path, problem)
+        cli.front.Checkpoint(path, other).read()
 
 
-def test_checkpoint_keeps_a_row_a_solve(tmp_path):
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: text.replace('"radius": 0.1', '"radius": -0.1', 1), "not positive"),
+    (lambda text: text.replace('"x": [', '"x": ["a", ', 1), "missing or garbled"),
+    (lambda text: text.replace('"k5"', '"nokit_corner"', 1), "missing or garbled"),
+    (lambda text: text[:-20], "not a checkpoint"),
+    (lambda text: text.replace('"points": {', '"points": {"3": {}, ', 1), "appears twice"),
+])
+def test_garbled_checkpoint_fails(tmp_path, damage, words):
     problem = analytic.load(NBI / "eight_corner.toml")
-    path = tmp_path / "checkpoint.csv"
-    cli.front.write_checkpoint(path, problem, "first", np.array([0.1, 0.2]))
-    cli.front.write_checkpoint(path, problem, "second", np.array([0.3, 0.4]))
-    cli.front.write_checkpoint(path, problem, "first", np.array([0.5, 0.6]))
-    back = cli.front.read_checkpoint(path, problem)
-    assert list(back) == ["first", "second"]
-    assert np.allclose(back["first"], [0.5, 0.6]) and np.allclose(back["second"], [0.3, 0.4])
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines + [lines[1]]) + "\n")
-    with pytest.raises(nbi.FrontError, match="appears twice"):
-        cli.front.read_checkpoint(path, problem)
+    path = tmp_path / "checkpoint.json"
+    checkpoint = cli.front.Checkpoint(path, problem)
+    state = State(np.array([0.2, 0.7]), np.array([0.3]), 0.1, np.eye(2), (0, 5))
+    checkpoint.point(3, state)
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(nbi.FrontError, match=words):
+        cli.front.Checkpoint(path, problem).read()
+
+
+class Stop(Exception):
+    pass
+
+
+def test_front_stopped_after_its_third_point_resumes_as_if_uninterrupted(tmp_path,
+                                                                         monkeypatch):
+    """W5: the resumed front equals an uninterrupted one within 1e-6."""
+    case = str(NBI / "two_corner.toml")
+    whole, parted = tmp_path / "whole", tmp_path / "parted"
+    assert cli.main(["front", case, "--out", str(whole)]) == 0
+    original = cli.front.Checkpoint.point
+    count = {"points": 0}
+
+    def stopping(self, index, state):
+        original(self, index, state)
+        count["points"] += 1
+        if count["points"] == 3:
+            raise Stop()
+
+    monkeypatch.setattr(cli.front.Checkpoint, "point", stopping)
+    with pytest.raises(Stop):
+        cli.main(["front", case, "--out", str(parted)])
+    monkeypatch.setattr(cli.front.Checkpoint, "point", original)
+    assert len((parted / "front.csv").read_text().splitlines()) == 4
+    assert cli.main(["front", case, "--out", str(parted), "--resume"]) == 0
+
+    problem = analytic.load(NBI / "two_corner.toml")
+    model = nbi.Model(problem)
+    first = {point.index: point for point in cli.front.read(whole / "front.csv", problem, model)}
+    second = {point.index: point for point in cli.front.read(parted / "front.csv", problem,
+                                                             model)}
+    assert sorted(first) == sorted(second)
+    for index, point in first.items():
+        assert np.max(np.abs(point.g - second[index].g)) < 1e-6, index
+        assert np.max(np.abs(point.x - second[index].x)) < 1e-6, index

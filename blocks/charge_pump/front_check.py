@@ -169,7 +169,7 @@ def main(argv=None):
     parser.add_argument("--points", type=int, nargs="*", help="point indices, every solved one "
                                                                "by default")
     parser.add_argument("--checkpoint", nargs="?", const="", metavar="SOLVE",
-                        help="the last iterate of a solve in checkpoint.csv, the latest "
+                        help="the last iterate of a solve in checkpoint.json, the latest "
                              "by default")
     args = parser.parse_args(argv)
     out = Path(args.front).resolve()
@@ -177,14 +177,15 @@ def main(argv=None):
     model = nbi.Model(problem, nbi.Settings())
     work = ROOT / "build" / "front_check" / out.name
     if args.checkpoint is not None:
-        iterates = front.read_checkpoint(out / "checkpoint.csv", problem)
+        iterates = front.Checkpoint(out / "checkpoint.json", problem).read().solves
+        if not iterates:
+            raise CheckError(f"{out / 'checkpoint.json'} holds no solve")
         if args.checkpoint and args.checkpoint not in iterates:
-            raise CheckError(f"checkpoint.csv holds no solve {args.checkpoint!r}")
+            raise CheckError(f"checkpoint.json holds no solve {args.checkpoint!r}")
         label = args.checkpoint or list(iterates)[-1]
-        x = iterates[label]
-        point = nbi.Point(-1, "checkpoint", None, "unconverged", x=x)
+        point = nbi.Point(-1, "checkpoint", None, "unconverged", x=iterates[label].x)
         point.solve = label
-        table = check_point(problem, point, out, work, "checkpoint", "checkpoint.csv")
+        table = check_point(problem, point, out, work, "checkpoint", "checkpoint.json")
         write_table(out / "checkpoint_check.csv", table)
         return report_table(table, out / "checkpoint_check.csv", f"the iterate of {label}")
     points = [point for point in front.read(out / "front.csv", problem, model)

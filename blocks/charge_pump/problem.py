@@ -159,22 +159,18 @@ POINTS = ("lo", "centre", "hi")
 PIECES = 2 * len(POINTS)    # signed mismatch and its negative at each point
 
 # Optimiser settings that differ from the analytic defaults: the designer's
-# start and two hypercube starts, steps held to 3% of the box, fewer
-# batches and no baselines. SLSQP's first steps crossed the whole box and
-# broke the circuit. A batch of 15 vectors at 21 corners costs about 45 s
-# on 7 workers. An ftol of 1e-4 judges a row within 1e-3 of its scale,
-# 0.1 mV of a saturation margin. The sensitivity check perturbs a row by
-# a hundredth of its scale, so that the change stands clear of the solve's
-# tolerance.
+# start and one start moved from it, no baselines, and the plan's end of a
+# solve (a step under 1e-3 or a predicted decrease under 1e-4). An ftol of
+# 1e-4 judges a row within 1e-3 of its scale, 0.1 mV of a saturation
+# margin. The sensitivity check perturbs a row by a hundredth of its scale,
+# so that the change stands clear of the solve's tolerance.
 SETTINGS = {
-    "starts":        2,
-    "trust":         0.03,
-    "maxiter":       100,
-    "max_batches":   150,
-    "phase_maxiter": 10,
-    "ftol":          1e-4,
-    "check_step":    1e-2,
-    "baselines":     False,
+    "starts":     2,
+    "xtol":       1e-3,
+    "decrease":   1e-4,
+    "ftol":       1e-4,
+    "check_step": 1e-2,
+    "baselines":  False,
 }
 PUMP_STATES = ("up", "dn")
 QUIET = dc.index_of("off", "mid")

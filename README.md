@@ -39,25 +39,35 @@ The Python packages are numpy, scipy (1.15 or later), matplotlib and klayout, wi
 
 ### 4.1 Problem form
 
-A problem holds named parameters with a box, two or more named objectives, each minimised or maximised, and named rule rows of the form c(p) >= 0. Sizing rules, box constraints and specifications all take that form. A row of a problem with corners is named RULE(DEVICE)@CORNER. Parameters reach SLSQP scaled to [0, 1], objectives and rules divided by their own scales, and gradients come from forward differences, all m + 1 points of one gradient in one batch. The step is the problem's own (1e-3 by default, 1e-7 in the analytic cases). A value that is missing or not finite is an evaluation error and never a zero.
+A problem holds named parameters with a box, two or more named objectives, each minimised or maximised, and named rule rows of the form c(p) >= 0. Sizing rules, box constraints and specifications all take that form. A row of a problem with corners is named RULE(DEVICE)@CORNER. Parameters reach the solver scaled to [0, 1]. A size (a width, a length or a resistor length) is scaled by the logarithm of its box, so that one step changes a device's W/L by the same ratio wherever it stands, and a voltage linearly. The analytic cases scale linearly unless a parameter asks for `log = true`. Objectives and rules are divided by their own scales, and gradients come from forward differences, all m points of one Jacobian in one batch. The step is the problem's own (1e-3 by default, 1e-7 in the analytic cases). A value that is missing or not finite is an evaluation error and never a zero.
 
 The saturation rule is vds - max(vgs - Vth, 0) >= 0.1 V, from magnitudes. Above threshold it is the reference's rule. Below threshold it asks vds >= 0.1 V, because a negative overdrive would add margin that a weakly inverted device does not have.
 
-### 4.2 Front
+### 4.2 Solver
+
+Every solve (an individual minimum, a lexicographic step, a phase-one solve, an NBI point, a sensitivity re-solve and a baseline point) takes trust-region steps, in lompar/solve.py. At each iterate the rows and objective pieces are linearised from one Jacobian, and the objective of the solve (the epigraph variable z of a minimum, -t of an NBI point, the largest violation in phase one) gets a quadratic term B, a damped BFGS approximation of the Lagrangian's Hessian from the Jacobians of successive iterates. SLSQP solves that model inside a box of radius r about the iterate, which costs no simulation. When the linearised rows have no point inside the box, a linear program finds the least sum of violations, and the step takes the best objective with no row worse than that.
+
+The trial point is simulated at every corner and accepted when an exact-penalty merit, the objective plus a weight times the sum of the scaled row violations, falls by at least a tenth of what the model predicted. The weight is twice the model's largest multiplier and at least 1, and it is raised tenfold while a step that mends a row predicts no decrease. The merit counts violations within a row's tolerance as well, because a merit that ignored them rated a step that mends such a row as no gain, and the analytic cases stalled there. Where rows declare a measured noise, twice the weight times the noise is added to both sides of the ratio, so that a step below the noise is judged by the model. After an accepted step that reached the box's edge with a ratio above 0.75, r doubles up to 0.5. A rejected step first gets one second-order correction (the model solved again with each row shifted by its curvature along the step, one more trial point and no Jacobian), and after that r halves and the model is solved again from the same Jacobian. A trial point that fails to simulate is a rejected step. Only a start that fails to simulate fails the point. An accepted trial point is the centre of the next Jacobian, so its values are not simulated again. r starts at 0.05.
+
+A solve ends, with every row met within its tolerance at every corner, when the step falls below xtol, when the predicted decrease falls below the least decrease, when the decrease lies below the rows' noise and the step moves no binding row by more than its tolerance, or when three Jacobians gained less than the least decrease between them, as at a kink of a row. The analytic cases take xtol 1e-8 and a least decrease of 1e-10, and the charge pump the plan's 1e-3 and 1e-4. A solve is limited to 30 Jacobians and 60 trial points, and a phase-one solve to 5 Jacobians, after which it ends infeasible as soon as one Jacobian cuts its largest violation by less than a tenth. A point that reaches a limit is written as failed with the count. The multipliers of the active rows are those of the last model solve. Where the shrunk box holds the last step, they come from the same model solved with the first radius, because a box that holds the step leaves the multipliers to the box.
+
+On a problem with corners every iterate and trial point is simulated at every corner, so a corner can never violate a row unseen. A Jacobian is formed only at the corners where some row or objective piece lies within a tenth of its scale of its limit (for an objective piece, of the epigraph variable or of the quasi-normal bound, which is its worst corner's value). A row that is the same at every corner, such as the window width, picks no corner. A corner that comes within that margin at a rejected trial point joins the Jacobian of the iterate before the model is solved again. `--all-corners` forms every Jacobian at every corner instead.
+
+A problem may also hold rows of costly benches, which are simulated at every corner at the end of each solve and never in a Jacobian until a solution violates one. That row then joins the solve, at its own corner, and the solve goes on, at most three times, after which the point fails with the row named.
+
+A circuit problem names the model bin edges inside each parameter's box. An iterate within one step of such an edge keeps that parameter on its own side of it, as a bound of the step, and the active-constraint table lists an edge bound that holds the point as edge_lower or edge_upper with the edge.
+
+### 4.3 Front
 
 `lompar front CASE` takes a case file (.toml) or a block folder that holds problem.py, and `--front NAME` chooses one of a block's fronts. The steps follow the reference's sections 3.3.2 and 3.3.3.
 
-1. Each objective is minimised alone from several starts, and the best feasible result is kept. An analytic case uses 8 starts of a fixed-seed Latin hypercube. A circuit problem supplies its own first start, the designer's sizing, and its problem file sets two hypercube starts after it. A start that violates a row at any corner is first moved by a phase-one solve, which minimises the largest scaled violation over every corner and stops 0.05 of a row scale inside the rules. A start whose phase-one solve ends infeasible is followed by the next, and when every start fails the run stops with the least violation reached and its row.
+1. Each objective is minimised alone from several starts, and the best feasible result is kept. An analytic case uses 8 starts of a fixed-seed Latin hypercube. A problem with a start of its own (the designer's sizing of a circuit) takes it first, and its further starts move every parameter of it by 1% to 3% of the box, with a fixed seed, because hypercube starts in a box of 14 sizes are mostly infeasible. A start that violates a row at any corner is first moved by a phase-one solve, which minimises the largest scaled violation over every corner towards 0.05 of a row scale inside the rules. A start whose phase-one solve ends infeasible is followed by the next, and when every start fails the run stops with the least violation reached and its row.
 2. The other objectives are then minimised in turn, from the next one round to the one before, with the objectives already minimised held at their minima (the lexicographic step). Taken cyclically, the minima of a problem whose minima are not unique each reach a vertex of their own. When a step fails from the best start it is tried from the next feasible start. A minimum whose step fails from every start is written as weak, and the run warns that f_max may be wrong.
 3. f_min, f_max, the normalisation and F follow equations (9) to (12), and n~ = -F 1 follows equation (14). An objective whose range over the minima is below 1e-9 of its magnitude stops the run with an error that names the objectives, and no front is written.
-4. The weights follow equation (16). Each NBI point maximises t by SLSQP, with the equality of equation (15) for a problem without corners. With corners every corner's normalised value must lie below the point on the quasi-normal, and a point where no corner of an objective meets it is reported as weakly Pareto.
-5. The points are solved inward from both individual minima, each from the nearest solved point. SLSQP takes no starting Hessian, so only p and t are carried over.
+4. The weights follow equation (16). Each NBI point maximises t, with the equality of equation (15) for a problem without corners. With corners every corner's normalised value must lie below the point on the quasi-normal, and a point where no corner of an objective meets it is reported as weakly Pareto.
+5. The points are solved inward from both individual minima, each from the nearest solved point, whose p, t, trust radius, BFGS matrix and Jacobian corners it carries over as in section 3.3.3 of the reference. A radius that shrank at the end of the neighbour's solve is raised to 0.05, because the next point lies a weight step away.
 
-A solve on a problem with corners simulates every corner at its start, and keeps each rule at its worst corner and at every corner within a tenth of the rule's scale of it (or within its noise, if that is larger), and each objective likewise. Only the kept corners are simulated, and SLSQP sees every row and objective piece at them. An early version gave SLSQP the kept rows and pieces alone, and on front A the mismatch at the pieces it did not see rose from 0.11% to 0.19% unnoticed within the solve. At the solution every corner is simulated again. A row that fails there, or an objective that lies above its bound, joins the kept set and the solve resumes from the solution, at most three times, after which the point fails with the row named. An NBI point starts from the kept set of the point it starts from. `--all-corners` keeps every corner instead.
-
-A problem may also hold rows of costly benches, which are simulated at every corner at each solution and never in a gradient until a solution violates one. That row then joins the kept set at its own corner, and the solve resumes, as for a corner.
-
-The settings that a problem file gives override the defaults, and the command line overrides both. Each solve is limited to 100 SLSQP iterations and 400 evaluated batches by default. A point that fails, or reaches either count, is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known, and `--resume` keeps the points already there. log.txt gets a line for every round of every solve, with its iterations, batches, vector-corners, kept corners, wall time and simulator CPU time, and the run prints the vector-corners it simulated. On a problem with corners each batch also prints its worst objectives and least scaled row, and checkpoint.csv keeps the last iterate of the solve under way, from which `--resume` starts that solve again. The columns of front.csv are listed in the table below.
+The settings that a problem file gives override the defaults, and the command line overrides both (`--jacobians`, `--trials`, `--starts`, `-k`, `--seed`). A point that fails is written as failed with its reason, and the sweep goes on. Every point is appended to front.csv as soon as it is known. checkpoint.json keeps, for each finished point, its scaled parameters, t, trust radius, BFGS matrix and Jacobian corners, and for each solve its last accepted iterate in the same form. `--resume` keeps the points already in front.csv, warm-starts the next point from the checkpoint, and continues a solve under way from its last iterate, so that a stopped and resumed front equals an uninterrupted one (tests/test_solve.py stops a run after its third point and requires 1e-6). log.txt gets a line for every Jacobian of every solve, with its corners, radius, objective and largest violation, a line for every rejected trial point and correction, and a closing line for each solve with its Jacobians, trial points, vector-corners, Jacobian corners, wall time and simulator CPU time. A block's problem also prints these lines as it goes. The columns of front.csv are listed in the table below.
 
 | Column | Content |
 |---|---|
@@ -67,46 +77,46 @@ The settings that a problem file gives override the defaults, and the command li
 | objective names | worst case over corners, in the objective's own sign and unit |
 | parameter names | sizing in the parameters' own units |
 | status | pareto, weak or failed |
-| nit, nfev, npoints | SLSQP iterations, evaluated batches, parameter vectors |
+| jacobians, trials | Jacobians and trial points of the point's solves |
 | vectors | vector-corners simulated for the point, every bench |
-| corners, transient | kept corners at the end of the point's solve, and its kept rows of costly benches |
+| corners, transient | corners of the last Jacobian, and the rows of costly benches that joined the solve |
 | message | reason for a failure, or the starts used by a minimum |
 
-### 4.3 Active rules and sensitivities
+### 4.4 Active rules and sensitivities
 
-At each NBI point the multipliers of the kept rows are read from SLSQP. SciPy lists the equality rows of equation (15) first, or with corners the rows of the quasi-normal bound, so the rules follow them. The multiplier of a bound that holds is recovered from stationarity, as the gradient of the goal less the sum of each row's multiplier times its gradient, on that parameter. With noise SLSQP can stop where its last subproblem had dropped an active row. Where its multipliers leave a residual above 0.05 on the free parameters and t, they are refitted to stationarity over the rows that hold, by bounded least squares, and the point's message says so.
+At each NBI point the multipliers of the rows are those of the last model solve, in SciPy's sign, whose rows are the quasi-normal bounds (or the equalities of equation (15)) and the rules with a Jacobian at the point. The multiplier of a bound that holds is recovered from stationarity, as the gradient of the goal less the sum of each row's multiplier times its gradient, on that parameter. Where the multipliers leave a residual above 0.05 on the free parameters and t, they are refitted to stationarity over the rows that hold, by bounded least squares, and the point's message says so.
 
-A row is active when its multiplier exceeds 1e-3 of the largest at the point and its value lies within max(10 ftol, the rule's measured noise), which is 1e-5 of the rule's scale with the default ftol of 1e-6. A row within tolerance with a smaller multiplier is weakly active. A large multiplier on a row that does not hold marks the point as unconverged. The sensitivity of objective i to rule j follows equation (21), in the objective's own unit and sense per unit of the rule, where dt*/d eps_j is minus SciPy's multiplier. Each one is checked by solving the point again from its own solution, with its final kept set frozen and the row held check_step of its scale tighter (1e-3 by default), and all corners simulated once at the end. The change must agree with the prediction within 20% and in sign. A point read back with `--resume` is solved once more from itself on the kept corners of its row in front.csv, to recover its multipliers.
+A row is active when its multiplier exceeds 1e-3 of the largest at the point and its value lies within max(10 ftol, the rule's measured noise), which is 1e-5 of the rule's scale with the default ftol of 1e-6. A row within tolerance with a smaller multiplier is weakly active. A large multiplier on a row that does not hold marks the point as unconverged. The sensitivity of objective i to rule j follows equation (21), in the objective's own unit and sense per unit of the rule, where dt*/d eps_j is minus SciPy's multiplier. A bound's sensitivity is per unit of the parameter at the point, through the slope of its scaling. Each one is checked by solving the point again from its own solution, with its trust radius, BFGS matrix, Jacobian corners and joined rows, and the row held check_step of its scale tighter (1e-3 by default). The change must agree with the prediction within 20% and in sign. An edge bound gets no check, because no design moves a bin edge. A point read back with `--resume` is solved once more from itself, to recover its multipliers.
 
 `lompar front` writes active.csv and active.txt, with a row for each rule and objective and a column for each NBI point as in Table 1 of the reference, and sensitivity.csv with every check. The individual minima are not solutions of equation (15) and have no column.
 
-### 4.4 Baselines and spacing
+### 4.5 Baselines and spacing
 
 The weighted sum of equation (6) is solved on the normalised objectives with the same weights as NBI. The constraint method of equation (7) minimises the first objective with each of the others held below k - 1 bounds evenly spaced between the individual minima. Both write the front format, to weighted_sum.csv and constraint.csv, and a bound that cannot be met is written as infeasible and never plotted or counted. For each front, spacing.txt gives the gaps between neighbouring points in normalised objectives, the ratio of the largest to the smallest, and every point whose gap to its nearest neighbour is below a quarter of the mean gap, which is reported as clustered. compare.png overlays the three fronts.
 
-### 4.5 Analytic cases
+### 4.6 Analytic cases
 
-Five cases with known fronts and known sensitivities are kept in tests/cases/nbi and are listed in the table below. The figures come from `lompar front tests/cases/nbi/NAME.toml` with the default settings (k = 6, 8 starts, ftol 1e-6). The distance is that of the farthest of the seven points from the known front in normalised objectives, and the sensitivity error is the largest relative difference between a predicted sensitivity and the re-solve.
+Five cases with known fronts and known sensitivities are kept in tests/cases/nbi and are listed in the table below. The figures come from `lompar front tests/cases/nbi/NAME.toml` with the default settings (k = 6, 8 starts, ftol 1e-6, xtol 1e-8, least decrease 1e-10). The distance is that of the farthest of the seven points from the known front in normalised objectives, and the sensitivity error is the largest relative difference between a predicted sensitivity and the re-solve.
 
-| Case | Front | Active rows | Largest distance | Sensitivity error | Batches per NBI point |
+| Case | Front | Active rows | Largest distance | Sensitivity error | Jacobians per NBI point |
 |---|---|---|---|---|---|
-| convex | lower-left quarter of the unit circle about (1, 1) | circle | 2.1e-7 | 0.042% | 3 to 5 |
-| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 6.3e-7 | 0.11% | 2 to 4 |
-| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 5.3e-7 | 0.085% | 3 to 4 |
-| knee | f2 = (exp(-20 f1) - exp(-20)) / (1 - exp(-20)) | knee | 4.6e-8 | 0.20% | 2 to 8 |
-| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 2.1e-7 | 0.20% | 3 to 5 |
+| convex | lower-left quarter of the unit circle about (1, 1) | circle | 7.3e-8 | 0.032% | 5 to 10 |
+| nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 7.8e-9 | 0.032% | 4 |
+| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 4.9e-6 | 0.039% | 4 to 8 |
+| knee | f2 = (exp(-20 f1) - exp(-20)) / (1 - exp(-20)) | knee | 6.6e-9 | 0.20% | 4 to 8 |
+| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 6.9e-8 | 0.032% | 5 to 11 |
 
-The same runs print the largest relative difference of a predicted sensitivity from the case's closed form, which is 2.1e-6 or less in every case. The individual minima take 24 to 153 batches each, over their 8 starts and the lexicographic step. tests/test_sensitivity.py repeats the convex case with 1e-5 of uniform noise on the circle rule and a forward step of 1e-3, as a circuit problem would have. It requires the circle rule at every point, sensitivities within 5% of the closed form, and every re-solve check to pass.
+The same runs print the largest relative difference of a predicted sensitivity from the case's closed form, which is 1.4e-6 or less in every case. The individual minima take 41 to 128 Jacobians each, over their 8 starts, phase-one solves and the lexicographic step. Most of them go to the lexicographic step of a minimum that lies where a circle touches a box bound: the held objective leaves a sliver whose width is the square root of the hold, which the linearised rows approach only by halving. tests/test_sensitivity.py repeats the convex case with 1e-5 of uniform noise on the circle rule and a forward step of 1e-3, as a circuit problem would have. It requires the circle rule at every point, sensitivities within 5% of the closed form, and every re-solve check to pass.
 
-Three more cases prove the parts that circuit fronts need, and tests/test_kept.py holds each to its figures.
+Three more cases prove the parts that circuit fronts need, and tests/test_solve.py holds each to its figures.
 
 | Case | What it holds | Result |
 |---|---|---|
-| eight_corner | eight corners; the rule is held by corner k5 over the middle and by k4 or k6 at the minima, and the worst corner of f1 (k0 or k1) and of f2 (k2 or k3) changes along the front | NBI points within 2.5e-7 of the all-corner solve in normalised objectives; 5100 vector-corners on kept corners against 5312 on every corner for the seven points, and 617 against 776 for the five NBI points alone, which keep five to seven of the eight corners |
-| sphere | three objectives outside the unit sphere, so the front is an octant of its surface and the minimum of each objective alone is a whole disk | 15 points on the sphere within 4.0e-7, the three minima at the vertices; with the lexicographic step made to fail, every minimum is weak and the run warns that f_max may be wrong |
-| infeasible_start | the convex case from its own start (1.9, 1.9) outside the circle, with no hypercube start | a phase-one solve at each minimum, then all seven points within 2.1e-7 of the quarter circle |
+| eight_corner | eight corners; the rule is held by corner k5 over the middle and by k4 or k6 at the minima, and the worst corner of f1 (k0 or k1) and of f2 (k2 or k3) changes along the front | points within 3.9e-7 of the solve with Jacobians at every corner in normalised objectives; 2650 vector-corners against 4392 for the seven points, and 264 against 384 for the five NBI points alone, whose last Jacobians took four or five of the eight corners |
+| sphere | three objectives outside the unit sphere, so the front is an octant of its surface and the minimum of each objective alone is a whole disk | 15 points on the sphere within 6.7e-9, the three minima at the vertices; with the lexicographic step made to fail, every minimum is weak and the run warns that f_max may be wrong |
+| infeasible_start | the convex case from its own start (1.9, 1.9) outside the circle, with no other start | a phase-one solve at each minimum, then all seven points within 7.3e-8 of the quarter circle |
 
-The counts are the vectors column of front.csv from `lompar front tests/cases/nbi/eight_corner.toml` and the same command with `--all-corners`, which print 5269 and 5520 vector-corners for the front with its sensitivity checks. Kept corners cost the individual minima more batches (138 and 130 against 59 and 66), because each round of corners starts SLSQP again, but fewer vector-corners. A corner kept for any one row is simulated whole, so SLSQP sees every row and objective piece there. A test also lets the lexicographic step fail once, after which it succeeds from the next start and the minimum stays Pareto, and another holds a row of a costly bench (p1 + p2 >= 0.7 on the convex case), which joins only at the middle points, where a solution violates it.
+The counts are the vectors column of front.csv from `lompar front tests/cases/nbi/eight_corner.toml` and the same command with `--all-corners`, which print 2814 and 4632 vector-corners for the front with its sensitivity checks. A test also lets the lexicographic step fail once, after which it succeeds from the next start and the minimum stays Pareto, another holds a row of a costly bench (p1 + p2 >= 0.7 on the convex case), which joins only at the middle points, where a solution violates it, and another makes the first trial point of an NBI point fail to simulate, after which the point is still solved to the same place.
 
 The spacing of the three fronts is given in the table below, as the ratio of the largest to the smallest gap with the number of clustered points, from the same runs.
 
@@ -617,7 +627,7 @@ The project's folders are listed in the table below.
 
 | Folder | Contents |
 |---|---|
-| lompar/ | the Python package: problem form, NBI, sensitivities, baselines, spacing, front file, analytic cases, sizing file reader, evaluator, Pelgrom table reader, rule report, command line |
+| lompar/ | the Python package: problem form, model (batches over corners), trust-region solver, NBI, sensitivities, baselines, spacing, front file and checkpoint, analytic cases, sizing file reader, evaluator, Pelgrom table reader, rule report, command line |
 | blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part, sizing problem, front check through the sign-off benches |
 | fronts/charge_pump/window/ | front A as far as it is computed: front file, analysis files, log, checkpoint and batch records |
 | benches/ | bench generators, the generated ngspice decks, the kit's Pelgrom table and its pair Monte Carlo, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, plots, evaluator cost) |
