@@ -196,6 +196,8 @@ def steering(device, state):
 class ChargePump(Problem):
     """The charge pump's front A: worst mismatch against window width."""
 
+    edge_guard = BOUND_INSET    # an iterate stops this far from an interior bin edge
+
     def __init__(self, sizing=SIZING, limits=LIMITS, folder=RUNS, executor=None,
                  table=MISMATCH_TABLE, ngspice="ngspice", area_row=True, fixed=()):
         self.sizes = netlist.read(sizing)
