@@ -617,3 +617,43 @@ def test_front_stopped_after_its_third_point_resumes_as_if_uninterrupted(tmp_pat
     for index, point in first.items():
         assert np.max(np.abs(point.g - second[index].g)) < 1e-6, index
         assert np.max(np.abs(point.x - second[index].x)) < 1e-6, index
+
+
+# ============================================================================
+# Interior bin edges
+# ============================================================================
+
+class Edged:
+    """The convex case with a model bin edge at p1 = 0.4 inside its box."""
+
+    edge_guard = 0.0
+
+    def __init__(self, problem):
+        self.inner = problem
+
+    def __getattr__(self, name):
+        return getattr(self.inner, name)
+
+    def interior_edges(self):
+        return [(0.4,), ()]
+
+
+def test_edge_holds_a_point_on_its_own_side_and_is_listed():
+    """From a neighbour at p1 = 0.48 the point whose free solution lies at
+    p1 = 0.29 stops on the edge, and the active table lists the edge."""
+    problem = Edged(analytic.load(NBI / "convex.toml"))
+    free = nbi.compute(problem.inner)
+    start = next(item for item in free.points if item.index == 2)
+    target = next(item for item in free.points if item.index == 3)
+    assert problem.unscale(start.x)[0] > 0.4 > problem.unscale(target.x)[0]
+    model = nbi.Model(problem, nbi.Settings())
+    point = nbi.nbi_point(model, target.weights, free.F, free.normal, free.f_min, free.f_max,
+                          nbi.warm_start(start))
+    point.index = 3
+    assert point.solved, point.message
+    assert problem.unscale(point.x)[0] == pytest.approx(0.4, abs=1e-9)
+    found = sensitivity.classify(model, point, free.F, free.normal, free.f_min, free.f_max)
+    edge = [item for item in found if item.kind == "edge_lower"]
+    assert [item.name for item in edge] == ["edge_lower(p1 at 0.4)"]
+    assert edge[0].state == "active"
+    assert sensitivity.check(model, point, edge[0], free) == []
