@@ -2,6 +2,7 @@
 # evaluate.py      Batches of sizings through ngspice at every corner
 # ----------------------------------------------------------------------------
 
+import fcntl
 import functools
 import math
 import os
@@ -379,10 +380,18 @@ class Evaluator:
         if executor is None:
             jobs = self.jobs or workers()
             executor, own = ThreadPoolExecutor(max_workers=jobs), True
-        try:
-            futures = {corner.name: executor.submit(self.run_one, bench, corner, vectors, cells)
-                       for corner in corners}
-            return {name: future.result() for name, future in futures.items()}
-        finally:
-            if own:
-                executor.shutdown(wait=True)
+
+        # Two runs on one folder would write each other's decks, so a batch
+        # waits for the folder's lock
+        self.folder.mkdir(parents=True, exist_ok=True)
+        with (self.folder / ".lock").open("w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            try:
+                futures = {corner.name: executor.submit(self.run_one, bench, corner, vectors,
+                                                        cells)
+                           for corner in corners}
+                return {name: future.result() for name, future in futures.items()}
+            finally:
+                if own:
+                    executor.shutdown(wait=True)
+                fcntl.flock(lock, fcntl.LOCK_UN)

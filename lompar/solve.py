@@ -459,7 +459,8 @@ def solve(model, program, start):
             # End of the solve, once every row holds; an iterate short of a
             # row keeps stepping while the model still offers a decrease
             short = shortfall(rows, e)
-            if short > 0 and (predicted <= 0 or length < 1e-9):
+            still = length < 1e-9 and np.max(np.abs(e_new - e), initial=0.0) < 1e-12
+            if short > 0 and (predicted <= 0 or still):
                 return finish(False, f"the solve ends with {rows.ids[worst_row(rows, e)]} "
                               f"violated by {short:.4g}", True)
             # Below the rows' noise a decrease cannot be told from the noise, so
@@ -522,10 +523,16 @@ def solve(model, program, start):
         if accepted is None:
             continue
 
-        # The accepted trial point is the next iterate
+        # The accepted trial point is the next iterate. A good step that
+        # stopped inside the box means the quadratic term holds the steps
+        # back, so it is halved.
         new_sample, d_taken, e_taken, ratio = accepted
         if ratio > EXPAND and float(np.max(np.abs(d_taken))) >= 0.99 * radius:
             radius = min(2.0 * radius, settings.radius_cap)
+        elif ratio > EXPAND and abs(ratio - 1.0) < 0.25 and np.any(B):
+            B = 0.5 * B
+            model.journal(f"{program.label}: a step inside the box with ratio {ratio:.3g}, "
+                          "so the quadratic term halves")
         if np.any(result.multipliers):
             lam = dict(zip(result.ids, result.multipliers))
             slopes = {key: rows.jac_x[index] for index, key in enumerate(rows.ids)
