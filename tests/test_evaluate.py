@@ -234,3 +234,24 @@ def test_workers_refuse_a_garbled_count(monkeypatch, text):
     monkeypatch.setenv("LOMPAR_JOBS", text)
     with pytest.raises(EvaluationError, match="LOMPAR_JOBS"):
         evaluate.workers()
+
+
+def test_run_waits_for_another_run_on_its_folder(tmp_path):
+    """A batch started while another holds the folder's lock writes nothing
+    until that lock is given up."""
+    import fcntl
+    import threading
+
+    tmp_path.mkdir(exist_ok=True)
+    holder = (tmp_path / ".lock").open("w")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    done = []
+    thread = threading.Thread(target=lambda: done.append(
+        evaluator(tmp_path).run(bench(), [{"width": 1.0}, {"width": 2.0}], [TT])))
+    thread.start()
+    thread.join(timeout=2.0)
+    assert thread.is_alive() and not (tmp_path / "case").exists()
+    fcntl.flock(holder, fcntl.LOCK_UN)
+    holder.close()
+    thread.join()
+    assert done and done[0]["tt"][1]["gain"]
