@@ -64,8 +64,9 @@ def deck(low=LOW, high=HIGH):
         mid = index(MIDDLE, low, step, high)
         up_mid, dn_mid = f"dc1.i_up[{mid}]", f"dc2.i_dn[{mid}]"
     except ValueError:
+        # A sweep of one point leaves a scalar, which ngspice will not index
         mid = None
-        up_mid, dn_mid = "dc4.i_up[0]", "dc5.i_dn[0]"
+        up_mid, dn_mid = "dc4.i_up", "dc5.i_dn"
 
     # Sweeps dc1 (UP on alone), dc2 (DN on alone) and dc3 (both off, at the
     # centre alone), each kept under its plot name so the later lines can

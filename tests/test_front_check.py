@@ -75,9 +75,30 @@ def test_window_ending_at_nine_tenths_reads_its_last_point():
 
 def test_window_deck_reads_the_pump_currents_at_nine_tenths():
     text = dc.deck(0.41234567891, 1.2987654321)
-    assert "let i_up_ua = 1e6 * dc4.i_up[0]" in text
-    assert "let i_dn_ua = 1e6 * dc5.i_dn[0]" in text
+    assert "let i_up_ua = 1e6 * dc4.i_up" in text.splitlines()
+    assert "let i_dn_ua = 1e6 * dc5.i_dn" in text.splitlines()
     assert "let i_up_ua = 1e6 * dc1.i_up[3]" in dc.deck(0.6, 1.2)
+
+
+def test_window_off_nine_tenths_reads_its_own_sweeps_of_one_point(tmp_path):
+    """A window such as 0.634 V to 0.978 V has no sweep point at 0.9 V, so the
+    currents come from sweeps of one point, read without an index."""
+    text = dc.deck(0.634422, 0.978311)
+    assert "let i_up_ua = 1e6 * dc4.i_up" in text.splitlines()
+    assert "dc4.i_up[" not in text and "dc5.i_dn[" not in text
+    sweeps = [line for line in text.splitlines() if line.startswith("dc Vout")]
+    assert len(sweeps) == 5
+    lines = ["* one-point sweeps", "Vout a 0 0", "R1 a 0 1k", ".control"]
+    for sweep in sweeps:
+        lines += [sweep, "let i_up = -i(vout)", "let i_dn = -i(vout)"]
+    lines += ["let i_up_ua = 1e6 * dc4.i_up", "let i_dn_ua = 1e6 * dc5.i_dn",
+              "print i_up_ua i_dn_ua", ".endc", ".end"]
+    deck = tmp_path / "points.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                          cwd=tmp_path)
+    assert "Error" not in done.stdout + done.stderr
+    assert "i_up_ua = 9.000000e+02" in done.stdout
 
 
 @pytest.mark.parametrize("low, high", [(0.9001, 1.35), (0.45, 0.8999), (0.0, 1.2), (0.9, 0.9)])
