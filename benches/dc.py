@@ -64,9 +64,12 @@ def deck(low=LOW, high=HIGH):
         mid = index(MIDDLE, low, step, high)
         up_mid, dn_mid = f"dc1.i_up[{mid}]", f"dc2.i_dn[{mid}]"
     except ValueError:
-        # A sweep of one point leaves a scalar, which ngspice will not index
+        # A sweep of one point leaves a scalar, which ngspice will not index,
+        # and the quiet figures of dc3 are named by their plot once dc5 is
+        # the current one
         mid = None
         up_mid, dn_mid = "dc4.i_up", "dc5.i_dn"
+    quiet = "dc3." if mid is None else ""
 
     # Sweeps dc1 (UP on alone), dc2 (DN on alone) and dc3 (both off, at the
     # centre alone), each kept under its plot name so the later lines can
@@ -108,7 +111,7 @@ def deck(low=LOW, high=HIGH):
         f"let mismatch = abs({mismatch('dc1.i_up', 'dc2.i_dn')})",
         "let mismatch_pct = vecmax(mismatch)",
         f"let mismatch_mid_pct = {mismatch(up_mid, dn_mid)}",
-        "let iq_ua = 1e6 * iq",
+        f"let iq_ua = 1e6 * {quiet}iq",
         "print i_up_ua i_dn_ua mismatch_pct mismatch_mid_pct iq_ua",
         "",
         "* DUM against OUT with one pump on, at the window edges and centre",
@@ -122,7 +125,7 @@ def deck(low=LOW, high=HIGH):
         ]
     control += [
         "* DUM against OUT with both off, signed, for the OTA offset",
-        "let ota_offset_mv = 1e3 * dum_off",
+        f"let ota_offset_mv = 1e3 * {quiet}dum_off",
         "print ota_offset_mv",
     ]
     body = SUPPLY + [

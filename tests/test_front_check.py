@@ -86,13 +86,15 @@ def test_window_off_nine_tenths_reads_its_own_sweeps_of_one_point(tmp_path):
     text = dc.deck(0.634422, 0.978311)
     assert "let i_up_ua = 1e6 * dc4.i_up" in text.splitlines()
     assert "dc4.i_up[" not in text and "dc5.i_dn[" not in text
+    assert "let iq_ua = 1e6 * dc3.iq" in text.splitlines()
+    assert "let ota_offset_mv = 1e3 * dc3.dum_off" in text.splitlines()
     sweeps = [line for line in text.splitlines() if line.startswith("dc Vout")]
     assert len(sweeps) == 5
     lines = ["* one-point sweeps", "Vout a 0 0", "R1 a 0 1k", ".control"]
     for sweep in sweeps:
-        lines += [sweep, "let i_up = -i(vout)", "let i_dn = -i(vout)"]
+        lines += [sweep, "let i_up = -i(vout)", "let i_dn = -i(vout)", "let iq = -i(vout)"]
     lines += ["let i_up_ua = 1e6 * dc4.i_up", "let i_dn_ua = 1e6 * dc5.i_dn",
-              "print i_up_ua i_dn_ua", ".endc", ".end"]
+              "let iq_ua = 1e6 * dc3.iq", "print i_up_ua i_dn_ua iq_ua", ".endc", ".end"]
     deck = tmp_path / "points.sp"
     deck.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
