@@ -476,9 +476,49 @@ The two agree to the ninth digit, because both run the same netlist with the sam
 
 ### 6.8 Front A
 
-`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and two hypercube starts for each minimum, steps held to a trust box of 3% of the scaled box about each start, 100 SLSQP iterations and 150 batches a solve (counted afresh when `--resume` starts a solve again from its checkpoint), 10 iterations for a phase-one solve, ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner.
+`lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and one start moved from it by 1% to 3% of the box for each minimum, the plan's end of a solve (a step under 1e-3 of the scaled box or a predicted decrease under 1e-4 of the objective's scale), ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The solver takes the trust-region steps of section 4.2 with at most 30 Jacobians and 60 trial points a solve. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner. The window mismatch of the specification (at most 3% over the point's own window) is a row at every corner.
 
-Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a gradient of 15 vectors. Four runs were stopped inside the first solve, the least mismatch from the designer's start, before the settings above were reached. They are listed in the table below, with the worst objectives and least scaled row that each batch printed.
+Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a Jacobian of 14 vectors at each of its corners. The sizes are log-scaled (section 4.1).
+
+#### 6.8.1 First minimum and its lexicographic step
+
+The least mismatch from the designer's sizing and the widest window with that mismatch held were solved in three runs, each resumed from checkpoint.json. The first run was stopped after 18 Jacobians, when each Jacobian gained about 0.001 percentage points. A probe of the model at its last iterate showed why. The BFGS term had grown to eigenvalues of up to 14 in scaled units, so the model's step stopped at 0.010 of the scaled box inside a radius of 0.1, where the linear model alone stepped to the radius and predicted 30 times the decrease. The solver now halves the quadratic term after a good step that stops inside the box (ratio within 0.25 of 1), and the second run ended the solve in 5 more Jacobians. The second run also began the minimum from the moved start, whose phase-one solve reached every row in 3 Jacobians. It was stopped after 3 more Jacobians so that the lexicographic step could run within the session, and the third run went on with `--starts 1`, so the minimum of mismatch in front.csv comes from the designer's start alone. log.txt keeps the record of all three runs. The counts and end figures are given in the table below, against the SLSQP solve of the same problem before the trust-region solver (fronts/charge_pump/window/slsqp).
+
+| Solve | Jacobians | Trial points | Vector-corners | Simulator CPU | End |
+|---|---|---|---|---|---|
+| least mismatch, trust region, first run | 18 | 18 | about 5,300 | not logged | 0.0553% at its last iterate |
+| least mismatch, trust region, second and third runs | 6 | 5 | 1,995 | 3,736 s | 0.0539% over a window of 0.115 V (0.785 V to 0.900 V) |
+| widest window with 0.0539% held (lexicographic step) | 11 | 15 | 3,297 | 6,694 s | window 0.344 V (0.634 V to 0.978 V) at 0.0540% |
+| least mismatch, SLSQP | about 110 batches of 15 vectors | | about 34,650 | about 10 CPU-hours | 0.0233% over a window of 7.6 mV |
+
+The goal of at most 15 Jacobians for the minimum and 10 for its lexicographic step is missed, with 24 and 11. The first 18 Jacobians were spent while the quadratic term held the steps back, as described above, and the end of both solves is set by model bin edges. Six of the 14 sizes end held on an interior edge of their model (dn_source_l and dn_cascode_l at 1.99 um, up_source_l and up_cascode_l at 0.99 um, dn_switch_w at 3.01 um and up_switch_w at 6.99 um), because an iterate within one step of an edge keeps to its own side (section 4.2). The SLSQP solve crossed those edges and ended with dn_source_l on its 4 um bound, which is why it reached a lower mismatch at a window of 7.6 mV, and the 1.3 mV to 1.8 mV steps of a saturation row across an edge were then inside its steps. At the minimum every corner had a row within a tenth of its scale, so the Jacobians there took all 21 corners, while the first two took 5 and 15.
+
+During the first run one trial point failed to simulate, because a second evaluation started by hand wrote its decks into the same run folders (ngspice found no cells.spice). The trial point counted as a rejected step, as W4 asks, and the evaluator now takes a lock on its run folder for each batch, so a second run waits (tests/test_evaluate.py).
+
+The minimum of mismatch (point 6 of front.csv) was run through the sign-off benches with `blocks/charge_pump/front_check.py fronts/charge_pump/window --points 6`, with its sizes on the 0.005 um grid and the dc bench swept over its own window. Every one of its 14 rows is met at 21 corners, as the table below gives from check.csv.
+
+| Row | Worst | Limit | At |
+|---|---|---|---|
+| mismatch_window | 0.0540% | 3% | sf_1v62_m40 |
+| up_current, dn_current | 49.98 uA to 50.03 uA | 45 uA to 55 uA | |
+| quiescent_current | 196.5 uA | 200 uA | ff_1v98_125 |
+| dum_tracking | 0.027 mV | 3 mV | sf_1v62_m40 |
+| net_charge | 4.14 fC | 10 fC | ff_1v98_125 |
+| up_charge, up_charge_train | 53.24 fC, 53.44 fC | 45 fC to 55 fC | ss_1v62_m40 |
+| dn_charge, dn_charge_train | 53.89 fC, 53.57 fC | 45 fC to 55 fC | sf_1v62_m40 |
+| dn_overlap, up_overlap | 17.0 ps, 141.8 ps | 10 ps to 150 ps | ff_1v98_125, ss_1v62_125 |
+| bias_train_shift | 0.045 mV | 1 mV | ss_1v98_125 |
+| ota_phase_margin | 61.3 deg | 60 deg | sf_1v62_m40 |
+
+Two faults of the dc deck over a point's own window showed up on this run and are mended in benches/dc.py, with a case in tests/test_front_check.py. Where 0.9 V is no point of the window's sweep, the pump currents come from sweeps of one point, which ngspice leaves as scalars and will not index, and the quiet figures must be read from their own plot once a later sweep is the current one.
+
+#### 6.8.2 Cost
+
+A Jacobian of front A at 21 corners is 294 vector-corners and a trial point 21. The second and third runs logged 1.8 s to 2.1 s of simulator CPU a vector-corner on a machine shared with two other simulation jobs, against 1.0 s on a quiet one (section 6.3). From the counts above a minimum from the designer's sizing costs about 20 Jacobians once the quadratic term is kept in check, and a lexicographic step about 11. A front of two minima, each from the designer's start and one moved start, with their lexicographic steps, five NBI points at 5 Jacobians each and ten sensitivity re-solves at 2 each comes to about 150 Jacobians, 44,000 vector-corners or 12 CPU-hours on a quiet machine. That is about 90 minutes on 8 cores and 6 hours on 2, so a front is stopped and resumed with --resume. The minimum of window was started after the lexicographic step and had taken RUNWINDOW when the run was stopped.
+
+#### 6.8.3 Earlier SLSQP runs
+
+Before the trust-region solver, the first solve was made with SciPy's SLSQP, and fronts/charge_pump/window/slsqp keeps its log, checkpoint and batch records. Four runs were stopped inside the first solve before its settings were reached. They are listed in the table below, with the worst objectives and least scaled row that each batch printed.
 
 | Run | Settings | Batches | Outcome |
 |---|---|---|---|
@@ -487,9 +527,7 @@ Front A leaves the area row out. The stages, the bias network and the driver tak
 | 3 | rules as smooth rows | 12 | 20% of mismatch with rows short by 220 of their scale, as SLSQP's steps crossed the box |
 | 4 | trust box of a tenth of the box | 42 | 0.108% by batch 11, then up to 2.3% with rows short by 1.7 of their scale, while SLSQP saw only the worst objective pieces and the others rose unseen |
 
-Kept corners give no saving on this circuit. At the designer's sizing every one of the 21 corners is the worst, or within a tenth of a scale of the worst, of at least one rule, so every solve keeps all 21. The last part of the first solve logged 3792 s of simulator CPU for 12 batches of 15 vectors at 21 corners, 1.0 s a vector-corner, in 616 s on 7 workers.
-
-The first solve, the least mismatch from the designer's sizing, ended after about 110 batches in three parts, resumed twice from its checkpoint, with every DC row met at 21 corners and, at its solution, every row of the OTA and short pulse benches as well (log.txt). Both hypercube starts of that minimum ended their 10-iteration phase-one solves infeasible, with 400 and 538 rows violated at their start, so the designer's start is the minimum's only feasible one. Its lexicographic step, the widest window with the mismatch held, had reached 0.11 V at 0.0233% when the run was stopped at the end of the session (batches_third_part.txt), so no point of front A is written yet. The iterates of that solve trace how much window each step of mismatch cost, from the batch records (batches_before_resume.txt and batches_second_part.txt), and the table below gives those within 1e-3 of a row scale of every DC row at 21 corners. They are iterates of one solve, not Pareto points, and the rows of the OTA and pulse benches were simulated only at its end, so they show where the front lies at most.
+The fifth run, with a trust box of 3% of the box restarted while a parameter stayed pinned to its edge, ended the first solve after about 110 batches in three parts, with every DC row met at 21 corners and every row of the OTA and short pulse benches at its solution. Both hypercube starts of that minimum ended their 10-iteration phase-one solves infeasible, with 400 and 538 rows violated at their start, which is why the further starts are now moved copies of the designer's sizing. Its lexicographic step had reached 0.11 V at 0.0233% when that run was stopped. The iterates of the solve trace how much window each step of mismatch cost, and the table below gives those within 1e-3 of a row scale of every DC row at 21 corners. They are iterates of one solve, not Pareto points, and their sizes sit across model bin edges that the trust-region solver no longer crosses.
 
 | Window (V) | Worst mismatch at 21 corners (%) |
 |---|---|
@@ -506,11 +544,7 @@ The first solve, the least mismatch from the designer's sizing, ended after abou
 | 0.099 | 0.025 |
 | 0.010 | 0.023 |
 
-The end of the first solve was run through the sign-off benches with `blocks/charge_pump/front_check.py fronts/charge_pump/window --checkpoint "minimum of mismatch, the problem's start"`, which writes checkpoint.toml and checkpoint_check.csv. Its sizes are rounded to the 0.005 um grid, and the dc bench sweeps its own window, 0.892 V to 0.900 V. 13 of its 14 rows are met, with 0.023% of window mismatch, 3.4 fC of net charge and 65.3 deg of phase margin. dn_charge_train is missed, 55.07 fC against 55 fC at ss_1v62_m40, while the lone DN pulse gives 54.77 fC there. The cause is a row that the sizing problem lacks. The short pulse bench has no train, so the optimiser held the lone DN charge within 0.23 fC of its limit, and at this sizing the last pulse of a train draws 0.3 fC more than a lone one, where the designer's sizing drew 0.5 fC less. The train rows must join the rows checked at each solution, or the lone charge rows must keep that much margin, before front A's points can be sign-off candidates.
-
-The designer's sizing sits far inside the front. Within four batches the worst mismatch fell from 0.52% to 0.30% at a window of 0.88 V, and most of the rest of the gain came before the window fell below 0.7 V. At its end the solve had taken the DN source length to its 4 um bound.
-
-The cost is far above the estimate of section 9.3 of the plan, 36 CPU-minutes a solve with five kept corners and 20 iterations. The first solve took about 110 batches of 15 vectors at all 21 corners, about 35,000 vector-corners or about 10 CPU-hours. At that rate front A's two minima with their starts and lexicographic steps, five NBI points and their sensitivity checks come to well over 100 CPU-hours, many sessions on 8 cores. checkpoint.csv holds the last iterate of every solve, and `make front-window` resumes the front from it.
+The end of that solve, run through the sign-off benches with front_check (slsqp/checkpoint_check.csv), met 13 of its 14 rows and missed dn_charge_train by 0.07 fC at ss_1v62_m40 (55.07 fC), because the short pulse bench has no train and the optimiser held the lone DN charge within 0.23 fC of its limit.
 
 ## 7 Cells
 
