@@ -100,11 +100,11 @@ Five cases with known fronts and known sensitivities are kept in tests/cases/nbi
 
 | Case | Front | Active rows | Largest distance | Sensitivity error | Jacobians per NBI point |
 |---|---|---|---|---|---|
-| convex | lower-left quarter of the unit circle about (1, 1) | circle | 7.3e-8 | 0.032% | 5 to 10 |
+| convex | lower-left quarter of the unit circle about (1, 1) | circle | 7.3e-8 | 0.032% | 5 to 9 |
 | nonconvex | f2 = 1 - f1 + 0.06 sin(2 pi f1), beyond the hull for f1 below 0.5 | bulge | 7.8e-9 | 0.032% | 4 |
-| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 4.9e-6 | 0.039% | 4 to 8 |
-| knee | f2 = (exp(-20 f1) - exp(-20)) / (1 - exp(-20)) | knee | 6.6e-9 | 0.20% | 4 to 8 |
-| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 6.9e-8 | 0.032% | 5 to 11 |
+| two_corner | upper envelope of circles about (1, 1.2) at corner a and (1.2, 1) at corner b | circle@b below f1 = 0.4, circle@a above | 4.2e-6 | 0.034% | 4 to 8 |
+| knee | f2 = (exp(-20 f1) - exp(-20)) / (1 - exp(-20)) | knee | 4.7e-9 | 0.20% | 4 to 8 |
+| bound | convex front lowered by 0.2, with f2 falling in p3 up to its box | circle, upper_bound(p3) | 6.9e-8 | 0.034% | 5 to 9 |
 
 The same runs print the largest relative difference of a predicted sensitivity from the case's closed form, which is 1.4e-6 or less in every case. The individual minima take 41 to 128 Jacobians each, over their 8 starts, phase-one solves and the lexicographic step. Most of them go to the lexicographic step of a minimum that lies where a circle touches a box bound: the held objective leaves a sliver whose width is the square root of the hold, which the linearised rows approach only by halving. tests/test_sensitivity.py repeats the convex case with 1e-5 of uniform noise on the circle rule and a forward step of 1e-3, as a circuit problem would have. It requires the circle rule at every point, sensitivities within 5% of the closed form, and every re-solve check to pass.
 
