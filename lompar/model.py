@@ -11,10 +11,6 @@ import numpy as np
 from lompar.problem import EvaluationError, checked
 
 
-class BudgetError(RuntimeError):
-    pass
-
-
 # ============================================================================
 # Settings
 # ============================================================================
@@ -221,11 +217,6 @@ class Model:
             sample.dc[rows] = dc[rows]
             sample.corners |= set(missing)
         return self.vectors - before
-
-    def has_jacobian(self, sample, corner):
-        if not self.corner_names:
-            return sample.whole
-        return corner == -1 and bool(sample.corners) or corner in sample.corners
 
     def own(self, g):
         """Objectives in their own units and sense."""

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from lompar.model import BudgetError, Model, Settings, SETTING_NAMES  # noqa: F401
+from lompar.model import Model, Settings, SETTING_NAMES  # noqa: F401
 from lompar.problem import EvaluationError
 from lompar.solve import Program, Rows, Solve, State, solve
 
@@ -111,7 +111,7 @@ def late_rows(model):
 def solve_point(model, program, start):
     try:
         return solve(model, program, start)
-    except (BudgetError, EvaluationError) as error:
+    except EvaluationError as error:
         return Solve(False, str(error))
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import linprog, minimize
 
-from lompar.model import BudgetError, children_cpu
+from lompar.model import children_cpu
 from lompar.problem import EvaluationError
 
 ACCEPT = 0.1            # least ratio of actual to predicted merit decrease
@@ -83,8 +83,6 @@ class Solve:
     gradients:   np.ndarray = None     # of those rows over (x, e)
     values:      np.ndarray = None
     cost:        np.ndarray = None
-    sample:      object = None
-    rows:        Rows = None
     edges:       dict = None           # parameter: (side, edge in own units, scaled bound)
     reached:     tuple = None          # phase one: least scaled margin and its row
     spread:      list = None           # corners of each Jacobian
@@ -454,7 +452,6 @@ def solve(model, program, start):
             result.values = rows.values(e)[keep]
             result.cost = np.concatenate([np.zeros(m), cost])
             result.edges = held
-            result.rows, result.sample = rows, sample
 
             # End of the solve, once every row holds; an iterate short of a
             # row keeps stepping while the model still offers a decrease
