@@ -482,20 +482,22 @@ Front A leaves the area row out. The stages, the bias network and the driver tak
 
 #### 6.8.1 First minimum and its lexicographic step
 
-The least mismatch from the designer's sizing and the widest window with that mismatch held were solved in three runs, each resumed from checkpoint.json. The first run was stopped after 18 Jacobians, when each Jacobian gained about 0.001 percentage points. A probe of the model at its last iterate showed why. The BFGS term had grown to eigenvalues of up to 14 in scaled units, so the model's step stopped at 0.010 of the scaled box inside a radius of 0.1, where the linear model alone stepped to the radius and predicted 30 times the decrease. The solver now halves the quadratic term after a good step that stops inside the box (ratio within 0.25 of 1), and the second run ended the solve in 5 more Jacobians. The second run also began the minimum from the moved start, whose phase-one solve reached every row in 3 Jacobians. It was stopped after 3 more Jacobians so that the lexicographic step could run within the session, and the third run went on with `--starts 1`, so the minimum of mismatch in front.csv comes from the designer's start alone. log.txt keeps the record of all three runs. The counts and end figures are given in the table below, against the SLSQP solve of the same problem before the trust-region solver (fronts/charge_pump/window/slsqp).
+The least mismatch from the designer's sizing and the widest window with that mismatch held were solved in three runs, each resumed from checkpoint.json. The first run was stopped after 18 Jacobians, when each Jacobian gained about 0.001 percentage points. A probe of the model at its last iterate showed why. The BFGS term had grown to eigenvalues of up to 14 in scaled units, so the model's step stopped at 0.010 of the scaled box inside a radius of 0.1, where the linear model alone stepped to the radius and predicted 30 times the decrease. The solver now halves the quadratic term after a good step that stops inside the box (ratio within 0.25 of 1), and the second run ended the solve in 5 more Jacobians. The second run also began the minimum from the moved start, whose phase-one solve reached every row in 3 Jacobians. It was stopped after 3 more Jacobians so that the lexicographic step could run within the session, and the third run went on with `--starts 1`, so the minimum of mismatch in front.csv comes from the designer's start alone. log.txt keeps the record of all three runs. The widest window followed in the third run, from the designer's sizing alone, and it reached the low end of V_lo's box. The counts and end figures of the four solves are given in the table below, against the SLSQP solve of the same problem before the trust-region solver (fronts/charge_pump/window/slsqp).
 
 | Solve | Jacobians | Trial points | Vector-corners | Simulator CPU | End |
 |---|---|---|---|---|---|
 | least mismatch, trust region, first run | 18 | 18 | about 5,300 | not logged | 0.0553% at its last iterate |
 | least mismatch, trust region, second and third runs | 6 | 5 | 1,995 | 3,736 s | 0.0539% over a window of 0.115 V (0.785 V to 0.900 V) |
 | widest window with 0.0539% held (lexicographic step) | 11 | 15 | 3,297 | 6,694 s | window 0.344 V (0.634 V to 0.978 V) at 0.0540% |
+| widest window, trust region | 11 | 13 | 1,561 | 4,077 s | 1.0795 V (0.300 V to 1.3795 V) |
+| least mismatch with 1.0795 V held (lexicographic step) | 4 | 10 | 868 | 2,342 s | 0.485% |
 | least mismatch, SLSQP | about 110 batches of 15 vectors | | about 34,650 | about 10 CPU-hours | 0.0233% over a window of 7.6 mV |
 
 The goal of at most 15 Jacobians for the minimum and 10 for its lexicographic step is missed, with 24 and 11. The first 18 Jacobians were spent while the quadratic term held the steps back, as described above, and the end of both solves is set by model bin edges. Six of the 14 sizes end held on an interior edge of their model (dn_source_l and dn_cascode_l at 1.99 um, up_source_l and up_cascode_l at 0.99 um, dn_switch_w at 3.01 um and up_switch_w at 6.99 um), because an iterate within one step of an edge keeps to its own side (section 4.2). The SLSQP solve crossed those edges and ended with dn_source_l on its 4 um bound, which is why it reached a lower mismatch at a window of 7.6 mV, and the 1.3 mV to 1.8 mV steps of a saturation row across an edge were then inside its steps. At the minimum every corner had a row within a tenth of its scale, so the Jacobians there took all 21 corners, while the first two took 5 and 15.
 
 During the first run one trial point failed to simulate, because a second evaluation started by hand wrote its decks into the same run folders (ngspice found no cells.spice). The trial point counted as a rejected step, as W4 asks, and the evaluator now takes a lock on its run folder for each batch, so a second run waits (tests/test_evaluate.py).
 
-The minimum of mismatch (point 6 of front.csv) was run through the sign-off benches with `blocks/charge_pump/front_check.py fronts/charge_pump/window --points 6`, with its sizes on the 0.005 um grid and the dc bench swept over its own window. Every one of its 14 rows is met at 21 corners, as the table below gives from check.csv.
+The minimum of mismatch (point 6 of front.csv) was run through the sign-off benches with `blocks/charge_pump/front_check.py fronts/charge_pump/window --points 6`, with its sizes on the 0.005 um grid and the dc bench swept over its own window. Every one of its 14 rows is met at 21 corners, as the table below gives from check.csv. The widest window (point 0) meets all 14 as well (`--points 0`), with 0.484% of window mismatch, 5.46 fC of net charge, 146.5 ps of UP overlap and 68.1 deg of phase margin at worst.
 
 | Row | Worst | Limit | At |
 |---|---|---|---|
