@@ -47,7 +47,7 @@ The saturation rule is vds - max(vgs - Vth, 0) >= 0.1 V, from magnitudes. Above 
 
 Every solve (an individual minimum, a lexicographic step, a phase-one solve, an NBI point, a sensitivity re-solve and a baseline point) takes trust-region steps, in lompar/solve.py. At each iterate the rows and objective pieces are linearised from one Jacobian, and the objective of the solve (the epigraph variable z of a minimum, -t of an NBI point, the largest violation in phase one) gets a quadratic term B, a damped BFGS approximation of the Lagrangian's Hessian from the Jacobians of successive iterates. SLSQP solves that model inside a box of radius r about the iterate, which costs no simulation. When the linearised rows have no point inside the box, a linear program finds the least sum of violations, and the step takes the best objective with no row worse than that.
 
-The trial point is simulated at every corner and accepted when an exact-penalty merit, the objective plus a weight times the sum of the scaled row violations, falls by at least a tenth of what the model predicted. The weight is twice the model's largest multiplier and at least 1, and it is raised tenfold while a step that mends a row predicts no decrease. The merit counts violations within a row's tolerance as well, because a merit that ignored them rated a step that mends such a row as no gain, and the analytic cases stalled there. Where rows declare a measured noise, twice the weight times the noise is added to both sides of the ratio, so that a step below the noise is judged by the model. After an accepted step that reached the box's edge with a ratio above 0.75, r doubles up to 0.5. A rejected step first gets one second-order correction (the model solved again with each row shifted by its curvature along the step, one more trial point and no Jacobian), and after that r halves and the model is solved again from the same Jacobian. A trial point that fails to simulate is a rejected step. Only a start that fails to simulate fails the point. An accepted trial point is the centre of the next Jacobian, so its values are not simulated again. r starts at 0.05.
+The trial point is simulated at every corner and accepted when an exact-penalty merit, the objective plus a weight times the sum of the scaled row violations, falls by at least a tenth of what the model predicted. The weight is twice the model's largest multiplier and at least 1, and it is raised tenfold while a step that mends a row predicts no decrease. The merit counts violations within a row's tolerance as well, because a merit that ignored them rated a step that mends such a row as no gain, and the analytic cases stalled there. Where rows declare a measured noise, twice the weight times the noise is added to both sides of the ratio, so that a step below the noise is judged by the model. After an accepted step that reached the box's edge with a ratio above 0.75, r doubles up to 0.5, and after one that stopped inside the box with a ratio within 0.25 of 1, B halves, because B then holds the steps back (on front A's first minimum the BFGS term had grown to eigenvalues of 14 and its steps to a tenth of the radius, section 6.8.1). A rejected step first gets one second-order correction (the model solved again with each row shifted by its curvature along the step, one more trial point and no Jacobian), and after that r halves and the model is solved again from the same Jacobian. A trial point that fails to simulate is a rejected step. Only a start that fails to simulate fails the point. An accepted trial point is the centre of the next Jacobian, so its values are not simulated again. r starts at 0.05.
 
 A solve ends, with every row met within its tolerance at every corner, when the step falls below xtol, when the predicted decrease falls below the least decrease, when the decrease lies below the rows' noise and the step moves no binding row by more than its tolerance, or when three Jacobians gained less than the least decrease between them, as at a kink of a row. The analytic cases take xtol 1e-8 and a least decrease of 1e-10, and the charge pump the plan's 1e-3 and 1e-4. A solve is limited to 30 Jacobians and 60 trial points, and a phase-one solve to 5 Jacobians, after which it ends infeasible as soon as one Jacobian cuts its largest violation by less than a tenth. A point that reaches a limit is written as failed with the count. The multipliers of the active rows are those of the last model solve. Where the shrunk box holds the last step, they come from the same model solved with the first radius, because a box that holds the step leaves the multipliers to the box.
 
@@ -480,7 +480,7 @@ The two agree to the ninth digit, because both run the same netlist with the sam
 
 Front A leaves the area row out. The stages, the bias network and the driver take 3888 um2 with every size of the front at its least, which leaves less than the two Miller capacitors need, so no sizing of front A's parameters meets 5000 um2, and a phase-one solve could only end on that row. The area of each point is given beside it from the area model, and the row stands in charge_pump:spec:core_area. Without the area row the OTA's four sizes trade nothing against the window or the mismatch, so front A keeps them at the designer's values, which meet the OTA's rows, and its 14 parameters make a Jacobian of 14 vectors at each of its corners. The sizes are log-scaled (section 4.1).
 
-#### 6.8.1 First minimum and its lexicographic step
+#### 6.8.1 Individual minima
 
 The least mismatch from the designer's sizing and the widest window with that mismatch held were solved in three runs, each resumed from checkpoint.json. The first run was stopped after 18 Jacobians, when each Jacobian gained about 0.001 percentage points. A probe of the model at its last iterate showed why. The BFGS term had grown to eigenvalues of up to 14 in scaled units, so the model's step stopped at 0.010 of the scaled box inside a radius of 0.1, where the linear model alone stepped to the radius and predicted 30 times the decrease. The solver now halves the quadratic term after a good step that stops inside the box (ratio within 0.25 of 1), and the second run ended the solve in 5 more Jacobians. The second run also began the minimum from the moved start, whose phase-one solve reached every row in 3 Jacobians. It was stopped after 3 more Jacobians so that the lexicographic step could run within the session, and the third run went on with `--starts 1`, so the minimum of mismatch in front.csv comes from the designer's start alone. log.txt keeps the record of all three runs. The widest window followed in the third run, from the designer's sizing alone, and it reached the low end of V_lo's box. The counts and end figures of the four solves are given in the table below, against the SLSQP solve of the same problem before the trust-region solver (fronts/charge_pump/window/slsqp).
 
