@@ -514,11 +514,31 @@ The minimum of mismatch (point 6 of front.csv) was run through the sign-off benc
 
 Two faults of the dc deck over a point's own window showed up on this run and are mended in benches/dc.py, with a case in tests/test_front_check.py. Where 0.9 V is no point of the window's sweep, the pump currents come from sweeps of one point, which ngspice leaves as scalars and will not index, and the quiet figures must be read from their own plot once a later sweep is the current one.
 
-#### 6.8.2 Cost
+#### 6.8.2 NBI points
 
-A Jacobian of front A at 21 corners is 294 vector-corners and a trial point 21. The second and third runs logged 1.8 s to 2.1 s of simulator CPU a vector-corner on a machine shared with two other simulation jobs, against 1.0 s on a quiet one (section 6.3). From the counts above a minimum from the designer's sizing costs about 20 Jacobians once the quadratic term is kept in check, and a lexicographic step about 11. A front of two minima, each from the designer's start and one moved start, with their lexicographic steps, five NBI points at 5 Jacobians each and ten sensitivity re-solves at 2 each comes to about 150 Jacobians, 44,000 vector-corners or 12 CPU-hours on a quiet machine. That is about 90 minutes on 8 cores and 6 hours on 2, so a front is stopped and resumed with --resume. The minimum of window was started after the lexicographic step and had taken RUNWINDOW when the run was stopped.
+The NBI points are solved inward from both minima. The first, with weights (1/6, 5/6), lies at 0.349% of worst mismatch over a window of 1.067 V, after 4 Jacobians and 3 trial points from the warm start of the widest window, and meets all 14 rows at 21 corners in front_check (`--points 1`), with 68.0 deg of phase margin and 146.5 ps of UP overlap at worst. Its active-constraint table (active.txt, from activities.csv) names what stops the mismatch from falling further at that window, as given in the table below with the sensitivity of the mismatch to each. A saturation margin's sensitivity is per volt of margin, a bound's per micrometre or volt of the parameter.
 
-#### 6.8.3 Earlier SLSQP runs
+| Active row or bound | Multiplier | d mismatch / d eps |
+|---|---|---|
+| saturation_vds(up_cascode:hi:dum)@ss_1v62_125 | 0.089 | 0.38 %/V |
+| saturation(dn_cascode:lo:dum)@ss_1v62_125 | 0.041 | 0.18 %/V |
+| saturation_vds(dn_cascode:lo:dum)@ss_1v62_125 | 0.026 | 0.11 %/V |
+| ota_offset(ota)@ff_1v98_m40 | 0.021 | 0.0091 %/mV |
+| lower_bound(v_lo), 0.3 V | 0.069 | 0.050 %/V |
+| upper_bound of dn_cascode_w, up_source_w and up_cascode_w, 20 um | 0.032 to 0.118 | 0.0002 to 0.0007 %/um |
+| edge_lower(dn_source_l at 1 um) | 0.034 | 0.0044 %/um |
+| edge_upper(up_cascode_l at 1 um) | 0.122 | 0.016 %/um |
+| edge_upper(dn_switch_w at 5 um), edge_upper(up_switch_w at 7 um) | 0.013, 0.028 | 0.0003, 0.0005 %/um |
+
+Every predicted sensitivity has the sign of its re-solve, but only 7 of the 16 checks agree within 20% (sensitivity.csv). The re-solves of the DN cascode's two saturation rows and of the v_lo bound moved the mismatch two to five times as far as predicted. Fifteen rows and bounds are active at a point of 15 variables (14 sizes and t), so the multipliers are nearly degenerate and a perturbation of a hundredth of a scale changes the active set, after which the re-solve measures another vertex. The failing checks are printed by `lompar front`, which ends with a non-zero exit, and are named in signoff/pending with the front.
+
+The second point, with weights (5/6, 1/6), was solved in 8 Jacobians and 11 trial points, and its sensitivity checks were under way when the run was stopped. checkpoint.json holds its solve, so `make front-window` solves it again from its end and goes on.
+
+#### 6.8.3 Cost
+
+A Jacobian of front A at 21 corners is 294 vector-corners and a trial point 21, and near the widest window the Jacobians took 3 to 11 corners. The runs logged 1.8 s to 2.1 s of simulator CPU a vector-corner on a machine shared with two other simulation jobs, against 1.0 s on a quiet one (section 6.3). The measured counts are 24 Jacobians for the least mismatch (about 20 once the quadratic term is kept in check) and 11 for its lexicographic step, 11 and 4 for the widest window and its step, 4 and 8 for the first two NBI points, and 2 to 4 for each sensitivity re-solve, of which the first NBI point needed eight. A front of two minima, each from the designer's start and one moved start of about 20 Jacobians, with their lexicographic steps and five NBI points with their re-solves, then comes to about 240 Jacobians, or about 55,000 vector-corners and 15 CPU-hours on a quiet machine, a little more than the plan's 135 Jacobians because the re-solves of a point with some 15 active rows and bounds cost three to four times its own solve. That is about 2 hours on 8 cores and 8 hours on 2, so a front is stopped and resumed with --resume.
+
+#### 6.8.4 Earlier SLSQP runs
 
 Before the trust-region solver, the first solve was made with SciPy's SLSQP, and fronts/charge_pump/window/slsqp keeps its log, checkpoint and batch records. Four runs were stopped inside the first solve before its settings were reached. They are listed in the table below, with the worst objectives and least scaled row that each batch printed.
 
