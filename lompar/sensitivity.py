@@ -398,10 +398,10 @@ def write_tables(out, problem, front, activities, checks):
     lines = ["Sensitivity of each objective to each active rule, own units; "
              "weak: met with a multiplier under 1e-3 of the largest."]
     lines.append(f"{'rule':<{width}}  {'objective':<10}  {'unit':<12}"
-                 + "".join(f"{'point ' + str(index):>12}" for index in points))
+                 + "".join(f"  {'point ' + str(index):>12}" for index in points))
     for row in rows:
         lines.append(f"{row['rule']:<{width}}  {row['objective']:<10}  {row['unit']:<12}"
-                     + "".join(f"{row[f'point_{index}']:>12}" for index in points))
+                     + "".join(f"  {row[f'point_{index}']:>12}" for index in points))
     if not rows:
         lines.append("no rule is active at any NBI point")
     (out / "active.txt").write_text("\n".join(lines) + "\n")
