@@ -532,7 +532,7 @@ The NBI points are solved inward from both minima. The first, with weights (1/6,
 
 Every predicted sensitivity has the sign of its re-solve, but only 7 of the 16 checks agree within 20% (sensitivity.csv). The re-solves of the DN cascode's two saturation rows and of the v_lo bound moved the mismatch two to five times as far as predicted. Fifteen rows and bounds are active at a point of 15 variables (14 sizes and t), so the multipliers are nearly degenerate and a perturbation of a hundredth of a scale changes the active set, after which the re-solve measures another vertex. The failing checks are printed by `lompar front`, which ends with a non-zero exit, and are named in signoff/pending with the front.
 
-The second point, with weights (5/6, 1/6), lies at 0.0590% over a window of 0.581 V, after 8 Jacobians and 11 trial points. There one rule is active, saturation(mgs)@sf_1v62_m40 (MGS, the DN source copy of the UP reference, at 0.065 %/V), with the box bounds of three widths and six interior bin edges (dn_source_l and dn_cascode_l at 2 um, up_source_l and up_cascode_l at 1 um, dn_switch_w at 3 um and up_switch_w at 7 um), and 6 of its 8 checks agree within 20%. The largest mismatch sensitivity of an edge is that of up_cascode_l at 1 um, 0.024 %/um, so the bin edges of the kit's models stop this side of the front as much as the rules do. The run was stopped in the third point, with weights (1/3, 2/3), and `make front-window` goes on from checkpoint.json.
+The second point, with weights (5/6, 1/6), lies at 0.0590% over a window of 0.581 V, after 8 Jacobians and 11 trial points. There one rule is active, saturation(mgs)@sf_1v62_m40 (MGS, the DN source copy of the UP reference, at 0.065 %/V), with the box bounds of three widths and six interior bin edges (dn_source_l and dn_cascode_l at 2 um, up_source_l and up_cascode_l at 1 um, dn_switch_w at 3 um and up_switch_w at 7 um), and 6 of its 8 checks agree within 20%. It meets all 14 rows at 21 corners in front_check (`--points 5`). The largest mismatch sensitivity of an edge is that of up_cascode_l at 1 um, 0.024 %/um, so the bin edges of the kit's models stop this side of the front as much as the rules do. The run was stopped in the third point, with weights (1/3, 2/3), and `make front-window` goes on from checkpoint.json.
 
 #### 6.8.3 Cost
 
