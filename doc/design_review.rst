@@ -97,7 +97,11 @@ keeps it open.
      - medium
      - The budget is restated, starts run concurrently, output voltages use
        operating points, and every point logs its batches and time.
-     - The log of one NBI point, not built (lompar:fronts:mismatch_window).
+     - fronts/charge_pump/window/log.txt logs every Jacobian, trial point
+       and solve of front A with its corners, vector-corners, wall time and
+       simulator CPU; the budget is restated from its counts in datasheet
+       section 6.8.3. The front is not finished
+       (lompar:fronts:mismatch_window).
    * - 8
      - With the pump-current rule kept, front B's mirror ratio is confined
        to about 4.6 to 5.4.
@@ -315,13 +319,13 @@ keeps it open.
      - Every solve of a problem with solution rows simulates them at every
        corner at its solution, and a violated row joins at its own corner
        (lompar/solve.py). tests/test_solve.py holds a late row on the convex
-       case to it. The first solve of front A simulated the OTA and short
-       pulse benches at all 21 corners at its solution, and none of their
-       rows failed (fronts/charge_pump/window/log.txt). Each front point is
-       to be run through the full pulse bench at 21 corners by
-       blocks/charge_pump/front_check.py, which ran the designer's sizing
-       with every row met, but no front point exists yet
-       (lompar:fronts:mismatch_window).
+       case to it. Every solve of front A simulated the OTA and short
+       pulse benches at all 21 corners at its end, and none of their rows
+       failed (fronts/charge_pump/window/log.txt). The four points of front
+       A so far were run through the dc, pulse and ota benches at 21
+       corners by blocks/charge_pump/front_check.py, and each meets all 14
+       rows (fronts/charge_pump/window/check.csv); the three inner points
+       are not solved yet (lompar:fronts:mismatch_window).
    * - V4
      - The sensitivity re-solve repeats the whole solve and can move to
        another corner or minimum.
@@ -331,8 +335,13 @@ keeps it open.
        all corners.
      - Built (lompar/sensitivity.py with the solver of lompar/solve.py).
        Every analytic case passes its re-solve checks from the solution,
-       with errors of 0.20% or less (datasheet section 4.6). Front A has no NBI point yet, so none of
-       its checks has run (lompar:fronts:mismatch_window).
+       with errors of 0.20% or less (datasheet section 4.6). On front A's
+       first two NBI points 13 of 24 checks agree within 20% and every
+       sign agrees. With some 15 active rows and bounds against 15
+       variables the multipliers are nearly degenerate, and a
+       perturbation of a hundredth of a scale moved the re-solve to
+       another active set (datasheet section 6.8.2,
+       lompar:fronts:mismatch_window).
    * - V5
      - A reset and four operating points cost at least 0.84 s a vector,
        above the 0.6 s goal.
