@@ -275,15 +275,22 @@ def scaled_edges(problem):
     return found
 
 
-def edge_bounds(edges, x, radius, lower, upper):
-    """The box of a step, kept on its own side of every edge within reach."""
+def edge_bounds(edges, x, radius, lower, upper, sides=None):
+    """The box of a step, kept on its own side of every edge within reach.
+
+    sides remembers the side of each edge that has held the solve, so that
+    an iterate that stops on the edge itself stays on the side it came from.
+    """
     lower, upper = lower.copy(), upper.copy()
+    sides = {} if sides is None else sides
     held = {}
     for index, items in enumerate(edges):
         for edge, below, above in items:
             if below - radius <= x[index] <= above + radius:
                 middle = 0.5 * (below + above)
-                if x[index] <= middle:
+                side = sides.setdefault((index, edge),
+                                        "below" if x[index] <= middle else "above")
+                if side == "below":
                     bound = max(below, x[index])
                     if bound < upper[index]:
                         upper[index] = bound
@@ -380,6 +387,7 @@ def solve(model, program, start):
     violation = None
     rounds = 0
     history = []              # objective at each feasible Jacobian
+    sides = {}                # side of each interior edge that holds the solve
 
     def shortfall(rows, e):
         """Largest violation of the rows; phase one's own variable left out."""
@@ -431,7 +439,7 @@ def solve(model, program, start):
         while True:
             step_lower, step_upper, held = edge_bounds(model.edges, x, radius,
                                                        np.maximum(lower, x - radius),
-                                                       np.minimum(upper, x + radius))
+                                                       np.minimum(upper, x + radius), sides)
             box = (step_lower - x, step_upper - x)
             d, e_new, lam, relaxed = model_step(rows, keep, e, B, *box, extra_bounds, cost)
             weight = merit_weight(lam)
@@ -474,7 +482,8 @@ def solve(model, program, start):
                 # the box
                 wide_lower, wide_upper, _ = edge_bounds(model.edges, x, settings.radius,
                                                         np.maximum(lower, x - settings.radius),
-                                                        np.minimum(upper, x + settings.radius))
+                                                        np.minimum(upper, x + settings.radius),
+                                                        dict(sides))
                 _, _, lam_end, _ = model_step(rows, keep, e, B, wide_lower - x, wide_upper - x,
                                               extra_bounds, cost)
                 if lam_end is not None:

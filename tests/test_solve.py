@@ -493,6 +493,21 @@ def test_edge_bound_keeps_the_step_on_its_own_side():
     assert held == {} and high[0] == 1.0
 
 
+def test_iterate_on_an_edge_keeps_the_side_it_came_from():
+    """With no guard an iterate can stop on the edge itself, and the side
+    that first held it still holds, from above and from below."""
+    edges = [[(2.0, 0.5, 0.5)], []]
+    lower, upper = np.zeros(2), np.ones(2)
+    sides = {}
+    solve.edge_bounds(edges, np.array([0.55, 0.5]), 0.1, lower, upper, sides)
+    low, high, held = solve.edge_bounds(edges, np.array([0.5, 0.5]), 0.1, lower, upper, sides)
+    assert low[0] == pytest.approx(0.5) and held[0][0] == "lower"
+    sides = {}
+    solve.edge_bounds(edges, np.array([0.45, 0.5]), 0.1, lower, upper, sides)
+    low, high, held = solve.edge_bounds(edges, np.array([0.5, 0.5]), 0.1, lower, upper, sides)
+    assert high[0] == pytest.approx(0.5) and held[0][0] == "upper"
+
+
 def test_phase_one_ends_within_five_jacobians():
     """W3: an infeasible case's phase one gives up in at most 5 Jacobians."""
     problem = analytic.load(NBI / "infeasible.toml")
