@@ -200,8 +200,8 @@ benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone 
 | mismatch_mc, 40 samples a corner | -6% to 6% | 4.40% | sf_1v62_m40 |
 | quiescent_current | 200 uA | 184.8 uA | ff_1v98_125 |
 | dum_tracking | 3 mV | 0.04 mV | fs_1v98_125 |
-| ota_offset, 40 samples a corner | -6 mV to 6 mV | 3.77 mV | sf_1v98_m40 |
-| ota_phase_margin | at least 60 deg | 64.9 deg | sf_1v62_m40 |
+| ota_offset, 40 samples a corner | -6 mV to 6 mV | 3.76 mV | sf_1v98_m40 |
+| ota_phase_margin | at least 60 deg | 65.0 deg | sf_1v62_m40 |
 
 The OTA rows are limited from the net-charge row. A difference between DUM and OUT flows into OUT through each overlap of a steering pair, about 0.4 fC a millivolt with 80 ps of overlap (design review U1), so 3 mV of tracking error and 6 mV of offset cost at most about 4 fC of the 10 fC row.
 
@@ -213,20 +213,20 @@ The fault cascode_length_halved halves both stage cascodes. It is not caught: th
 
 benches/pulse.sp drives UP and DN alone, with 50 ps edges, and holds OUT at 0.9 V. After the DC operating point it applies a lone 1 ns UP pulse at 20 ns, a lone DN pulse at 60 ns and a simultaneous pulse at 100 ns, then a 25 MHz train of twenty UP pulses and one of twenty DN pulses. Two more transients repeat the simultaneous pulse at 0.45 V and 1.35 V. Each charge is the integral of the current into OUT from 1 ns before the pulse to 20 ns after it (40 ns in a train), less the idle current averaged over the 5 ns before, and the net charge is printed as a magnitude. The transient uses Gear integration. The bias nodes (NBIAS, the NMOS cascode gate at IREF, PBIAS and PCAS) are compared with their DC values 38 ns after the last pulse of each train.
 
-The results over the 21 corners on the schematic, from `signoff run signoff/charge_pump.toml`, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+The results over the 21 corners on the schematic, from `signoff run signoff/charge_pump.toml` in CI on the sizing with its sizes off the model bin edges, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
-| net_charge | 10 fC | 4.30 fC | ff_1v62_125 |
-| up_charge | 45 fC to 55 fC | 53.24 fC (50.69 to 53.24) | ss_1v62_m40 |
-| dn_charge | 45 fC to 55 fC | 53.97 fC (51.19 to 53.97) | sf_1v62_m40 |
-| up_charge_train | 45 fC to 55 fC | 53.27 fC (51.13 to 53.27) | ss_1v62_m40 |
-| dn_charge_train | 45 fC to 55 fC | 53.47 fC (51.29 to 53.47) | sf_1v62_m40 |
-| dn_overlap | 10 ps to 150 ps | 19.8 ps (19.8 to 65.8) | ff_1v98_125 |
-| up_overlap | 10 ps to 150 ps | 147.6 ps (45.6 to 147.6) | ss_1v62_m40 |
+| net_charge | 10 fC | 4.28 fC | ff_1v62_125 |
+| up_charge | 45 fC to 55 fC | 53.18 fC (50.71 to 53.18) | ss_1v62_m40 |
+| dn_charge | 45 fC to 55 fC | 53.98 fC (51.12 to 53.98) | sf_1v62_m40 |
+| up_charge_train | 45 fC to 55 fC | 53.23 fC (51.15 to 53.23) | ss_1v62_m40 |
+| dn_charge_train | 45 fC to 55 fC | 53.42 fC (51.31 to 53.42) | sf_1v62_m40 |
+| dn_overlap | 10 ps to 150 ps | 19.9 ps (19.9 to 64.2) | ff_1v98_125 |
+| up_overlap | 10 ps to 150 ps | 149.0 ps (43.2 to 149.0) | ss_1v62_m40 |
 | bias_train_shift | 1 mV | 0.042 mV | ss_1v98_125 |
 
-The effective pulse width grows by 27.0 ps to 61.7 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 50.1 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the same run. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
+The effective pulse width grows by 27.0 ps to 61.7 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 50.1 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the sign-off run made before the sizes moved off the bin edges. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
 
 benches/pulse_short.sp is the optimiser's bench: the lone UP, the lone DN and the simultaneous pulse at 0.9 V, without the trains and the other output voltages. tests/test_pulse_short.py runs both decks at tt on the schematic and requires the short deck's lone charges and signed net charge to equal the full deck's within 0.2 fC. They are the same to all printed digits, because the short deck is the first 140 ns of the full one. One ngspice run at tt took 8.8 s for the full deck and 1.5 s for the short one, on one thread of this machine.
 
@@ -482,7 +482,7 @@ Front A leaves the area row out. The stages, the bias network and the driver tak
 
 #### 6.8.1 Individual minima
 
-The least mismatch from the designer's sizing and the widest window with that mismatch held were solved in three runs, each resumed from checkpoint.json. The first run was stopped after 18 Jacobians, when each Jacobian gained about 0.001 percentage points. A probe of the model at its last iterate showed why. The BFGS term had grown to eigenvalues of up to 14 in scaled units, so the model's step stopped at 0.010 of the scaled box inside a radius of 0.1, where the linear model alone stepped to the radius and predicted 30 times the decrease. The solver now halves the quadratic term after a good step that stops inside the box (ratio within 0.25 of 1), and the second run ended the solve in 5 more Jacobians. The second run also began the minimum from the moved start, whose phase-one solve reached every row in 3 Jacobians. It was stopped after 3 more Jacobians so that the lexicographic step could run within the session, and the third run went on with `--starts 1`, so the minimum of mismatch in front.csv comes from the designer's start alone. log.txt keeps the record of all three runs. The widest window followed in the third run, from the designer's sizing alone, and it reached the low end of V_lo's box. The counts and end figures of the four solves are given in the table below, against the SLSQP solve of the same problem before the trust-region solver (fronts/charge_pump/window/slsqp).
+The least mismatch from the designer's sizing and the widest window with that mismatch held were solved in three runs, each resumed from checkpoint.json. The first run was stopped after 18 Jacobians, when each Jacobian gained about 0.001 percentage points. A probe of the model at its last iterate showed why. The BFGS term had grown to eigenvalues of up to 14 in scaled units, so the model's step stopped at 0.010 of the scaled box inside a radius of 0.1, where the linear model alone stepped to the radius and predicted 30 times the decrease. The solver now halves the quadratic term after a good step that stops inside the box (ratio within 0.25 of 1), and the second run ended the solve in 5 more Jacobians. The second run also began the minimum from the moved start, whose phase-one solve reached every row in 3 Jacobians. It was stopped after 3 more Jacobians, and the third run went on with `--starts 1`, so the minimum of mismatch in front.csv comes from the designer's start alone. log.txt keeps the record of all three runs. The widest window followed in the third run, from the designer's sizing alone, and it reached the low end of V_lo's box. The counts and end figures of the four solves are given in the table below, against the SLSQP solve of the same problem before the trust-region solver (fronts/charge_pump/window/slsqp).
 
 | Solve | Jacobians | Trial points | Vector-corners | Simulator CPU | End |
 |---|---|---|---|---|---|
@@ -495,7 +495,7 @@ The least mismatch from the designer's sizing and the widest window with that mi
 
 The goal of at most 15 Jacobians for the minimum and 10 for its lexicographic step is missed, with 24 and 11. The first 18 Jacobians were spent while the quadratic term held the steps back, as described above, and the end of both solves is set by model bin edges. Six of the 14 sizes end held on an interior edge of their model (dn_source_l and dn_cascode_l at 1.99 um, up_source_l and up_cascode_l at 0.99 um, dn_switch_w at 3.01 um and up_switch_w at 6.99 um), because an iterate within one step of an edge keeps to its own side (section 4.2). The SLSQP solve crossed those edges and ended with dn_source_l on its 4 um bound, which is why it reached a lower mismatch at a window of 7.6 mV, and the 1.3 mV to 1.8 mV steps of a saturation row across an edge were then inside its steps. At the minimum every corner had a row within a tenth of its scale, so the Jacobians there took all 21 corners, while the first two took 5 and 15.
 
-During the first run one trial point failed to simulate, because a second evaluation started by hand wrote its decks into the same run folders (ngspice found no cells.spice). The trial point counted as a rejected step, as W4 asks, and the evaluator now takes a lock on its run folder for each batch, so a second run waits (tests/test_evaluate.py).
+During the first run one trial point failed to simulate, because a second evaluation of the same problem wrote its decks into the same run folders (ngspice found no cells.spice). The trial point counted as a rejected step, as W4 asks, and the evaluator now takes a lock on its run folder for each batch, so a second run waits (tests/test_evaluate.py).
 
 The minimum of mismatch (point 6 of front.csv) was run through the sign-off benches with `blocks/charge_pump/front_check.py fronts/charge_pump/window --points 6`, with its sizes on the 0.005 um grid and the dc bench swept over its own window. Every one of its 14 rows is met at 21 corners, as the table below gives from check.csv. The widest window (point 0) meets all 14 as well (`--points 0`), with 0.484% of window mismatch, 5.46 fC of net charge, 146.5 ps of UP overlap and 68.1 deg of phase margin at worst.
 
