@@ -28,10 +28,10 @@ def scalarised(model, weight, ceiling, f_min, f_max, x0):
         for index in range(n):
             slope = np.zeros(n)
             slope[index] = 1.0
-            parts.append(objective_rows(model, sample, index, 1.0, f_min[index] / span[index],
+            parts.append(objective_rows(model, sample, index, f_min[index] / span[index],
                                         slope, "objective", span[index]))
         for index, bound in ceiling.items():
-            parts.append(objective_rows(model, sample, index, 1.0,
+            parts.append(objective_rows(model, sample, index,
                                         bound + f_min[index] / span[index], np.zeros(n),
                                         "held", span[index]))
         parts.append(rule_rows(model, sample, transient, n))

@@ -58,12 +58,17 @@ def stack(parts, m, extra):
                 np.concatenate(columns[7]).astype(bool))
 
 
-def rule_rows(model, sample, transient, extra, shift=None):
-    """Every DC rule row and the solution rows that have joined."""
+def rule_rows(model, sample, transient, extra, shift=None, slope_e=None):
+    """Every DC rule row and the solution rows that have joined.
+
+    slope_e gives every row the same slope in the extra variables, none by
+    default.
+    """
     chosen = np.array(list(range(model.dc_rows)) + sorted(transient), dtype=int)
     base = sample.c[chosen] - (0.0 if shift is None else shift[chosen])
     count = len(chosen)
-    return (base, sample.dc[chosen], np.zeros((count, extra)),
+    jac_e = np.zeros((count, extra)) if slope_e is None else np.tile(slope_e, (count, 1))
+    return (base, sample.dc[chosen], jac_e,
             model.rule_tolerance[chosen], model.row_corner[chosen], np.zeros(count, bool),
             [("rule", int(index)) for index in chosen], np.zeros(count, bool))
 
@@ -80,11 +85,11 @@ def scenarios_of(model, sample, objective):
     return np.flatnonzero(model.scenario_corner == corner)
 
 
-def objective_rows(model, sample, objective, sense, offset, slope_e, kind, scale=1.0,
+def objective_rows(model, sample, objective, offset, slope_e, kind, scale=1.0,
                    equality=False):
-    """sense * (offset + slope_e @ e - g_k / scale) over the objective's scenarios.
+    """offset + slope_e @ e - g_k / scale >= 0 over the objective's scenarios.
 
-    With sense 1 an epigraph or quasi-normal row, offset - g_k >= 0.
+    An epigraph row, a held bound or a quasi-normal row.
     """
     places = scenarios_of(model, sample, objective)
     count = len(places)
@@ -128,9 +133,7 @@ def phase_one(model, x0, label="phase one"):
     settings = model.settings
 
     def rows(sample, transient):
-        part = list(rule_rows(model, sample, transient, 1))
-        part[2] = np.ones((len(part[0]), 1))
-        return stack([tuple(part)], model.m, 1)
+        return stack([rule_rows(model, sample, transient, 1, slope_e=np.ones(1))], model.m, 1)
 
     _, c = model.values(x0)
     s0 = max(0.0, float(-np.nanmin(c[:model.dc_rows])))
@@ -200,9 +203,9 @@ def minimise(model, objective, held, start, label=None, transient=()):
     label = label or f"minimum of {name}"
 
     def rows(sample, transient):
-        parts = [objective_rows(model, sample, objective, 1.0, 0.0, np.ones(1), "objective")]
+        parts = [objective_rows(model, sample, objective, 0.0, np.ones(1), "objective")]
         for index, bound in held.items():
-            parts.append(objective_rows(model, sample, index, 1.0, bound, np.zeros(1), "held"))
+            parts.append(objective_rows(model, sample, index, bound, np.zeros(1), "held"))
         parts.append(rule_rows(model, sample, transient, 1))
         return stack(parts, model.m, 1)
 
@@ -418,7 +421,7 @@ def nbi_point(model, weight, F, normal, f_min, f_max, start, perturb=None, trans
             raise ValueError(f"unknown perturbation {kind!r}")
 
     def rows(sample, transient):
-        parts = [objective_rows(model, sample, objective, 1.0,
+        parts = [objective_rows(model, sample, objective,
                                 base[objective] + f_min[objective] / span[objective],
                                 np.array([normal[objective]]), "line", span[objective],
                                 equality=not corners)

@@ -6,6 +6,7 @@ import time
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import sparse
 from scipy.optimize import linprog, minimize
 
 from lompar.model import children_cpu
@@ -139,28 +140,25 @@ def model_step(rows, keep, e0, B, lower, upper, extra_bounds, cost, shift=None):
     if short(result, 0.0) <= 1e-9:
         return result.x[:m], result.x[m:], multipliers(result, len(base)), False
 
-    # Least sum of violations, each row with its own slack
-    count, rows_eq = len(base), int(np.sum(equality))
+    # Least sum of violations, each row with its own slack; an equality row
+    # bounds its slack from both sides
+    count = len(base)
     unequal = np.flatnonzero(~equality)
     same = np.flatnonzero(equality)
     width = m + extra
-    objective = np.concatenate([np.zeros(width), np.ones(len(unequal)), np.ones(rows_eq)])
-    upper_rows, upper_values = [], []
-    for position, index in enumerate(unequal):
-        row = np.zeros(len(objective))
-        row[:width] = -jac[index]
-        row[width + position] = -1.0
-        upper_rows.append(row)
-        upper_values.append(base[index])
-    for position, index in enumerate(same):
-        for sign in (1.0, -1.0):
-            row = np.zeros(len(objective))
-            row[:width] = sign * jac[index]
-            row[width + len(unequal) + position] = -1.0
-            upper_rows.append(row)
-            upper_values.append(-sign * base[index])
-    least = linprog(objective, A_ub=np.array(upper_rows), b_ub=np.array(upper_values),
-                    bounds=bounds + [(0.0, None)] * (len(unequal) + rows_eq), method="highs")
+    slacks = len(unequal) + len(same)
+    objective = np.concatenate([np.zeros(width), np.ones(slacks)])
+    both = np.repeat(same, 2)
+    signs = np.tile([1.0, -1.0], len(same))
+    lines = np.vstack([-jac[unequal], signs[:, None] * jac[both]])
+    values = np.concatenate([base[unequal], -signs * base[both]])
+    columns = np.concatenate([np.arange(len(unequal)), len(unequal) + np.repeat(
+        np.arange(len(same)), 2)])
+    selector = sparse.csr_matrix((-np.ones(len(columns)), (np.arange(len(columns)), columns)),
+                                 shape=(len(columns), slacks))
+    matrix = sparse.hstack([sparse.csr_matrix(lines), selector], format="csr")
+    least = linprog(objective, A_ub=matrix, b_ub=values,
+                    bounds=bounds + [(0.0, None)] * slacks, method="highs")
     if least.status != 0:
         return np.zeros(m), np.asarray(e0, dtype=float), None, True
     slack = np.zeros(count)
@@ -214,18 +212,21 @@ def model_merit(rows, keep, d, e, cost, weight, B):
     return float(cost @ e + 0.5 * d @ B @ d + weight * np.sum(np.maximum(excess, 0.0)))
 
 
-def largest_violation(rows, e):
+def beyond_tolerance(rows, e):
+    """How far each row lies past its tolerance, nan where not simulated."""
     value = rows.values(e)
-    excess = np.where(rows.equality, np.abs(value) - rows.tol, -value - rows.tol)
+    return np.where(rows.equality, np.abs(value) - rows.tol, -value - rows.tol)
+
+
+def largest_violation(rows, e):
+    excess = beyond_tolerance(rows, e)
     excess = excess[np.isfinite(excess)]
     return float(max(0.0, np.max(excess))) if len(excess) else 0.0
 
 
 def worst_row(rows, e):
-    value = rows.values(e)
-    excess = np.where(rows.equality, np.abs(value) - rows.tol, -value - rows.tol)
-    excess = np.where(np.isfinite(excess), excess, -np.inf)
-    return int(np.argmax(excess))
+    excess = beyond_tolerance(rows, e)
+    return int(np.argmax(np.where(np.isfinite(excess), excess, -np.inf)))
 
 
 # ============================================================================
@@ -447,9 +448,9 @@ def solve(model, program, start):
                          - model_merit(rows, keep, d, e_new, cost, weight, B))
 
             # A step that mends a row but predicts no decrease raises the weight
-            while predicted <= 0 and weight < 1e6 and \
-                    model_merit(rows, keep, d, e_new, 0 * cost, 1.0, 0 * B) < \
-                    model_merit(rows, keep, np.zeros(m), e, 0 * cost, 1.0, 0 * B):
+            mends = (model_merit(rows, keep, d, e_new, 0 * cost, 1.0, 0 * B)
+                     < model_merit(rows, keep, np.zeros(m), e, 0 * cost, 1.0, 0 * B))
+            while predicted <= 0 and weight < 1e6 and mends:
                 weight *= 10.0
                 predicted = (model_merit(rows, keep, np.zeros(m), e, cost, weight, B)
                              - model_merit(rows, keep, d, e_new, cost, weight, B))
@@ -508,7 +509,7 @@ def solve(model, program, start):
                 return finish(True, "")
             if result.trials >= settings.trials:
                 return finish(False, f"trial point limit of {settings.trials} reached",
-                              shortfall(rows, e) > 0)
+                              short > 0)
 
             # Trial point at every corner
             accepted, trial = trial_point(model, program, transient, rows, keep, x, e, d, e_new,
