@@ -11,7 +11,7 @@ export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all front front-window front-check rules netlists layout coupling signoff test test-nbi study branches crossings \
-        noise mc plots pelgrom area bench-evaluate clean
+        noise mc offset-mc plots pelgrom area bench-evaluate startup clean
 
 all: front
 
@@ -83,6 +83,11 @@ test-nbi: $(VENV)/.installed
 signoff: netlists layout
 	signoff run signoff/charge_pump.toml
 
+# Both pumps off from a supply ramp of 1 us and of 100 us, with OUT held at
+# 0.9 V and with an empty 1 nF loop filter, judged on DUM against OUT
+startup: netlists
+	$(PYTHON) benches/startup.py tt ss_1v62_m40
+
 study: netlists layout
 	$(PYTHON) benches/stage_study.py tt sf_1v98_m40 sf_1v98_125
 
@@ -115,6 +120,11 @@ bench-evaluate: $(VENV)/.installed
 # tt, and the corner where the 40-sample mismatch_mc row is worst
 mc: netlists
 	$(PYTHON) benches/mc.py tt sf_1v62_m40
+
+# The OTA's offset estimate at 0.45 V and 0.9 V against 200 samples of the
+# ota bench at tt
+offset-mc: netlists
+	$(PYTHON) benches/offset_mc.py --corner tt --samples 200
 
 # tt, and the corner where mismatch_window is worst
 plots: netlists

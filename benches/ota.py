@@ -30,6 +30,9 @@ def control():
                 f"alterparam upon={upon}",
                 f"alterparam dnon={dnon}",
                 "reset",
+                "op",
+                "let offset_mv = 1e3 * (v(dum) - v(out))",
+                "print offset_mv",
                 "ac dec 40 1k 10g",
                 "let loop = -v(dum) / v(inn)",
                 "let loop_db = db(loop)",
@@ -66,7 +69,8 @@ def body():
     ]
 
 
-FIGURES = ["phase_margin_deg"] * len(OUTPUTS) * len(STATES)
+# The follower's DC error and its phase margin at each output and state
+FIGURES = ["offset_mv", "phase_margin_deg"] * len(OUTPUTS) * len(STATES)
 
 
 def deck():

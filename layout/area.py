@@ -82,12 +82,15 @@ def read(path=FIT):
 # ============================================================================
 
 # An lvt row is drawn as its standard kind with an lvtn or hvtp layer around
-# it, whose enclosure falls inside a part's overhead.
+# it, whose enclosure falls inside a part's overhead. The thick-oxide hold
+# gate is taken as a pfet_01v8 row, because only its outline against the
+# capacitors is used.
 ROW_KIND = {
     "nfet_01v8":     "nfet_01v8",
     "nfet_01v8_lvt": "nfet_01v8",
     "pfet_01v8":     "pfet_01v8",
     "pfet_01v8_lvt": "pfet_01v8",
+    "pfet_g5v0d10v5": "pfet_01v8",
 }
 
 
@@ -238,9 +241,11 @@ OTA = (
     (1, "ota", "replica_ab_n",      1),
     (1, "ota", "replica_n",         1),
     (1, "ota", "tail_p",            1),
-    (4, "ota", "pair_p",            1),     # MIP1 to MIP4
+    (2, "ota", "pair_p",            1),     # MIP1, MIP2
+    (1, "ota", "steer_p",           1),     # MIP3
     (1, "ota", "tail_n",            1),
-    (4, "ota", "pair_n",            1),     # MIN1 to MIN4
+    (2, "ota", "pair_n",            1),     # MIN1, MIN2
+    (1, "ota", "steer_n",           1),     # MIN3
     (2, "ota", "top",               1),     # MS1, MS2
     (2, "ota", "top_cascode",       1),     # MS3, MS4
     (1, "ota", "copy_n",            1),
@@ -251,9 +256,15 @@ OTA = (
     (1, "ota", "ab_p",              1),
     (1, "ota", "out_p",             1),
     (1, "ota", "out_n",             1),
-    (1, "ota", "hold",              1),     # MD
 )
-MILLER = 2              # CC1, CC2
+
+# The lower capacitor's via3 contacts lie in a strip beside the upper one:
+# 0.08 um from capm2, a 0.32 um contact and 0.08 um of capm around it
+# (Magic's sky130A rules for via3 and capm).
+VIA3_STRIP = 0.48
+# The hold gate's poly and diffusion edges lie this far outside the lower
+# capacitor on every side, so no capm edge straddles them (capm.10).
+HOLD_PAST = 0.25
 
 DEVICES = {"bias": BIAS, "driver": DRIVER, "ota": OTA}
 
@@ -279,19 +290,37 @@ def resistor_area(fit, sizes, name):
     return table["width"] * (entry["l"] + table["over_length"])
 
 
-def capacitor_area(fit, sizes):
-    """The two Miller capacitors side by side on one met3 plate.
+def capacitor(fit, sizes, name):
+    entry = group(sizes, "ota", name, ("device", "w", "l"))
+    key = ("capacitor", "cap_mim_m3_1")
+    if entry["device"] not in ("cap_mim_m3_1", "cap_mim_m3_2"):
+        raise AreaError(f"[ota.{name}] device {entry['device']!r} has no capacitor model")
+    return entry, fit[key]
 
-    They share the bottom plate (OUT), so they stand capm.2a apart inside
-    one capm.3 enclosure.
+
+def stack_area(fit, sizes):
+    """The stacked Miller capacitors with the hold gate under them.
+
+    cap_mim_m3_2 lies over cap_mim_m3_1, whose plate also holds the strip
+    of via3 contacts, and met3 encloses the lower plate. The hold gate must
+    reach HOLD_PAST beyond the lower plate on every side, its length along
+    the capacitors' l.
     """
-    entry = group(sizes, "ota", "miller", ("device", "w", "l"))
-    key = ("capacitor", entry["device"])
-    if key not in fit:
-        raise AreaError(f"[ota.miller] device {entry['device']!r} has no capacitor model")
-    table = fit[key]
-    width = MILLER * entry["w"] + (MILLER - 1) * table["space"] + 2 * table["enclose"]
-    return width * (entry["l"] + 2 * table["enclose"])
+    lower, table = capacitor(fit, sizes, "miller_lower")
+    upper, _ = capacitor(fit, sizes, "miller_upper")
+    if lower["w"] < upper["w"] + VIA3_STRIP - 1e-9 or lower["l"] < upper["l"] - 1e-9:
+        raise AreaError(f"[ota.miller_upper] {upper['w']:g} x {upper['l']:g} um leaves no "
+                        f"via3 strip of {VIA3_STRIP:g} um on [ota.miller_lower] "
+                        f"{lower['w']:g} x {lower['l']:g} um")
+    hold = transistor(sizes, "ota", "hold")
+    if hold["fingers"] != 1 or hold["w"] < lower["w"] + 2 * HOLD_PAST - 1e-9 \
+            or hold["l"] < lower["l"] + 2 * HOLD_PAST - 1e-9:
+        raise AreaError(f"[ota.hold] must be one gate reaching {HOLD_PAST:g} um past "
+                        f"[ota.miller_lower] on every side (capm.10)")
+    across, along = row(fit, hold, "cascode", 1)
+    width = max(along, lower["w"] + 2 * table["enclose"])
+    height = max(across, lower["l"] + 2 * table["enclose"])
+    return width * height
 
 
 # ============================================================================
@@ -301,9 +330,9 @@ def capacitor_area(fit, sizes):
 def parts(sizes, fit=None):
     """Area in um2 of every part of the core.
 
-    The MIM capacitors lie between met3 and met4, over the OTA's devices and
-    their met1 and met2 wiring, so the OTA takes whichever is larger, its
-    devices or the capacitors with their own spacing and enclosure.
+    No MIM capacitor may lie over an edge of diffusion, poly, tap, well, li
+    or met1 (capm.10), so the OTA's devices lie beside the capacitor stack
+    and only the hold gate under it.
     """
     fit = fit or read()
     bias = sum(resistor_area(fit, sizes, name) for name in BIAS_RESISTORS)
@@ -314,7 +343,7 @@ def parts(sizes, fit=None):
         "up_stage": stage_area(fit, sizes, "up_stage"),
         "bias":     BIAS_OVERHEAD * bias,
         "driver":   DRIVER_OVERHEAD * rows_area(fit, sizes, DRIVER),
-        "ota":      max(devices, capacitor_area(fit, sizes)),
+        "ota":      devices + stack_area(fit, sizes),
     }
 
 

@@ -65,7 +65,7 @@ def front_settings(args, problem):
     if unknown:
         raise ProblemError(f"the problem's settings name {unknown[0]!r}, which is no setting")
     for name in ("k", "starts", "seed", "jacobians", "trials"):
-        value = getattr(args, name)
+        value = getattr(args, name, None)
         if value is not None:
             chosen[name] = value
     if args.all_corners:
@@ -202,6 +202,66 @@ def run_front(args):
     return 0 if good and all(item.passed for item in checks) else 1
 
 
+def run_minimum(args):
+    """The individual minimum of one objective, with the rows that stop it."""
+    problem = load_problem(args.case, **({"front": args.front} if args.front else {}))
+    names = [item.name for item in problem.objectives]
+    if args.objective not in names:
+        raise ProblemError(f"the problem has no objective {args.objective!r}; "
+                           f"known: {', '.join(names)}")
+    objective = names.index(args.objective)
+    settings = front_settings(args, problem)
+    out = Path(args.out) if args.out else (ROOT / "fronts" / Path(args.case).name
+                                           / (args.front or args.objective))
+    out.mkdir(parents=True, exist_ok=True)
+    model = nbi.Model(problem, settings)
+    checkpoint = front.Checkpoint(out / "checkpoint.json", problem)
+    if args.resume and checkpoint.path.exists():
+        checkpoint.read()
+        model.checkpoints = dict(checkpoint.solves)
+    elif not args.resume:
+        for stale in ("minimum.csv", "active.csv", "active.txt", "log.txt", "checkpoint.json"):
+            (out / stale).unlink(missing_ok=True)
+
+    def journal(text):
+        with (out / "log.txt").open("a") as handle:
+            handle.write(text + "\n")
+        print(text, flush=True)
+
+    model.journal = journal
+    model.saved = checkpoint.solve
+    journal(f"run of {problem.title}, minimum of {args.objective}: {settings}")
+    point = nbi.individual_minimum(model, objective)
+    point.index = 0
+    front.write(out / "minimum.csv", problem, model, [point])
+    found = sensitivity.minimum_activities(model, point, objective)
+    unit = problem.objectives[objective].unit
+    lines = [f"{'row or bound':<52}{'state':<13}{'value':>12}  {'unit':<5}"
+             f"{'d ' + args.objective + ' per unit relaxed':>28}"]
+    with (out / "active.csv").open("w") as handle:
+        handle.write(f"name,kind,state,value,unit,multiplier,change_{unit}_per_unit\n")
+        for item in sorted(found, key=lambda item: item.sensitivity[objective]):
+            scale = (model.rules[item.index].scale if item.kind == "rule"
+                     else problem.spans(point.x)[item.index])
+            value = item.value * scale
+            change = item.sensitivity[objective]
+            handle.write(f"{item.name},{item.kind},{item.state},{value:.6g},{item.unit},"
+                         f"{item.multiplier:.6g},{change:.6g}\n")
+            lines.append(f"{item.name:<52}{item.state:<13}{value:>12.4g}  {item.unit:<5}"
+                         f"{change:>24.4g} {unit}")
+    (out / "active.txt").write_text("\n".join(lines) + "\n")
+    best = model.own(point.g)[objective]
+    journal(f"{point.status}: {args.objective} {best:.6g} {unit} after {point.jacobians} "
+            f"Jacobians, {point.trials} trial points and {point.vectors} vector-corners; "
+            f"{point.message}")
+    writer = getattr(problem, "write_sizing", None)
+    if writer is not None and point.x is not None:
+        writer(problem.unscale(point.x), out / "minimum.toml",
+               f"the minimum of {args.objective} in {out.name}/minimum.csv")
+    print("\n".join(lines))
+    return 0 if point.status in ("pareto", "weak") else 1
+
+
 def known_difference(model, result, activities, known):
     """Largest relative difference of an active row's sensitivity from the case's."""
     ranges = model.own(result.f_max) - model.own(result.f_min)
@@ -311,6 +371,19 @@ def main(argv=None):
                          help="form every Jacobian at every corner, not the near ones")
     command.add_argument("--resume", action="store_true",
                          help="keep the points already in front.csv")
+    command = commands.add_parser("minimum", help="individual minimum of one objective")
+    command.add_argument("case", help="block folder with problem.py, or a case file")
+    command.add_argument("--front", help="which problem of a block")
+    command.add_argument("--objective", required=True, help="the objective to minimise")
+    command.add_argument("--out", help="folder for minimum.csv and active.txt")
+    command.add_argument("--starts", type=int, help="starts (the problem's, or 8)")
+    command.add_argument("--seed", type=int)
+    command.add_argument("--jacobians", type=int, help="Jacobians a solve (30)")
+    command.add_argument("--trials", type=int, help="trial points a solve (60)")
+    command.add_argument("--all-corners", action="store_true",
+                         help="every Jacobian at every corner")
+    command.add_argument("--resume", action="store_true",
+                         help="go on from checkpoint.json")
     command = commands.add_parser("rules", help="worst margin of every rule of a sizing")
     command.add_argument("case", help="block folder with problem.py")
     command.add_argument("--sizing", help="sizing file, the block's own by default")
@@ -320,6 +393,8 @@ def main(argv=None):
     try:
         if args.command == "rules":
             return run_rules(args)
+        if args.command == "minimum":
+            return run_minimum(args)
         return run_front(args)
     except (analytic.CaseError, ProblemError, EvaluationError, SizingError, PelgromError,
             nbi.FrontError) as error:

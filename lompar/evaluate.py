@@ -133,7 +133,16 @@ def model_bins(device, kit_root=None):
     The kit's subcircuit of each device holds one .model statement a bin,
     with limits in metres.
     """
+    name = THICK_OXIDE.get(device)
+    if name is not None:
+        return read_bins(kit(kit_root).parents[1] / "libs.ref" / "sky130_fd_pr" / "spice" / name,
+                         device)
     return read_bins(kit(kit_root) / "continuous" / "models_fet.spice", device)
+
+
+# The thick-oxide devices are not in the continuous models, and their bins
+# are the same at every corner.
+THICK_OXIDE = {"pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5__tt.pm3.spice"}
 
 
 @functools.lru_cache(maxsize=None)

@@ -295,7 +295,7 @@ def individual_minimum(model, objective):
     messages = [f"{len(solves)} of {len(solves) + len(reasons)} starts feasible"] + reasons
     chosen, status = None, "weak"
     for label, result in ranked:
-        state, transient = result.state, result.transient
+        state, transient, last = result.state, result.transient, result
         held = {objective: hold_bound(model, best_value)}
         failed = None
         for other in lexicographic_order(objective, model.n):
@@ -309,15 +309,15 @@ def individual_minimum(model, objective):
                 failed = (f"lexicographic step on {model.problem.objectives[other].name} "
                           f"from {label} failed ({step.message})")
                 break
-            state, transient = step.state, step.transient
+            state, transient, last = step.state, step.transient, step
             held[other] = hold_bound(model, step.e[0])
         if failed is None:
-            chosen, status = (state, transient), "pareto"
+            chosen, status = (state, transient, last, result), "pareto"
             break
         messages.append(failed)
     if chosen is None:
         label, result = ranked[0]
-        chosen = (result.state, result.transient)
+        chosen = (result.state, result.transient, result, result)
         messages.append("the lexicographic step failed from every feasible start, so this "
                         "minimum is weak and f_max may be wrong")
 
@@ -330,6 +330,8 @@ def individual_minimum(model, objective):
                   worst(g), total["jacobians"], total["trials"], total["vectors"])
     point.extra["state"] = chosen[0]
     point.extra["transient"] = set(chosen[1] or ())
+    point.extra["solve"] = chosen[2]
+    point.extra["own_solve"] = chosen[3]
     return point
 
 
@@ -516,6 +518,9 @@ def compute(problem, settings=None, done=None, record=None, model=None, analyse=
     front known so far.
     """
     settings = settings or Settings()
+    if len(problem.objectives) < 2:
+        raise FrontError(f"a front needs at least two objectives, got "
+                         f"{len(problem.objectives)}; `lompar minimum` solves one")
     model = model or Model(problem, settings)
     names = [item.name for item in problem.objectives]
     vectors = weights(model.n, settings.k)

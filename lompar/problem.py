@@ -105,7 +105,8 @@ class Problem:
             raise ProblemError(f"pieces {self.pieces!r} is not a whole number of at least 1")
         if not (math.isfinite(self.step) and 0 < self.step < 0.5):
             raise ProblemError(f"difference step {self.step} is not between 0 and 0.5")
-        if len(self.objectives) < 2:
+        # A problem solved only for its least value (single) may have one
+        if len(self.objectives) < (1 if getattr(self, "single", False) else 2):
             raise ProblemError("a front needs at least two objectives, "
                                f"got {len(self.objectives)}")
         for item in self.parameters:

@@ -6,6 +6,8 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
+import copy
+
 import numpy as np
 from scipy.optimize import lsq_linear
 
@@ -411,3 +413,63 @@ def write_tables(out, problem, front, activities, checks):
         writer.writerow(CHECK_FIELDS)
         for item in sorted(checks, key=lambda item: item.point):
             writer.writerow(check_row(item))
+
+
+# ============================================================================
+# Individual minimum of one objective
+# ============================================================================
+
+def minimum_activities(model, point, objective=0):
+    """Rules and bounds that hold an individual minimum, with what each costs.
+
+    The sensitivity is the objective's change, in its own unit and sense,
+    for one unit of the rule or bound relaxed, from the multiplier of the
+    last model solve of the objective itself, before any lexicographic
+    step. A negative figure is what relaxing the row would save.
+    """
+    settings = model.settings
+    problem = model.problem
+    own = point.extra.get("own_solve", point.extra.get("solve"))
+    if own is None or own.x is None:
+        raise FrontError(f"point {point.index}: the minimum left no solve")
+    point = copy.copy(point)
+    point.x = own.x
+    point.extra = {**point.extra, "solve": own}
+    rule_values, lower_values, upper_values, values_at = multipliers(model, point)
+    spans = problem.spans(point.x)
+    candidates = []
+    for index, value in values_at.items():
+        rule = model.rules[index]
+        candidates.append((rule.name, "rule", index, rule.unit, value,
+                           model.rule_tolerance[index], rule_values[index], rule.scale))
+    held = point.extra["solve"].edges or {}
+    for index, parameter in enumerate(problem.parameters):
+        for kind, value, multiplier in (("lower", point.x[index], lower_values[index]),
+                                        ("upper", 1.0 - point.x[index], upper_values[index])):
+            if abs(value) <= settings.tolerance:
+                candidates.append((f"{kind}_bound({parameter.name})", kind, index,
+                                   parameter.unit, value, settings.tolerance, multiplier,
+                                   spans[index]))
+        if index in held:
+            side, edge, bound = held[index]
+            value = point.x[index] - bound if side == "lower" else bound - point.x[index]
+            multiplier = lower_values[index] if side == "lower" else upper_values[index]
+            if abs(value) <= settings.tolerance:
+                candidates.append((f"edge_{side}({parameter.name} at {edge:g} "
+                                   f"{parameter.unit})".replace(" )", ")"), f"edge_{side}",
+                                   index, parameter.unit, value, settings.tolerance,
+                                   multiplier, spans[index]))
+
+    scale = model.objective_scale[objective]
+    found = []
+    kinds = states([item[4] for item in candidates], [item[5] for item in candidates],
+                   [item[6] for item in candidates])
+    for state, (name, kind, index, unit, value, tolerance, multiplier, per_unit) in zip(
+            kinds, candidates):
+        if state is None:
+            continue
+        change = np.zeros(model.n)
+        change[objective] = -model.sign[objective] * scale * multiplier / per_unit
+        found.append(Activity(point.index, name, kind, index, unit, float(value), tolerance,
+                              float(multiplier), state, -float(multiplier), change))
+    return found

@@ -12,6 +12,9 @@ from lompar.problem import EvaluationError
 # Transistor kinds of the kit, whose least sizes and bin edges come from
 # its binned models
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
+# Thick-oxide kinds, used only as capacitors, so they have no mismatch
+# coefficients
+THICK = ("pfet_g5v0d10v5",)
 
 # Least body length of each poly resistor, um, whose width the name fixes
 RESISTORS = {
@@ -21,6 +24,7 @@ RESISTORS = {
 # Least side of each capacitor, um
 CAPACITORS = {
     "cap_mim_m3_1": 2.0,
+    "cap_mim_m3_2": 2.0,
 }
 GRID = 0.005        # um
 EDGE_GUARD = 0.005  # um either side of an interior bin edge
@@ -74,9 +78,9 @@ def check_group(where, entry):
     for key in ("device", "w", "l", "fingers"):
         if key not in entry:
             raise SizingError(f"{where}: {key} is missing")
-    if entry["device"] not in DEVICES:
+    if entry["device"] not in DEVICES + THICK:
         raise SizingError(f"{where}: device {entry['device']!r} is not one of "
-                          f"{', '.join(DEVICES + tuple(RESISTORS) + tuple(CAPACITORS))}")
+                          f"{', '.join(DEVICES + THICK + tuple(RESISTORS) + tuple(CAPACITORS))}")
     device = entry["device"]
     try:
         lengths, widths = evaluate.interior_bins(device)

@@ -43,6 +43,19 @@ def changed(sizes, part, name, **values):
     return sizes
 
 
+# A capacitor grown alone leaves the hold gate short of it, which is
+# refused, so any group of the stack grows with the other two.
+STACK = ("miller_lower", "miller_upper", "hold")
+
+
+def grown(sizes, part, name, key, factor):
+    names = STACK if part == "ota" and name in STACK else (name,)
+    sizes = copy.deepcopy(sizes)
+    for each in names:
+        sizes[part][each][key] *= factor
+    return sizes
+
+
 # ============================================================================
 # Output stages against the generator
 # ============================================================================
@@ -155,21 +168,83 @@ def test_driver_by_hand(fit):
     assert area.parts(SIZES, fit)["driver"] == pytest.approx(224.7, rel=0.02)
 
 
-# Two 29 um capacitors capm.2a (0.84 um) apart inside capm.3 (0.14 um):
-# (2 x 29 + 0.84 + 0.28) x (29 + 0.28) = 1731.0 um2.
-def test_capacitors_by_hand(fit):
-    assert area.capacitor_area(fit, SIZES) == pytest.approx(1731.0, rel=0.02)
+# ============================================================================
+# Capacitor stack
+# ============================================================================
+
+# The hold gate is one pfet_01v8 cascode finger, 1.0 x 19.5 + 0.28 + 0.54 =
+# 20.32 um along l and 45 + 0.645 = 45.645 um along w. The lower plate in
+# its capm.3 enclosure (0.14 um) is 44.5 + 0.28 = 44.78 um by 19 + 0.28 =
+# 19.28 um, so the gate sets both sides: 45.645 x 20.32 = 927.5 um2.
+def test_stack_by_hand(fit):
+    hold = SIZES["ota"]["hold"]
+    lower = SIZES["ota"]["miller_lower"]
+    assert (hold["w"], hold["l"], lower["w"], lower["l"]) == (45.0, 19.5, 44.5, 19.0)
+    assert area.stack_area(fit, SIZES) == pytest.approx(45.645 * 20.32, rel=1e-9)
 
 
-def test_ota_takes_larger_of_devices_and_capacitors(fit):
+# While the gate reaches 0.25 um past the plate, its row is always larger
+# than the plate's 0.14 um enclosure, so the gate alone sets the footprint.
+def test_stack_follows_hold_gate(fit):
+    assert fit[("capacitor", "cap_mim_m3_1")]["enclose"] == 0.14
+    sizes = changed(SIZES, "ota", "hold", w=60.0, l=30.0)
+    assert area.stack_area(fit, sizes) == pytest.approx(60.645 * 30.82, rel=1e-9)
+
+
+# Upper plate sizes against the committed 44.5 x 19 um lower plate
+@pytest.mark.parametrize("values, met", [
+    ({"w": 44.021}, False),
+    ({"w": 44.02}, True),
+    ({"l": 19.001}, False),
+    ({"l": 19.0}, True),
+])
+def test_via3_strip_edge(fit, values, met):
+    sizes = changed(SIZES, "ota", "miller_upper", **values)
+    if met:
+        assert area.stack_area(fit, sizes) > 0
+    else:
+        with pytest.raises(area.AreaError, match=r"\[ota.miller_upper\] .* no via3 strip "
+                                                  r"of 0.48 um"):
+            area.stack_area(fit, sizes)
+
+
+# Hold gate sizes against the committed 44.5 x 19 um lower plate. A gate
+# 1 nm short reaches 0.25 um past the plate on one side only.
+@pytest.mark.parametrize("values, met", [
+    ({"w": 44.999}, False),
+    ({"w": 45.0}, True),
+    ({"l": 19.499}, False),
+    ({"l": 19.5}, True),
+    ({"w": 22.5, "fingers": 2}, False),
+])
+def test_hold_reach_edge(fit, values, met):
+    sizes = changed(SIZES, "ota", "hold", **values)
+    if met:
+        assert area.stack_area(fit, sizes) > 0
+    else:
+        with pytest.raises(area.AreaError, match=r"\[ota.hold\] must be one gate reaching "
+                                                  r"0.25 um past"):
+            area.stack_area(fit, sizes)
+
+
+@pytest.mark.parametrize("name", STACK)
+def test_stack_group_missing(fit, name):
+    sizes = copy.deepcopy(SIZES)
+    del sizes["ota"][name]
+    with pytest.raises(area.AreaError, match=rf"sizes have no group \[ota.{name}\]"):
+        area.parts(sizes, fit)
+
+
+def test_ota_is_devices_beside_stack(fit):
     devices = area.OTA_OVERHEAD * area.rows_area(fit, SIZES, area.OTA)
-    assert area.parts(SIZES, fit)["ota"] == pytest.approx(devices)
-    assert devices > area.capacitor_area(fit, SIZES)
+    stack = area.stack_area(fit, SIZES)
+    assert area.parts(SIZES, fit)["ota"] == pytest.approx(devices + stack, rel=1e-12)
+    assert not any(name in STACK for _, _, name, _ in area.OTA)
 
-    large = changed(SIZES, "ota", "miller", w=60.0, l=60.0)
-    capacitors = area.capacitor_area(fit, large)
-    assert capacitors > devices
-    assert area.parts(large, fit)["ota"] == pytest.approx(capacitors)
+    larger = grown(SIZES, "ota", "hold", "w", 1.5)
+    added = area.stack_area(fit, larger) - stack
+    assert added > 0
+    assert area.parts(larger, fit)["ota"] == pytest.approx(devices + stack + added, rel=1e-12)
 
 
 def test_total_is_sum_of_parts(fit):
@@ -226,7 +301,9 @@ def test_device_counts_follow_netlist(part):
         for name in area.BIAS_RESISTORS:
             expected[("bias", name, None)] += 1
     if part == "ota":
-        expected[("ota", "miller", None)] += area.MILLER
+        expected[("ota", "miller_lower", None)] += 1
+        expected[("ota", "miller_upper", None)] += 1
+        expected[("ota", "hold", 1)] += 1
     assert netlist_devices(sizes, part) == expected
 
 
@@ -236,14 +313,13 @@ def test_device_counts_follow_netlist(part):
 
 GROWN = [("dn_stage", "source"), ("dn_stage", "cascode"), ("up_stage", "source"),
          ("up_stage", "cascode"), ("driver", "out_p"), ("ota", "pair_p"), ("ota", "top"),
-         ("ota", "hold")]
+         ("ota", "steer_p"), ("ota", "steer_n"), ("ota", "hold"), ("ota", "miller_lower")]
 
 
 @pytest.mark.parametrize("key", ["w", "l"])
 @pytest.mark.parametrize("part, name", GROWN)
 def test_area_grows(fit, part, name, key):
-    value = float(SIZES[part][name][key])
-    larger = changed(SIZES, part, name, **{key: value * 1.137})
+    larger = grown(SIZES, part, name, key, 1.137)
     assert area.total(larger, fit) > area.total(SIZES, fit)
 
 
@@ -259,7 +335,7 @@ def test_area_never_shrinks(fit, key):
     for part, groups in SIZES.items():
         for name, entry in groups.items():
             if key in entry:
-                larger = changed(SIZES, part, name, **{key: entry[key] * 1.1})
+                larger = grown(SIZES, part, name, key, 1.1)
                 assert area.total(larger, fit) >= base, f"[{part}.{name}] {key}"
 
 
@@ -325,6 +401,9 @@ def test_missing_part_refused(fit):
     ("driver", "gate_n", {"fingers": 1.5}, r"\[driver.gate_n\] fingers = 1.5"),
     ("bias", "rp", {"device": "nokit_res"}, r"\[bias.rp\] device 'nokit_res'"),
     ("ota", "copy_n", {"device": "nokit_fet"}, r"\[ota.copy_n\] device 'nokit_fet'"),
+    ("ota", "miller_upper", {"device": "nokit"}, r"\[ota.miller_upper\] device 'nokit' has "
+                                                 r"no capacitor model"),
+    ("ota", "hold", {"device": "nokit"}, r"\[ota.hold\] device 'nokit' has no row model"),
     ("up_stage", "cascode", {"fingers": 21}, r"\[up_stage.cascode\] 21 fingers"),
 ])
 def test_bad_group_refused(fit, part, name, values, words):
@@ -334,8 +413,8 @@ def test_bad_group_refused(fit, part, name, values, words):
 
 def test_missing_size_refused(fit):
     sizes = copy.deepcopy(SIZES)
-    del sizes["ota"]["miller"]["l"]
-    with pytest.raises(area.AreaError, match=r"\[ota.miller\] has no l"):
+    del sizes["ota"]["miller_lower"]["l"]
+    with pytest.raises(area.AreaError, match=r"\[ota.miller_lower\] has no l"):
         area.parts(sizes, fit)
 
 

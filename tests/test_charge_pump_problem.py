@@ -142,12 +142,18 @@ def test_random_mismatch_hand_calculation():
     assert PROBLEM.mismatch_sigma(values, sizes) == pytest.approx(math.sqrt(expected), rel=1e-9)
 
 
-def offset_row(scale):
-    """The offset row with the input pairs' gm scaled."""
+# Window ends with UP on, the PMOS pair working at LOW and the NMOS pair at HIGH
+LOW = index("up", "lo")
+HIGH = index("up", "hi")
+
+
+def offset_row(scale, point=LOW):
+    """The offset row at one point with the input pairs' gm scaled there."""
     values = figures()
-    for name in ("min1", "mip1"):
-        values[f"offset_{name}_gm[{QUIET}]"] *= scale
-    return row(values, "ota_offset(ota)")
+    for label in module.INPUT_DEVICES:
+        values[f"{label}_gm[{point}]"] *= scale
+    state, place = dc.SWEEP[point]
+    return row(values, f"ota_offset(ota:{place}:{state})")
 
 
 def test_offset_edge():
@@ -158,6 +164,18 @@ def test_offset_edge():
     assert offset_row(low * (1 - 1e-4)) < 0 <= offset_row(high * (1 + 1e-4))
 
 
+def test_offset_rows_read_their_own_point():
+    values = figures()
+    for label in module.INPUT_DEVICES:
+        values[f"{label}_gm[{LOW}]"] *= 0.1
+    names = [f"ota_offset(ota:{place}:{state})" for place in module.POINTS
+             for state in module.PUMP_STATES]
+    rows = {name: row(values, name) for name in names}
+    assert rows.pop("ota_offset(ota:lo:up)") < 0
+    reference = row(figures(), "ota_offset(ota:lo:up)")
+    assert list(rows.values()) == pytest.approx([reference] * 5, rel=1e-12)
+
+
 def test_offset_hand_calculation():
     # Only MIN1 and MIN2 carry current, 10 uA at gm/I = 20 /V, so the
     # input-referred sigma is sqrt(2) sigma_VT of one device with its
@@ -165,24 +183,55 @@ def test_offset_hand_calculation():
     values = figures()
     for device in module.OFFSET_DEVICES:
         if device.label not in ("offset_min1", "offset_min2"):
-            values[f"{device.label}_id[{QUIET}]"] = 0.0
-            values[f"{device.label}_gm[{QUIET}]"] = 0.0
-    values[f"offset_mip1_gm[{QUIET}]"] = 0.0
+            values[f"{device.label}_id[{HIGH}]"] = 0.0
+            values[f"{device.label}_gm[{HIGH}]"] = 0.0
     coefficients = PROBLEM.table["nfet_01v8_lvt"]
     area = 10.0 * 3.0 * 3
     vt = coefficients.a_vt_mv_um * 1e-3 / math.sqrt(area)
     beta = coefficients.a_beta_pct_um * 1e-2 / math.sqrt(area) / 20
     expected = math.sqrt(2) * math.sqrt(vt ** 2 + beta ** 2)
-    assert PROBLEM.offset_sigma(values, PROBLEM.sized(PROBLEM.start)) == \
+    assert PROBLEM.offset_sigma(values, PROBLEM.sized(PROBLEM.start), HIGH) == \
         pytest.approx(expected, rel=1e-9)
+
+
+def test_offset_idle_pair_adds_nothing():
+    # The NMOS pair is idle at the low end. The rest carry 10 uA at
+    # gm/I = 20 /V: MIP1 and MIP2 of 6 fingers of 10 um x 3 um (180 um2),
+    # MS1 and MS2 of 8 fingers of 10 um x 4.01 um (320.8 um2), MS7 and MS8
+    # of one finger of 6 um x 6 um (36 um2).
+    values = figures()
+    for label in ("offset_min1", "offset_min2"):
+        values[f"{label}_id[{LOW}]"] = 0.0
+        values[f"{label}_gm[{LOW}]"] = 0.0
+    sizes = PROBLEM.sized(PROBLEM.start)
+    assert [sizes["ota"][name]["w"] * sizes["ota"][name]["l"] * sizes["ota"][name]["fingers"]
+            for name in ("pair_p", "top", "bottom")] == pytest.approx([180.0, 320.8, 36.0])
+    expected = 0.0
+    for device, area in (("pfet_01v8_lvt", 180.0), ("pfet_01v8_lvt", 180.0),
+                         ("pfet_01v8", 320.8), ("pfet_01v8", 320.8),
+                         ("nfet_01v8", 36.0), ("nfet_01v8", 36.0)):
+        coefficients = PROBLEM.table[device]
+        vt = coefficients.a_vt_mv_um * 1e-3 / math.sqrt(area)
+        beta = coefficients.a_beta_pct_um * 1e-2 / math.sqrt(area) / 20
+        expected += vt ** 2 + beta ** 2
+
+    terms = PROBLEM.offset_terms(values, sizes, LOW)
+    assert terms["offset_min1"] == terms["offset_min2"] == 0.0
+    assert sorted(terms) == sorted(device.label for device in module.OFFSET_DEVICES)
+    assert PROBLEM.offset_sigma(values, sizes, LOW) == pytest.approx(math.sqrt(expected),
+                                                                     rel=1e-9)
 
 
 def test_offset_refuses_no_transconductance():
     values = figures()
-    for name in ("min1", "mip1"):
-        values[f"offset_{name}_gm[{QUIET}]"] = 0.0
-    with pytest.raises(EvaluationError, match="no transconductance"):
-        PROBLEM.offset_sigma(values, PROBLEM.sized(PROBLEM.start))
+    point = index("dn", "centre")
+    for label in module.INPUT_DEVICES:
+        values[f"{label}_gm[{point}]"] = 0.0
+    message = f"input pairs carry no transconductance at sweep point {point}$"
+    with pytest.raises(EvaluationError, match=message):
+        PROBLEM.offset_sigma(values, PROBLEM.sized(PROBLEM.start), point)
+    with pytest.raises(EvaluationError, match=message):
+        PROBLEM.corner_rows(values, PROBLEM.start)
 
 
 @pytest.mark.parametrize("total, met", [(5000.001, False), (4999.999, True)])
@@ -248,7 +297,8 @@ def test_start_is_the_designer_sizing():
 def test_parametric_cells_share_mirror_sizes():
     cells = PROBLEM.cells(None)
     assert cells.count("W={dn_source_w} L={dn_source_l}") == 5 + 1 + 5 + 1
-    assert "L={rn_l}" in cells and "L={hold_l}" in cells
+    assert "L={rn_l}" in cells
+    assert cells.count("W={pair_p_w} L=3 m=6") == 2 and "L={hold_l}" not in cells
 
 
 def test_edges_flag_a_length_on_a_bin_edge():
@@ -355,3 +405,37 @@ def test_missing_solution_figure_is_refused():
     del pulses["q_net_fc"]
     with pytest.raises(KeyError):
         PROBLEM.solution_rows(LOOP, pulses)
+
+
+# ============================================================================
+# Least-area problem
+# ============================================================================
+
+AREA_PROBLEM = module.problem("area", sizing=CASES / "charge_pump" / "first_cut.toml")
+
+
+def test_least_area_parameters_and_objective():
+    assert [item.name for item in AREA_PROBLEM.parameters] == \
+        [name for name, _, _, _ in module.AREA_SIZES]
+    assert [item.name for item in AREA_PROBLEM.objectives] == ["area"]
+    assert not AREA_PROBLEM.area_row
+    assert not any(rule.name.startswith("area(") for rule in AREA_PROBLEM.rules)
+    assert AREA_PROBLEM.start[AREA_PROBLEM.index("steer_p_w")] == 10.0
+
+
+def test_least_area_window_is_fixed():
+    body = "\n".join(AREA_PROBLEM.rules_bench().body)
+    assert "v_lo" not in body and "v_hi" not in body
+    assert "{0.45}" in body and "{1.35}" in body and "{(0.45 + 1.35) / 2}" in body
+
+
+def test_least_area_objective_is_core_area(monkeypatch):
+    monkeypatch.setattr(AREA_PROBLEM, "simulate",
+                        lambda bench, points, corners=None: {"tt": [figures()]})
+    evaluation = AREA_PROBLEM.evaluate(AREA_PROBLEM.start, corners=["tt"])
+    total = module.area.total(AREA_PROBLEM.sized(AREA_PROBLEM.start))
+    assert np.all(evaluation.objectives[0, :, 0] == pytest.approx(total, rel=1e-12))
+    rows, _ = AREA_PROBLEM.corner_rows(figures(), AREA_PROBLEM.start)
+    per_corner = len(AREA_PROBLEM.rules) // len(AREA_PROBLEM.corners)
+    tt = AREA_PROBLEM.corners.index("tt")
+    assert evaluation.rules[0, tt * per_corner:(tt + 1) * per_corner] == pytest.approx(rows)

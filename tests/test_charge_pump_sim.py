@@ -149,7 +149,7 @@ KINDS = {
     "width":    ("dn_source_w", "saturation(dn_source:centre:out)@tt"),
     "length":   ("dn_source_l", "saturation(dn_source:centre:out)@tt"),
     "resistor": ("rn_l", "saturation(dn_source:centre:out)@tt"),
-    "ota":      ("pair_n_w", "ota_offset(ota)@tt"),
+    "ota":      ("pair_n_w", "ota_offset(ota:centre:up)@tt"),
     "window":   ("v_lo", "saturation(dn_cascode:lo:out)@tt"),
 }
 STEPS = (1e-3, 2.5e-4)
@@ -213,3 +213,19 @@ def test_mismatch_estimate_within_twenty_percent_of_monte_carlo(problem):
     for corner, sigma in MONTE_CARLO.items():
         estimate = 100 * problem.mismatch_sigma(values[corner][0], sizes)
         assert estimate == pytest.approx(sigma, rel=0.2), corner
+
+
+# ============================================================================
+# Start-up bench against the dc bench
+# ============================================================================
+
+def test_settled_start_up_matches_the_dc_bench(signoff, tmp_path):
+    """The end of a 1 us ramp with OUT held at 0.9 V is the dc bench's quiet point."""
+    startup = load_script("benches/startup.py")
+    folder = tmp_path / "tt_1us"
+    startup.prepare(folder)
+    corner = next(item for item in startup.evaluate.corners(startup.LIMITS)
+                  if item.name == CORNER)
+    found = startup.run_case(corner, "1us", "held", folder)
+    assert found["dum_error_mv"] == pytest.approx(printed(signoff, "ota_offset_mv")[0], abs=0.05)
+    assert found["supply_ua"] == pytest.approx(printed(signoff, "iq_ua")[0], rel=0.005)

@@ -40,6 +40,7 @@ REFUSED = [
     ("units_zero.toml",       ["[dn_stage.source]", "units = 0"]),
     ("unknown_key.toml",      ["[dn_stage.switch]", "'width'"]),
     ("device_nokit.toml",     ["[dn_stage.switch]", "'nokit_fet'"]),
+    ("hold_nokit.toml",       ["[ota.hold]", "'nokit'", "pfet_g5v0d10v5", "cap_mim_m3_2"]),
     ("stage_not_table.toml",  ["dn_stage", "not a table"]),
     ("units_in_switch.toml",  ["[dn_stage.switch]", "may not have units"]),
     ("../output_stage/stale_group.toml", ["[dn_stage.bleed]", "not a group of [dn_stage]"]),
@@ -85,6 +86,17 @@ def test_lvt_least_length_accepted(tmp_path):
     out = tmp_path / "charge_pump.spice"
     netlist.write(SIZING / "lvt_at_least.toml", out)
     assert "sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35" in out.read_text()
+
+
+def test_stack_kinds_accepted(tmp_path):
+    sizes = netlist.read(SIZING / "valid.toml")
+    assert sizes["ota"]["miller_upper"]["device"] == "cap_mim_m3_2"
+    assert sizes["ota"]["hold"]["device"] == "pfet_g5v0d10v5"
+    out = tmp_path / "charge_pump.spice"
+    netlist.write(SIZING / "valid.toml", out)
+    lines = subcircuit(out.read_text(), "cp_ota")
+    assert "XCC2 OUT GN sky130_fd_pr__cap_mim_m3_2 W=44 L=19" in lines
+    assert "XMD VSS OUT VSS VSS sky130_fd_pr__pfet_g5v0d10v5 W=45 L=19.5 m=1 mult=1" in lines
 
 
 def test_netlist_main_writes(tmp_path, capsys):

@@ -19,8 +19,8 @@ DRIVER = ("delay_n", "delay_p", "gate_n", "gate_p", "out_n", "out_p")
 OTA = ("reference_n", "reference_p", "reference_cascode", "cascode_gate_n",
        "cascode_gate_p", "bottom_gate_p", "bottom_gate_n", "crossover_p", "crossover_n",
        "replica_p", "replica_ab_p", "replica_ab_n", "replica_n", "tail_p", "pair_p",
-       "tail_n", "pair_n", "top", "top_cascode", "copy_n", "copy_p", "bottom_cascode",
-       "bottom", "ab_n", "ab_p", "out_p", "out_n", "miller", "hold")
+       "steer_p", "tail_n", "pair_n", "steer_n", "top", "top_cascode", "copy_n", "copy_p", "bottom_cascode",
+       "bottom", "ab_n", "ab_p", "out_p", "out_n", "miller_lower", "miller_upper", "hold")
 REQUIRED = {"dn_stage": GROUPS, "up_stage": GROUPS, "bias": BIAS, "driver": DRIVER,
             "ota": OTA}
 COUNTED = ("source",)
@@ -212,11 +212,12 @@ def driver(sizes):
 def ota(sizes):
     """Unity-gain buffer that holds DUM at OUT over the whole window.
 
-    Complementary input pairs each have a pair of crossover devices gated
-    at VM, about 0.7 V, which take the tail once the input leaves that
-    pair's range and return it to the same folding nodes, so only one pair
-    works at a time. A folded cascode sums them into a Monticelli class AB
-    output, and every current is mirrored from NBIAS.
+    Complementary input pairs each have one steering device gated at VM,
+    about 0.7 V, which takes the pair's tail to the opposite rail once the
+    input leaves that pair's range. Only the working pair then feeds the
+    folding nodes, and the idle pair adds nothing to the offset. A folded
+    cascode sums the pairs into a Monticelli class AB output, and every
+    current is mirrored from NBIAS.
     """
     group = sizes["ota"]
     lines = [".subckt cp_ota INP INN OUT NBIAS VDD VSS"]
@@ -244,17 +245,20 @@ def ota(sizes):
     lines.append(device("MR5", "VABN", "VABN", "RN", "VSS", group["replica_ab_n"]))
     lines.append(device("MR6", "RN", "RN", "VSS", "VSS", group["replica_n"]))
 
-    lines.append("* PMOS pair, active below VM")
+    # Above VM the PMOS tail leaves through MIP3 to VSS, and below it the
+    # NMOS tail is fed through MIN3 from VDD. The folding currents then
+    # move with the input level, by half a tail in each branch.
+    lines.append("* PMOS pair, active below VM, idle tail to VSS")
     lines.append(device("MTP", "TP", "VBP", "VDD", "VDD", group["tail_p"]))
-    for name, drain, gate in (("MIP1", "B1", "INN"), ("MIP2", "B2", "INP"),
-                              ("MIP3", "B1", "VM"), ("MIP4", "B2", "VM")):
-        lines.append(device(name, drain, gate, "TP", "TP", group["pair_p"]))
+    lines.append(device("MIP1", "B1", "INN", "TP", "TP", group["pair_p"]))
+    lines.append(device("MIP2", "B2", "INP", "TP", "TP", group["pair_p"]))
+    lines.append(device("MIP3", "VSS", "VM", "TP", "TP", group["steer_p"]))
 
-    lines.append("* NMOS pair, active above VM")
+    lines.append("* NMOS pair, active above VM, idle tail from VDD")
     lines.append(device("MTN", "TN", "NBIAS", "VSS", "VSS", group["tail_n"]))
-    for name, drain, gate in (("MIN1", "A1", "INN"), ("MIN2", "A2", "INP"),
-                              ("MIN3", "A1", "VM"), ("MIN4", "A2", "VM")):
-        lines.append(device(name, drain, gate, "TN", "VSS", group["pair_n"]))
+    lines.append(device("MIN1", "A1", "INN", "TN", "VSS", group["pair_n"]))
+    lines.append(device("MIN2", "A2", "INP", "TN", "VSS", group["pair_n"]))
+    lines.append(device("MIN3", "VDD", "VM", "TN", "VSS", group["steer_n"]))
 
     lines.append("* summing circuit, top sources and cascodes")
     lines.append(device("MS1", "A1", "VBP", "VDD", "VDD", group["top"]))
@@ -280,12 +284,15 @@ def ota(sizes):
     lines.append(device("MO1", "OUT", "GP", "VDD", "VDD", group["out_p"]))
     lines.append(device("MO2", "OUT", "GN", "VSS", "VSS", group["out_n"]))
 
-    lines.append("* Miller capacitors, bottom plate on OUT")
-    lines.append(capacitor("CC1", "GP", "OUT", group["miller"]))
-    lines.append(capacitor("CC2", "GN", "OUT", group["miller"]))
+    # The capacitors are stacked, so OUT is the met4 plate that both share,
+    # the top plate of CC1 and the bottom plate of CC2.
+    lines.append("* Miller capacitors, stacked on one footprint")
+    lines.append(capacitor("CC1", "OUT", "GP", group["miller_lower"]))
+    lines.append(capacitor("CC2", "GN", "OUT", group["miller_upper"]))
 
-    # The hold capacitance is PMOS gates over an n-well tied to VSS. OUT stays
-    # above 0.45 V, so each gate is in accumulation and nearly linear.
+    # The hold capacitance is one PMOS gate over an n-well tied to VSS, under
+    # the capacitors. OUT stays above 0.45 V, so the gate is in accumulation
+    # and nearly linear.
     lines.append("* hold capacitance on OUT")
     lines.append(device("MD", "VSS", "OUT", "VSS", "VSS", group["hold"]))
     lines.append(".ends cp_ota")

@@ -110,8 +110,8 @@ fingers = 2
 # OTA
 # ============================================================================
 
-# Input pairs, crossover devices and top sources are sized for the offset
-# row. MIM capacitors are given by their two sides.
+# Input pairs, steering devices and top sources are sized for the offset
+# rows. The MIM capacitors are stacked over the hold gate.
 
 [ota.reference_n]
 device  = "nfet_01v8"
@@ -203,6 +203,12 @@ w       = 10.0
 l       = 3.0
 fingers = 6
 
+[ota.steer_p]
+device  = "pfet_01v8_lvt"
+w       = 10.0
+l       = 1.05
+fingers = 4
+
 [ota.tail_n]
 device  = "nfet_01v8"
 w       = 8.0
@@ -214,6 +220,12 @@ device  = "nfet_01v8_lvt"
 w       = 10.0
 l       = 3.0
 fingers = 3
+
+[ota.steer_n]
+device  = "nfet_01v8_lvt"
+w       = 13.0
+l       = 1.05
+fingers = 2
 
 [ota.top]
 device  = "pfet_01v8"
@@ -275,13 +287,18 @@ w       = 10.0
 l       = 1.01
 fingers = 3
 
-[ota.miller]
+[ota.miller_lower]
 device  = "cap_mim_m3_1"
-w       = 29.0
-l       = 29.0
+w       = 44.5
+l       = 19.0
+
+[ota.miller_upper]
+device  = "cap_mim_m3_2"
+w       = 44.0
+l       = 19.0
 
 [ota.hold]
-device  = "pfet_01v8"
-w       = 10.0
-l       = 9.0
-fingers = 3
+device  = "pfet_g5v0d10v5"
+w       = 45.0
+l       = 19.5
+fingers = 1
