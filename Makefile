@@ -10,8 +10,8 @@ SIZING  := blocks/charge_pump/sizing.toml
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all front front-window front-check rules netlists layout coupling signoff test test-nbi study branches crossings \
-        noise mc offset-mc plots pelgrom area bench-evaluate startup clean
+.PHONY: all front front-window front-check least-area rules netlists layout coupling signoff test test-nbi study branches crossings \
+        noise mc offset-mc plots pelgrom area bench-evaluate startup ota-drive clean
 
 all: front
 
@@ -37,6 +37,13 @@ front: $(VENV)/.installed
 front-window: $(VENV)/.installed
 	nohup $(PYTHON) -m lompar.cli front blocks/charge_pump --front window --resume \
 	    > build/front_window.out 2>&1 &
+
+# The least core area that every other rule allows, with its active rules.
+# It takes hours, so it runs in the background and resumes from checkpoint.json.
+least-area: $(VENV)/.installed
+	mkdir -p build
+	nohup $(PYTHON) -m lompar.cli minimum blocks/charge_pump --front area --objective area \
+	    --starts 1 --resume > build/least_area.out 2>&1 &
 
 # Each point of front A through the dc bench over its own window, the
 # pulse bench and the ota bench at 21 corners
@@ -87,6 +94,11 @@ signoff: netlists layout
 # 0.9 V and with an empty 1 nF loop filter, judged on DUM against OUT
 startup: netlists
 	$(PYTHON) benches/startup.py tt ss_1v62_m40
+
+# DUM against OUT with the OTA sourcing and sinking 55 uA, the top of the
+# pump current, at the window edges and centre of every 1.62 V corner
+ota-drive: netlists
+	$(PYTHON) benches/ota_drive.py
 
 study: netlists layout
 	$(PYTHON) benches/stage_study.py tt sf_1v98_m40 sf_1v98_125
