@@ -204,7 +204,10 @@ def run_front(args):
 
 def run_minimum(args):
     """The individual minimum of one objective, with the rows that stop it."""
-    problem = load_problem(args.case, **({"front": args.front} if args.front else {}))
+    settings = {"front": args.front} if args.front else {}
+    if args.sizing:
+        settings["sizing"] = Path(args.sizing)
+    problem = load_problem(args.case, **settings)
     names = [item.name for item in problem.objectives]
     if args.objective not in names:
         raise ProblemError(f"the problem has no objective {args.objective!r}; "
@@ -232,6 +235,29 @@ def run_minimum(args):
     model.saved = checkpoint.solve
     journal(f"run of {problem.title}, minimum of {args.objective}: {settings}")
     point = nbi.individual_minimum(model, objective)
+    for number in range(1, args.crossings + 1):
+        if not point.solved:
+            break
+        x, moved = nbi.crossed(model, point, objective)
+        if not moved:
+            journal(f"crossing round {number}: no edge holds the minimum at a cost")
+            break
+        journal(f"crossing round {number}: {', '.join(moved)}")
+        label = f"minimum of {args.objective}, crossing round {number}"
+        found = nbi.minimum_from(model, objective, x, label, point.extra.get("transient", ()))
+        unit = problem.objectives[objective].unit
+        if not found.solved:
+            journal(f"{label}: {found.status}, {found.message}; the minimum before it stands")
+            break
+        before, after = (model.own(item.g)[objective] for item in (point, found))
+        journal(f"{label}: {args.objective} {after:.6g} {unit} against {before:.6g} {unit}")
+        found.jacobians += point.jacobians
+        found.trials += point.trials
+        found.vectors += point.vectors
+        found.message = "; ".join(filter(None, [point.message, f"{number} crossing rounds"]))
+        if after >= before:
+            break
+        point = found
     point.index = 0
     front.write(out / "minimum.csv", problem, model, [point])
     found = sensitivity.minimum_activities(model, point, objective)
@@ -384,6 +410,9 @@ def main(argv=None):
                          help="every Jacobian at every corner")
     command.add_argument("--resume", action="store_true",
                          help="go on from checkpoint.json")
+    command.add_argument("--crossings", type=int, default=0,
+                         help="rounds that move sizes held on model bin edges across them")
+    command.add_argument("--sizing", help="start sizing file of a block, its own by default")
     command = commands.add_parser("rules", help="worst margin of every rule of a sizing")
     command.add_argument("case", help="block folder with problem.py")
     command.add_argument("--sizing", help="sizing file, the block's own by default")

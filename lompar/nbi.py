@@ -335,6 +335,62 @@ def individual_minimum(model, objective):
     return point
 
 
+def crossed(model, point, objective=0):
+    """The point moved across every interior edge that holds it and costs objective.
+
+    An edge bound keeps an iterate on its own side, because a difference
+    across a model bin edge means nothing. Where the edge's multiplier says
+    the objective would fall past it, the size is set just beyond the edge
+    (by the problem's edge guard) for a new solve. Returns x and the names
+    of the sizes moved.
+    """
+    own = point.extra.get("own_solve") or point.extra.get("solve")
+    held = (own.edges if own is not None else None) or {}
+    rule_values, lower_values, upper_values, _ = sensitivity_multipliers(model, point, own)
+    x = np.array(own.x if own is not None else point.x, dtype=float)
+    moved = []
+    for index, (side, edge, bound) in sorted(held.items()):
+        multiplier = lower_values[index] if side == "lower" else upper_values[index]
+        if multiplier <= 0:
+            continue
+        items = [item for item in model.edges[index] if item[0] == edge]
+        if not items:
+            continue
+        _, below, above = items[0]
+        x[index] = below if side == "lower" else above
+        moved.append(f"{model.problem.parameters[index].name} past {edge:g}")
+    return x, moved
+
+
+def sensitivity_multipliers(model, point, own):
+    from lompar import sensitivity
+    view = Point(point.index, point.kind, point.weights, point.status, point.message, point.t,
+                 own.x, point.g)
+    view.extra = {**point.extra, "solve": own}
+    return sensitivity.multipliers(model, view)
+
+
+def minimum_from(model, objective, x0, label, transient=()):
+    """A minimum of one objective from x0, with phase one first where needed."""
+    before = model.vectors
+    start, reason, _ = feasible_start(model, label, x0)
+    if start is None:
+        point = Point(-1, "minimum", np.eye(model.n)[objective], "infeasible", reason)
+        point.vectors = model.vectors - before
+        return point
+    result = minimise(model, objective, {}, State(start, np.zeros(0)), label=label,
+                      transient=transient)
+    point = Point(-1, "minimum", np.eye(model.n)[objective], "failed", result.message)
+    point.jacobians, point.trials = result.jacobians, result.trials
+    if result.ok:
+        g, _ = model.values(result.x)
+        point.status, point.x, point.g = "pareto", result.x, worst(g)
+    point.vectors = model.vectors - before
+    point.extra.update(state=result.state, transient=set(result.transient or ()),
+                       solve=result, own_solve=result)
+    return point
+
+
 def lexicographic_order(objective, n):
     """The other objectives, from the next one round to the one before.
 

@@ -125,3 +125,63 @@ def test_minimum_settings_from_command_line(tmp_path):
     log = (out / "log.txt").read_text()
     assert "starts=2" in log and "2 of 2 starts feasible" in log
     assert np.isfinite(float(read_csv(out / "minimum.csv")[0]["f1"]))
+
+
+# ============================================================================
+# Crossing a model bin edge
+# ============================================================================
+
+class EdgedSingle:
+    """f1 alone, started at p1 = 1.5 above a model bin edge at p1 = 0.7."""
+
+    edge_guard = 0.01
+    start = np.array([1.5, 1.0])
+
+    def __init__(self, problem):
+        self.inner = problem
+
+    def __getattr__(self, name):
+        return getattr(self.inner, name)
+
+    def interior_edges(self):
+        return [(0.7,), ()]
+
+
+def test_crossing_round_passes_the_edge_that_holds_the_minimum():
+    """The first minimum stops 0.01 above the edge, and the size moved to
+    0.01 below it reaches the free minimum, f1 = 0.5."""
+    single = cli.load_problem(SINGLE)
+    problem = EdgedSingle(single)
+    model = nbi.Model(problem, nbi.Settings(starts=1))
+    held = nbi.individual_minimum(model, 0)
+    assert problem.unscale(held.x)[0] == pytest.approx(0.71, abs=1e-6)
+
+    x, moved = nbi.crossed(model, held)
+    assert moved == ["p1 past 0.7"]
+    assert problem.unscale(x)[0] == pytest.approx(0.69, abs=1e-9)
+    found = nbi.minimum_from(model, 0, x, "crossing round 1")
+    assert found.solved, found.message
+    assert model.own(found.g)[0] == pytest.approx(0.5, abs=1e-4)
+
+    # Below the edge nothing holds the point any more
+    _, moved = nbi.crossed(model, found)
+    assert moved == []
+
+
+def test_crossing_leaves_an_edge_that_costs_nothing():
+    """Started below the edge, the minimum never meets it, so no size moves."""
+    single = cli.load_problem(SINGLE)
+    problem = EdgedSingle(single)
+    problem.start = np.array([0.6, 1.0])
+    model = nbi.Model(problem, nbi.Settings(starts=1))
+    point = nbi.individual_minimum(model, 0)
+    assert model.own(point.g)[0] == pytest.approx(0.5, abs=1e-4)
+    assert nbi.crossed(model, point)[1] == []
+
+
+def test_crossing_rounds_end_where_no_edge_holds(tmp_path):
+    assert cli.main(["minimum", str(SINGLE), "--objective", "f1", "--out", str(tmp_path),
+                     "--crossings", "2"]) == 0
+    log = (tmp_path / "log.txt").read_text()
+    assert "crossing round 1: no edge holds the minimum at a cost" in log
+    assert "crossing round 2" not in log
