@@ -2,11 +2,10 @@
 # sensitivity.py      Active rules and their sensitivities at NBI points
 # ----------------------------------------------------------------------------
 
+import copy
 import csv
 from dataclasses import dataclass
 from pathlib import Path
-
-import copy
 
 import numpy as np
 from scipy.optimize import lsq_linear
@@ -130,35 +129,44 @@ def states(values, tolerances, multipliers):
     return found
 
 
-def classify(model, point, F, normal, f_min, f_max):
-    """Rules and bounds that hold the point, each with its sensitivity."""
+def holding(model, point):
+    """Every row and bound within reach of holding the point, with its multiplier.
+
+    Each is (name, kind, index, unit, scaled value, tolerance, multiplier,
+    own units per scaled unit).
+    """
     settings = model.settings
     problem = model.problem
     rule_values, lower_values, upper_values, values_at = multipliers(model, point)
     spans = problem.spans(point.x)
-    candidates = []
+    found = []
     for index, value in values_at.items():
         rule = model.rules[index]
-        candidates.append((rule.name, "rule", index, rule.unit, value,
-                           model.rule_tolerance[index], rule_values[index], rule.scale))
+        found.append((rule.name, "rule", index, rule.unit, value,
+                      model.rule_tolerance[index], rule_values[index], rule.scale))
     held = point.extra["solve"].edges or {}
     for index, parameter in enumerate(problem.parameters):
         for kind, value, multiplier in (("lower", point.x[index], lower_values[index]),
                                         ("upper", 1.0 - point.x[index], upper_values[index])):
             if abs(value) <= settings.tolerance:
-                candidates.append((f"{kind}_bound({parameter.name})", kind, index,
-                                   parameter.unit, value, settings.tolerance, multiplier,
-                                   spans[index]))
+                found.append((f"{kind}_bound({parameter.name})", kind, index,
+                              parameter.unit, value, settings.tolerance, multiplier,
+                              spans[index]))
         if index in held:
             side, edge, bound = held[index]
             value = point.x[index] - bound if side == "lower" else bound - point.x[index]
             multiplier = lower_values[index] if side == "lower" else upper_values[index]
             if abs(value) <= settings.tolerance:
-                candidates.append((f"edge_{side}({parameter.name} at {edge:g} "
-                                   f"{parameter.unit})".replace(" )", ")"), f"edge_{side}",
-                                   index, parameter.unit, value, settings.tolerance,
-                                   multiplier, spans[index]))
+                found.append((f"edge_{side}({parameter.name} at {edge:g} "
+                              f"{parameter.unit})".replace(" )", ")"), f"edge_{side}",
+                              index, parameter.unit, value, settings.tolerance,
+                              multiplier, spans[index]))
+    return found
 
+
+def classify(model, point, F, normal, f_min, f_max):
+    """Rules and bounds that hold the point, each with its sensitivity."""
+    candidates = holding(model, point)
     own = model.sign * model.objective_scale
     found = []
     kinds = states([item[4] for item in candidates], [item[5] for item in candidates],
@@ -427,38 +435,13 @@ def minimum_activities(model, point, objective=0):
     last model solve of the objective itself, before any lexicographic
     step. A negative figure is what relaxing the row would save.
     """
-    settings = model.settings
-    problem = model.problem
     own = point.extra.get("own_solve", point.extra.get("solve"))
     if own is None or own.x is None:
         raise FrontError(f"point {point.index}: the minimum left no solve")
     point = copy.copy(point)
     point.x = own.x
     point.extra = {**point.extra, "solve": own}
-    rule_values, lower_values, upper_values, values_at = multipliers(model, point)
-    spans = problem.spans(point.x)
-    candidates = []
-    for index, value in values_at.items():
-        rule = model.rules[index]
-        candidates.append((rule.name, "rule", index, rule.unit, value,
-                           model.rule_tolerance[index], rule_values[index], rule.scale))
-    held = point.extra["solve"].edges or {}
-    for index, parameter in enumerate(problem.parameters):
-        for kind, value, multiplier in (("lower", point.x[index], lower_values[index]),
-                                        ("upper", 1.0 - point.x[index], upper_values[index])):
-            if abs(value) <= settings.tolerance:
-                candidates.append((f"{kind}_bound({parameter.name})", kind, index,
-                                   parameter.unit, value, settings.tolerance, multiplier,
-                                   spans[index]))
-        if index in held:
-            side, edge, bound = held[index]
-            value = point.x[index] - bound if side == "lower" else bound - point.x[index]
-            multiplier = lower_values[index] if side == "lower" else upper_values[index]
-            if abs(value) <= settings.tolerance:
-                candidates.append((f"edge_{side}({parameter.name} at {edge:g} "
-                                   f"{parameter.unit})".replace(" )", ")"), f"edge_{side}",
-                                   index, parameter.unit, value, settings.tolerance,
-                                   multiplier, spans[index]))
+    candidates = holding(model, point)
 
     scale = model.objective_scale[objective]
     found = []

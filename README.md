@@ -82,6 +82,10 @@ The settings that a problem file gives override the defaults, and the command li
 | corners, transient | corners of the last Jacobian, and the rows of costly benches that joined the solve |
 | message | reason for a failure, or the starts used by a minimum |
 
+`lompar minimum CASE --objective NAME` solves the individual minimum of one objective alone, as step 1 does, and writes minimum.csv, active.txt, active.csv, log.txt and checkpoint.json, and for a block the sizing of the minimum (minimum.toml, every size on the 5 nm grid). A problem that marks itself single may have only that objective, and `lompar front` refuses it. The active table gives every row and bound that holds the minimum with the objective's change for one unit of it relaxed, from the multiplier of the last model solve of the objective itself, so a negative change is what relaxing the row would save. tests/test_minimum.py holds the change to the closed form of tests/cases/nbi/minimum.toml (-0.5) within 1%.
+
+A size that a model bin edge holds stays on its own side, as section 4.2 gives. `--crossings N` allows N rounds after the minimum, each of which moves every size held by an edge whose multiplier says the objective would fall past it to the far side of the edge (by the problem's edge guard), runs phase one if a row breaks, and solves again. The rounds stop when no edge holds the minimum at a cost or a round gains nothing, and the best minimum is kept. tests/test_minimum.py starts a case above an edge at p1 = 0.7, whose first minimum stops at 0.71 and whose first round reaches the free minimum of 0.5.
+
 ### 4.4 Active rules and sensitivities
 
 At each NBI point the multipliers of the rows are those of the last model solve, in SciPy's sign, whose rows are the quasi-normal bounds (or the equalities of equation (15)) and the rules with a Jacobian at the point. The multiplier of a bound that holds is recovered from stationarity, as the gradient of the goal less the sum of each row's multiplier times its gradient, on that parameter. Where the multipliers leave a residual above 0.05 on the free parameters and t, they are refitted to stationarity over the rows that hold, by bounded least squares, and the point's message says so.
@@ -166,9 +170,11 @@ The UP source units stay pfet_01v8. In pfet_01v8_lvt, which would leave the PMOS
 
 ### 5.3 OTA
 
-Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) each have a pair of crossover devices gated at VM, about 0.7 V, which take the tail once the input leaves that pair's range and return it to the same folding nodes, so only one pair works at a time. A folded cascode sums them into a Monticelli class AB output (pfet_01v8_lvt 3 x 10/1.05 and nfet_01v8 3 x 10/1). Two MIM capacitors of 29 um x 29 um compensate the loop, and three pfet_01v8 gates of 10/6 over an n-well tied to VSS (180 um2 of gate) add hold capacitance on DUM. Every current is mirrored from NBIAS. The input devices and the top sources are sized for the offset row.
+Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) cover the window. Each pair has one steering device gated at VM, about 0.7 V, which takes the pair's tail to the opposite rail once the input leaves that pair's range (MIP3 from the PMOS tail to VSS above VM, MIN3 from VDD into the NMOS tail below it). Only the working pair feeds the folding nodes, so only it, the top sources and the bottom sources enter the offset. The folding currents move with the input level by half a tail in each branch, and the bottom sources carry about 7 uA at V_lo against 2 uA above VM at tt. A folded cascode sums the pairs into a Monticelli class AB output (pfet_01v8_lvt 3 x 10/1.05 and nfet_01v8 3 x 10/1.01). Every current is mirrored from NBIAS.
 
-Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 1 MHz to 3 MHz), so the hold capacitance, not the loop, carries DUM through a 1 ns pulse of one pump. A bench of the OTA alone with 0.1 pF besides, which is not kept in the project, moved DUM by 15 mV to 16.4 mV at the end of a 1 ns step of 50 uA at the 21 corners. The effect on charge is part of the lone-pulse rows of section 5.7.
+The two Miller capacitors are stacked on one footprint. CC1 (cap_mim_m3_1, 44.5 um x 19 um) lies between GP on met3 and OUT on met4, and CC2 (cap_mim_m3_2, 44 um x 19 um) between OUT on met4 and GN on met5, so OUT is the plate they share. The lower plate is 0.5 um wider than the upper one to hold a strip of via3 contacts beside it. The hold capacitance on DUM is one pfet_g5v0d10v5 gate of 45/19.5 over an n-well tied to VSS, which lies under both capacitors with its poly and diffusion edges 0.25 um outside their outline (foundry rule capm.10). The gate is thick oxide because a pfet_01v8 gate of that size loads OUT with about 7 pF, which left 55 deg of phase margin at 0.45 V (ff_1v62_m40) in a `lompar rules` run of that sizing, against 61 deg with the thick oxide. OUT stays above 0.45 V, so the gate is in accumulation and nearly linear.
+
+Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 1 MHz to 3 MHz), so the hold capacitance, not the loop, carries DUM through a 1 ns pulse of one pump. On the earlier OTA, with crossover pairs and 180 um2 of thin-oxide hold gate, a bench of the OTA alone with 0.1 pF besides, which is not kept in the project, moved DUM by 15 mV to 16.4 mV at the end of a 1 ns step of 50 uA at the 21 corners. The effect on charge is part of the lone-pulse rows of section 5.7.
 
 ### 5.4 Steering driver
 
@@ -308,10 +314,23 @@ Mirror partners share their group in the netlist, so one width or length sets a 
 | up_cascode_w, up_cascode_l | UP cascode, MPC, MGD | 0.42 um to 20 um, 0.15 um to 3.99 um |
 | up_switch_w | both UP switches, L = 0.15 um | 0.42 um to 10 um |
 | rn_l, rp_l | cascode gate resistors | 5 um to 40 um |
-| pair_n_w, pair_p_w | OTA input and crossover pairs | 0.42 um to 20 um |
+| pair_n_w, pair_p_w | OTA input pairs | 0.42 um to 20 um |
 | top_w | OTA top sources MS1, MS2 | 0.42 um to 20 um |
-| hold_l | OTA hold capacitance | 0.15 um to 15 um |
 | v_lo, v_hi | window edges | 0.3 V to 0.9 V, 0.9 V to 1.5 V |
+
+The least-area problem of section 6.9 fixes the window at 0.45 V to 1.35 V and adds the OTA sizes listed in the table below, which hold most of its gate area or set its currents. Lengths of devices that copy VBP stay as drawn, so that no mirror ratio moves with one of them alone. The capacitor stack and the hold gate under it stay as drawn, because the gate must reach past the capacitors and the phase margin sets both.
+
+| Parameter | Sets | Box |
+|---|---|---|
+| pair_n_l, pair_p_l | OTA input pairs | least length to 3.99 um |
+| steer_p_w, steer_n_w | steering devices MIP3, MIN3 | 0.42 um to 20 um |
+| tail_p_w, tail_n_w | input pair tails | 0.42 um to 20 um |
+| bottom_w, bottom_l | bottom sources MS7, MS8 | 0.42 um to 20 um, 0.15 um to 7.99 um |
+| reference_n_w | MB1 and MR3, fed from NBIAS | 0.42 um to 20 um |
+| reference_p_w, reference_cascode_w | the VBP diode MB2 and its cascode MB3 | 0.42 um to 20 um |
+| bottom_gate_p_w, crossover_p_w | the feeds of VCN (MB6) and VM (MB8) | 0.42 um to 20 um |
+| top_cascode_w | top cascodes MS3, MS4 | 0.42 um to 20 um |
+| out_p_w, out_n_w | output devices MO1, MO2 | 0.42 um to 20 um |
 
 Each transistor size's box starts at the least length and width of its own model, read from the kit's model file, so a box holds no size without a model (pfet_01v8_lvt has none below L = 0.35 um). A bound that falls on an interior bin edge, one with a bin on each side, is set 10 nm inside it, so the lengths end at 3.99 um. Sizes are scaled by the logarithm of their box and the window edges linearly. The interior edges inside each box are handed to the solver, which keeps an iterate within one step of an edge on its own side.
 
@@ -323,11 +342,11 @@ The rows of each corner are listed in the table below. The limits are those of t
 |---|---|---|---|
 | saturation | DN and UP source and cascode, steered to OUT and to DUM | V_lo, centre, V_hi | vds - max(vgs - Vth, 0) >= 0.1 V |
 | saturation | OTA tails, top sources and cascodes, bottom sources and cascodes, with UP alone and DN alone | V_lo, centre, V_hi | vds - max(vgs - Vth, 0) >= 0.1 V |
-| saturation | MRC, MRS, MFS, MFC, MPS, MPC, MGD, MGS | both off, 0.9 V | vds - max(vgs - Vth, 0) >= 0.1 V |
+| saturation | MRC, MRS, MFS, MFC, MPS, MPC, MGD, MGS, and the OTA's bias-only MB1, MB2, MB3, MB4, MB6, MB8 | both off, 0.9 V | vds - max(vgs - Vth, 0) >= 0.1 V |
 | dum_tracking | OTA, UP alone and DN alone | V_lo, centre, V_hi | abs(V(DUM) - V(OUT)) <= 3 mV |
 | equal_drain | DN source against MRS, MFS against MRS, UP source against MPS | both off, 0.9 V | within 0.05 V |
 | random_mismatch | UP and DN paths | 0.9 V | 1.26 x 3 sigma_est + abs(systematic) <= 6% |
-| ota_offset | OTA | both off, 0.9 V | 1.26 x 3 sigma_est <= 6 mV |
+| ota_offset | OTA, UP alone and DN alone | V_lo, centre, V_hi | 1.26 x 3 sigma_est <= 6 mV |
 | supply_current | block | both off, 0.9 V | at most 200 uA |
 | pump_current_min, _max | UP and DN | 0.9 V | 45 uA to 55 uA |
 | window_mismatch | UP against DN | V_lo, centre, V_hi | abs(mismatch) <= 3% |
@@ -343,7 +362,7 @@ A rule that holds a max or an absolute value is written as two smooth rows whose
 
 The saturation rule is evaluated with UP on alone and DN on alone. Each state steers one stage to OUT and the other to DUM, so together they hold every stage device in both steering positions, as both pumps on and both pumps off do. At fs_1v62_125 the margins of every stage device with both on and both off lie within 0.14 mV of those of the two single states, and the OTA's quiescent margins lie between its margins while it sources and sinks the pump current (tests/test_charge_pump_sim.py).
 
-sigma_est of the pump mismatch adds, by Pelgrom's law, the DN source, MFS, MPS and UP source groups, each from its own gm/I at the operating point and its whole gate area. MRS sets both currents alike and cancels, and the cascodes are degenerated by their sources and left out. sigma_est of the offset adds the current error of every device that feeds the OTA's summing nodes (both input pairs with their crossover devices, the top sources and the bottom sources) and divides it by the input pairs' transconductance.
+sigma_est of the pump mismatch adds, by Pelgrom's law, the DN source, MFS, MPS and UP source groups, each from its own gm/I at the operating point and its whole gate area. MRS sets both currents alike and cancels, and the cascodes are degenerated by their sources and left out. sigma_est of the offset adds the current error of every device that feeds the OTA's summing nodes (both input pairs, the top sources and the bottom sources) and divides it by the input pairs' transconductance, each at its own point of the window. The idle pair carries almost no current there, so its terms vanish and the row is that of the pair that works. The bias-only devices of the OTA have saturation rows so that the least-area problem can shrink them as far as their saturation allows. MR3 and MR4, which feed the class AB diode stacks, sit 50 mV to 80 mV short of the 0.1 V margin at the cold slow corners by design and have no row.
 
 ### 6.3 Evaluator
 
@@ -388,7 +407,7 @@ The nfet_01v8 coefficient rests on one seed at each size, and its smallest size 
 
 ### 6.5 Area model
 
-`make area` (layout/area_fit.py) draws 2448 device rows and 151 stages of each kind with the layout generators and fits each row's width and height and each stage's ring, channel and shield, and writes layout/area_fit.toml. layout/area.py gives the area of each part from it. The drawn output stages are reproduced within 0.001%. The bias network, the steering driver and the OTA are not drawn yet, so their areas are estimates until they are, from their device rows times a stated overhead (1.6 for the bias network, 2.0 for the driver and 1.7 for the OTA, against 2.1 and 1.5 for the drawn DN and UP stages). The MIM capacitors lie between met3 and met4 over the OTA's devices, so the OTA takes the larger of its devices and its capacitors with their spacing. The KLayout deck of the kit holds a rule (capm.10) against a capacitor over diffusion, poly, li or met1 that the sign-off deck does not, so this assumption waits for the OTA's layout.
+`make area` (layout/area_fit.py) draws 2448 device rows and 151 stages of each kind with the layout generators and fits each row's width and height and each stage's ring, channel and shield, and writes layout/area_fit.toml. layout/area.py gives the area of each part from it. The drawn output stages are reproduced within 0.001%. The bias network, the steering driver and the OTA are not drawn yet, so their areas are estimates until they are, from their device rows times a stated overhead (1.6 for the bias network, 2.0 for the driver and 1.7 for the OTA, against 2.1 and 1.5 for the drawn DN and UP stages). No MIM capacitor may lie over an edge of n-well, diffusion, tap, poly, li or met1 (foundry rule capm.10, which the sign-off deck does not run), so the OTA's devices lie beside the capacitor stack and only the hold gate lies under it. The stack's footprint is the lower plate (cap_mim_m3_1) with met3 around it by capm.3, or the hold gate's row, whichever is larger in each direction. The model refuses a sizing whose upper plate leaves no 0.48 um strip for the lower plate's via3 contacts (0.08 um from capm2, a 0.32 um contact and 0.08 um of capm around it, from Magic's rules of the kit) or whose hold gate is not one finger reaching 0.25 um past the lower plate on every side. The gate is taken as a pfet_01v8 row, and the thick-oxide rules around it wait for the OTA's layout, as do the spacings of the stack to the devices beside it.
 
 The area of each part of the committed sizing is given in the table below, from `python layout/area.py`.
 
@@ -686,7 +705,8 @@ The project's folders are listed in the table below.
 | lompar/ | the Python package: problem form, model (batches over corners), trust-region solver, NBI, sensitivities, baselines, spacing, front file and checkpoint, analytic cases, sizing file reader, evaluator, Pelgrom table reader, rule report, command line |
 | blocks/charge_pump/ | sizing file, netlist generator and generated netlist of every part, sizing problem, front check through the sign-off benches |
 | fronts/charge_pump/window/ | front A as far as it is computed: front file, analysis files, log, checkpoint and batch records |
-| benches/ | bench generators, the generated ngspice decks, the kit's Pelgrom table and its pair Monte Carlo, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, plots, evaluator cost) |
+| fronts/charge_pump/area/ | the least-area minimum: its sizing, active-constraint table, log and checkpoint |
+| benches/ | bench generators, the generated ngspice decks, the kit's Pelgrom table and its pair Monte Carlo, and the studies outside CI (switch charges, supply current by part, noise budget, long Monte Carlo, OTA offset Monte Carlo, OTA drive at 55 uA, start-up, plots, evaluator cost) |
 | layout/ | kit tables, device generators, the output stage generator, the coupling report and the area model with its fit |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
