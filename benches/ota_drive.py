@@ -4,12 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
-import shlex
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,15 +13,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "blocks" / "charge_pump"))
 
 import problem as block  # noqa: E402
-from benches import frame, ota  # noqa: E402
+from benches import frame, ota, study  # noqa: E402
+from benches.study import JOBS, LIMITS, prepare  # noqa: E402
 from lompar import evaluate  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "charge_pump.limits.toml"
-CELLS = ROOT / "blocks" / "charge_pump" / "charge_pump.spice"
 RUNS = ROOT / "build" / "ota_drive"
 
 SUPPLY = 1.62               # V, supply of the default corners
-JOBS = 2                    # ngspice runs at a time, one thread each
 
 OUTPUTS = ota.OUTPUTS       # V, window edges and centre
 STATES = ("up_alone", "dn_alone")
@@ -147,14 +141,7 @@ def read(output, where):
     expected = [(volts, state, name) for volts, state in POINTS for name in FIGURES]
     found = {key: {} for key in POINTS}
     count = 0
-    for line in output.splitlines():
-        line = line.strip()
-        if evaluate.FAILURES.search(line):
-            raise DriveError(f"{where}: ngspice failed: {line}")
-        match = evaluate.FIGURE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
+    for name, text in study.printed(output, FIGURES, where, DriveError):
         if count == len(expected):
             raise DriveError(f"{where}: figure {name} printed after the last point")
         volts, state, due = expected[count]
@@ -164,11 +151,8 @@ def read(output, where):
         if name != due:
             raise DriveError(f"{where}: figure {due} missing at {label(volts, state)}, "
                              f"{name} printed in its place")
-        try:
-            found[volts, state][name] = evaluate.number(text)
-        except ValueError as error:
-            raise DriveError(f"{where}: figure {name} at {label(volts, state)}: "
-                             f"{error}") from None
+        found[volts, state][name] = study.value(text, f"{name} at {label(volts, state)}",
+                                                where, DriveError)
         count += 1
     if count < len(expected):
         volts, state, due = expected[count]
@@ -199,31 +183,9 @@ def failures(found):
 # Runs
 # ============================================================================
 
-def prepare(folder):
-    """A fresh run folder with the block's netlist and a start-up file."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(CELLS, folder / "cells.spice")
-    (folder / ".spiceinit").write_text("\n".join(evaluate.SPICEINIT + ["set numdgt=15"]) + "\n")
-
-
 def run(corner, folder, ngspice="ngspice"):
-    (folder / "ota_drive.sp").write_text(deck(corner))
-    environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(folder),
-                   "OMP_NUM_THREADS": "1", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
-    where = f"{corner.name} in {folder}"
-    try:
-        done = subprocess.run([ngspice, "-b", "ota_drive.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    except OSError as error:
-        raise DriveError(f"{where}: ngspice did not start ({error})") from None
-    output = done.stdout + done.stderr
-    (folder / "ota_drive.log").write_text(output)
-    found = read(output, where)
-    if done.returncode:
-        raise DriveError(f"{where}: ngspice exited with {done.returncode}")
-    return found
+    return study.run(folder, "ota_drive", deck(corner), f"{corner.name} in {folder}", read,
+                     DriveError, ngspice)
 
 
 def run_corner(corner):
@@ -234,14 +196,9 @@ def run_corner(corner):
 
 def pick(names=None, limits=LIMITS):
     """Corners by name, or every corner at the low supply."""
-    every = evaluate.corners(limits)
     if names is None:
-        return [corner for corner in every if corner.vdd == SUPPLY]
-    known = {corner.name: corner for corner in every}
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise DriveError(f"{limits}: no corner {', '.join(unknown)}")
-    return [known[name] for name in names]
+        return [corner for corner in evaluate.corners(limits) if corner.vdd == SUPPLY]
+    return study.pick(names, DriveError, limits)
 
 
 # ============================================================================
@@ -255,16 +212,12 @@ HEADINGS = (("corner", "<14"), ("worst (mV)", ">12"), ("OUT (V)", ">9"), ("state
             ("least drive (uA)", ">18"), ("verdict", ">16"))
 
 
-def line(cells, headings):
-    return "".join(f"{cell:{width}}" for cell, (_, width) in zip(cells, headings)).rstrip()
-
-
 def point_row(corner_name, volts, state, figures):
     load = figures["stage_current_ua"] + figures["extra_current_ua"]
     cells = (corner_name, f"{volts:g}", state, f"{figures['dum_error_mv']:.4f}",
              f"{figures['ota_current_ua']:.4f}", f"{figures['stage_current_ua']:.4f}",
              f"{figures['extra_current_ua']:.4f}", f"{load:.4f}")
-    return line(cells, POINT_HEADINGS)
+    return study.line(cells, POINT_HEADINGS)
 
 
 def row(corner_name, found):
@@ -274,7 +227,7 @@ def row(corner_name, found):
     verdict = f"fails {failed} of {len(POINTS)}" if failed else "passes"
     cells = (corner_name, f"{found[volts, state]['dum_error_mv']:.4f}", f"{volts:g}", state,
              f"{least:.4f}", verdict)
-    return line(cells, HEADINGS)
+    return study.line(cells, HEADINGS)
 
 
 def main(argv=None):
@@ -287,24 +240,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = pick(args.corners)
 
-    with ThreadPoolExecutor(max_workers=args.jobs) as executor:
-        futures = {corner.name: executor.submit(run_corner, corner) for corner in corners}
-        results = {name: future.result() for name, future in futures.items()}
+    results = study.parallel({corner.name: partial(run_corner, corner) for corner in corners},
+                             args.jobs)
 
-    print("".join(f"{heading:{width}}" for heading, width in POINT_HEADINGS).rstrip())
+    print(study.heading(POINT_HEADINGS))
     for name, found in results.items():
         for volts, state in POINTS:
             print(point_row(name, volts, state, found[volts, state]))
     print()
-    print("".join(f"{heading:{width}}" for heading, width in HEADINGS).rstrip())
+    print(study.heading(HEADINGS))
     failed = 0
     for name, found in results.items():
         print(row(name, found))
         failed += bool(failures(found))
 
-    python = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(str(ROOT)) \
-        else sys.executable
-    print("$ " + shlex.join([python, "benches/ota_drive.py", *argv]))
+    print(study.command("benches/ota_drive.py", argv))
     if failed:
         print(f"{failed} of {len(results)} corners fail")
     return 1 if failed else 0

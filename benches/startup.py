@@ -4,13 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
-import shlex
-import shutil
-import subprocess
 import sys
-from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,17 +13,15 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "blocks" / "charge_pump"))
 
 import problem as block  # noqa: E402
-from benches import dc, frame  # noqa: E402
+from benches import dc, frame, study  # noqa: E402
+from benches.study import JOBS, LIMITS, prepare  # noqa: E402
 from lompar import evaluate  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "charge_pump.limits.toml"
-CELLS = ROOT / "blocks" / "charge_pump" / "charge_pump.spice"
 RUNS = ROOT / "build" / "startup"
 
 CORNERS = ("tt", "ss_1v62_m40")
 RAMPS = {"1us": 1e-6, "100us": 100e-6}
 CASES = ("held", "filter")
-JOBS = 2                    # ngspice runs at a time, one thread each
 
 MIDDLE = dc.MIDDLE          # V, OUT in the held case
 FILTER = 1e-9               # F, loop filter in the filter case
@@ -137,28 +130,7 @@ def read(output, case, where):
     A missing, repeated or garbled figure and a line that reports a
     failure all raise StartupError naming where.
     """
-    expected = FIGURES[case]
-    found = {}
-    seen = Counter()
-    for line in output.splitlines():
-        line = line.strip()
-        if evaluate.FAILURES.search(line):
-            raise StartupError(f"{where}: ngspice failed: {line}")
-        match = evaluate.FIGURE.match(line)
-        if not match or match.group(1) not in expected:
-            continue
-        name, text = match.groups()
-        seen[name] += 1
-        if seen[name] > 1:
-            raise StartupError(f"{where}: figure {name} printed more than once")
-        try:
-            found[name] = evaluate.number(text)
-        except ValueError as error:
-            raise StartupError(f"{where}: figure {name}: {error}") from None
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise StartupError(f"{where}: figure {', '.join(missing)} missing")
-    return found
+    return study.read(output, FIGURES[case], where, StartupError)
 
 
 # ============================================================================
@@ -180,31 +152,10 @@ def place(corner, ramp_name, case, folder):
     return f"{corner.name}, {ramp_name} ramp, {case} case, in {folder}"
 
 
-def prepare(folder):
-    """A fresh run folder with the block's netlist and a start-up file."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(CELLS, folder / "cells.spice")
-    (folder / ".spiceinit").write_text("\n".join(evaluate.SPICEINIT + ["set numdgt=15"]) + "\n")
-
-
 def run_case(corner, ramp_name, case, folder, ngspice="ngspice"):
-    (folder / f"{case}.sp").write_text(deck(corner, RAMPS[ramp_name], case))
-    environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(folder),
-                   "OMP_NUM_THREADS": "1", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
-    where = place(corner, ramp_name, case, folder)
-    try:
-        done = subprocess.run([ngspice, "-b", f"{case}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    except OSError as error:
-        raise StartupError(f"{where}: ngspice did not start ({error})") from None
-    output = done.stdout + done.stderr
-    (folder / f"{case}.log").write_text(output)
-    figures = read(output, case, where)
-    if done.returncode:
-        raise StartupError(f"{where}: ngspice exited with {done.returncode}")
-    return figures
+    return study.run(folder, case, deck(corner, RAMPS[ramp_name], case),
+                     place(corner, ramp_name, case, folder),
+                     lambda output, where: read(output, case, where), StartupError, ngspice)
 
 
 def run_folder(corner, ramp_name):
@@ -215,11 +166,7 @@ def run_folder(corner, ramp_name):
 
 
 def pick(names, limits=LIMITS):
-    known = {corner.name: corner for corner in evaluate.corners(limits)}
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise StartupError(f"{limits}: no corner {', '.join(unknown)}")
-    return [known[name] for name in names]
+    return study.pick(names, StartupError, limits)
 
 
 # ============================================================================
@@ -237,7 +184,7 @@ def row(corner_name, ramp_name, case, figures):
     cells = (corner_name, ramp_name, case, f"{figures['settle_us']:.3f}",
              f"{figures['worst_error_mv']:.3f}", f"{figures['dum_error_mv']:.3f}",
              f"{figures['supply_ua']:.2f}", out, verdict)
-    return "".join(f"{cell:{width}}" for cell, (_, width) in zip(cells, HEADINGS)).rstrip()
+    return study.line(cells, HEADINGS)
 
 
 def main(argv=None):
@@ -248,15 +195,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = pick(args.corners)
 
-    with ThreadPoolExecutor(max_workers=args.jobs) as executor:
-        futures = {(corner.name, ramp_name): executor.submit(run_folder, corner, ramp_name)
-                   for corner in corners for ramp_name in RAMPS}
-        results = {key: future.result() for key, future in futures.items()}
+    results = study.parallel({(corner.name, ramp_name): partial(run_folder, corner, ramp_name)
+                              for corner in corners for ramp_name in RAMPS}, args.jobs)
 
-    python = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(str(ROOT)) \
-        else sys.executable
-    print("$ " + shlex.join([python, "benches/startup.py", *argv]))
-    print("".join(f"{heading:{width}}" for heading, width in HEADINGS).rstrip())
+    print(study.command("benches/startup.py", argv))
+    print(study.heading(HEADINGS))
     failed = 0
     for (corner_name, ramp_name), cases in results.items():
         for case, figures in cases.items():
