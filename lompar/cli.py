@@ -233,8 +233,43 @@ def run_minimum(args):
 
     model.journal = journal
     model.saved = checkpoint.solve
+    unit = problem.objectives[objective].unit
+
+    # Written after the first minimum and after each round that gains, so
+    # that a run stopped in a later round keeps its best minimum
+    def publish(point):
+        point.index = 0
+        front.write(out / "minimum.csv", problem, model, [point])
+        best = model.own(point.g)[objective] if point.g is not None else float("nan")
+        journal(f"{point.status}: {args.objective} {best:.6g} {unit} after {point.jacobians} "
+                f"Jacobians, {point.trials} trial points and {point.vectors} vector-corners; "
+                f"{point.message}")
+        if not point.solved:
+            return []
+        found = sensitivity.minimum_activities(model, point, objective)
+        lines = [f"{'row or bound':<52}{'state':<13}{'value':>12}  {'unit':<5}"
+                 f"{'d ' + args.objective + ' per unit relaxed':>28}"]
+        with (out / "active.csv").open("w") as handle:
+            handle.write(f"name,kind,state,value,unit,multiplier,change_{unit}_per_unit\n")
+            for item in sorted(found, key=lambda item: item.sensitivity[objective]):
+                scale = (model.rules[item.index].scale if item.kind == "rule"
+                         else problem.spans(point.x)[item.index])
+                value = item.value * scale
+                change = item.sensitivity[objective]
+                handle.write(f"{item.name},{item.kind},{item.state},{value:.6g},{item.unit},"
+                             f"{item.multiplier:.6g},{change:.6g}\n")
+                lines.append(f"{item.name:<52}{item.state:<13}{value:>12.4g}  {item.unit:<5}"
+                             f"{change:>24.4g} {unit}")
+        (out / "active.txt").write_text("\n".join(lines) + "\n")
+        writer = getattr(problem, "write_sizing", None)
+        if writer is not None:
+            writer(problem.unscale(point.x), out / "minimum.toml",
+                   f"the minimum of {args.objective} in {out.name}/minimum.csv")
+        return lines
+
     journal(f"run of {problem.title}, minimum of {args.objective}: {settings}")
     point = nbi.individual_minimum(model, objective)
+    lines = publish(point)
     for number in range(1, args.crossings + 1):
         if not point.solved:
             break
@@ -245,45 +280,19 @@ def run_minimum(args):
         journal(f"crossing round {number}: {', '.join(moved)}")
         label = f"minimum of {args.objective}, crossing round {number}"
         found = nbi.minimum_from(model, objective, x, label, point.extra.get("transient", ()))
-        unit = problem.objectives[objective].unit
         if not found.solved:
             journal(f"{label}: {found.status}, {found.message}; the minimum before it stands")
             break
         before, after = (model.own(item.g)[objective] for item in (point, found))
         journal(f"{label}: {args.objective} {after:.6g} {unit} against {before:.6g} {unit}")
+        if after >= before:
+            break
         found.jacobians += point.jacobians
         found.trials += point.trials
         found.vectors += point.vectors
         found.message = "; ".join(filter(None, [point.message, f"{number} crossing rounds"]))
-        if after >= before:
-            break
         point = found
-    point.index = 0
-    front.write(out / "minimum.csv", problem, model, [point])
-    found = sensitivity.minimum_activities(model, point, objective)
-    unit = problem.objectives[objective].unit
-    lines = [f"{'row or bound':<52}{'state':<13}{'value':>12}  {'unit':<5}"
-             f"{'d ' + args.objective + ' per unit relaxed':>28}"]
-    with (out / "active.csv").open("w") as handle:
-        handle.write(f"name,kind,state,value,unit,multiplier,change_{unit}_per_unit\n")
-        for item in sorted(found, key=lambda item: item.sensitivity[objective]):
-            scale = (model.rules[item.index].scale if item.kind == "rule"
-                     else problem.spans(point.x)[item.index])
-            value = item.value * scale
-            change = item.sensitivity[objective]
-            handle.write(f"{item.name},{item.kind},{item.state},{value:.6g},{item.unit},"
-                         f"{item.multiplier:.6g},{change:.6g}\n")
-            lines.append(f"{item.name:<52}{item.state:<13}{value:>12.4g}  {item.unit:<5}"
-                         f"{change:>24.4g} {unit}")
-    (out / "active.txt").write_text("\n".join(lines) + "\n")
-    best = model.own(point.g)[objective]
-    journal(f"{point.status}: {args.objective} {best:.6g} {unit} after {point.jacobians} "
-            f"Jacobians, {point.trials} trial points and {point.vectors} vector-corners; "
-            f"{point.message}")
-    writer = getattr(problem, "write_sizing", None)
-    if writer is not None and point.x is not None:
-        writer(problem.unscale(point.x), out / "minimum.toml",
-               f"the minimum of {args.objective} in {out.name}/minimum.csv")
+        lines = publish(point)
     print("\n".join(lines))
     return 0 if point.status in ("pareto", "weak") else 1
 
