@@ -188,15 +188,15 @@ The supply current of each part with both pumps off, from `make branches` (bench
 
 | Corner | cp_bias | cp_driver | cp_up_stage | cp_ota | VDD in all |
 |---|---|---|---|---|---|
-| tt | 60.5 uA | 0.0 uA | 50.0 uA | 59.8 uA | 170.3 uA |
-| ff_1v98_125 | 60.8 uA | 5.1 uA | 50.1 uA | 68.9 uA | 184.9 uA |
-| sf_1v62_m40 | 60.1 uA | 0.0 uA | 49.9 uA | 37.8 uA | 147.8 uA |
+| tt | 60.5 uA | 0.0 uA | 50.0 uA | 56.3 uA | 166.8 uA |
+| ff_1v98_125 | 60.8 uA | 5.1 uA | 50.1 uA | 64.8 uA | 180.8 uA |
+| sf_1v62_m40 | 60.1 uA | 0.0 uA | 49.9 uA | 36.8 uA | 146.8 uA |
 
 The bias network carries 50 uA in the PMOS diode and 10 uA in the PCAS branch. The driver's current at ff_1v98_125 is the leakage of its minimum-size gates.
 
 ### 5.6 DC rows on the schematic
 
-benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone and with DN on alone, holds it at 0.9 V with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from `signoff run signoff/charge_pump.toml` in CI, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone and with DN on alone, holds it at 0.9 V with both off, and prints the figures of the locked dc rows and of the OTA's tracking and offset rows. The IREF current is fed from a supply of its own, so that the quiescent current is that of VDD alone. benches/ota.sp opens the OTA's loop at INN (1 GH in series, 1 F to an AC source) with both stages on DUM, and gives the follower's DC error (offset_mv) and the phase margin at 0.45 V, 0.9 V and 1.35 V with UP on alone, DN on alone and both off. The results over the 21 corners of the specification on the schematic, from one `signoff run signoff/charge_pump.toml` of the sizing with the steered OTA and the stacked capacitors (SIGNOFF OPEN, every failure pending), are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
@@ -204,10 +204,10 @@ benches/dc.sp sweeps OUT from 0.45 V to 1.35 V in 0.15 V steps with UP on alone 
 | dn_current | 45 uA to 55 uA | 50.02 uA (50.00 to 50.02) | ff_1v98_125 |
 | mismatch_window | 3% | 0.52% | ff_1v62_125 |
 | mismatch_mc, 40 samples a corner | -6% to 6% | 4.40% | sf_1v62_m40 |
-| quiescent_current | 200 uA | 184.8 uA | ff_1v98_125 |
-| dum_tracking | 3 mV | 0.04 mV | fs_1v98_125 |
-| ota_offset, 40 samples a corner | -6 mV to 6 mV | 3.76 mV | sf_1v98_m40 |
-| ota_phase_margin | at least 60 deg | 65.0 deg | sf_1v62_m40 |
+| quiescent_current | 200 uA | 180.8 uA | ff_1v98_125 |
+| dum_tracking | 3 mV | 0.047 mV | fs_1v62_125 |
+| ota_offset, 40 samples a corner | -6 mV to 6 mV | 3.85 mV | sf_1v98_m40 |
+| ota_phase_margin | at least 60 deg | 60.9 deg | sf_1v62_m40 |
 
 The OTA rows are limited from the net-charge row. A difference between DUM and OUT flows into OUT through each overlap of a steering pair, about 0.4 fC a millivolt with 80 ps of overlap (design review U1), so 3 mV of tracking error and 6 mV of offset cost at most about 4 fC of the 10 fC row.
 
@@ -219,18 +219,18 @@ The fault cascode_length_halved halves both stage cascodes. It is not caught: th
 
 benches/pulse.sp drives UP and DN alone, with 50 ps edges, and holds OUT at 0.9 V. After the DC operating point it applies a lone 1 ns UP pulse at 20 ns, a lone DN pulse at 60 ns and a simultaneous pulse at 100 ns, then a 25 MHz train of twenty UP pulses and one of twenty DN pulses. Two more transients repeat the simultaneous pulse at 0.45 V and 1.35 V. Each charge is the integral of the current into OUT from 1 ns before the pulse to 20 ns after it (40 ns in a train), less the idle current averaged over the 5 ns before, and the net charge is printed as a magnitude. The transient uses Gear integration. The bias nodes (NBIAS, the NMOS cascode gate at IREF, PBIAS and PCAS) are compared with their DC values 38 ns after the last pulse of each train.
 
-The results over the 21 corners on the schematic, from `signoff run signoff/charge_pump.toml` in CI on the sizing with its sizes off the model bin edges, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
+The results over the 21 corners on the schematic, from the same `signoff run signoff/charge_pump.toml` as section 5.6, are given in the table below. Each row stands in signoff/pending until the top cell is drawn.
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
-| net_charge | 10 fC | 4.28 fC | ff_1v62_125 |
-| up_charge | 45 fC to 55 fC | 53.18 fC (50.71 to 53.18) | ss_1v62_m40 |
-| dn_charge | 45 fC to 55 fC | 53.98 fC (51.12 to 53.98) | sf_1v62_m40 |
-| up_charge_train | 45 fC to 55 fC | 53.23 fC (51.15 to 53.23) | ss_1v62_m40 |
-| dn_charge_train | 45 fC to 55 fC | 53.42 fC (51.31 to 53.42) | sf_1v62_m40 |
+| net_charge | 10 fC | 3.88 fC | ff_1v62_125 |
+| up_charge | 45 fC to 55 fC | 53.41 fC (51.43 to 53.41) | ss_1v62_m40 |
+| dn_charge | 45 fC to 55 fC | 53.82 fC (51.32 to 53.82) | sf_1v62_m40 |
+| up_charge_train | 45 fC to 55 fC | 53.60 fC (52.13 to 53.60) | ss_1v62_m40 |
+| dn_charge_train | 45 fC to 55 fC | 53.89 fC (51.96 to 53.89) | sf_1v62_m40 |
 | dn_overlap | 10 ps to 150 ps | 19.9 ps (19.9 to 64.2) | ff_1v98_125 |
-| up_overlap | 10 ps to 150 ps | 149.0 ps (43.2 to 149.0) | ss_1v62_m40 |
-| bias_train_shift | 1 mV | 0.042 mV | ss_1v98_125 |
+| up_overlap | 10 ps to 150 ps | 149.0 ps (43.5 to 149.0) | ss_1v62_m40 |
+| bias_train_shift | 1 mV | 0.051 mV | ss_1v98_125 |
 
 The effective pulse width grows by 27.0 ps to 61.7 ps for DN (fs_1v98_125 to sf_1v62_m40, 38.7 ps at tt) and by 25.0 ps to 50.1 ps for UP (ff_1v98_125 to ss_1v62_m40, 33.3 ps at tt), from the sign-off run made before the sizes moved off the bin edges. That is the one inverter delay that the driver adds, and it raises every lone charge by about 3% to 6%.
 
@@ -238,7 +238,7 @@ benches/pulse_short.sp is the optimiser's bench: the lone UP, the lone DN and th
 
 ### 5.8 Supply rejection and noise
 
-benches/ac.sp holds OUT at 0.9 V with UP on and DN off, puts a 1 V disturbance on VDD, and reads the pump-current rejection at 1 MHz as 20 log10(I_UP / |i_out|). With DN on as well it runs a noise analysis of the current into OUT, which a current-controlled source turns into volts, and reads the density at 1 MHz. Both rows are stretch rows and gate nothing. Over the 21 corners on the schematic, from `signoff run signoff/charge_pump.toml`, the rejection lies between 20.8 dB (sf_1v62_m40) and 25.8 dB against 40 dB, and the noise between 9.79 pA/rtHz and 10.23 pA/rtHz (ss_1v98_125) against 10 pA/rtHz. Neither stretch row is met. The rejection fell by about 6 dB with the resizing of section 6.6, and the path is not traced. At DC the rejection is better: at tt, I_UP moved by 0.36% per volt between 1.62 V and 1.98 V at -40 C and by 0.38% per volt at 125 C in the run of section 5.6, which is 49 dB and 48 dB. The path that loses it at 1 MHz is not found yet.
+benches/ac.sp holds OUT at 0.9 V with UP on and DN off, puts a 1 V disturbance on VDD, and reads the pump-current rejection at 1 MHz as 20 log10(I_UP / |i_out|). With DN on as well it runs a noise analysis of the current into OUT, which a current-controlled source turns into volts, and reads the density at 1 MHz. Both rows are stretch rows and gate nothing. Over the 21 corners on the schematic, from the `signoff run signoff/charge_pump.toml` of section 5.6, the rejection lies between 20.6 dB (sf_1v62_m40) and 25.4 dB against 40 dB, and the noise between 9.79 pA/rtHz and 10.23 pA/rtHz (ss_1v98_125) against 10 pA/rtHz. Neither stretch row is met. The rejection fell by about 6 dB with the resizing of section 6.6, and the path is not traced. At DC the rejection is better: at tt, I_UP moved by 0.36% per volt between 1.62 V and 1.98 V at -40 C and by 0.38% per volt at 125 C in the run of section 5.6, which is 49 dB and 48 dB. The path that loses it at 1 MHz is not found yet.
 
 The output noise at 1 MHz at tt by contributor, from `make noise` (benches/noise_budget.py, which sums the squares of ngspice's device contributions by group), is given in the table below.
 
@@ -261,20 +261,20 @@ tests/test_ac_hand.py runs the bench on one saturated pfet_01v8 (40/4, its gate 
 
 ### 5.9 Crossings
 
-`make crossings` runs the dc bench on the schematic at the crossings that the ranges allow and the 21 corners leave out: ss transistors with low resistors and capacitors, and ff transistors with high ones, each at both supply and both temperature extremes. They are the corners of signoff/crossings.toml, a configuration that includes the locked limits and is used outside CI only. Every dc row is met at all eight, as the table below gives.
+`make crossings` runs the dc bench on the schematic at the crossings that the ranges allow and the 21 corners leave out: ss transistors with low resistors and capacitors, and ff transistors with high ones, each at both supply and both temperature extremes. They are the corners of signoff/crossings.toml, a configuration that includes the locked limits and is used outside CI only. Every dc row is met at all eight on the sizing with the steered OTA, as the table below gives.
 
 | Corner | I_UP (uA) | I_DN (uA) | Mismatch over the window | Quiescent current (uA) |
 |---|---|---|---|---|
-| ss_lowrc_1v62_m40 | 49.87 | 50.00 | 0.43% | 157.0 |
-| ss_lowrc_1v62_125 | 49.96 | 50.01 | 0.63% | 168.0 |
-| ss_lowrc_1v98_m40 | 49.97 | 50.01 | 0.17% | 168.6 |
-| ss_lowrc_1v98_125 | 50.07 | 50.02 | 0.22% | 173.7 |
-| ff_highrc_1v62_m40 | 49.95 | 50.01 | 0.22% | 166.5 |
-| ff_highrc_1v62_125 | 50.00 | 50.01 | 0.33% | 176.0 |
-| ff_highrc_1v98_m40 | 50.00 | 50.01 | 0.09% | 174.4 |
-| ff_highrc_1v98_125 | 50.05 | 50.02 | 0.15% | 183.8 |
+| ss_lowrc_1v62_m40 | 49.87 | 50.00 | 0.43% | 154.9 |
+| ss_lowrc_1v62_125 | 49.96 | 50.01 | 0.63% | 164.6 |
+| ss_lowrc_1v98_m40 | 49.97 | 50.01 | 0.17% | 165.0 |
+| ss_lowrc_1v98_125 | 50.07 | 50.02 | 0.22% | 169.9 |
+| ff_highrc_1v62_m40 | 49.95 | 50.01 | 0.22% | 163.2 |
+| ff_highrc_1v62_125 | 50.00 | 50.01 | 0.33% | 172.2 |
+| ff_highrc_1v98_m40 | 50.00 | 50.01 | 0.09% | 170.7 |
+| ff_highrc_1v98_125 | 50.05 | 50.02 | 0.15% | 179.8 |
 
-DUM stayed within 0.03 mV of OUT at all eight.
+DUM stayed within 0.042 mV of OUT at all eight, and the OTA's offset with both pumps off within 0.018 mV.
 
 ### 5.10 Long Monte Carlo
 
@@ -294,6 +294,27 @@ The 300-sample figure lies within 2.5% of the 40-sample one at both corners, wel
 ![Pump currents over the window](doc/plots/currents.png)
 
 ![Output current of 1 ns pulses](doc/plots/pulses.png)
+
+### 5.12 Start-up
+
+`make startup` (benches/startup.py) ramps VDD and the reference's own supply from 0 V to the corner's supply in 1 us and in 100 us, with both pumps off, and reads how far DUM lies from OUT afterwards. In the held case OUT is held at 0.9 V. In the filter case OUT is an empty 1 nF loop filter, which UP alone pumps for 18 us after the ramp, to about 0.9 V, before both pumps rest. A case settles when DUM stays within 3 mV of OUT over the last 5 us of a 20 us rest and from at most 10 us after the rest begins. Every case settles, as the table below gives (`benches/startup.py tt ss_1v62_m40` on the sizing of section 5.6). A negative settle time means that DUM was already within 3 mV before the ramp ended.
+
+| Corner | Ramp | Case | Settle time (us) | Worst over the last 5 us (mV) | Supply current (uA) | OUT at the end |
+|---|---|---|---|---|---|---|
+| tt | 1 us | held | 1.07 | 0.006 | 166.8 | 0.9 V |
+| tt | 1 us | filter | 0.21 | 0.006 | 166.8 | 0.900 V |
+| tt | 100 us | held | -38.8 | 0.006 | 166.8 | 0.9 V |
+| tt | 100 us | filter | 0.16 | 0.006 | 166.8 | 0.902 V |
+| ss_1v62_m40 | 1 us | held | 1.07 | 0.004 | 154.2 | 0.9 V |
+| ss_1v62_m40 | 1 us | filter | 0.22 | 0.004 | 154.2 | 0.899 V |
+| ss_1v62_m40 | 100 us | held | -25.6 | 0.004 | 154.2 | 0.9 V |
+| ss_1v62_m40 | 100 us | filter | 0.21 | 0.004 | 154.2 | 0.901 V |
+
+The filter case first ran with both pumps off and the filter left empty, and none of its four runs settled. With OUT near 0 V the UP stage sends 50 uA into DUM while the DN stage, whose cascode drain has no headroom there, takes only 4.8 uA, so the OTA's output NMOS must sink the rest in deep triode with its gate near VDD. DUM then stays 5 mV to 6 mV above OUT (6.06 mV at tt, 5.02 mV at ss_1v62_m40), and comes within 3 mV once OUT passes about 3 mV. This lies far below the window, where no row applies, and the loop pumps OUT up from there, so the bench pumps it as the loop would. Widening the output NMOS to 6 or 8 fingers brought the error at 0 V to 3.2 mV or 2.5 mV but made it -8.3 mV or -10.8 mV at 0.45 V, so the design was not changed. The held case at tt ends at the dc bench's quiet point (tests/test_charge_pump_sim.py holds the DUM error within 0.05 mV and the supply current within 0.5% of `signoff sim` of the dc bench).
+
+### 5.13 OTA drive
+
+`make ota-drive` (benches/ota_drive.py) closes the OTA's loop around the stages as the ota bench builds them and adds a DC source at DUM that tops the idle stage's current up to exactly 55 uA, so that the OTA sources 55 uA with UP on alone and sinks 55 uA with DN on alone. At every corner with a 1.62 V supply, at 0.45 V, 0.9 V and 1.35 V, DUM stayed within 0.05 mV of OUT (worst -0.049 mV at fs_1v62_125, 0.45 V, sourcing), against 3 mV. A probe at fs_1v62_125 that raised the extra source found the OTA sourcing 650 uA at 0.45 V within 0.28 mV and sinking 650 uA at 1.35 V within 0.07 mV. tests/test_ota_drive.py runs tt and requires the OTA's output current, read from an ammeter at its output, to equal the stage current plus the extra source within 0.5 uA.
 
 ## 6 Sizing problem
 
@@ -403,6 +424,21 @@ The estimate of the committed sizing is compared in the table below with the 300
 | tt | 1.227% | 1.100% | +11.5% |
 | sf_1v62_m40 | 1.489% | 1.339% | +11.2% |
 
+The OTA's offset estimate is split by device in the table below, at tt with UP on alone, as shares of its variance, from the rules bench of the committed sizing. The idle pair's share is below 0.5% at each point.
+
+| Point | 1.26 x 3 sigma_est | Working pair | Top sources MS1, MS2 | Bottom sources MS7, MS8 |
+|---|---|---|---|---|
+| V_lo, 0.45 V (PMOS pair, 3.5 uA a side) | 5.96 mV | 46% | 16% | 36% |
+| centre, 0.9 V (NMOS pair, 1.5 uA a side) | 4.88 mV | 30% | 46% | 24% |
+| V_hi, 1.35 V (NMOS pair) | 4.86 mV | 32% | 44% | 22% |
+
+`make offset-mc` (benches/offset_mc.py) runs the ota bench through `signoff sim --schematic --samples 200` at tt and reads the follower's DC error with UP on alone at 0.45 V and 0.9 V, where the rules bench reads the estimate. The estimate's sigma lies within 20% of the Monte Carlo's at both points, as the table below gives, and above it at both.
+
+| Output | Samples | Mean | Monte Carlo sigma | sigma_est | Ratio |
+|---|---|---|---|---|---|
+| 0.45 V | 200 | -0.120 mV | 1.346 mV | 1.578 mV | 1.172 |
+| 0.9 V | 200 | -0.125 mV | 1.199 mV | 1.291 mV | 1.077 |
+
 The nfet_01v8 coefficient rests on one seed at each size, and its smallest size drew low. From the kit's own formula these sizes would fit to about 3.93 mV um, 6% above the table.
 
 ### 6.5 Area model
@@ -417,30 +453,42 @@ The area of each part of the committed sizing is given in the table below, from 
 | cp_up_stage | 893.5 | drawn, model within 0.001% |
 | cp_bias | 2028.3 | estimate, not drawn |
 | cp_driver | 225.0 | estimate, not drawn |
-| cp_ota | 5706.9 | estimate, not drawn (capacitors alone 1731.0) |
-| core | 9595.0 | against 5000 |
+| cp_ota | 5716.2 | estimate, not drawn (device rows 4788.7, capacitor stack with the hold gate 927.5) |
+| core | 9604.2 | against 5000 |
+
+The stack's footprint is the hold gate's row, 45.645 um x 20.32 um, which is larger than the lower plate with its met3 (44.78 um x 19.28 um). Side by side, the two earlier 29 um x 29 um capacitors took 1731.0 um2 and the three hold gates a further 351 um2, which the stack replaces with 927.5 um2. The OTA's rows grew with the sizing that the offset row at V_lo needs (the PMOS pair has seven fingers and its tail six, and the bottom sources two).
 
 ### 6.6 Rule report of the designer's sizing
 
-The committed sizing meets 226 of the 227 rules at all 21 corners in `make rules`, each rule with a max or an absolute value counted as its two smooth rows (section 6.2), and misses the area row by 4595 um2. The rows with the least margin against their scale are given in the table below, in the order that `make rules` prints them. A row read in both steering states is given once, with the lesser margin.
+The committed sizing meets 243 of the 244 rules at all 21 corners in `make rules`, each rule with a max or an absolute value counted as its two smooth rows (section 6.2), and misses the area row by 4604 um2. The rows with the least margin against their scale are given in the table below, in the order that `make rules` prints them. A row read in both steering states is given once, with the lesser margin.
 
 | Rule | Worst margin | At |
 |---|---|---|
-| area(core) | -4595 um2 | |
+| area(core) | -4604 um2 | |
+| saturation(ota_top_1, ota_top_2 at lo) | 0.2 mV | fs_1v62_m40 |
+| saturation_vds(ota_top_cascode_2:lo) | 0.5 mV | fs_1v62_125 |
+| ota_offset(ota:lo) | 0.017 mV | fs_1v62_m40 |
+| saturation(ota_bottom_1, ota_bottom_2 at lo) | 6.3 mV | ff_1v62_m40 |
 | saturation(up_cascode:hi) | 6.6 mV | ss_1v62_m40 |
 | saturation(up_source:hi) | 7.0 mV | ff_1v62_m40 |
 | saturation_vds(up_cascode:hi) | 7.5 mV | ss_1v62_125 |
 | saturation(up_source:centre) | 9.5 mV | ff_1v62_m40 |
-| saturation(up_source:lo) | 9.8 mV | ff_1v62_m40 |
-| saturation(mps) | 11.9 mV | ff_1v62_m40 |
-| saturation_vds(up_source:hi) | 13.3 mV | ff_1v62_m40 |
-| saturation(dn_cascode:lo) | 15.1 mV | ss_1v62_125 |
-| saturation_vds(up_source:centre) | 15.7 mV | ff_1v62_m40 |
-| saturation_vds(up_source:lo) | 16.1 mV | ff_1v62_m40 |
-| saturation(ota_top_1, ota_top_2 at lo) | 16.8 mV | fs_1v98_m40 |
 | random_mismatch_neg(pump) | 0.17% | sf_1v62_m40 |
 
-Of the rows checked at solutions, the tightest are overlap_max(up) at 1.0 ps (ss_1v62_m40), charge_max(q_dn) at 1.02 fC (sf_1v62_m40) and phase_margin(ota) at 5.1 deg (sf_1v62_m40). The window mismatch rows keep at least 2.48% of their 3% (window_mismatch_neg(pump:hi) at ff_1v62_125).
+Of the rows checked at solutions, the tightest are overlap_max(up) at 1.0 ps (ss_1v62_m40), phase_margin(ota) at 1.03 deg (sf_1v62_m40) and charge_max(q_dn) at 1.18 fC (sf_1v62_m40). The offset rows at the centre and V_hi keep 0.73 mV and 0.86 mV, and the window mismatch rows at least 2.48% of their 3%.
+
+The OTA's sizes that changed with the steering devices and the stacked capacitors are listed in the table below, each with the rule that set it. Every other size is that of the earlier sizing.
+
+| Group | Earlier | Now | Reason |
+|---|---|---|---|
+| ota.steer_p, ota.steer_n | crossover pairs, 2 x 6 x 10/3 and 2 x 3 x 13/3 | 4 x 10/1.05 and 2 x 13/1.05 | one steering device per pair, to the opposite rail |
+| ota.pair_p | 6 x 10/3 | 7 x 10/3 | offset row at V_lo |
+| ota.tail_p | 4 x 9/2.01 | 6 x 9/2.01 | offset row at V_lo, through the PMOS pair's transconductance |
+| ota.bottom | 12/6 | 2 x 12/6 | offset row at V_lo, and the bottom sources' saturation with the PMOS tail in them |
+| ota.tail_n | 8/1.01 | 5.5/1.01 | phase margin at 1.35 V, where the folding branch keeps the top current less half the NMOS tail (21.8 deg at fs_1v98_125 before) |
+| ota.ab_n, ota.replica_ab_n | 1.01/1.01, 2/1.01 | 2/1.01, 4/1.01 | phase margin while sourcing, with the quiescent current kept |
+| ota.cascode_gate_p | 0.42/1.1 | 0.42/1.22 | top sources and top cascode at V_lo, between 1.1 um (top sources 10 mV short) and 1.25 um (a top cascode 3.6 mV short) |
+| ota.miller, ota.hold | 2 x 29 um x 29 um side by side, 3 x 10/6 thin oxide | stacked 44.5 um x 19 um and 44 um x 19 um, one 45/19.5 thick-oxide gate under them | area (section 6.5) |
 
 The sizes of the committed sizing that sat on an interior bin edge of their model were moved 10 nm above it, where the sign-off's literal sizes had already read their bin. They are listed in the table below. None is a parameter of the front, and neither drawn stage changed.
 
@@ -470,7 +518,7 @@ The first cut of the sizing met only 79 of the rules. The DN sources sat 0.13 V 
 | ota.pair_n | 10/3 | 13/3 | offset row |
 | ota.hold | 3 x 10/9 | 3 x 10/6 | 153 um2 saved, net charge 3.7 fC to 4.3 fC |
 
-The area row is out of reach with this OTA and bias network. The first cut's stages, bias network and driver already took 3346 um2, and the two 29 um x 29 um capacitors, which set the compensation, take 1731 um2, so the core could not fall below 5077 um2 before any rule was met. The rules then fixed the gate area of the sources (the UP devices must run at a W/L near 19, and the mismatch row sets their area), and each source group is copied again in the bias network. Three resizings were tried, as listed in the table below.
+Before the OTA changed, three resizings of the earlier OTA were tried by hand, as listed in the table below. The first cut's stages, bias network and driver already took 3346 um2, and the two side-by-side capacitors 1731 um2, so that core could not fall below 5077 um2 before any rule was met.
 
 | Attempt | Change | Area reached | Stopped by |
 |---|---|---|---|
@@ -478,7 +526,7 @@ The area row is out of reach with this OTA and bias network. The first cut's sta
 | 2 | stage and bias sources shrunk: UP sources 11.4/0.6, DN sources 1.3 um long | 9337 um2 and 9513 um2 | random_mismatch (-0.76% and -0.13%) |
 | 3 | OTA trimmed with its PMOS side kept: pair_n 11 um and then 10 um wide, hold 3 um long, copy_p 12 um wide, Miller capacitors 20 um x 20 um | 9244 um2 met, 9174 um2 | ota_offset (-0.002 mV at sf_1v98_m40), phase margin 49 deg with the smaller capacitors |
 
-Attempt 1 was not kept. The offset rule is judged at 0.9 V, where the NMOS pair works, and below VM (about 0.7 V) the PMOS pair works and no rule or row judges the offset. By the same Pelgrom estimate, 1.26 x 3 sigma of the offset there is 8.2 mV for the first cut, 7.95 mV for the committed sizing and 32.6 mV for attempt 1, against the 6 mV that the net-charge budget of section 5.6 assumes. The PMOS pair, its tail and the top sources are therefore kept at their first sizes, and the offset below VM stays an open finding. The area row stands in signoff/pending with its best figure.
+The first of these was not kept, because the offset was then judged at 0.9 V alone, and below VM its estimate was 32.6 mV against 6 mV (7.95 mV for the sizing of that time). The offset is now a row at V_lo, the centre and V_hi (section 6.2), and the least area that the new OTA allows is the subject of section 6.9.
 
 ### 6.7 Second simulation
 
@@ -494,6 +542,8 @@ tests/test_charge_pump_sim.py compares the evaluator at the designer's sizing wi
 The two agree to the ninth digit, because both run the same netlist with the same models, and differ only in the solver tolerances. tests/test_charge_pump_sim.py also works one saturation margin out by hand from the printed vds, vgs and Vth of the DN source at the window's lower edge, and compares each parameter kind's forward difference at steps of 1e-3 and 2.5e-4.
 
 ### 6.8 Front A
+
+The points of front A below were solved on the earlier OTA, with crossover pairs, side-by-side capacitors and hold_l as a fixed size, and their sizing files lack the steering groups of section 5.3, so `make front-check` cannot build them any more. The front must run again on the present OTA, and its figures stand as the record of the solver on the charge pump.
 
 `lompar front blocks/charge_pump --front window` (`make front-window`, which runs in the background and resumes) computes front A with k = 6 and writes fronts/charge_pump/window/. The problem file sets the designer's start and one start moved from it by 1% to 3% of the box for each minimum, the plan's end of a solve (a step under 1e-3 of the scaled box or a predicted decrease under 1e-4 of the objective's scale), ftol 1e-4 (so a row counts as met within 1e-3 of its scale, 0.1 mV of a saturation margin), a sensitivity check that holds a row a hundredth of its scale tighter, and no baselines. The solver takes the trust-region steps of section 4.2 with at most 30 Jacobians and 60 trial points a solve. The mismatch objective has six pieces at each corner, the signed mismatch and its negative at V_lo, the centre and V_hi, so that each piece is a smooth row of its own, and the window width is the same at every corner. The window mismatch of the specification (at most 3% over the point's own window) is a row at every corner.
 
