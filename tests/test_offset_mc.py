@@ -15,21 +15,21 @@ FOLDER = CASES / "offset_mc"
 # ============================================================================
 
 def test_reads_nine_offsets_in_order():
-    values = offset_mc.offsets((FOLDER / "good.log").read_text(), "good.log")
+    values = offset_mc.offsets((FOLDER / "good.out").read_text(), "good.out")
     assert values == pytest.approx([0.1 * number for number in range(1, 10)], rel=1e-12)
 
 
 def test_picks_output_level_and_state():
-    values = offset_mc.offsets((FOLDER / "good.log").read_text(), "good.log")
+    values = offset_mc.offsets((FOLDER / "good.out").read_text(), "good.out")
     # 0.45 V UP alone is the first run of the bench, 0.9 V UP alone the fourth
     assert offset_mc.pick(values, 0.45) == pytest.approx(0.1)
     assert offset_mc.pick(values, 0.9) == pytest.approx(0.4)
     assert offset_mc.pick(values, 0.9, "both_off") == pytest.approx(0.6)
 
 
-@pytest.mark.parametrize("name, message", [("missing.log", "8 values"),
-                                           ("garbled.log", "not a number"),
-                                           ("error.log", "error")])
+@pytest.mark.parametrize("name, message", [("missing.out", "8 values"),
+                                           ("garbled.out", "not a number"),
+                                           ("error.out", "error")])
 def test_refuses_a_bad_run(name, message):
     with pytest.raises(RuntimeError, match=message):
         offset_mc.offsets((FOLDER / name).read_text(), name)
