@@ -29,14 +29,7 @@ def spread(values):
 
 def samples(corner, count):
     """The figure of each sample, read back from the runs of signoff sim."""
-    folder = runs.simulate("dc", corner, samples=count)
-    values = []
-    for number in range(1, count + 1):
-        log = folder / f"{corner}_sample_{number}" / "run.log"
-        if not log.exists():
-            raise RuntimeError(f"sample {number} at {corner} left no run.log")
-        values.append(runs.figure(log.read_text(), FIGURE))
-    return values
+    return [runs.figure(text, FIGURE) for _, text in runs.sample_logs("dc", corner, count)]
 
 
 def main(argv=None):

@@ -64,14 +64,7 @@ def agrees(estimate, measured):
 
 
 def samples(corner, count):
-    folder = runs.simulate("ota", corner, samples=count)
-    found = []
-    for number in range(1, count + 1):
-        log = folder / f"{corner}_sample_{number}" / "run.log"
-        if not log.exists():
-            raise RuntimeError(f"sample {number} at {corner} left no run.log")
-        found.append(offsets(log.read_text(), log))
-    return found
+    return [offsets(text, log) for log, text in runs.sample_logs("ota", corner, count)]
 
 
 def estimates(corner, sizing=None):

@@ -50,6 +50,18 @@ def simulate(bench, corner, schematic=True, samples=0):
     return ROOT / "build" / "signoff" / f"charge_pump.sim.{bench}" / "spec" / bench
 
 
+def sample_logs(bench, corner, count):
+    """(path, text) of the run log of every Monte Carlo sample of one corner."""
+    folder = simulate(bench, corner, samples=count)
+    found = []
+    for number in range(1, count + 1):
+        log = folder / f"{corner}_sample_{number}" / "run.log"
+        if not log.exists():
+            raise RuntimeError(f"sample {number} at {corner} left no run.log")
+        found.append((log, log.read_text()))
+    return found
+
+
 def copy(bench, corner, target, schematic=True):
     """A copy of one corner's run folder, for a deck of the study's own."""
     source = simulate(bench, corner, schematic) / corner

@@ -370,6 +370,21 @@ keeps it open.
        signoff/pending. The second simulation agrees within 1.7e-8 mV
        at tt, ss_1v62_125 and ff_1v62_m40 (datasheet sections 6.6 and
        6.7).
+   * - W2
+     - The area row and the offset at V_lo make every start infeasible,
+       and an area minimum with the area as a row ends in phase one with
+       no active-constraint table.
+     - high
+     - The least-area problem takes the core area as its objective and
+       leaves the area row out, and the offset is a row at V_lo, the
+       centre and V_hi with the OTA whose idle pair costs no offset.
+     - `lompar rules blocks/charge_pump` on the designer's sizing meets
+       243 of 244 rules at 21 corners, the offset rows at V_lo among
+       them (0.017 mV to spare), and misses only the area row. The
+       least-area run is in fronts/charge_pump/area/log.txt (datasheet
+       section 6.9). tests/test_minimum.py checks the active table of a
+       minimum against a closed form (-0.5 within 1%), and the area row
+       stands in signoff/pending (charge_pump:spec:core_area).
    * - W3
      - A phase-one solve that cannot reach feasibility ran to the solve's
        own limit, and the hypercube starts of a circuit problem are mostly
