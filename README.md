@@ -637,6 +637,27 @@ The fifth run, with a trust box of 3% of the box restarted while a parameter sta
 
 The end of that solve, run through the sign-off benches with front_check (slsqp/checkpoint_check.csv), met 13 of its 14 rows and missed dn_charge_train by 0.07 fC at ss_1v62_m40 (55.07 fC), because the short pulse bench has no train and the optimiser held the lone DN charge within 0.23 fC of its limit.
 
+### 6.9 Least area
+
+`make least-area` runs `lompar minimum blocks/charge_pump --front area --objective area --starts 1 --resume` in the background and writes fronts/charge_pump/area/. The problem minimises the core area of the area model over the 31 sizes of section 6.1 from the designer's sizing, with every other rule of section 6.2 at 21 corners and the window fixed at 0.45 V to 1.35 V, and leaves the area row out (design review W2). The phase margin, charge and overlap rows join the solve when a solution misses them (section 4.2).
+
+The run is recorded in fronts/charge_pump/area/log.txt. It started from the designer's sizing at 9604 um2 with six workers and was stopped after 6 Jacobians at 7681 um2, to add the crossing rounds of section 4.3. Resumed from its checkpoint with eight workers, it took 13 more Jacobians, 39 trial points and 10,284 vector-corners (8,728 s, 49,388 s of simulator CPU). Its DC rows met, the solve first ended at 7670 um2, where the phase margin missed 60 deg by 4.3 deg at sf_1v62_m40 (0.45 V, UP alone), so the phase margin rows of six corners joined and the solve ended at 7689.7 um2. The first crossing round moved 16 sizes across their bin edges, and its phase one began with 10 rows broken (first ota_offset(ota:lo:up)@ss_1v62_m40). It was stopped there, and one more resumed solve (1 Jacobian, 6 trial points, 799 vector-corners, 2,102 s of simulator CPU) wrote the minimum and its active table. The least area found is therefore 7689.7 um2, against 5000 um2, after 20 Jacobians in all. The area of each part at the minimum is given in the table below.
+
+| Part | Designer's sizing (um2) | Least area (um2) |
+|---|---|---|
+| cp_dn_stage | 741.3 | 562.9 |
+| cp_up_stage | 893.5 | 817.3 |
+| cp_bias | 2028.3 | 1610.5 |
+| cp_driver | 225.0 | 225.0 |
+| cp_ota | 5716.2 | 4474.1 (stack 927.5) |
+| core | 9604.2 | 7689.7 |
+
+Two things hold the minimum. Sixteen of the 31 sizes stop 10 nm short of an interior bin edge of their model, eleven widths at 7 um (the stage cascodes, pair_n, top, steer_n, bottom, the VBP cascode and the VM feed, the top cascodes and out_n) and five lengths (dn_cascode_l at 1 um, up_cascode_l at 0.5 um, pair_n_l and pair_p_l at 2 um). The rows at their limits are the saturation of the stage sources and cascodes at the window edges (up_cascode and up_source at V_hi, dn_cascode and dn_source at V_lo), of the OTA's bottom sources, bottom cascode and top cascode at V_lo, the offset at V_lo (fs_1v62_m40), random_mismatch_neg at sf_1v62_m40, and the phase margin at sf_1v62_m40. fronts/charge_pump/area/active.txt lists them with the change of area for each unit relaxed. Those changes are implausibly small (0.24 um2 for a volt of the UP cascode's saturation margin, the largest), and no re-solve has checked them, so they are not used here (lompar:least_area:sensitivities).
+
+`lompar rules blocks/charge_pump --sizing` on the minimum, rounded to the 5 nm grid (fronts/charge_pump/area/minimum.toml), meets 232 of 244 rules. Ten saturation rows miss by at most 0.23 mV, the phase margin by 0.02 deg and the area row by 2692 um2, each within or near the solver's tolerance of a tenth of a millivolt. The minimum therefore does not become the designer's sizing, which stays the one of section 6.6.
+
+The area row stays out of reach with this topology. Of the 7690 um2 at the minimum, the stages, bias network and driver take 3216 um2 and the capacitor stack 928 um2, which leaves 856 um2 for the OTA's other devices against 3547 um2 used. One attempt, this run, is recorded against the three that the area row asks for (charge_pump:spec:core_area). A second and a third attempt, a solve that crosses the bin edges in further rounds and a change of topology aimed at the rows above, were not made.
+
 ## 7 Cells
 
 The output stages are drawn as cells of their own, placed later in the top cell charge_pump. Their ports are listed in the tables below.
