@@ -652,7 +652,7 @@ The run is recorded in fronts/charge_pump/area/log.txt. It started from the desi
 | cp_ota | 5716.2 | 4474.1 (stack 927.5) |
 | core | 9604.2 | 7689.7 |
 
-Two things hold the minimum. Sixteen of the 31 sizes stop 10 nm short of an interior bin edge of their model, eleven widths at 7 um (the stage cascodes, pair_n, top, steer_n, bottom, the VBP cascode and the VM feed, the top cascodes and out_n) and five lengths (dn_cascode_l at 1 um, up_cascode_l at 0.5 um, pair_n_l and pair_p_l at 2 um). The rows at their limits are the saturation of the stage sources and cascodes at the window edges (up_cascode and up_source at V_hi, dn_cascode and dn_source at V_lo), of the OTA's bottom sources, bottom cascode and top cascode at V_lo, the offset at V_lo (fs_1v62_m40), random_mismatch_neg at sf_1v62_m40, and the phase margin at sf_1v62_m40. fronts/charge_pump/area/active.txt lists them with the change of area for each unit relaxed. Those changes are implausibly small (0.24 um2 for a volt of the UP cascode's saturation margin, the largest), and no re-solve has checked them, so they are not used here (lompar:least_area:sensitivities).
+Two things hold the minimum. Sixteen of the 31 sizes stop 10 nm short of an interior bin edge of their model, eleven widths at 7 um (the stage cascodes, pair_n, top, steer_n, bottom, the VBP cascode and the VM feed, the top cascodes and out_n) and five lengths (dn_cascode_l at 1 um, up_cascode_l at 0.5 um, pair_n_l and pair_p_l at 2 um). The rows at their limits are the saturation of the stage sources and cascodes at the window edges (up_cascode and up_source at V_hi, dn_cascode and dn_source at V_lo), of the OTA's bottom sources, bottom cascode and top cascode at V_lo, the offset at V_lo (fs_1v62_m40), random_mismatch_neg at sf_1v62_m40, and the phase margin at sf_1v62_m40. fronts/charge_pump/area/active.txt lists them with the change of area for each unit relaxed. Those changes are implausibly small (0.24 um2 for a volt of the UP cascode's saturation margin, the largest), and no re-solve has checked them, so they are not used here and stand as an open finding.
 
 `lompar rules blocks/charge_pump --sizing` on the minimum, rounded to the 5 nm grid (fronts/charge_pump/area/minimum.toml), meets 232 of 244 rules. Ten saturation rows miss by at most 0.23 mV, the phase margin by 0.02 deg and the area row by 2692 um2, each within or near the solver's tolerance of a tenth of a millivolt. The minimum therefore does not become the designer's sizing, which stays the one of section 6.6.
 
