@@ -501,9 +501,9 @@ The sizes of the committed sizing that sat on an interior bin edge of their mode
 | ota.reference_p, ota.bottom_gate_p, ota.crossover_p, ota.top | l | 4.0 um | 4.01 um |
 | ota.reference_cascode, ota.top_cascode, ota.bottom_cascode | l | 0.5 um | 0.51 um |
 
-The first cut of the sizing met only 79 of the rules. The DN sources sat 0.13 V above ground at tt (59 mV short of the saturation rule at ff_1v62_125), the UP cascode was in triode at 1.35 V from 1.62 V (137 mV short at ss_1v62_125), the OTA's bottom sources were 108 mV short, its top sources and a top cascode 41 mV and 27 mV short, and both estimates missed (mismatch 0.34%, offset 0.16 mV). The changes that followed are listed in the table below. Every block row still holds on the schematic at 21 corners and every stage row after extraction (sections 5.6, 5.7 and 8.3).
+The first cut of the sizing met only 79 of the rules. The DN sources sat 0.13 V above ground at tt (59 mV short of the saturation rule at ff_1v62_125), the UP cascode was in triode at 1.35 V from 1.62 V (137 mV short at ss_1v62_125), the OTA's bottom sources were 108 mV short, its top sources and a top cascode 41 mV and 27 mV short, and both estimates missed (mismatch 0.34%, offset 0.16 mV). The changes that followed, up to the sizing before the OTA changed, are listed in the table below.
 
-| Group | First cut | Now | Reason |
+| Group | First cut | Earlier sizing | Reason |
 |---|---|---|---|
 | dn_stage.source | 10/1.0 | 10/1.6 | off the bin edge, lower gm/I for the mismatch estimate |
 | dn_stage.cascode | 5 x 10/1.0 | 15 x 10/1.05 | near weak inversion, so source and cascode both clear 0.45 V |
