@@ -71,16 +71,19 @@ def check_group(where, entry):
     if entry.get("device") in CAPACITORS:
         check_capacitor(where, entry)
         return
+    # The kind decides which keys a group needs, so it is judged first
+    if "device" not in entry:
+        raise SizingError(f"{where}: device is missing")
+    if entry["device"] not in DEVICES + THICK:
+        raise SizingError(f"{where}: device {entry['device']!r} is not one of "
+                          f"{', '.join(DEVICES + THICK + tuple(RESISTORS) + tuple(CAPACITORS))}")
     known = {"device", "w", "l", "fingers", "units"}
     for key in entry:
         if key not in known:
             raise SizingError(f"{where}: unknown key {key!r}")
-    for key in ("device", "w", "l", "fingers"):
+    for key in ("w", "l", "fingers"):
         if key not in entry:
             raise SizingError(f"{where}: {key} is missing")
-    if entry["device"] not in DEVICES + THICK:
-        raise SizingError(f"{where}: device {entry['device']!r} is not one of "
-                          f"{', '.join(DEVICES + THICK + tuple(RESISTORS) + tuple(CAPACITORS))}")
     device = entry["device"]
     try:
         lengths, widths = evaluate.interior_bins(device)

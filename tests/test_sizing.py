@@ -41,6 +41,8 @@ REFUSED = [
     ("unknown_key.toml",      ["[dn_stage.switch]", "'width'"]),
     ("device_nokit.toml",     ["[dn_stage.switch]", "'nokit_fet'"]),
     ("hold_nokit.toml",       ["[ota.hold]", "'nokit'", "pfet_g5v0d10v5", "cap_mim_m3_2"]),
+    ("capacitor_nokit.toml",  ["[ota.miller_upper]", "device 'nokit' is not one of",
+                               "cap_mim_m3_2"]),
     ("stage_not_table.toml",  ["dn_stage", "not a table"]),
     ("units_in_switch.toml",  ["[dn_stage.switch]", "may not have units"]),
     ("../output_stage/stale_group.toml", ["[dn_stage.bleed]", "not a group of [dn_stage]"]),
