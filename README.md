@@ -170,7 +170,7 @@ The UP source units stay pfet_01v8. In pfet_01v8_lvt, which would leave the PMOS
 
 ### 5.3 OTA
 
-Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) cover the window. Each pair has one steering device gated at VM, about 0.7 V, which takes the pair's tail to the opposite rail once the input leaves that pair's range (MIP3 from the PMOS tail to VSS above VM, MIN3 from VDD into the NMOS tail below it). Only the working pair feeds the folding nodes, so only it, the top sources and the bottom sources enter the offset. The folding currents move with the input level by half a tail in each branch, and the bottom sources carry about 7 uA at V_lo against 2 uA above VM at tt. A folded cascode sums the pairs into a Monticelli class AB output (pfet_01v8_lvt 3 x 10/1.05 and nfet_01v8 3 x 10/1.01). Every current is mirrored from NBIAS.
+Two complementary input pairs (pfet_01v8_lvt and nfet_01v8_lvt, L = 3 um) cover the window. Each pair has one steering device gated at VM, about 0.7 V, which takes the pair's tail to the opposite rail once the input leaves that pair's range (MIP3 from the PMOS tail to VSS above VM, MIN3 from VDD into the NMOS tail below it). Only the working pair feeds the folding nodes, so only it, the top sources and the bottom sources enter the offset. The folding currents move with the input level by half a tail in each branch, and the bottom sources carry about 8 uA at V_lo against 3 uA above VM at tt. A folded cascode sums the pairs into a Monticelli class AB output (pfet_01v8_lvt 3 x 10/1.05 and nfet_01v8 3 x 10/1.01). Every current is mirrored from NBIAS.
 
 The two Miller capacitors are stacked on one footprint. CC1 (cap_mim_m3_1, 44.5 um x 19 um) lies between GP on met3 and OUT on met4, and CC2 (cap_mim_m3_2, 44 um x 19 um) between OUT on met4 and GN on met5, so OUT is the plate they share. The lower plate is 0.5 um wider than the upper one to hold a strip of via3 contacts beside it. The hold capacitance on DUM is one pfet_g5v0d10v5 gate of 45/19.5 over an n-well tied to VSS, which lies under both capacitors with its poly and diffusion edges 0.25 um outside their outline (foundry rule capm.10). The gate is thick oxide because a pfet_01v8 gate of that size loads OUT with about 7 pF, which left 55 deg of phase margin at 0.45 V (ff_1v62_m40) in a `lompar rules` run of that sizing, against 61 deg with the thick oxide. OUT stays above 0.45 V, so the gate is in accumulation and nearly linear.
 
