@@ -247,13 +247,14 @@ def run_minimum(args):
         if not point.solved:
             return []
         found = sensitivity.minimum_activities(model, point, objective)
+        spans = problem.spans(point.x)
         lines = [f"{'row or bound':<52}{'state':<13}{'value':>12}  {'unit':<5}"
                  f"{'d ' + args.objective + ' per unit relaxed':>28}"]
         with (out / "active.csv").open("w") as handle:
             handle.write(f"name,kind,state,value,unit,multiplier,change_{unit}_per_unit\n")
             for item in sorted(found, key=lambda item: item.sensitivity[objective]):
                 scale = (model.rules[item.index].scale if item.kind == "rule"
-                         else problem.spans(point.x)[item.index])
+                         else spans[item.index])
                 value = item.value * scale
                 change = item.sensitivity[objective]
                 handle.write(f"{item.name},{item.kind},{item.state},{value:.6g},{item.unit},"
@@ -273,7 +274,7 @@ def run_minimum(args):
     for number in range(1, args.crossings + 1):
         if not point.solved:
             break
-        x, moved = nbi.crossed(model, point, objective)
+        x, moved = nbi.crossed(model, point)
         if not moved:
             journal(f"crossing round {number}: no edge holds the minimum at a cost")
             break
@@ -387,6 +388,16 @@ def report(problem, model, result, known, stream):
         print(f"largest distance from the known front {largest:.2e} (normalised)", file=stream)
 
 
+def solver_options(command):
+    """Options of the solver that a front and a minimum share."""
+    command.add_argument("--starts", type=int, help="starts of each individual minimum (8)")
+    command.add_argument("--seed", type=int)
+    command.add_argument("--jacobians", type=int, help="Jacobians a solve (30)")
+    command.add_argument("--trials", type=int, help="trial points a solve (60)")
+    command.add_argument("--all-corners", action="store_true",
+                         help="form every Jacobian at every corner, not the near ones")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lompar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -396,14 +407,9 @@ def main(argv=None):
     command.add_argument("--out", help="folder for front.csv and front.png")
     command.add_argument("--front", help="which front of a block, as its problem names them")
     command.add_argument("-k", type=int, help="points per dimension (6)")
-    command.add_argument("--starts", type=int, help="starts of each individual minimum (8)")
-    command.add_argument("--seed", type=int)
-    command.add_argument("--jacobians", type=int, help="Jacobians a solve (30)")
-    command.add_argument("--trials", type=int, help="trial points a solve (60)")
+    solver_options(command)
     command.add_argument("--report", action="store_true",
                          help="plot and tabulate the points already in front.csv, solving none")
-    command.add_argument("--all-corners", action="store_true",
-                         help="form every Jacobian at every corner, not the near ones")
     command.add_argument("--resume", action="store_true",
                          help="keep the points already in front.csv")
     command = commands.add_parser("minimum", help="individual minimum of one objective")
@@ -411,12 +417,7 @@ def main(argv=None):
     command.add_argument("--front", help="which problem of a block")
     command.add_argument("--objective", required=True, help="the objective to minimise")
     command.add_argument("--out", help="folder for minimum.csv and active.txt")
-    command.add_argument("--starts", type=int, help="starts (the problem's, or 8)")
-    command.add_argument("--seed", type=int)
-    command.add_argument("--jacobians", type=int, help="Jacobians a solve (30)")
-    command.add_argument("--trials", type=int, help="trial points a solve (60)")
-    command.add_argument("--all-corners", action="store_true",
-                         help="every Jacobian at every corner")
+    solver_options(command)
     command.add_argument("--resume", action="store_true",
                          help="go on from checkpoint.json")
     command.add_argument("--crossings", type=int, default=0,

@@ -335,8 +335,8 @@ def individual_minimum(model, objective):
     return point
 
 
-def crossed(model, point, objective=0):
-    """The point moved across every interior edge that holds it and costs objective.
+def crossed(model, point):
+    """The point moved across every interior edge that holds it at a cost.
 
     An edge bound keeps an iterate on its own side, because a difference
     across a model bin edge means nothing. Where the edge's multiplier says
@@ -344,30 +344,19 @@ def crossed(model, point, objective=0):
     (by the problem's edge guard) for a new solve. Returns x and the names
     of the sizes moved.
     """
-    own = point.extra.get("own_solve") or point.extra.get("solve")
-    held = (own.edges if own is not None else None) or {}
-    rule_values, lower_values, upper_values, _ = sensitivity_multipliers(model, point, own)
-    x = np.array(own.x if own is not None else point.x, dtype=float)
+    from lompar import sensitivity
+    point = sensitivity.at_own_solve(point)
+    _, lower_values, upper_values, _ = sensitivity.multipliers(model, point)
+    x = np.array(point.x, dtype=float)
     moved = []
-    for index, (side, edge, bound) in sorted(held.items()):
+    for index, (side, edge, _) in sorted((point.extra["solve"].edges or {}).items()):
         multiplier = lower_values[index] if side == "lower" else upper_values[index]
         if multiplier <= 0:
             continue
-        items = [item for item in model.edges[index] if item[0] == edge]
-        if not items:
-            continue
-        _, below, above = items[0]
+        below, above = next(item[1:] for item in model.edges[index] if item[0] == edge)
         x[index] = below if side == "lower" else above
         moved.append(f"{model.problem.parameters[index].name} past {edge:g}")
     return x, moved
-
-
-def sensitivity_multipliers(model, point, own):
-    from lompar import sensitivity
-    view = Point(point.index, point.kind, point.weights, point.status, point.message, point.t,
-                 own.x, point.g)
-    view.extra = {**point.extra, "solve": own}
-    return sensitivity.multipliers(model, view)
 
 
 def minimum_from(model, objective, x0, label, transient=()):

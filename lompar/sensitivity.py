@@ -164,17 +164,19 @@ def holding(model, point):
     return found
 
 
-def classify(model, point, F, normal, f_min, f_max):
-    """Rules and bounds that hold the point, each with its sensitivity."""
-    candidates = holding(model, point)
-    own = model.sign * model.objective_scale
-    found = []
+def classified(candidates):
+    """(state, candidate) of every candidate that holds the point or nearly does."""
     kinds = states([item[4] for item in candidates], [item[5] for item in candidates],
                    [item[6] for item in candidates])
-    for state, (name, kind, index, unit, value, tolerance, multiplier, per_unit) in zip(
-            kinds, candidates):
-        if state is None:
-            continue
+    return [(state, item) for state, item in zip(kinds, candidates) if state is not None]
+
+
+def classify(model, point, F, normal, f_min, f_max):
+    """Rules and bounds that hold the point, each with its sensitivity."""
+    own = model.sign * model.objective_scale
+    found = []
+    for state, (name, kind, index, unit, value, tolerance, multiplier, per_unit) in \
+            classified(holding(model, point)):
         dt = -multiplier
         sensitivity = own * (f_max - f_min) * normal * dt / per_unit
         found.append(Activity(point.index, name, kind, index, unit, float(value), tolerance,
@@ -427,6 +429,17 @@ def write_tables(out, problem, front, activities, checks):
 # Individual minimum of one objective
 # ============================================================================
 
+def at_own_solve(point):
+    """The minimum as its own solve left it, before any lexicographic step."""
+    own = point.extra.get("own_solve", point.extra.get("solve"))
+    if own is None or own.x is None:
+        raise FrontError(f"point {point.index}: the minimum left no solve")
+    point = copy.copy(point)
+    point.x = own.x
+    point.extra = {**point.extra, "solve": own}
+    return point
+
+
 def minimum_activities(model, point, objective=0):
     """Rules and bounds that hold an individual minimum, with what each costs.
 
@@ -435,22 +448,11 @@ def minimum_activities(model, point, objective=0):
     last model solve of the objective itself, before any lexicographic
     step. A negative figure is what relaxing the row would save.
     """
-    own = point.extra.get("own_solve", point.extra.get("solve"))
-    if own is None or own.x is None:
-        raise FrontError(f"point {point.index}: the minimum left no solve")
-    point = copy.copy(point)
-    point.x = own.x
-    point.extra = {**point.extra, "solve": own}
-    candidates = holding(model, point)
-
+    point = at_own_solve(point)
     scale = model.objective_scale[objective]
     found = []
-    kinds = states([item[4] for item in candidates], [item[5] for item in candidates],
-                   [item[6] for item in candidates])
-    for state, (name, kind, index, unit, value, tolerance, multiplier, per_unit) in zip(
-            kinds, candidates):
-        if state is None:
-            continue
+    for state, (name, kind, index, unit, value, tolerance, multiplier, per_unit) in \
+            classified(holding(model, point)):
         change = np.zeros(model.n)
         change[objective] = -model.sign[objective] * scale * multiplier / per_unit
         found.append(Activity(point.index, name, kind, index, unit, float(value), tolerance,
