@@ -213,7 +213,7 @@ The OTA rows are limited from the net-charge row. A difference between DUM and O
 
 The schematic gives each multi-finger kit device both m and mult. ngspice multiplies the device by m, but the kit scales its random threshold by mult alone, so with m only every finger of a device drew the same threshold and the Monte Carlo read up to √m times too wide (an OTA offset of 10.7 mV against 5.3 mV in an earlier run).
 
-The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 1.19% of window mismatch on the schematic against 0.52% as designed (`signoff sim signoff/charge_pump.toml dc --schematic` on a patched copy), well inside the row's 3%. The entry stays, and the miss stands in signoff/pending.
+The fault cascode_length_halved halves both stage cascodes. It is not caught: the bias replicas of the cascodes are a fifth of the stage groups, so they shrink with them, and the halved cascodes gave 1.19% of window mismatch on the schematic of the earlier OTA against 0.52% as designed (`signoff sim signoff/charge_pump.toml dc --schematic` on a patched copy), well inside the row's 3%. The entry stays, and the miss stands in signoff/pending.
 
 ### 5.7 Pulse rows on the schematic
 
