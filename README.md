@@ -158,8 +158,8 @@ The ports of charge_pump are listed in the table below.
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground and substrate |
 | IREF | input | 10 uA reference current, sunk into the block, at about 0.8 V |
-| UP | input | UP pulse from the PFD, CMOS level |
-| DN | input | DN pulse from the PFD, CMOS level |
+| UP | input | UP pulse from the PFD, CMOS level (least width in section 5.4) |
+| DN | input | DN pulse from the PFD, CMOS level (least width in section 5.4) |
 | OUT | output | pump current to the loop filter |
 
 ### 5.2 Bias network
@@ -181,6 +181,8 @@ Its rows are given in section 5.6. The loop is deliberately slow (unity gain at 
 The block takes UP and DN alone and makes each switch pair's gates itself, because a PFD that forms the complements with one inverter gives them 60 ps to 100 ps late (design review S4). Each input runs down a chain of minimum inverters. The OUT path conducts while either of two taps one inverter apart on each side of a middle tap is active, and the DUM path opens while the middle tap is, so both paths conduct for one inverter delay at each edge. Both gates of a pair pass the same kind of gate (a NOR for DN, a NAND for UP) and an output inverter, the DUM gate's with its two inputs tied, so the two paths match in delay. A first version, whose OUT path spanned three inverter delays on each side, held the UP switches fully on together for up to 247 ps (ss_1v62_m40).
 
 The rows of the driver are measured at the simultaneous pulse of the pulse bench, at both edges of each pair. A switch is taken as fully on while its gate lies within a tenth of the supply of its on level (0.9 VDD for the nfet DN switches, 0.1 VDD for the pfet UP switches), and the full-on overlap is the time both switches of a pair are fully on. It must be at least 10 ps, so that Y never floats, and at most 150 ps, because OUT and DUM are joined through about 600 ohm meanwhile. A DUM error of 10 mV cost 4.1 fC with 80 ps of overlap (design review U1), so 150 ps keeps the cost of the 6 mV offset row to about 4.6 fC. The effective width of a pulse, the mean of the two gate widths at half the supply, comes out one inverter delay longer than the input. The pulse bench prints it, and its change at the 21 corners is given in section 5.7.
+
+The pulse rows of section 5.7 hold for pulses of 1 ns, and shorter pulses are narrowed by the inverter chains. Each delay inverter is of minimum size (nfet 1.01/0.15, pfet 2/0.15), and its tap also drives gates of the NOR or NAND stage, so its edges are slow. A pulse not much longer than those edges no longer reaches the rail and loses width at every inverter, of which the DN input passes four and the UP input three. A DN pulse of about 100 ps at half the supply at the pin gives no charge into OUT at tt. The PFD puts its reset pulse on both UP and DN at every comparison in lock, so that pulse must be longer than this, or the loop has a dead zone. No run of the project gives the shortest pulse that either input answers.
 
 ### 5.5 Supply current
 
