@@ -158,8 +158,8 @@ The ports of charge_pump are listed in the table below.
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground and substrate |
 | IREF | input | 10 uA reference current, sunk into the block, at about 0.8 V |
-| UP | input | UP pulse from the PFD, CMOS level (least width in section 5.4) |
-| DN | input | DN pulse from the PFD, CMOS level (least width in section 5.4) |
+| UP | input | UP pulse from the PFD, CMOS level (pulse width in section 5.4) |
+| DN | input | DN pulse from the PFD, CMOS level (pulse width in section 5.4) |
 | OUT | output | pump current to the loop filter |
 
 ### 5.2 Bias network
